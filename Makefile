@@ -1,0 +1,32 @@
+# ginkgo-pump
+
+PYTHON ?= python3
+DESIGN ?= designs/pump2.toml
+CORNER ?= tt
+
+.PHONY: pump2 netlist layout benches check test signoff clean
+
+pump2: netlist layout check
+
+netlist:
+	$(PYTHON) -m ginkgo_pump netlist $(DESIGN)
+
+layout: netlist
+	$(PYTHON) -m ginkgo_pump layout $(DESIGN)
+
+# copy the freshly written benches over the committed ones
+benches: netlist
+	cp build/benches/*.sp benches/
+
+# schematic-level run of the steady bench at one corner
+check: netlist
+	signoff sim signoff/pump2.toml steady --schematic --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: layout
+	signoff run signoff/pump2.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+"""Netlists and benches"""
+
+from pathlib import Path
+
+import jinja2
+
+from ginkgo_pump import design as designs
+
+TEMPLATES = Path(__file__).parent / "templates"
+BENCHES = ("steady", "startup", "leak")
+STARTUP_PERIODS = 750
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True, lstrip_blocks=True,
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def ordered(block, cell):
+    """The cells that cell uses, each before its user."""
+    found = []
+    for instance in cell.instances:
+        for used in ordered(block, block.cell(instance.cell)):
+            if used not in found:
+                found.append(used)
+    return [*found, cell]
+
+
+def connections(block, instance):
+    """An instance's nets in its cell's port order."""
+    pins = dict(instance.pins)
+    ports = block.cell(instance.cell).ports
+    if set(pins) != set(ports):
+        raise designs.DesignError(f"{instance.name} connects {sorted(pins)}, but {instance.cell} has ports {list(ports)}")
+    return [pins[port] for port in ports]
+
+
+def cell_netlist(block, name, source="designs/pump2.toml"):
+    """The schematic netlist of one cell and every cell it uses."""
+    template = environment().get_template("cells.spice.j2")
+    return template.render(title=f"{name} schematic", source=source, cells=ordered(block, block.cell(name)),
+                           nets=lambda instance: connections(block, instance))
+
+
+def bench_deck(block, bench, source="designs/pump2.toml"):
+    """One of the sign-off benches of pump2."""
+    from ginkgo_pump import source as photodiode
+
+    state = designs.ideal_state(block)
+    template = environment().get_template(f"{bench}.sp.j2")
+    return template.render(source=source, request=block.request, bench=block.bench, state=state,
+                           photodiode=photodiode, startup_periods=STARTUP_PERIODS)
+
+
+def write(block, folder, source="designs/pump2.toml"):
+    """Write every cell netlist into folder/netlist and every bench into folder/benches."""
+    folder = Path(folder)
+    written = []
+    for cell in block.cells:
+        path = folder / "netlist" / f"{cell.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cell_netlist(block, cell.name, source))
+        written.append(path)
+    for bench in BENCHES:
+        path = folder / "benches" / f"{bench}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(bench_deck(block, bench, source))
+        written.append(path)
+    return written

@@ -1,0 +1,280 @@
+"""Photodiode harvester source."""
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+LIT_PHOTOCURRENT = 50e-6
+TRIAL_AREA = 1e7
+SIZING_STEPS = 4
+VOC_LIMIT = 2e-3
+SPICEINIT = [
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+]
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+CAP_REFERENCE = 27.0
+CARD_KEYS = ["is", "jsw", "n", "ns", "tnom", "eg", "xti", "cjo", "cjp", "cta", "ctp"]
+
+
+class SourceError(RuntimeError):
+    """ngspice is missing, failed, or printed output that cannot be read."""
+
+
+def _names(name):
+    return {
+        "diode": f"x{name}",
+        "photo": f"i{name}",
+        "size": f"x{name}_size",
+        "size_source": f"v{name}_size",
+        "size_node": f"{name}_size",
+        "open": f"x{name}_open",
+        "open_photo": f"i{name}_open",
+        "open_node": f"{name}_open",
+        "area": f"{name}_area",
+        "iph": f"{name}_iph",
+        "iph_lit": f"{name}_iph_lit",
+    }
+
+
+def _text(value):
+    return value if isinstance(value, str) else f"{value:g}"
+
+
+def source_lines(anode, cathode="0", photocurrent=LIT_PHOTOCURRENT,
+                 lit_photocurrent=LIT_PHOTOCURRENT, supply="vdd", name="photodiode"):
+    """SPICE lines of the source and of its two sizing replicas; currents in A or as {expressions}."""
+    n = _names(name)
+    diode = f"{DIODE} area={{{n['area']}}} perim={{4*sqrt({n['area']})}} rs_int=0"
+    return [
+        "* photodiode source",
+        "* kit subckt pd2nw_05v5: area in um^2, perim in um of a square, no m or mult",
+        "* rs_int=0 because the card's rs is per m^2 of area: with um^2 it becomes a ~1e16 S",
+        "* series conductance that rounds the diode current out of the branch",
+        "* the control lines set ns = n, else ngspice scales jsw over temperature with ns = 1",
+        f".param {n['area']}={TRIAL_AREA:g} {n['iph']}={_text(photocurrent)} {n['iph_lit']}={_text(lit_photocurrent)}",
+        f"{n['photo']} {cathode} {anode} dc {{{n['iph']}}}",
+        f"{n['diode']} {anode} {cathode} {diode}",
+        "* sizing replicas",
+        f"{n['size_source']} {n['size_node']} 0 dc {{{supply}}}",
+        f"{n['size']} {n['size_node']} 0 {diode}",
+        f"{n['open_photo']} 0 {n['open_node']} dc {{{n['iph_lit']}}}",
+        f"{n['open']} {n['open_node']} 0 {diode}",
+    ]
+
+
+def _emission_lines(name, indent=""):
+    lines = []
+    for key in ("diode", "size", "open"):
+        instance = _names(name)[key]
+        lines += [
+            f"{indent}let source_emission = @{instance}:pdiode[n]",
+            f"{indent}altermod @{instance}:pdiode[ns] = $&source_emission",
+        ]
+    return lines
+
+
+def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, name="photodiode"):
+    """.control lines that size the area, print voc_v and flag a miss; run the bench after them without a reset."""
+    n = _names(name)
+    return [
+        "* size photodiode area",
+        "* repeat the scaling, because the perimeter current grows only as the root of the area",
+        "* keep the sizing vectors in const, because each op makes a new plot",
+        "setplot const",
+        f"let source_area_um2 = {trial_area:g}",
+        f"let source_lit = @{n['open_photo']}[dc]",
+        "let source_step = 0",
+        f"while source_step < {steps}",
+        f"  alterparam {n['area']} = $&source_area_um2",
+        "  reset",
+        *_emission_lines(name, "  "),
+        "  op",
+        f"  let source_area_um2 = source_area_um2 * source_lit / (-i({n['size_source']}))",
+        "  let source_step = source_step + 1",
+        "end",
+        f"alterparam {n['area']} = $&source_area_um2",
+        "reset",
+        *_emission_lines(name),
+        "op",
+        "* check open-circuit voltage",
+        f"let voc_v = v({n['open_node']})",
+        f"let vdd_v = v({n['size_node']})",
+        "print source_area_um2",
+        "print voc_v",
+        "print vdd_v",
+        f"if abs(voc_v - vdd_v) > {limit:g}",
+        f"  echo Error: photodiode voc_v = $&voc_v V is more than {limit * 1e3:g} mV from vdd = $&vdd_v V",
+        "end",
+    ]
+
+
+def reset_lines(name="photodiode"):
+    """A reset for benches after the sizing lines; a bare reset drops the ns = n fix."""
+    return ["reset", *_emission_lines(name)]
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+def shockley(card, celsius, area, perimeter, volts):
+    """Diode current in A: one emission coefficient for the bottom and the sidewall, card's eg, xti and tnom."""
+    vt = thermal_voltage(celsius)
+    ratio = (celsius + KELVIN) / (card["tnom"] + KELVIN)
+    emission = card["n"]
+    scale = math.exp((ratio - 1) * card["eg"] / (emission * vt) + card["xti"] / emission * math.log(ratio))
+    saturation = (card["is"] * area + card["jsw"] * perimeter) * scale
+    return [saturation * math.expm1(v / (emission * vt)) for v in volts]
+
+
+def zero_bias_capacitance(card, celsius, area, perimeter):
+    """Junction capacitance at 0 V in F, tlevc=1 temperature law."""
+    rise = celsius - CAP_REFERENCE
+    return card["cjo"] * area * (1 + card["cta"] * rise) + card["cjp"] * perimeter * (1 + card["ctp"] * rise)
+
+
+@dataclass
+class SourceRun:
+    area: float
+    voc_v: float
+    vdd_v: float
+    anode_v: float
+    card: dict
+    errors: list
+    points: list = field(default_factory=list)
+    tran_min: float = None
+    tran_end: float = None
+    log: str = ""
+
+    @property
+    def perimeter(self):
+        return 4 * math.sqrt(self.area)
+
+
+def default_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SourceError("PDK_ROOT is not set, so the sky130A library cannot be found")
+    return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def source_deck(corner, celsius, vdd, photocurrent, area, volts, load, library, reset=False):
+    """Test deck: the source alone, sized, probed through its sizing replica, then loaded."""
+    n = _names("photodiode")
+    steps = 0 if area else SIZING_STEPS
+    lines = [
+        "* photodiode source check",
+        f".lib {library} {corner}",
+        f".param vdd={vdd:g}",
+        f".temp {celsius:g}",
+        *source_lines("source", photocurrent=LIT_PHOTOCURRENT if reset else photocurrent),
+        f"iload source 0 dc 0 pulse(0 {load:g} 5u 1u 1u 1 2)",
+        ".control",
+        *control_lines(steps=steps, trial_area=area or TRIAL_AREA),
+    ]
+    if reset:
+        lines += [f"alterparam {n['iph']} = {photocurrent:g}", *reset_lines(), "op"]
+    lines += ["let source_v = v(source)", "print source_v"]
+    for key in CARD_KEYS:
+        lines += [f"let card_{key} = @{n['size']}:pdiode[{key}]", f"print card_{key}"]
+    for index, v in enumerate(volts):
+        lines += [
+            f"alter {n['size_source']} dc = {v:g}",
+            "op",
+            f"let probe_{index}_i = -i({n['size_source']})",
+            f"let probe_{index}_cd = @d.{n['size']}.d{DIODE}[cd]",
+            f"print probe_{index}_i probe_{index}_cd",
+        ]
+    if load:
+        lines += [
+            "tran 0.1u 40u",
+            "meas tran tran_min min v(source)",
+            "meas tran tran_end find v(source) at=39u",
+            "print tran_min tran_end",
+        ]
+    return lines + [".endc", ".end", ""]
+
+
+def _value(log, key):
+    match = re.search(rf"^(?:\w+\.)?{key}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SourceError(f"ngspice output has no {key} value")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SourceError(f"ngspice printed {key} = {match.group(1)!r}, not a number") from None
+
+
+def parse(log, volts=(), celsius=27.0, load=0.0):
+    """Read a check run's log into a SourceRun."""
+    run = SourceRun(
+        area=_value(log, "source_area_um2"),
+        voc_v=_value(log, "voc_v"),
+        vdd_v=_value(log, "vdd_v"),
+        anode_v=_value(log, "source_v"),
+        card={key: _value(log, f"card_{key}") for key in CARD_KEYS},
+        errors=[line for line in log.splitlines() if line.startswith("Error")],
+        log=log,
+    )
+    laws = shockley(run.card, celsius, run.area, run.perimeter, volts)
+    for index, (v, law) in enumerate(zip(volts, laws)):
+        run.points.append((v, _value(log, f"probe_{index}_i"), law, _value(log, f"probe_{index}_cd")))
+    if load:
+        run.tran_min = _value(log, "tran_min")
+        run.tran_end = _value(log, "tran_end")
+    return run
+
+
+def run_ngspice(deck_lines, folder, ngspice="ngspice", timeout=120):
+    """Run one deck in folder with the sign-off .spiceinit and return its log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "deck.sp").write_text("\n".join(deck_lines))
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SourceError(f"ngspice executable {ngspice!r} not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SourceError(f"ngspice did not finish within {timeout} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "log.txt").write_text(log)
+    if result.returncode != 0:
+        raise SourceError(f"ngspice exited with {result.returncode}: {log[-500:]}")
+    return log
+
+
+def run_source(corner="tt", celsius=27.0, vdd=0.45, photocurrent=LIT_PHOTOCURRENT, area=None,
+               volts=(), load=0.0, reset=False, ngspice="ngspice", library=None, folder=None):
+    """Size the source (or take area in um^2 as given), then probe and load it.
+
+    With reset, the source is sized lit and switched to photocurrent by alterparam and a reset,
+    as a bench does for its dark case."""
+    deck = source_deck(corner, celsius, vdd, photocurrent, area, volts, load,
+                       library or default_library(), reset)
+    if folder is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        log = run_ngspice(deck, folder, ngspice)
+    else:
+        with tempfile.TemporaryDirectory(prefix="source_") as temporary:
+            log = run_ngspice(deck, temporary, ngspice)
+    return parse(log, volts, celsius, load)
+
+
+def check_law(corner="tt", celsius=27.0, area=None, volts=(0.1, 0.3, 0.45), **options):
+    """Measured and Shockley currents (volts, measured A, law A) of the unlit diode at the lit area."""
+    run = run_source(corner, celsius, photocurrent=0.0, area=area, volts=volts, **options)
+    if run.errors:
+        raise SourceError("; ".join(run.errors))
+    return [(v, measured, law) for v, measured, law, _ in run.points]

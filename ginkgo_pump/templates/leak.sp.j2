@@ -1,0 +1,37 @@
+{% import 'common.j2' as common %}
+{{ common.header('leak', 'reverse current into VOUT with the clock stopped', source) }}
+{{ common.defaults(request) }}
+{{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
+* clock stopped at a level, VOUT held at 3 x Vin
+.param clocklevel=0
+Vclk clk 0 {clocklevel*vdd}
+Vsvin src vin 0
+xdut vin clk vout 0 pump2
+Vhold vout 0 {3*vdd}
+.csparam iph_lit = {iph}
+
+.control
+set num_threads=1
+{{ photodiode.control_lines() | join('\n') }}
+* CLK low and high, source lit and dark (the lit area kept)
+set lit = "$&iph_lit"
+set worst = -1e30
+foreach light 1 0
+  let photocurrent = $lit * $light
+  set photocurrent = "$&photocurrent"
+  alterparam photodiode_iph = $photocurrent
+  foreach level 0 1
+    alterparam clocklevel = $level
+{{ photodiode.reset_lines() | join('\n') }}
+    op
+    let into = -i(vhold) * 1e9
+    echo leak with photocurrent $photocurrent A and CLK at $level x Vin: $&into nA
+    if into > $worst
+      set worst = "$&into"
+    end
+  end
+end
+let reverse_na = $worst
+print reverse_na
+.endc
+.end

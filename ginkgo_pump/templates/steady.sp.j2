@@ -1,0 +1,34 @@
+{% import 'common.j2' as common %}
+{{ common.header('steady', 'steady-state VOUT, efficiency, ripple and drift', source) }}
+{{ common.defaults(request) }}
+{{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
+{{ common.drive() }}
+{{ common.initial(state, bench.start_fraction, 40) }}
+.control
+set num_threads=1
+{{ photodiode.control_lines() | join('\n') }}
+{{ common.settle(bench.start_fraction, 40, photodiode.reset_lines() | join('\n')) }}
+if $settled = 0
+  echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
+else
+  * figures over the settled window
+  let pvin = v(vin) * i(vsvin)
+  let pclk = -v(clk) * i(vclk)
+  let pout = v(vout) * i(vsout)
+  meas tran vmin min v(vout) from=$&ta to=$&tk
+  meas tran vpp pp v(vout) from=$&ta to=$&tk
+  meas tran inpower avg pvin from=$&ta to=$&tk
+  meas tran clockpower avg pclk from=$&ta to=$&tk
+  meas tran outpower avg pout from=$&ta to=$&tk
+  meas tran lowest min v(vin) from=0 to=$&tk
+  let vout_v = vmin
+  let ripple_mv = vpp * 1e3
+  let efficiency_pct = 100 * outpower / (inpower + clockpower)
+  let drift_mv_per_us = drift
+  let vin_min_v = lowest
+  let settled_us = tk * 1e6
+  let starts = $attempt
+  print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* Stand-in for pump2, for tests of the benches' own measurements
+* VOUT is a Thevenin source of standin_gain x VIN behind standin_r. VIN
+* supplies standin_ratio times the output current, as an ideal pump would,
+* plus standin_draw.
+* standin_push is an extra current into VOUT. The reverse current into VOUT is
+* standin_leak + standin_clock x V(CLK) / 0.45 + standin_light x V(VIN) / 0.45.
+.param standin_gain=3 standin_ratio=3 standin_draw=0 standin_r=228k standin_push=0 standin_leak=0 standin_clock=0 standin_light=0
+.subckt standin_stage IN OUT CKA CKB
+R1 N1 IN 1meg
+R2 N2 IN 1meg
+.ends standin_stage
+.subckt pump2 VIN CLK VOUT VSS
+Bth th VSS V = {standin_gain} * V(VIN)
+Rth th mid {standin_r}
+Vmeas mid VOUT 0
+Bin VIN VSS I = {standin_ratio} * I(Vmeas) + {standin_draw}
+Ipush VSS VOUT {standin_push}
+Bleak VOUT VSS I = {standin_leak} + {standin_clock} * V(CLK) / 0.45 + {standin_light} * V(VIN) / 0.45
+XS1 VIN V1 PHA PHB standin_stage
+XS2 V1 VOUT PHB PHA standin_stage
+Rv1 V1 VSS 10meg
+Rpha PHA VSS 10meg
+Rphb PHB VSS 10meg
+.ends pump2

@@ -1,0 +1,3 @@
+[request
+kit = "sky130"
+stages = 2

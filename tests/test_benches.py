@@ -1,0 +1,117 @@
+"""Bench measurements on a stand-in block"""
+
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from ginkgo_pump import design, netlist, source
+
+STANDIN = ROOT / "tests" / "cases" / "benches" / "standin.spice"
+CLOAD = 100e-12
+ILOAD = 2e-6
+RESISTANCE = 228e3
+
+
+def run_bench(tmp_path, bench, fraction=None, **standin):
+    """Run one bench on the stand-in; return its printed values and its error lines."""
+    block = design.load(ROOT / "designs" / "pump2.toml")
+    if fraction is not None:
+        block = dataclasses.replace(block, bench={"start_fraction": fraction})
+    deck = netlist.bench_deck(block, bench).replace("../build/netlist/pump2.spice", str(STANDIN))
+    settings = " ".join(f"standin_{key}={value:g}" for key, value in standin.items())
+    deck = deck.replace(".control", f".param {settings}\n.control", 1) if settings else deck
+    (tmp_path / "bench.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("\n".join(source.SPICEINIT) + "\n")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    print(f"running {bench} with {settings or 'default stand-in'}")
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    text = done.stdout + done.stderr
+    values = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    errors = re.findall(r"(?m)^Error: .*", text)
+    return values, errors
+
+
+def test_settles_from_below_after_a_start_above(tmp_path):
+    """Review case: settled 0.894 V, started at 0.909 V; the figure must not read above the settled value."""
+    settled = 3 * 0.45 - ILOAD * RESISTANCE
+    values, errors = run_bench(tmp_path, "steady", fraction=0.909 / 1.35)
+    assert not errors, errors
+    assert values["starts"] >= 2, "the bench did not restart lower after VOUT fell"
+    assert values["vout_v"] <= settled + 0.5e-3
+    assert values["drift_mv_per_us"] >= 0
+    assert abs(values["drift_mv_per_us"]) < 0.5
+
+
+def test_figures_against_hand_calculation(tmp_path):
+    """An ideal x3 pump behind 228 kOhm: VOUT, efficiency and drift by hand."""
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6)
+    assert not errors, errors
+    vin = values["vin_min_v"]
+    settled = 3 * vin - ILOAD * RESISTANCE
+    rate = values["drift_mv_per_us"] * 1e-3 / 1e-6
+    # the window's mean lies below the settled value by drift x tau
+    assert values["vout_v"] == pytest.approx(settled - rate * RESISTANCE * CLOAD, abs=3e-3)
+    # POUT / PIN of an ideal pump is VOUT / (3 VIN)
+    assert values["efficiency_pct"] == pytest.approx(100 * values["vout_v"] / (3 * vin), abs=0.5)
+    # an exponential rise over a window w has a peak-to-peak of the mean-to-mean step x (w/tau) / (e^(w/tau) - 1)
+    tau, window = RESISTANCE * CLOAD * 1e6, 4.0
+    step = values["drift_mv_per_us"] * window
+    assert values["ripple_mv"] == pytest.approx(step * (window / tau) / math.expm1(window / tau), abs=0.05)
+
+
+@pytest.mark.parametrize("drift, settles", [(0.45, True), (0.55, False)])
+def test_drift_limit_either_side(tmp_path, drift, settles):
+    """A constant drift just inside and just past 0.5 mV/us."""
+    push = ILOAD + CLOAD * drift * 1e-3 / 1e-6
+    values, errors = run_bench(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=push)
+    if settles:
+        assert not errors, errors
+        assert values["drift_mv_per_us"] == pytest.approx(drift, rel=0.05)
+    else:
+        assert any("no settled window" in line for line in errors)
+        assert "vout_v" not in values and "efficiency_pct" not in values
+
+
+def test_always_falling_gives_no_figure(tmp_path):
+    push = ILOAD - CLOAD * 1.0 * 1e-3 / 1e-6
+    values, errors = run_bench(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=push)
+    assert any("no settled window in 3 starts" in line for line in errors)
+    assert "vout_v" not in values
+
+
+def test_startup_against_hand_calculation(tmp_path):
+    """From 0 V an RC of 228 kOhm and 100 pF reaches 90 % of its settled value after about tau ln(10)."""
+    values, errors = run_bench(tmp_path, "startup", ratio=0)
+    assert not errors, errors
+    final = 3 * 0.45 - ILOAD * RESISTANCE
+    target = 0.9 * values["vout_settled_v"]
+    expected = RESISTANCE * CLOAD * math.log(final / (final - target)) * 1e6
+    assert values["t90_us"] == pytest.approx(expected, rel=0.03)
+    assert 0.85 * RESISTANCE * CLOAD * math.log(10) * 1e6 < values["t90_us"] <= RESISTANCE * CLOAD * math.log(10) * 1e6 * 1.01
+
+
+def test_startup_short_of_target_gives_no_figure(tmp_path):
+    """A block that settles but then cannot start from 0 V within the limit."""
+    values, errors = run_bench(tmp_path, "startup", r=2e6, ratio=0)
+    assert any("short of the" in line for line in errors) or any("no settled window" in line for line in errors)
+    assert "t90_us" not in values
+
+
+@pytest.mark.parametrize("standin, worst", [
+    ({"leak": 10e-9, "clock": 20e-9}, 30.0),
+    ({"leak": 30e-9, "clock": -20e-9}, 30.0),
+    ({"leak": 5e-9, "light": 20e-9}, 25.0),
+    ({"leak": 25e-9, "light": -20e-9}, 25.0),
+])
+def test_leak_picks_the_worst_in_either_order(tmp_path, standin, worst):
+    values, errors = run_bench(tmp_path, "leak", gain=0, ratio=0, r=1e12, **standin)
+    assert not errors, errors
+    assert values["reverse_na"] == pytest.approx(worst, abs=0.5)

@@ -1,0 +1,96 @@
+"""Netlist generator"""
+
+import re
+
+import pytest
+
+from conftest import ROOT
+from ginkgo_pump import design, netlist
+
+ALLOWED = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1"}
+
+
+@pytest.fixture(scope="module")
+def block():
+    return design.load(ROOT / "designs" / "pump2.toml")
+
+
+def lines(text):
+    """Netlist lines with continuations joined."""
+    return text.replace("\n+", " ").split("\n")
+
+
+def devices(text):
+    return [line.split() for line in lines(text) if line.startswith("XM") or line.startswith("XC")]
+
+
+def value(words, key):
+    for word in words:
+        if word.lower().startswith(key.lower() + "="):
+            return float(word.split("=", 1)[1])
+    raise AssertionError(f"{key} missing from {' '.join(words)}")
+
+
+def test_only_allowed_devices(block):
+    text = netlist.cell_netlist(block, "pump2")
+    models = {words[5] if words[0].startswith("XM") else words[3] for words in devices(text)}
+    assert models <= ALLOWED
+    assert not re.search(r"(?im)^[rclvieg]\w*\s", text), "an ideal element in the block"
+
+
+def test_length_and_width_bounds(block):
+    for words in devices(netlist.cell_netlist(block, "pump2")):
+        if words[0].startswith("XM"):
+            assert value(words, "L") >= 0.35
+            assert value(words, "W") >= 0.42
+
+
+def test_pin_order(block):
+    text = netlist.cell_netlist(block, "pump2")
+    assert ".subckt stage IN OUT CKA CKB" in text
+    assert ".subckt pump2 VIN CLK VOUT VSS" in text
+    assert text.index(".subckt stage") < text.index(".subckt pump2")
+
+
+def test_stage_nets(block):
+    found = {words[0]: words for words in devices(netlist.cell_netlist(block, "stage"))}
+    assert found["XC1"][1:3] == ["N1", "CKA"]
+    assert found["XC2"][1:3] == ["N2", "CKB"]
+    assert found["XMN1"][1:5] == ["N1", "N2", "IN", "N2"]
+    assert found["XMN2"][1:5] == ["N2", "N1", "IN", "N1"]
+    assert found["XMP1"][1:5] == ["N1", "N2", "OUT", "OUT"]
+    assert found["XMP2"][1:5] == ["N2", "N1", "OUT", "OUT"]
+
+
+def test_stages_chain_and_alternate_phases(block):
+    text = netlist.cell_netlist(block, "pump2")
+    assert "XS1 VIN V1 PHA PHB stage" in text
+    assert "XS2 V1 VOUT PHB PHA stage" in text
+
+
+def test_multiplier_carries_fingers(block):
+    stage = {device.name: device for device in block.cell("stage").devices}
+    found = {words[0]: words for words in devices(netlist.cell_netlist(block, "stage"))}
+    assert value(found["XMN1"], "m") == stage["MN1"].count
+    assert value(found["XC1"], "m") == stage["C1"].count
+
+
+def test_instance_with_wrong_ports_fails(block):
+    broken = design.Instance("XS9", "stage", (("IN", "VIN"), ("OUT", "V1")))
+    with pytest.raises(design.DesignError, match="XS9 connects"):
+        netlist.connections(block, broken)
+
+
+def test_benches_probe_only_described_nets(block):
+    """Every inner net a bench names must be a probe of pump2, so the layout labels it."""
+    probes = {probe.lower() for probe in block.cell("pump2").probes}
+    for bench in netlist.BENCHES:
+        deck = netlist.bench_deck(block, bench)
+        named = set(re.findall(r"v\(xdut\.([\w.]+)\)", deck, re.I))
+        assert {net.lower() for net in named} <= probes, bench
+
+
+def test_committed_benches_are_current(block):
+    for bench in netlist.BENCHES:
+        committed = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert committed == netlist.bench_deck(block, bench), f"benches/{bench}.sp is stale: run make benches"

@@ -1,0 +1,61 @@
+# ginkgo-pump
+
+ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node.
+
+This is the first cut. You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches and the sign-off configuration. The equation model, the solver, the area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+You need the tools of the `chip` machine on your PATH: ngspice 45, Magic, Netgen, KLayout, the SKY130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Then run these two commands from a clone:
+
+```
+python3 -m pip install -e ".[test]"
+make pump2 && make test
+```
+
+`make pump2` writes the netlists and benches, draws the layout of the stage and runs the steady bench on the `pump2` schematic at the typical corner. `make test` runs the unit tests.
+
+## The block
+
+| pin | direction | description |
+|---|---|---|
+| VIN | power input | harvester node (photodiode anode), also the supply of the clock buffers |
+| CLK | input | clock, 0 V to VIN, 5 MHz, 50 % duty |
+| VOUT | power output | pumped rail |
+| VSS | ground | substrate, photodiode cathode and load return |
+
+Each stage holds two MIM flying capacitors driven in antiphase, a cross-coupled `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The NMOS switches sit in isolated p-wells over deep n-well, tied to the stage output, and their bodies are tied to their gates. The CLK pin drives one small inverter, and two inverter chains powered from VIN drive the bottom plates. The buffer transistors also have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period.
+
+`designs/pump2.toml` holds the request and the sizing. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make pump2` | netlist, layout of the stage and a schematic-level steady run of `pump2` |
+| `make netlist` | writes `build/netlist/*.spice` and `build/benches/*.sp` |
+| `make benches` | copies the freshly written benches over the committed ones in `benches/` |
+| `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
+| `make test` | the unit tests |
+| `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
+| `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks. They are written by `ginkgo_pump.netlist` from templates in `ginkgo_pump/templates/` and committed. You can run one by hand from `benches/` after `make netlist` (`ngspice -b steady.sp` runs the typical corner at 27 °C).
+
+| bench | figures |
+|---|---|
+| steady | `vout_v`, `efficiency_pct`, `ripple_mv`, `drift_mv_per_us` over a settled window of 20 clock periods |
+| startup | `t90_us`, from clock start with every node but VIN at 0 V to 90 % of the settled VOUT of the same corner |
+| leak | `reverse_na`, the largest current into VOUT held at 3 x VIN with the clock stopped, over CLK low and high and the source lit and dark |
+
+Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN. The steady bench starts below the ideal state and extends its run window by window until the mean VOUT has risen to a window and moves less than 0.5 mV/us. A run that never settles prints an error and no figure.
+
+## Sign-off
+
+The project needs the `signoff` command. `signoff/pump2.toml` configures it for `pump2` and its `stage` cell and includes the locked specification `signoff/pump2.limits.toml`. `make signoff` runs DRC (KLayout and Magic), LVS by Netgen, extraction, the benches at every corner, the Monte Carlo and the planted faults. Only the last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of every row and part of the specification not met or not built yet.
+
+## Packages
+
+The design names Jinja2 for the netlist templates, and that is the package used (pinned in `pyproject.toml`). No package named by the design is missing from the registry.
