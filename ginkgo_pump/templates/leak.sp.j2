@@ -16,6 +16,7 @@ set num_threads=1
 * CLK low and high, source lit and dark (the lit area kept)
 set lit = "$&iph_lit"
 set worst = -1e30
+set lowest = 1e30
 foreach light 1 0
   let photocurrent = $lit * $light
   set photocurrent = "$&photocurrent"
@@ -29,9 +30,14 @@ foreach light 1 0
     if into > $worst
       set worst = "$&into"
     end
+    let vin_now = v(vin)
+    if vin_now < $lowest
+      set lowest = "$&vin_now"
+    end
   end
 end
 let reverse_na = $worst
-print reverse_na
+let vin_min_v = $lowest
+print reverse_na vin_min_v
 .endc
 .end
