@@ -26,7 +26,7 @@ def main(argv=None):
         elif arguments.command == "layout":
             from ginkgo_pump import layout
 
-            for path in layout.build(block, arguments.build):
+            for path in layout.build(block, arguments.build, source=str(arguments.design)):
                 print(f"wrote {path}")
         else:
             for cell in block.cells:

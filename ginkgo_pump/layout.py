@@ -1,13 +1,11 @@
 """Stage layout"""
 
-import argparse
 import dataclasses
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import jinja2
@@ -493,22 +491,3 @@ def build(block, folder="build", name="stage", source="designs/pump2.toml", repo
     x0, y0, x1, y1 = drawing.box
     report(f"layout: {name} is {um(x1 - x0)} um by {um(y1 - y0)} um")
     return [deck, gds, lef]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ginkgo_pump.layout", description="Draw the stage cell with Magic.")
-    parser.add_argument("design", help="design file, such as designs/pump2.toml")
-    parser.add_argument("--folder", default="build", help="build folder (default build)")
-    args = parser.parse_args(argv)
-    try:
-        block = designs.load(args.design)
-        for path in build(block, args.folder, source=args.design):
-            print(f"wrote {path}")
-    except designs.DesignError as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
