@@ -80,20 +80,20 @@ print vdd_v
 if abs(voc_v - vdd_v) > 0.002
   echo Error: photodiode voc_v = $&voc_v V is more than 2 mV from vdd = $&vdd_v V
 end
-* settle window by window: up to 40 windows of 20 clock periods and three
-* starts, each 20 % lower than the last. A window counts only when its mean VOUT
+* settle window by window: up to 40 windows of 20 clock periods and 4
+* starts, each 10 % lower than the last. A window counts only when its mean VOUT
 * has not fallen below the first window's and moved less than 0.5 mV/us since the
 * window before. Shell variables carry the state, because each tran makes a new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
 set from = 0.8
-repeat 3
+repeat 4
   if $settled = 0 & $falling = 1
     let number = $attempt + 1
     set attempt = "$&number"
     if $attempt > 1
-      let lower = $from * 0.8
+      let lower = $from * 0.9
       set from = "$&lower"
       alterparam start = $from
 reset

@@ -18,7 +18,7 @@ The case held for the plan, which allows a start-up bank turned off by a VOUT th
 3. Settling from above
 ----------------------
 
-The case held. A run that started above its settled VOUT could pass the 0.5 mV/us drift limit while still falling and report a VOUT above the settled one. The steady bench now records the mean VOUT of its first window and accepts a later window only if its mean has not fallen below that first mean. When VOUT falls after the start, the bench restarts from a start 20 % lower, up to three starts. It keeps the drift limit. ``tests/test_benches.py`` runs the bench on a stand-in block that settles at 0.895 V from a start of 0.909 V, the case as written, and checks that the figure is not above the settled value.
+The case held. A run that started above its settled VOUT could pass the 0.5 mV/us drift limit while still falling and report a VOUT above the settled one. The steady bench now records the mean VOUT of its first window and accepts a later window only if its mean has not fallen below that first mean. When VOUT falls after the start, the bench restarts from a start 10 % lower, up to four starts. It keeps the drift limit. ``tests/test_benches.py`` runs the bench on a stand-in block that settles at 0.895 V from a start of 0.909 V, the case as written, and checks that the figure is not above the settled value.
 
 4. Optimiser margin floor
 -------------------------

@@ -187,8 +187,11 @@ def _inverter(name, size, source, target, body, pmos_body):
 def _pump(sizing):
     """Two stages and their clock buffers, all powered from VIN."""
     buffer = sizing["buffer"]
+    # Give both phase chains three inverters, so PHA and PHB are skewed by the
+    # delay of X1 alone; a wider skew lets both flying nodes of a stage sit high
+    # together and discharge back through the NMOS switches.
     chain = (("X0", "first", "CLK", "CK0"), ("X1", "second", "CK0", "CKI"),
-             ("A1", "middle", "CKI", "A1"), ("A2", "last", "A1", "PHA"),
+             ("A0", "second", "CK0", "A0"), ("A1", "middle", "A0", "A1"), ("A2", "last", "A1", "PHA"),
              ("B0", "second", "CKI", "B0"), ("B1", "middle", "B0", "B1"), ("B2", "last", "B1", "PHB"))
     bodies = sizing["buffer_nmos_body"], sizing["buffer_pmos_body"]
     devices = tuple(device for name, size, source, target in chain for device in _inverter(name, buffer[size], source, target, *bodies))

@@ -83,7 +83,7 @@ def test_drift_limit_either_side(tmp_path, drift, settles):
 def test_always_falling_gives_no_figure(tmp_path):
     push = ILOAD - CLOAD * 1.0 * 1e-3 / 1e-6
     values, errors = run_bench(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=push)
-    assert any("no settled window in 3 starts" in line for line in errors)
+    assert any("no settled window in 4 starts" in line for line in errors)
     assert "vout_v" not in values
 
 

@@ -36,21 +36,21 @@ Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 .csparam tend = {{ '{' }}{{ windows }}*20/fclk{{ '}' }}
 {% endmacro %}
 
-{% macro settle(fraction, windows, reset) %}
-* settle window by window: up to {{ windows }} windows of 20 clock periods and three
-* starts, each 20 % lower than the last. A window counts only when its mean VOUT
+{% macro settle(fraction, windows, reset, starts=4) %}
+* settle window by window: up to {{ windows }} windows of 20 clock periods and {{ starts }}
+* starts, each 10 % lower than the last. A window counts only when its mean VOUT
 * has not fallen below the first window's and moved less than 0.5 mV/us since the
 * window before. Shell variables carry the state, because each tran makes a new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
 set from = {{ '%.4g' % fraction }}
-repeat 3
+repeat {{ starts }}
   if $settled = 0 & $falling = 1
     let number = $attempt + 1
     set attempt = "$&number"
     if $attempt > 1
-      let lower = $from * 0.8
+      let lower = $from * 0.9
       set from = "$&lower"
       alterparam start = $from
 {{ reset }}
