@@ -155,6 +155,27 @@ else
   let settled_us = tk * 1e6
   let starts = $attempt
   print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+  * maximum power of the lit source, from operating points of its sizing replica
+  * every 2 mV; a dc sweep of the replica gives currents of amperes here
+  set outpower = "$&outpower"
+  set sourcemax = 0
+  set bestvolts = 0
+  delete all
+  foreach volts 0.300 0.302 0.304 0.306 0.308 0.310 0.312 0.314 0.316 0.318 0.320 0.322 0.324 0.326 0.328 0.330 0.332 0.334 0.336 0.338 0.340 0.342 0.344 0.346 0.348 0.350 0.352 0.354 0.356 0.358 0.360 0.362 0.364 0.366 0.368 0.370 0.372 0.374 0.376 0.378 0.380 0.382 0.384 0.386 0.388 0.390 0.392 0.394 0.396 0.398 0.400 0.402 0.404 0.406 0.408 0.410 0.412 0.414 0.416 0.418 0.420 0.422 0.424 0.426 0.428 0.430 0.432 0.434 0.436 0.438 0.440
+    alter vphotodiode_size dc = $volts
+    op
+    let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
+    if psource > $sourcemax
+      set sourcemax = "$&psource"
+      set bestvolts = $volts
+    end
+  end
+  if $bestvolts < 0.302 | $bestvolts > 0.438
+    echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
+  end
+  let source_mpp_uw = $sourcemax * 1e6
+  let mpp_efficiency_pct = 100 * $outpower / $sourcemax
+  print source_emission source_mpp_uw mpp_efficiency_pct
 end
 .endc
 .end

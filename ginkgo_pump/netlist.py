@@ -9,6 +9,7 @@ from ginkgo_pump import design as designs
 TEMPLATES = Path(__file__).parent / "templates"
 BENCHES = ("steady", "startup", "leak")
 STARTUP_PERIODS = 750
+MPP_VOLTS = [f"{millivolts / 1000:.3f}" for millivolts in range(300, 441, 2)]
 
 
 def environment():
@@ -42,14 +43,15 @@ def cell_netlist(block, name, source="designs/pump2.toml"):
                            nets=lambda instance: connections(block, instance))
 
 
-def bench_deck(block, bench, source="designs/pump2.toml"):
-    """One of the sign-off benches of pump2."""
+def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS):
+    """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power."""
     from ginkgo_pump import source as photodiode
 
     state = designs.ideal_state(block)
     template = environment().get_template(f"{bench}.sp.j2")
     return template.render(source=source, request=block.request, bench=block.bench, state=state,
-                           photodiode=photodiode, startup_periods=STARTUP_PERIODS)
+                           photodiode=photodiode, startup_periods=STARTUP_PERIODS,
+                           mpp_volts=mpp_volts)
 
 
 def write(block, folder, source="designs/pump2.toml"):

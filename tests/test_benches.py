@@ -18,12 +18,12 @@ ILOAD = 2e-6
 RESISTANCE = 228e3
 
 
-def run_bench(tmp_path, bench, fraction=None, **standin):
+def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, **standin):
     """Run one bench on the stand-in; return its printed values and its error lines."""
     block = design.load(ROOT / "designs" / "pump2.toml")
     if fraction is not None:
         block = dataclasses.replace(block, bench={"start_fraction": fraction})
-    deck = netlist.bench_deck(block, bench).replace("../build/netlist/pump2.spice", str(STANDIN))
+    deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts).replace("../build/netlist/pump2.spice", str(STANDIN))
     settings = " ".join(f"standin_{key}={value:g}" for key, value in standin.items())
     deck = deck.replace(".control", f".param {settings}\n.control", 1) if settings else deck
     (tmp_path / "bench.sp").write_text(deck)
@@ -34,7 +34,7 @@ def run_bench(tmp_path, bench, fraction=None, **standin):
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
     text = done.stdout + done.stderr
-    values = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    values = {name: float(number) for name, number in re.findall(r"(?m)^(?:\w+\.)?(\w+) = (\S+)$", text)}
     errors = re.findall(r"(?m)^Error: .*", text)
     return values, errors
 
@@ -61,6 +61,15 @@ def test_figures_against_hand_calculation(tmp_path):
     assert values["vout_v"] == pytest.approx(settled - rate * RESISTANCE * CLOAD, abs=3e-3)
     # POUT / PIN of an ideal pump is VOUT / (3 VIN)
     assert values["efficiency_pct"] == pytest.approx(100 * values["vout_v"] / (3 * vin), abs=0.5)
+    # maximum power of I = iph (1 - expm1(V / n VT) / expm1(VOC / n VT)), VT at 27 C
+    slope = values["source_emission"] * 1.380649e-23 * 300.15 / 1.602176634e-19
+    curve = [volts * 50e-6 * (1 - math.expm1(volts / slope) / math.expm1(values["voc_v"] / slope))
+             for volts in (step * 1e-5 for step in range(30000, 45000))]
+    assert values["source_mpp_uw"] == pytest.approx(max(curve) * 1e6, rel=3e-3)
+    # POUT at the VOUT pin carries the load and the charging of the 100 pF
+    mean = values["vout_v"] + values["ripple_mv"] * 1e-3 / 2
+    pout = mean * (ILOAD + CLOAD * rate)
+    assert values["mpp_efficiency_pct"] == pytest.approx(100 * pout / (values["source_mpp_uw"] * 1e-6), rel=0.005)
     # an exponential rise over a window w has a peak-to-peak of the mean-to-mean step x (w/tau) / (e^(w/tau) - 1)
     tau, window = RESISTANCE * CLOAD * 1e6, 4.0
     step = values["drift_mv_per_us"] * window
@@ -78,6 +87,12 @@ def test_drift_limit_either_side(tmp_path, drift, settles):
     else:
         assert any("no settled window" in line for line in errors)
         assert "vout_v" not in values and "efficiency_pct" not in values
+
+
+def test_source_power_at_the_end_of_its_range_fails(tmp_path):
+    """A search range that ends below the maximum power point must not give a figure."""
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, mpp_volts=["0.300", "0.310", "0.320", "0.330"])
+    assert any("end of the searched range" in line for line in errors)
 
 
 def test_always_falling_gives_no_figure(tmp_path):

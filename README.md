@@ -46,11 +46,11 @@ The benches in `benches/` are plain ngspice decks. They are written by `ginkgo_p
 
 | bench | figures |
 |---|---|
-| steady | `vout_v`, `efficiency_pct`, `ripple_mv`, `drift_mv_per_us` over a settled window of 20 clock periods |
+| steady | `vout_v`, `efficiency_pct`, `ripple_mv`, `drift_mv_per_us` over a settled window of 20 clock periods, and `mpp_efficiency_pct` (POUT over the source's maximum power, reported only) |
 | startup | `t90_us`, from clock start with every node but VIN at 0 V to 90 % of the settled VOUT of the same corner |
 | leak | `reverse_na`, the largest current into VOUT held at 3 x VIN with the clock stopped, over CLK low and high and the source lit and dark |
 
-Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN. The steady bench starts below the ideal state and extends its run window by window until the mean VOUT has risen to a window and moves less than 0.5 mV/us. A run that never settles prints an error and no figure.
+Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN. The steady bench starts below the ideal state and extends its run window by window until the mean VOUT moves less than 0.5 mV/us and has not fallen below the mean of its first window. When VOUT falls after the start, the bench restarts 10 % lower, up to four starts. A run that never settles prints an error and no figure.
 
 ## Sign-off
 
