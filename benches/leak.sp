@@ -78,13 +78,13 @@ foreach light 1 0
   alterparam photodiode_iph = $photocurrent
   foreach level 0 1
     alterparam clocklevel = $level
-reset
-let source_emission = @xphotodiode:pdiode[n]
-altermod @xphotodiode:pdiode[ns] = $&source_emission
-let source_emission = @xphotodiode_size:pdiode[n]
-altermod @xphotodiode_size:pdiode[ns] = $&source_emission
-let source_emission = @xphotodiode_open:pdiode[n]
-altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+    reset
+    let source_emission = @xphotodiode:pdiode[n]
+    altermod @xphotodiode:pdiode[ns] = $&source_emission
+    let source_emission = @xphotodiode_size:pdiode[n]
+    altermod @xphotodiode_size:pdiode[ns] = $&source_emission
+    let source_emission = @xphotodiode_open:pdiode[n]
+    altermod @xphotodiode_open:pdiode[ns] = $&source_emission
     op
     let into = -i(vhold) * 1e9
     echo leak with photocurrent $photocurrent A and CLK at $level x Vin: $&into nA

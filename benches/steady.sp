@@ -96,13 +96,13 @@ repeat 4
       let lower = $from * 0.9
       set from = "$&lower"
       alterparam start = $from
-reset
-let source_emission = @xphotodiode:pdiode[n]
-altermod @xphotodiode:pdiode[ns] = $&source_emission
-let source_emission = @xphotodiode_size:pdiode[n]
-altermod @xphotodiode_size:pdiode[ns] = $&source_emission
-let source_emission = @xphotodiode_open:pdiode[n]
-altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+      reset
+      let source_emission = @xphotodiode:pdiode[n]
+      altermod @xphotodiode:pdiode[ns] = $&source_emission
+      let source_emission = @xphotodiode_size:pdiode[n]
+      altermod @xphotodiode_size:pdiode[ns] = $&source_emission
+      let source_emission = @xphotodiode_open:pdiode[n]
+      altermod @xphotodiode_open:pdiode[ns] = $&source_emission
     end
     delete all
     stop when time > $&window

@@ -53,7 +53,7 @@ repeat {{ starts }}
       let lower = $from * 0.9
       set from = "$&lower"
       alterparam start = $from
-{{ reset }}
+{{ reset | indent(6, first=true) }}
     end
     delete all
     stop when time > $&window

@@ -23,7 +23,7 @@ foreach light 1 0
   alterparam photodiode_iph = $photocurrent
   foreach level 0 1
     alterparam clocklevel = $level
-{{ photodiode.reset_lines() | join('\n') }}
+{{ photodiode.reset_lines() | join('\n') | indent(4, first=true) }}
     op
     let into = -i(vhold) * 1e9
     echo leak with photocurrent $photocurrent A and CLK at $level x Vin: $&into nA

@@ -19,7 +19,7 @@ else
   set settledmean = "$&settledmean"
   * start-up: VIN at its open-circuit voltage, every other node at 0 V
   alterparam start = 0
-{{ photodiode.reset_lines() | join('\n') }}
+{{ photodiode.reset_lines() | join('\n') | indent(2, first=true) }}
   delete all
   stop when v(vout) > $target
   tran 2n $&tlimit uic
