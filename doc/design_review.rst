@@ -6,7 +6,9 @@ These cases were raised by reading the plan and the specification. Each entry sa
 1. Deep n-well junctions
 ------------------------
 
-The case held. The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carried the well junctions. The description now ties the deep n-well of every switch to its stage output, and that of every buffer NMOS to VIN. With the switch bodies tied to the gates, a stage-1 p-well swings between VIN and 2 x VIN and its deep n-well sits at the stage-1 output, so no junction conducts in steady state. During start-up the stage output starts at 0 V while the flying nodes are already pumped, so the p-well to deep n-well junction is forward biased and the vertical PNP sends part of the pumped charge to VSS. Magic does not extract these junctions, and the kit's FET models end at the body terminal, so no bench sees the loss yet.
+The case held for the plan, which named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. The description now ties the deep n-well of every switch to its stage output, and that of every buffer NMOS to VIN. With the switch bodies tied to the gates, each p-well follows a flying node of its stage, so the p-well to deep n-well junction sees the same voltage as the drain junction of the PMOS switch on that node, which the FET model does carry.
+
+The deck ``docs/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, every node at 0 V at the start) measures that voltage on the schematic. In stage 2 it peaks at 0.44 V in the first 0.15 us and stays below 0.3 V after 0.145 us; in stage 1 it peaks at 0.21 V. Between 50 us and 60 us it is 47 mV in stage 2 and 28 mV in stage 1. With the kit's p-well to deep n-well diode (js of 1.47e-17 A/um2, n of 1.08) a p-well of about 200 um2 carries about 20 nA at 0.44 V, so this sizing loses little there, but the vertical PNP has no model in the kit and no bench sees it.
 
 Rule for the layout and benches: the simulated netlist must carry the p-well to deep n-well and deep n-well to substrate junctions of every isolated device. Until it does, the row ``review:well-junctions`` stays in the pending list.
 
