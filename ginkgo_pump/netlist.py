@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from ginkgo_pump import design as designs
+from ginkgo_pump import source as photodiode
 
 TEMPLATES = Path(__file__).parent / "templates"
 BENCHES = ("steady", "startup", "leak")
@@ -45,8 +46,6 @@ def cell_netlist(block, name, source="designs/pump2.toml"):
 
 def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS):
     """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power."""
-    from ginkgo_pump import source as photodiode
-
     state = designs.ideal_state(block)
     template = environment().get_template(f"{bench}.sp.j2")
     return template.render(source=source, request=block.request, bench=block.bench, state=state,
