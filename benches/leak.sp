@@ -26,7 +26,6 @@ Vclk clk 0 {clocklevel*vdd}
 Vsvin src vin 0
 xdut vin clk vout 0 pump2
 Vhold vout 0 {3*vdd}
-.csparam iph_lit = {iph}
 
 .control
 set num_threads=1
@@ -69,7 +68,7 @@ if abs(voc_v - vdd_v) > 0.002
   echo Error: photodiode voc_v = $&voc_v V is more than 2 mV from vdd = $&vdd_v V
 end
 * CLK low and high, source lit and dark (the lit area kept)
-set lit = "$&iph_lit"
+set lit = "$&source_lit"
 set worst = -1e30
 set lowest = 1e30
 foreach light 1 0
