@@ -33,9 +33,9 @@ Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 
 * starting state, a fraction of the ideal node voltages (start = 0 for start-up)
-.param start=0.8
+.param start=0.7
 .ic v(src)={vdd} v(vin)={vdd} v(vout)={start*1.35} v(load)={start*1.35}
-+ v(xdut.v1)={start*0.9} v(xdut.xs1.n1)={start*0.45} v(xdut.xs1.n2)={start*0.9} v(xdut.xs2.n1)={start*1.35} v(xdut.xs2.n2)={start*0.9} 
++ v(xdut.v1)={start*0.9} v(xdut.xs1.n1)={start*0.45} v(xdut.xs1.n2)={start*0.9} v(xdut.xs2.n1)={start*1.35} v(xdut.xs2.n2)={start*0.9} v(xdut.vb)={start*0.9} 
 .csparam window = {20/fclk}
 .csparam wmax = 40
 .csparam tend = {40*20/fclk}
@@ -89,7 +89,7 @@ end
 set settled = 0
 set falling = 1
 set attempt = 0
-set from = 0.8
+set from = 0.7
 repeat 4
   if $settled = 0 & $falling = 1
     let number = $attempt + 1

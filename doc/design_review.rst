@@ -1,33 +1,116 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-These cases were raised by reading the plan and the specification. Each entry says whether the case held for the plan, what was run, and where it now stands. A case that waits for a part not built yet is also a row in ``signoff/pending``, and its rule is written here so that the part is built to it.
+The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in two reviews. Findings R1 to R15 come from the design review of the plan, where the full failing case and the change made to the plan are given for each. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
 
-1. Deep n-well junctions
-------------------------
+Severity is high when a binding row or the sign-off would be wrong or would fail, medium when a figure could be misread or a later part could be built wrongly, and low when the case is bookkeeping. A case that is not covered yet is held by the named row of ``signoff/pending``. Where a case waits for a part not built yet, its rule is given in the fix column, and you should build that part to it.
 
-The case held for the plan, which named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. The description now ties the deep n-well of every switch to its stage output, and that of every buffer NMOS to VIN. With the switch bodies tied to the gates, each p-well follows a flying node of its stage, so the p-well to deep n-well junction sees the same voltage as the drain junction of the PMOS switch on that node, which the FET model does carry.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
 
-The deck ``docs/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, every node at 0 V at the start) measures that voltage on the schematic. In stage 2 it peaks at 0.44 V in the first 0.15 us and stays below 0.3 V after 0.145 us; in stage 1 it peaks at 0.21 V. Between 50 us and 60 us it is 47 mV in stage 2 and 28 mV in stage 1. With the kit's p-well to deep n-well diode (js of 1.47e-17 A/um2, n of 1.08) a p-well of about 200 um2 carries about 20 nA at 0.44 V, so this sizing loses little there, but the vertical PNP has no model in the kit and no bench sees it.
-
-Rule for the layout and benches: the simulated netlist must carry the p-well to deep n-well and deep n-well to substrate junctions of every isolated device. Until it does, the row ``review:well-junctions`` stays in the pending list.
-
-2. Efficiency after start-up
-----------------------------
-
-The case held for the plan, which allows a start-up bank turned off by a VOUT threshold. No such bank is built in this first cut, and the block holds no state but its node voltages, so the steady bench's preset start reaches the same operating point as a start from 0 V. The rule for the start-up assist, when it is built: its control starts in its start-up state in every bench, only capacitor voltages are preset, and the steady figures (the mismatch runs too) are measured from that state. The row ``review:startup-assist-state`` holds the case.
-
-3. Settling from above
-----------------------
-
-The case held. A run that started above its settled VOUT could pass the 0.5 mV/us drift limit while still falling and report a VOUT above the settled one. The steady bench now records the mean VOUT of its first window and accepts a later window only if its mean has not fallen below that first mean. When VOUT falls after the start, the bench restarts from a start 10 % lower, up to four starts. It keeps the drift limit. ``tests/test_benches.py`` runs the bench on a stand-in block that settles at 0.895 V from a start of 0.909 V, the case as written, and checks that the figure is not above the settled value.
-
-4. Optimiser margin floor
--------------------------
-
-The case held for the plan, which fixed a floor of 10 % on every margin. The optimiser is not built yet. Rule for it: each row's margin starts from the measured model error for that figure and corner, is lowered or raised by the schematic-level ngspice result, and has no fixed floor. The sizing accepted is the smallest whose simulated figures meet every row. The row ``review:optimiser-margin`` holds the case.
-
-5. Weak-inversion switch law
-----------------------------
-
-The case held for the plan. A straight-line conductance law in VGS reaches zero near 0.35 V, inside the input range the tool must cover, and a domain error there would end the search. The model is not built yet. Rule for it: the switch law is continuous through weak inversion (an EKV-type expression), fitted from below 0.3 V to 0.5 V for each body connection. The row ``review:weak-inversion-law`` holds the case.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - Start-up at ss and efficiency at tt cannot both be met with one clock amplitude of gate drive on plain NMOS.
+     - high
+     - The switches sit in isolated p-wells over deep n-well with the body tied to the gate. The buffers' bodies are tied to their gates too, because the plain-body chain did not switch at 0.45 V.
+     - ``tests/test_design.py::test_switch_nmos_sit_in_deep_nwell`` and ``test_body_choice_reaches_description``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic. The printed loss budget is not covered yet (``model:equations``).
+   * - R2
+     - A Ron fitted at small VDS overstates start-up current about six times.
+     - high
+     - None yet. The fits are not built.
+     - Not covered yet (``model:fits``, ``model:accuracy``).
+   * - R3
+     - The steady bench can read a falling VOUT as settled.
+     - high
+     - ``benches/steady.sp`` starts below the ideal state and extends its run window by window, up to 40 windows. A window counts only when its mean VOUT has not fallen below the first window's and moved less than 0.5 mV/us. When VOUT falls, the bench restarts 10 % lower, up to four starts. An unsettled run prints an error and no figure.
+     - ``tests/test_benches.py::test_settles_from_below_after_a_start_above`` on a stand-in block that settles from above, and ``test_drift_limit_either_side`` on constant drifts just either side of 0.5 mV/us. The swapped_gate_phases fault that must prove it on the pump is not covered yet (``build:fault:swapped_gate_phases``).
+   * - R4
+     - ngspice ignores an ``.ic`` on a missing net, and a layout fault reaches only labelled nets.
+     - high
+     - Each inner net that a bench names is a probe of the description, and each port and probe is labelled on metal in the top cell. ``signoff`` voids a run that warns of an IC on a missing node.
+     - ``tests/test_netlist.py::test_benches_probe_only_described_nets`` and ``tests/test_layout.py::test_every_port_and_probe_is_labelled_on_metal``, for ``stage``. The ``pump2`` layout is not covered yet (``build:pump2-layout``).
+   * - R5
+     - The netlist and the layout were two descriptions.
+     - high
+     - ``ginkgo_pump.design`` is the one description that both ``ginkgo_pump.netlist`` and ``ginkgo_pump.layout`` read.
+     - The fault that exercises it is not covered yet (``build:fault:swapped_gate_phases``).
+   * - R6
+     - One MIM contact can go without opening the plate.
+     - high
+     - After the kit's generator runs, the fault ``open_top_plate_via`` erases all top-plate contacts of one flying capacitor.
+     - ``tests/faults/open_top_plate_via.patch``, which must fail ``lvs`` in ``signoff run``.
+   * - R7
+     - At ss the on-block phases are slow and may overlap.
+     - high
+     - None yet. The steady bench has no phase-edge figure.
+     - Not covered yet (``build:phase-edge``).
+   * - R8
+     - There was no defined outcome for a model-domain error, a scipy failure or an infeasible request.
+     - medium
+     - The design reader refuses a request at or above (N + 1) x VIN. The model, the solver and the optimiser are not built.
+     - ``tests/test_design.py::test_limits_just_past_and_at``. The rest is not covered yet (``model:equations``, ``model:solver``, ``model:optimiser``).
+   * - R9
+     - The accuracy check could not tell a miss from a failed run.
+     - medium
+     - None yet. The accuracy report is not built.
+     - Not covered yet (``model:accuracy``).
+   * - R10
+     - A pending row keyed ``pump2:accuracy:ss`` stops ``signoff``.
+     - low
+     - The project's own rows use the prefixes ``build:``, ``model:``, ``views:``, ``later:``, ``review:`` and ``stretch:``.
+     - ``signoff run`` reads the committed pending list in CI.
+   * - R11
+     - The source diode's area spans about 1400 times across temperature, the ratio rule gives zero area in the dark, and the kit's diode fails its operating point.
+     - high
+     - The source is checked at both extreme areas and in the dark with the lit area. Each bench prints ``voc_v`` and fails when it lies more than 2 mV from VIN.
+     - ``tests/test_source.py``, against the Shockley law at -20 °C, 27 °C, 85 °C and in the dark.
+   * - R12
+     - The CI budget assumed schematic-level speed.
+     - medium
+     - The s/us of the extracted stage is given in the closing note of the first layout.
+     - ``.ci/run`` prints the time of each stage. The ``pump2`` layout is not covered yet (``build:pump2-layout``).
+   * - R13
+     - VIN sags during start-up.
+     - medium
+     - Each bench feeds the block from the photodiode source. The model's start-up law is not built.
+     - Each bench prints the lowest VIN. The start-up law is not covered yet (``model:equations``).
+   * - R14
+     - Efficiency left out the energy of the load capacitor.
+     - high
+     - The steady bench measures POUT at the VOUT pin through a 0 V sense source.
+     - ``tests/test_benches.py::test_figures_against_hand_calculation`` compares the efficiency and the efficiency against the source's maximum power with a hand calculation on an ideal x3 stand-in. The second agrees only when the charging of the 100 pF is counted.
+   * - R15
+     - A fixed 5 % margin is below the model error.
+     - high
+     - None yet. The optimiser is not built, and its rule is given in S4.
+     - Not covered yet (``model:optimiser``).
+   * - S1
+     - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
+     - medium
+     - The deep n-well of each switch is tied to its stage output, and that of each buffer NMOS to VIN. A p-well then follows a flying node, so it sees the drain voltage of the PMOS switch on that node, which the FET model carries. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
+     - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic. The p-well bias peaks at 0.44 V in stage 2 in the first 0.15 us and is below 0.3 V after 0.145 us. Stage 1 peaks at 0.21 V. From 50 us to 60 us it is 47 mV in stage 2 and 28 mV in stage 1. With the kit's p-well to deep n-well diode (js 1.47e-17 A/um2, n 1.08) a p-well of about 200 um2 carries about 20 nA at 0.44 V, so this sizing loses little there. The junctions are not covered yet (``review:well-junctions``).
+   * - S2
+     - The plan allows a start-up bank turned off by a VOUT threshold, so a preset start could reach another operating point than a start from 0 V.
+     - medium
+     - None is built. The block holds no state but its node voltages, so the steady bench's preset start reaches the same operating point as a start from 0 V. The rule for the start-up assist is that its control starts in its start-up state in all benches, only capacitor voltages are preset, and the steady and mismatch figures are measured from that state.
+     - Not covered yet (``review:startup-assist-state``).
+   * - S3
+     - A run that started above its settled VOUT could pass the 0.5 mV/us drift limit while still falling and report a VOUT above the settled one.
+     - high
+     - The fix of R3, with the drift limit kept.
+     - ``tests/test_benches.py::test_settles_from_below_after_a_start_above``, on a stand-in that settles at 0.894 V from 0.909 V. It checks that the figure is not above the settled value.
+   * - S4
+     - The plan fixed a floor of 10 % on each margin.
+     - medium
+     - The optimiser is not built. The rule for it is that each row's margin starts from the measured model error for that figure and corner, is lowered or raised by the schematic-level ngspice result and has no fixed floor. The smallest sizing whose simulated figures meet all rows is accepted.
+     - Not covered yet (``review:optimiser-margin``).
+   * - S5
+     - A straight-line conductance law in VGS reaches zero near 0.35 V, inside the input range, and a domain error there would end the search.
+     - medium
+     - The model is not built. The rule for it is that the switch law is continuous through weak inversion (an EKV-type expression), fitted from below 0.3 V to 0.5 V for each body connection.
+     - Not covered yet (``review:weak-inversion-law``).

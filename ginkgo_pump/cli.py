@@ -16,12 +16,15 @@ def main(argv=None):
         command = commands.add_parser(name, help=about)
         command.add_argument("design", type=Path, help="design file, such as designs/pump2.toml")
         command.add_argument("--build", type=Path, default=Path("build"), help="folder for generated files")
+        if name == "netlist":
+            command.add_argument("--benches-at", type=Path, default=Path("benches"),
+                                 help="folder the benches will run in, for their include of the netlist")
     arguments = parser.parse_args(argv)
 
     try:
         block = design.load(arguments.design)
         if arguments.command == "netlist":
-            for path in netlist.write(block, arguments.build, str(arguments.design)):
+            for path in netlist.write(block, arguments.build, str(arguments.design), arguments.benches_at):
                 print(f"wrote {path}")
         elif arguments.command == "layout":
             from ginkgo_pump import layout

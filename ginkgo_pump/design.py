@@ -16,6 +16,8 @@ MIM_SIDE = (2.0, 30.0)
 BODIES = ("gate", "source")
 DEEP_NWELLS = ("output",)
 BUFFER_STAGES = ("first", "second", "middle", "last")
+GATE_DRIVES = ("cross", "phases", "doubler")
+ASSISTS = ("none", "bypass")
 
 
 class DesignError(ValueError):
@@ -83,13 +85,33 @@ class Design:
 def load(path):
     """Read a design file and describe its block."""
     path = Path(path)
+    return describe(path.stem, _read(path), str(path))
+
+
+def _read(path, seen=()):
+    """A design file's tables, over those of the file its base key names."""
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise DesignError(f"{path}: no such design file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not a readable TOML file ({error})") from None
-    return describe(path.stem, data, str(path))
+    base = data.pop("base", None)
+    if base is None:
+        return data
+    if not isinstance(base, str):
+        raise DesignError(f"{path}: base must name a design file")
+    below = (path.parent / base).resolve()
+    if below in seen or below == path.resolve():
+        raise DesignError(f"{path}: base {base} leads back to itself")
+    return _merge(_read(below, (*seen, path.resolve())), data)
+
+
+def _merge(below, above):
+    merged = dict(below)
+    for key, value in above.items():
+        merged[key] = _merge(below[key], value) if isinstance(value, dict) and isinstance(below.get(key), dict) else value
+    return merged
 
 
 def describe(name, data, where="design"):
@@ -119,14 +141,31 @@ def describe(name, data, where="design"):
     for stage in BUFFER_STAGES:
         _check_fet(buffer, stage, MIN_NMOS_WIDTH, where, "nmos_width")
         _check_fet(buffer, stage, MIN_PMOS_WIDTH, where, "pmos_width")
-    flying = _table(sizing, "flying", where)
-    for key in ("width", "length"):
-        _positive(flying, key, f"{where} [sizing.flying]")
-        if not MIM_SIDE[0] <= flying[key] <= MIM_SIDE[1]:
-            raise DesignError(f"{where}: flying capacitor unit {key} {flying[key]} um is outside {MIM_SIDE[0]} to {MIM_SIDE[1]} um")
-    for key in ("columns", "rows"):
-        if not isinstance(flying.get(key), int) or flying[key] < 1:
-            raise DesignError(f"{where}: [sizing.flying] {key} must be a whole number of at least 1")
+    _check_array(_table(sizing, "flying", where), where, "sizing.flying")
+    drive = sizing.get("gate_drive", "cross")
+    if drive not in GATE_DRIVES:
+        raise DesignError(f"{where}: gate_drive must be one of {', '.join(GATE_DRIVES)}")
+    if drive != "cross":
+        booster = _table(sizing, "booster", where)
+        _check_fet(sizing, "booster", MIN_NMOS_WIDTH, where, "nmos_width")
+        _check_array(_table(booster, "capacitor", where), where, "sizing.booster.capacitor")
+        if booster.get("body") not in BODIES:
+            raise DesignError(f"{where}: [sizing.booster] body must be one of {', '.join(BODIES)}")
+    if drive == "doubler":
+        doubler = _table(sizing, "doubler", where)
+        _check_fet(sizing, "doubler", MIN_NMOS_WIDTH, where, "nmos_width")
+        _check_fet(sizing, "doubler", MIN_PMOS_WIDTH, where, "pmos_width")
+        if doubler.get("body") not in BODIES:
+            raise DesignError(f"{where}: [sizing.doubler] body must be one of {', '.join(BODIES)}")
+        _check_array(_table(doubler, "flying", where), where, "sizing.doubler.flying")
+        _check_array(_table(doubler, "reservoir", where), where, "sizing.doubler.reservoir")
+        _check_fet(buffer, "boost", MIN_NMOS_WIDTH, where, "nmos_width")
+        _check_fet(buffer, "boost", MIN_PMOS_WIDTH, where, "pmos_width")
+    assist = sizing.get("assist", "none")
+    if assist not in ASSISTS:
+        raise DesignError(f"{where}: assist must be one of {', '.join(ASSISTS)}")
+    if assist == "bypass":
+        _check_fet(sizing, "bypass", MIN_PMOS_WIDTH, where, "width")
     bench = data.get("bench", {"start_fraction": 0.8})
     fraction = bench.get("start_fraction")
     if not isinstance(fraction, (int, float)) or not 0 < fraction < 1:
@@ -147,6 +186,17 @@ def _positive(table, key, where):
         raise DesignError(f"{where}: {key} must be a positive number, not {value!r}")
 
 
+def _check_array(table, where, name):
+    """A MIM capacitor drawn as columns by rows of equal units."""
+    for key in ("width", "length"):
+        _positive(table, key, f"{where} [{name}]")
+        if not MIM_SIDE[0] <= table[key] <= MIM_SIDE[1]:
+            raise DesignError(f"{where}: [{name}] unit {key} {table[key]} um is outside {MIM_SIDE[0]} to {MIM_SIDE[1]} um")
+    for key in ("columns", "rows"):
+        if not isinstance(table.get(key), int) or isinstance(table.get(key), bool) or table[key] < 1:
+            raise DesignError(f"{where}: [{name}] {key} must be a whole number of at least 1")
+
+
 def _check_fet(parent, key, least_width, where, width_key):
     table = _table(parent, key, where)
     for name in (width_key, "length"):
@@ -162,18 +212,34 @@ def _check_fet(parent, key, least_width, where, width_key):
 def _stage(sizing):
     """One cross-coupled stage: flying nodes N1 and N2, pumped from IN to OUT."""
     nmos, pmos, flying = sizing["nmos_switch"], sizing["pmos_switch"], sizing["flying"]
+    drive = sizing.get("gate_drive", "cross")
     well = "OUT"
     devices = []
     for node, other, phase in (("N1", "N2", "CKA"), ("N2", "N1", "CKB")):
         side = node[-1]
-        body = other if sizing["nmos_body"] == "gate" else "IN"
+        # Drive each NMOS gate from the other flying node, or from the booster node of the other phase
+        gate = other if drive == "cross" else "G" + ("B" if side == "1" else "A")
+        body = gate if sizing["nmos_body"] == "gate" else "IN"
         devices.append(Device(f"C{side}", MIM, (("top", node), ("bottom", phase)),
                               flying["width"], flying["length"], flying["columns"] * flying["rows"]))
-        devices.append(Device(f"MN{side}", NMOS, (("d", node), ("g", other), ("s", "IN"), ("b", body)),
+        devices.append(Device(f"MN{side}", NMOS, (("d", node), ("g", gate), ("s", "IN"), ("b", body)),
                               nmos["width"], nmos["length"], nmos["fingers"], well))
         devices.append(Device(f"MP{side}", PMOS, (("d", node), ("g", other), ("s", "OUT"), ("b", "OUT")),
                               pmos["width"], pmos["length"], pmos["fingers"]))
-    return Cell("stage", ("IN", "OUT", "CKA", "CKB"), tuple(devices), probes=("N1", "N2"))
+    ports, probes = ("IN", "OUT", "CKA", "CKB"), ("N1", "N2")
+    if drive != "cross":
+        booster = sizing["booster"]
+        capacitor = booster["capacitor"]
+        kicks = {"phases": ("CKA", "CKB"), "doubler": ("BA", "BB")}[drive]
+        for node, other, kick in (("GA", "GB", kicks[0]), ("GB", "GA", kicks[1])):
+            body = other if booster["body"] == "gate" else "IN"
+            devices.append(Device(f"C{node}", MIM, (("top", node), ("bottom", kick)),
+                                  capacitor["width"], capacitor["length"], capacitor["columns"] * capacitor["rows"]))
+            devices.append(Device(f"M{node}", NMOS, (("d", node), ("g", other), ("s", "IN"), ("b", body)),
+                                  booster["nmos_width"], booster["length"], booster["fingers"], well))
+        ports = ports + kicks if drive == "doubler" else ports
+        probes = probes + ("GA", "GB")
+    return Cell("stage", ports, tuple(devices), probes=probes)
 
 
 def _inverter(name, size, source, target, body, pmos_body):
@@ -187,6 +253,7 @@ def _inverter(name, size, source, target, body, pmos_body):
 def _pump(sizing):
     """Two stages and their clock buffers, all powered from VIN."""
     buffer = sizing["buffer"]
+    drive = sizing.get("gate_drive", "cross")
     # Give both phase chains three inverters, so PHA and PHB are skewed by the
     # delay of X1 alone; a wider skew lets both flying nodes of a stage sit high
     # together and discharge back through the NMOS switches.
@@ -194,15 +261,57 @@ def _pump(sizing):
              ("A0", "second", "CK0", "A0"), ("A1", "middle", "A0", "A1"), ("A2", "last", "A1", "PHA"),
              ("B0", "second", "CKI", "B0"), ("B1", "middle", "B0", "B1"), ("B2", "last", "B1", "PHB"))
     bodies = sizing["buffer_nmos_body"], sizing["buffer_pmos_body"]
-    devices = tuple(device for name, size, source, target in chain for device in _inverter(name, buffer[size], source, target, *bodies))
-    stages = (Instance("XS1", "stage", (("IN", "VIN"), ("OUT", "V1"), ("CKA", "PHA"), ("CKB", "PHB"))),
-              Instance("XS2", "stage", (("IN", "V1"), ("OUT", "VOUT"), ("CKA", "PHB"), ("CKB", "PHA"))))
-    probes = ("V1", "PHA", "PHB", "XS1.N1", "XS1.N2", "XS2.N1", "XS2.N2")
-    return Cell("pump2", ("VIN", "CLK", "VOUT", "VSS"), devices, stages, probes)
+    devices = [device for name, size, source, target in chain for device in _inverter(name, buffer[size], source, target, *bodies)]
+    stage1 = [("IN", "VIN"), ("OUT", "V1"), ("CKA", "PHA"), ("CKB", "PHB")]
+    stage2 = [("IN", "V1"), ("OUT", "VOUT"), ("CKA", "PHB"), ("CKB", "PHA")]
+    probes = ["V1", "PHA", "PHB", "XS1.N1", "XS1.N2", "XS2.N1", "XS2.N2"]
+    if drive != "cross":
+        probes += ["XS1.GA", "XS1.GB", "XS2.GA", "XS2.GB"]
+    if drive == "doubler":
+        devices += _doubler(sizing)
+        stage1 += [("BA", "QA"), ("BB", "QB")]
+        stage2 += [("BA", "QB"), ("BB", "QA")]
+        probes += ["VB", "QA", "QB", "DN1", "DN2"]
+    if sizing.get("assist", "none") == "bypass":
+        bypass = sizing["bypass"]
+        # Precharge V1 from VIN while VOUT is low; VOUT on the gate turns it off once pumped
+        devices.append(Device("MPE", PMOS, (("d", "V1"), ("g", "VOUT"), ("s", "VIN"), ("b", "V1")),
+                              bypass["width"], bypass["length"], bypass["fingers"]))
+    stages = (Instance("XS1", "stage", tuple(stage1)), Instance("XS2", "stage", tuple(stage2)))
+    return Cell("pump2", ("VIN", "CLK", "VOUT", "VSS"), tuple(devices), stages, tuple(probes))
+
+
+def _doubler(sizing):
+    """A small cross-coupled doubler from VIN to VB, and two inverters on VB that
+    level-shift its flying nodes into the booster clocks QA and QB (0 V to VB)."""
+    doubler, boost = sizing["doubler"], sizing["buffer"]["boost"]
+    flying, reservoir = doubler["flying"], doubler["reservoir"]
+    devices = []
+    for node, other, phase in (("DN1", "DN2", "PHA"), ("DN2", "DN1", "PHB")):
+        side = node[-1]
+        body = other if doubler["body"] == "gate" else "VIN"
+        devices.append(Device(f"CD{side}", MIM, (("top", node), ("bottom", phase)),
+                              flying["width"], flying["length"], flying["columns"] * flying["rows"]))
+        devices.append(Device(f"MND{side}", NMOS, (("d", node), ("g", other), ("s", "VIN"), ("b", body)),
+                              doubler["nmos_width"], doubler["length"], doubler["fingers"], "VB"))
+        devices.append(Device(f"MPD{side}", PMOS, (("d", node), ("g", other), ("s", "VB"), ("b", "VB")),
+                              doubler["pmos_width"], doubler["length"], doubler["fingers"]))
+    devices.append(Device("CVB", MIM, (("top", "VB"), ("bottom", "VSS")),
+                          reservoir["width"], reservoir["length"], reservoir["columns"] * reservoir["rows"]))
+    # The inverters' NMOS keep their bodies on VSS: a gate-tied body would conduct at the low input level, VIN
+    for target, source in (("QB", "DN1"), ("QA", "DN2")):
+        devices.append(Device(f"MN{target}", NMOS, (("d", target), ("g", source), ("s", "VSS"), ("b", "VSS")),
+                              boost["nmos_width"], boost["length"], boost["fingers"]))
+        devices.append(Device(f"MP{target}", PMOS, (("d", target), ("g", source), ("s", "VB"), ("b", "VB")),
+                              boost["pmos_width"], boost["length"], boost["fingers"]))
+    return devices
 
 
 def ideal_state(design):
     """Node voltages of an unloaded ideal pump with CLK low, so PHA low and PHB high."""
     vin = design.request["vin"]
-    return {"V1": 2 * vin, "VOUT": 3 * vin,
-            "XS1.N1": vin, "XS1.N2": 2 * vin, "XS2.N1": 3 * vin, "XS2.N2": 2 * vin}
+    state = {"V1": 2 * vin, "VOUT": 3 * vin,
+             "XS1.N1": vin, "XS1.N2": 2 * vin, "XS2.N1": 3 * vin, "XS2.N2": 2 * vin}
+    if design.sizing.get("gate_drive", "cross") == "doubler":
+        state["VB"] = 2 * vin
+    return state

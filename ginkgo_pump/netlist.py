@@ -1,5 +1,6 @@
 """Netlists and benches"""
 
+import os
 from pathlib import Path
 
 import jinja2
@@ -44,18 +45,24 @@ def cell_netlist(block, name, source="designs/pump2.toml"):
                            nets=lambda instance: connections(block, instance))
 
 
-def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS):
-    """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power."""
+def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, netlist="../build/netlist/pump2.spice"):
+    """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power,
+    and netlist is the pump2 netlist as seen from the folder the deck runs in."""
     state = designs.ideal_state(block)
     template = environment().get_template(f"{bench}.sp.j2")
     return template.render(source=source, request=block.request, bench=block.bench, state=state,
                            photodiode=photodiode, startup_periods=STARTUP_PERIODS,
-                           mpp_volts=mpp_volts)
+                           mpp_volts=mpp_volts, netlist=netlist)
 
 
-def write(block, folder, source="designs/pump2.toml"):
-    """Write every cell netlist into folder/netlist and every bench into folder/benches."""
+def write(block, folder, source="designs/pump2.toml", benches_at="benches"):
+    """Write every cell netlist into folder/netlist and every bench into folder/benches.
+
+    The benches include the netlist by its path from benches_at, the folder they will run in:
+    the committed copies run in benches/, and a study's in its own folder.
+    """
     folder = Path(folder)
+    include = os.path.relpath(folder / "netlist" / "pump2.spice", benches_at)
     written = []
     for cell in block.cells:
         path = folder / "netlist" / f"{cell.name}.spice"
@@ -65,6 +72,6 @@ def write(block, folder, source="designs/pump2.toml"):
     for bench in BENCHES:
         path = folder / "benches" / f"{bench}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(bench_deck(block, bench, source))
+        path.write_text(bench_deck(block, bench, source, netlist=include))
         written.append(path)
     return written

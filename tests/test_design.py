@@ -28,7 +28,7 @@ def test_committed_design_loads():
     block = design.load(ROOT / "designs" / "pump2.toml")
     assert [cell.name for cell in block.cells] == ["stage", "pump2"]
     assert block.cell("pump2").ports == ("VIN", "CLK", "VOUT", "VSS")
-    assert block.cell("stage").ports == ("IN", "OUT", "CKA", "CKB")
+    assert block.cell("stage").ports == ("IN", "OUT", "CKA", "CKB", "BA", "BB")
 
 
 def test_missing_file_fails():
@@ -72,10 +72,10 @@ def test_missing_section_fails():
 
 
 def test_body_choice_reaches_description():
-    gate = design.describe("pump2", committed()).cell("stage")
-    source = design.describe("pump2", with_change(("sizing", "nmos_body"), "source")).cell("stage")
+    gate = design.describe("pump2", with_change(("sizing", "nmos_body"), "gate")).cell("stage")
+    source = design.describe("pump2", committed()).cell("stage")
     by_name = lambda cell: {device.name: device for device in cell.devices}
-    assert by_name(gate)["MN1"].net("b") == "N2"
+    assert by_name(gate)["MN1"].net("b") == "GB"
     assert by_name(source)["MN1"].net("b") == "IN"
     with pytest.raises(design.DesignError, match="nmos_body"):
         design.describe("pump2", with_change(("sizing", "nmos_body"), "drain"))
@@ -85,3 +85,92 @@ def test_switch_nmos_sit_in_deep_nwell():
     stage = design.load(ROOT / "designs" / "pump2.toml").cell("stage")
     for device in stage.devices:
         assert bool(device.well) == (device.kind == "nmos")
+
+
+STUDY = ROOT / "doc" / "startup_study"
+
+
+def study(name):
+    return tomllib.loads((STUDY / f"{name}.toml").read_text())
+
+
+def test_base_keeps_what_the_variant_leaves():
+    wide = design.load(STUDY / "b_wide.toml")
+    switch = {device.name: device for device in wide.cell("stage").devices}["MN1"]
+    print(f"b_wide MN1: {switch.width} um x {switch.count}")
+    assert (switch.width, switch.count) == (15.0, 4)
+    assert wide.request == design.load(STUDY / "a_first_cut.toml").request
+
+
+@pytest.mark.parametrize("name, words", [("base_missing", "no such design file"), ("loop_a", "leads back to itself")])
+def test_bad_base_fails(name, words):
+    with pytest.raises(design.DesignError, match=words):
+        design.load(CASES / f"{name}.toml")
+
+
+def doubler_with(path, value):
+    data = design._read(STUDY / "d_doubler.toml")
+    where = data
+    for key in path[:-1]:
+        where = where[key]
+    where[path[-1]] = value
+    return data
+
+
+@pytest.mark.parametrize("path, bad, good", [
+    (("sizing", "booster", "nmos_width"), 0.419, 0.42),
+    (("sizing", "booster", "length"), 0.349, 0.35),
+    (("sizing", "booster", "capacitor", "width"), 1.99, 2.0),
+    (("sizing", "booster", "capacitor", "length"), 30.01, 30.0),
+    (("sizing", "doubler", "pmos_width"), 0.419, 0.42),
+    (("sizing", "doubler", "flying", "columns"), 0, 1),
+    (("sizing", "doubler", "reservoir", "width"), 30.01, 30.0),
+    (("sizing", "buffer", "boost", "nmos_width"), 0.419, 0.42),
+    (("sizing", "gate_drive"), "boosted", "phases"),
+    (("sizing", "booster", "body"), "drain", "gate"),
+    (("sizing", "assist"), "diode", "none"),
+])
+def test_booster_limits_just_past_and_at(path, bad, good):
+    print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
+    with pytest.raises(design.DesignError):
+        design.describe("pump2", doubler_with(path, bad))
+    design.describe("pump2", doubler_with(path, good))
+
+
+def test_doubler_stage_reaches_description():
+    block = design.load(STUDY / "d_doubler.toml")
+    stage = block.cell("stage")
+    devices = {device.name: device for device in stage.devices}
+    assert stage.ports == ("IN", "OUT", "CKA", "CKB", "BA", "BB")
+    assert {"GA", "GB"} <= set(stage.probes)
+    assert devices["MN1"].pins == (("d", "N1"), ("g", "GB"), ("s", "IN"), ("b", "IN"))
+    assert devices["MN2"].net("g") == "GA"
+    assert devices["MGA"].pins == (("d", "GA"), ("g", "GB"), ("s", "IN"), ("b", "IN"))
+    assert (devices["CGA"].net("bottom"), devices["CGB"].net("bottom")) == ("BA", "BB")
+    assert devices["MP1"].net("g") == "N2"
+
+    # The booster clocks alternate between the stages as the phases do
+    pump = block.cell("pump2")
+    first, second = (dict(instance.pins) for instance in pump.instances)
+    assert (first["CKA"], first["BA"], first["BB"]) == ("PHA", "QA", "QB")
+    assert (second["CKA"], second["BA"], second["BB"]) == ("PHB", "QB", "QA")
+    parts = {device.name: device for device in pump.devices}
+    assert parts["MPQB"].pins == (("d", "QB"), ("g", "DN1"), ("s", "VB"), ("b", "VB"))
+    assert parts["MNQB"].net("b") == "VSS"
+    assert parts["MND1"].well == "VB"
+    assert {"VB", "QA", "QB"} <= set(pump.probes)
+
+
+def test_phase_boosters_keep_the_stage_ports():
+    stage = design.load(STUDY / "c_phases.toml").cell("stage")
+    devices = {device.name: device for device in stage.devices}
+    assert stage.ports == ("IN", "OUT", "CKA", "CKB")
+    assert (devices["CGA"].net("bottom"), devices["CGB"].net("bottom")) == ("CKA", "CKB")
+    assert devices["MN1"].net("b") == "GB"
+
+
+def test_bypass_reaches_description():
+    pump = design.load(STUDY / "e_bypass.toml").cell("pump2")
+    bypass = {device.name: device for device in pump.devices}["MPE"]
+    assert bypass.pins == (("d", "V1"), ("g", "VOUT"), ("s", "VIN"), ("b", "V1"))
+    assert "MPE" not in {device.name for device in design.load(STUDY / "a_first_cut.toml").cell("pump2").devices}

@@ -47,7 +47,7 @@ def test_length_and_width_bounds(block):
 
 def test_pin_order(block):
     text = netlist.cell_netlist(block, "pump2")
-    assert ".subckt stage IN OUT CKA CKB" in text
+    assert ".subckt stage IN OUT CKA CKB BA BB" in text
     assert ".subckt pump2 VIN CLK VOUT VSS" in text
     assert text.index(".subckt stage") < text.index(".subckt pump2")
 
@@ -56,16 +56,28 @@ def test_stage_nets(block):
     found = {words[0]: words for words in devices(netlist.cell_netlist(block, "stage"))}
     assert found["XC1"][1:3] == ["N1", "CKA"]
     assert found["XC2"][1:3] == ["N2", "CKB"]
-    assert found["XMN1"][1:5] == ["N1", "N2", "IN", "N2"]
-    assert found["XMN2"][1:5] == ["N2", "N1", "IN", "N1"]
+    assert found["XCGA"][1:3] == ["GA", "BA"]
+    assert found["XCGB"][1:3] == ["GB", "BB"]
+    assert found["XMN1"][1:5] == ["N1", "GB", "IN", "IN"]
+    assert found["XMN2"][1:5] == ["N2", "GA", "IN", "IN"]
+    assert found["XMGA"][1:5] == ["GA", "GB", "IN", "IN"]
+    assert found["XMGB"][1:5] == ["GB", "GA", "IN", "IN"]
     assert found["XMP1"][1:5] == ["N1", "N2", "OUT", "OUT"]
     assert found["XMP2"][1:5] == ["N2", "N1", "OUT", "OUT"]
 
 
+def test_first_cut_stage_nets():
+    first = design.load(ROOT / "doc" / "startup_study" / "a_first_cut.toml")
+    found = {words[0]: words for words in devices(netlist.cell_netlist(first, "stage"))}
+    assert found["XMN1"][1:5] == ["N1", "N2", "IN", "N2"]
+    assert found["XMN2"][1:5] == ["N2", "N1", "IN", "N1"]
+    assert "XCGA" not in found
+
+
 def test_stages_chain_and_alternate_phases(block):
     text = netlist.cell_netlist(block, "pump2")
-    assert "XS1 VIN V1 PHA PHB stage" in text
-    assert "XS2 V1 VOUT PHB PHA stage" in text
+    assert "XS1 VIN V1 PHA PHB QA QB stage" in text
+    assert "XS2 V1 VOUT PHB PHA QB QA stage" in text
 
 
 def test_multiplier_carries_fingers(block):
@@ -88,6 +100,13 @@ def test_benches_probe_only_described_nets(block):
         deck = netlist.bench_deck(block, bench)
         named = set(re.findall(r"v\(xdut\.([\w.]+)\)", deck, re.I))
         assert {net.lower() for net in named} <= probes, bench
+
+
+def test_benches_include_the_netlist_from_where_they_run(block, tmp_path):
+    netlist.write(block, tmp_path / "study", benches_at=tmp_path / "study" / "benches")
+    deck = (tmp_path / "study" / "benches" / "steady.sp").read_text()
+    assert ".include ../netlist/pump2.spice" in deck
+    assert ".include ../build/netlist/pump2.spice" in netlist.bench_deck(block, "steady")
 
 
 def test_committed_benches_are_current(block):

@@ -4,11 +4,11 @@
 * By hand, after make netlist: cd benches && ngspice -b {{ name }}.sp (tt, 27 C, the defaults below).
 {% endmacro %}
 
-{% macro defaults(request) %}
+{% macro defaults(request, netlist) %}
 * defaults for a run by hand; signoff's corner values come last and win
 .param vdd={{ request.vin }} iph=50e-6 fclk={{ request.fclk }} cload={{ request.cload }} iload={{ request.iload }}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/pump2.spice
+.include {{ netlist }}
 {% endmacro %}
 
 {% macro drive() %}

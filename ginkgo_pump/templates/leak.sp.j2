@@ -1,6 +1,6 @@
 {% import 'common.j2' as common %}
 {{ common.header('leak', 'reverse current into VOUT with the clock stopped', source) }}
-{{ common.defaults(request) }}
+{{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 * clock stopped at a level, VOUT held at 3 x Vin
 .param clocklevel=0

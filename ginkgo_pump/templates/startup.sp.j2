@@ -1,6 +1,6 @@
 {% import 'common.j2' as common %}
 {{ common.header('startup', 'time from clock start to 90 % of the settled VOUT', source) }}
-{{ common.defaults(request) }}
+{{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive() }}
 {{ common.initial(state, bench.start_fraction, 40) }}

@@ -1,5 +1,5 @@
 * pump2 well bias during start-up: how far each flying node (a switch p-well) rises above its stage output (the deep n-well)
-* Run from docs/runs after make netlist: ngspice -b well_bias.sp (tt, 27 C, ideal 0.45 V at VIN, every node at 0 V at t = 0)
+* Run from doc/runs after make netlist: ngspice -b well_bias.sp (tt, 27 C, ideal 0.45 V at VIN, every node at 0 V at t = 0)
 .param vdd=0.45 fclk=5e6 cload=100e-12 iload=2e-6
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/pump2.spice

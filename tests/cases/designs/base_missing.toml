@@ -1,0 +1,2 @@
+# A design whose base file does not exist
+base = "absent.toml"
