@@ -18,19 +18,20 @@ GRID = 10  # nm; the kit's generators halve every size, and Magic's grid is 5 nm
 
 # Layout settings of the stage, in um
 DEFAULTS = {
-    "least_finger": 4.0,    # room for the source tracks between the drain vias
+    "least_finger": 4.0,    # of a PMOS: room for its source track between its drain vias
     "well_gap": 0.5,        # tap ring to the edge of the other well
-    "pmos_gap": 0.6,        # between the tap rings of the two PMOS
+    "ring_gap": 0.6,        # between the tap rings of two transistors in one well
     "ring_outside": 0.5,    # n-well ring beyond the deep n-well edge
     "ring_inside": 1.5,     # n-well ring inside the deep n-well edge
-    "gate_track": 0.4,
+    "gate_track": 0.5,      # as wide as a via2 with its metal2, so a drop sticks out of no track
+    "track_gap": 0.4,       # between the two gate tracks on one side of the row
     "source_track": 0.8,
-    "source_offset": 0.7,   # source tracks above and below the middle of the fingers
-    "capacitor_gap": 1.0,   # bottom plate to the n-well ring
+    "source_offset": 0.7,   # PMOS source track below the middle of the fingers, where the NMOS one runs on metal3
+    "capacitor_gap": 1.0,   # bottom plate to the n-well ring, to a drop or to another capacitor
     "stub": 1.0,            # from a column of top plates to its bus
     "bus": 2.0,
     "bus_gap": 0.5,
-    "drop": 1.0,            # metal4 from a bus down to its gate track
+    "drop": 1.0,            # metal4 from a bus to its gate track
 }
 
 # Rules of the kit's Magic generators (the ruleset of sky130A.tcl), in nm
@@ -47,6 +48,7 @@ CAP_SPACING = 1200
 CAP_END_SPACING = 1200
 CAP_CONTACT = 320
 CAP_END_SURROUND = 100
+CAPM_TO_METAL3 = 1340  # to the metal3 of another capacitor (capm.11)
 
 # Cuts and their metal, in nm
 MCON = 170
@@ -55,8 +57,12 @@ VIA2 = 400
 VIA3 = 400
 ENCLOSURE = 50  # metal beyond a via1 or via2 tile on two opposite sides
 METAL1_PAD = 360
+METAL2_SPACE = 140  # met2.2
 METAL3_PAD = 600
 LABEL = 200
+
+# The narrowest NMOS finger whose source via2 on the middle clears the metal2 of its gate vias
+LEAST_NMOS = 2 * (VIA2 // 2 + ENCLOSURE + METAL2_SPACE - GATE_TO_POLYCONT["nmos"] + VIA1 // 2 + ENCLOSURE)
 
 
 class LayoutError(designs.DesignError):
@@ -189,6 +195,43 @@ class Plan:
                 max(rect.x1 for rect in shapes), max(rect.y1 for rect in shapes))
 
 
+@dataclasses.dataclass(frozen=True)
+class Roles:
+    """The devices of a stage by what they do."""
+
+    sides: tuple     # (capacitor, NMOS, PMOS) of each flying node, the first capacitor's first
+    boosters: tuple  # (capacitor, NMOS) of each gate booster, the one whose NMOS shares the first side's gate first
+
+    @property
+    def row(self):
+        """The transistors left to right: the left half takes its gates from above, the right half from below."""
+        (_, left_nmos, left_pmos), (_, right_nmos, right_pmos) = self.sides
+        outer = [nmos for _, nmos in self.boosters]
+        return [*outer[:1], left_nmos, left_pmos, right_pmos, right_nmos, *outer[1:]]
+
+    @property
+    def pockets(self):
+        """The NMOS of the left and of the right isolated p-well."""
+        row = self.row
+        return ([fet for fet in row[:len(row) // 2] if fet.kind == "nmos"],
+                [fet for fet in row[len(row) // 2:] if fet.kind == "nmos"])
+
+    @property
+    def tracks(self):
+        """Nets of the gate tracks above and below the row, the nearest to the transistors first."""
+        (left_cap, left_nmos, _), (right_cap, right_nmos, _) = self.sides
+        return (list(dict.fromkeys((right_cap.net("top"), left_nmos.net("g")))),
+                list(dict.fromkeys((left_cap.net("top"), right_nmos.net("g")))))
+
+    @property
+    def low(self):
+        return self.sides[0][1].net("s")
+
+    @property
+    def high(self):
+        return self.sides[0][2].net("s")
+
+
 def nm(microns):
     return round(microns * 1000)
 
@@ -197,10 +240,9 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
-def arrangement(block, device):
-    """Columns and rows of a capacitor's units: the design's own where they multiply to the count."""
-    flying = block.sizing.get("flying", {})
-    columns, rows = flying.get("columns"), flying.get("rows")
+def arrangement(table, device):
+    """Columns and rows of a capacitor's units: those of its design table where they multiply to the count."""
+    columns, rows = table.get("columns"), table.get("rows")
     if isinstance(columns, int) and isinstance(rows, int) and columns * rows == device.count:
         return columns, rows
     rows = max(divisor for divisor in range(1, math.isqrt(device.count) + 1) if device.count % divisor == 0)
@@ -219,9 +261,10 @@ def check(cell, settings=None):
         raise LayoutError(f"unknown layout settings: {', '.join(unknown)}")
     if odd := sorted(key for key, value in settings.items() if not isinstance(value, (int, float)) or value <= 0):
         raise LayoutError(f"layout settings must be positive numbers of um: {', '.join(odd)}")
-    kinds = {kind: [device for device in cell.devices if device.kind == kind] for kind in ("mim", "nmos", "pmos")}
-    if [len(kinds[kind]) for kind in kinds] != [2, 2, 2] or len(cell.devices) != 6:
-        raise LayoutError(f"{cell.name}: the stage layout draws two capacitors, two NMOS and two PMOS, not {', '.join(device.name for device in cell.devices)}")
+    counts = [sum(device.kind == kind for device in cell.devices) for kind in ("mim", "nmos", "pmos")]
+    if counts not in ([2, 2, 2], [4, 4, 2]):
+        raise LayoutError(f"{cell.name}: the stage layout draws two flying capacitors with an NMOS and a PMOS each, and maybe "
+                          f"two gate boosters of a capacitor and an NMOS each, not {', '.join(device.name for device in cell.devices)}")
 
     # Sizes
     for device in cell.devices:
@@ -238,53 +281,92 @@ def check(cell, settings=None):
             raise LayoutError(f"{device.name}: length {device.length} um is below {designs.MIN_LENGTH} um")
         if device.width < least:
             raise LayoutError(f"{device.name}: finger width {device.width} um is below {least} um, where the kit has no model")
-        if device.width < settings["least_finger"]:
+        if device.kind == "pmos" and device.width < settings["least_finger"]:
             raise LayoutError(f"{device.name}: finger width {device.width} um is below {settings['least_finger']} um, "
                               "which leaves no room for the source tracks between the drain vias")
+        if device.kind == "nmos" and nm(device.width) < LEAST_NMOS:
+            raise LayoutError(f"{device.name}: finger width {device.width} um is below {um(LEAST_NMOS)} um, "
+                              "which leaves no room for the source vias between the gate vias")
         _on_grid(device, device.width, "finger width")
         _on_grid(device, device.length, "length")
 
-    # Wiring
-    sides = _sides(cell)
-    nodes = [capacitor.net("top") for capacitor, *_ in sides]
-    for (capacitor, nmos, pmos), other in zip(sides, reversed(nodes)):
-        for fet in (nmos, pmos):
-            if fet.net("g") != other:
-                raise LayoutError(f"{fet.name}: its gate must be on {other}, the other flying node, not {fet.net('g')}")
-    sources = {kind: {fet.net("s") for fet in kinds[kind]} for kind in ("nmos", "pmos")}
-    if len(sources["nmos"]) != 1 or len(sources["pmos"]) != 1:
-        raise LayoutError(f"{cell.name}: the two NMOS and the two PMOS must each share a source net")
-    high = sources["pmos"].pop()
-    low = sources["nmos"].pop()
-    for fet in kinds["pmos"]:
-        if fet.net("b") != high:
+    # Gates
+    roles = _roles(cell)
+    nodes = [capacitor.net("top") for capacitor, *_ in roles.sides]
+    kicked = [capacitor.net("top") for capacitor, _ in roles.boosters]
+    for (_, nmos, pmos), other in zip(roles.sides, reversed(nodes)):
+        if pmos.net("g") != other:
+            raise LayoutError(f"{pmos.name}: its gate must be on {other}, the other flying node, not {pmos.net('g')}")
+        if not kicked and nmos.net("g") != other:
+            raise LayoutError(f"{nmos.name}: its gate must be on {other}, the other flying node, not {nmos.net('g')}")
+    if kicked:
+        if sorted(nmos.net("g") for _, nmos, _ in roles.sides) != sorted(kicked):
+            raise LayoutError(f"{cell.name}: the gates of {' and '.join(nmos.name for _, nmos, _ in roles.sides)} "
+                              f"must be on the two booster nodes {' and '.join(kicked)}, one each")
+        for (_, nmos), other in zip(roles.boosters, reversed(kicked)):
+            if nmos.net("g") != other:
+                raise LayoutError(f"{nmos.name}: its gate must be on {other}, the other booster node, not {nmos.net('g')}")
+
+    # Sources, wells and bodies
+    fets = roles.row
+    for kind in ("nmos", "pmos"):
+        if len({fet.net("s") for fet in fets if fet.kind == kind}) != 1:
+            raise LayoutError(f"{cell.name}: every {kind.upper()} must have its source on one net")
+    low, high = roles.low, roles.high
+    tracks = {*nodes, *kicked, low, high}
+    if len(tracks) != 4 + len(kicked):
+        raise LayoutError(f"{cell.name}: the flying nodes, the booster nodes and the two source nets must all be different nets")
+    for fet in fets:
+        if fet.kind == "pmos" and fet.net("b") != high:
             raise LayoutError(f"{fet.name}: its n-well is the deep n-well's ring, so its body must be on {high}, not {fet.net('b')}")
-    tracks = {*nodes, low, high}
-    if len(tracks) != 4:
-        raise LayoutError(f"{cell.name}: the two flying nodes and the two source nets must be four different nets")
-    for fet in kinds["nmos"]:
-        if fet.well != high:
+        if fet.kind == "nmos" and fet.well != high:
             raise LayoutError(f"{fet.name}: its deep n-well shares the PMOS n-well, so it must be on {high}, not {fet.well or 'nothing'}")
-        if fet.net("b") not in tracks:
-            raise LayoutError(f"{fet.name}: its body {fet.net('b')} is on no track of the stage ({', '.join(sorted(tracks))})")
-    drawn = {*tracks, *(capacitor.net("bottom") for capacitor, *_ in sides)}
+    for pocket in roles.pockets:
+        bodies = {fet.net("b") for fet in pocket}
+        if len(bodies) > 1:
+            raise LayoutError(f"{' and '.join(fet.name for fet in pocket)} share a p-well, so their bodies must be on one net, "
+                              f"not {' and '.join(sorted(bodies))}")
+        gate = pocket[0].net("g")
+        if (body := bodies.pop()) not in (low, gate):
+            raise LayoutError(f"{pocket[0].name}: its p-well is tapped onto {low} or onto its gate track {gate}, not {body}")
+
+    # Plates and labels
+    bottoms = [capacitor.net("bottom") for capacitor, *_ in (*roles.sides, *roles.boosters)]
+    for capacitor, *_ in (*roles.sides, *roles.boosters):
+        net = capacitor.net("bottom")
+        if net in tracks or bottoms.count(net) > 1:
+            raise LayoutError(f"{capacitor.name}: its bottom plate {net} must be a net of its own, "
+                              "because the layout joins a bottom plate to nothing but its label")
+    drawn = {*tracks, *bottoms}
     if missing := [net for net in (*cell.ports, *cell.probes) if net not in drawn]:
         raise LayoutError(f"{cell.name}: {', '.join(missing)} would have no metal to label")
     return settings
 
 
-def _sides(cell):
-    """(capacitor, NMOS, PMOS) of each flying node, the first capacitor's first."""
-    sides = []
+def _roles(cell):
+    """Each flying node's capacitor, NMOS and PMOS, and each gate booster's capacitor and NMOS."""
+    fets = [device for device in cell.devices if device.kind != "mim"]
+    sides, boosters = [], []
     for capacitor in (device for device in cell.devices if device.kind == "mim"):
         node = capacitor.net("top")
-        fets = {device.kind: device for device in cell.devices if device.kind != "mim" and device.net("d") == node}
-        if set(fets) != {"nmos", "pmos"} or sum(device.kind != "mim" and device.net("d") == node for device in cell.devices) != 2:
-            raise LayoutError(f"{capacitor.name}: its top plate {node} must be the drain of one NMOS and one PMOS")
-        sides.append((capacitor, fets["nmos"], fets["pmos"]))
-    if sides[0][0].net("top") == sides[1][0].net("top"):
-        raise LayoutError(f"{cell.name}: both capacitors have their top plate on {sides[0][0].net('top')}")
-    return sides
+        drained = sorted((fet for fet in fets if fet.net("d") == node), key=lambda fet: fet.kind)
+        kinds = [fet.kind for fet in drained]
+        if kinds == ["nmos", "pmos"]:
+            sides.append((capacitor, *drained))
+        elif kinds == ["nmos"]:
+            boosters.append((capacitor, *drained))
+        else:
+            raise LayoutError(f"{capacitor.name}: its top plate {node} must be the drain of one NMOS and one PMOS, as a flying node, "
+                              "or of one NMOS alone, as a booster node")
+    if len(sides) != 2 or len(boosters) not in (0, 2):
+        raise LayoutError(f"{cell.name}: the stage layout draws two flying nodes and maybe two booster nodes, "
+                          f"not {len(sides)} and {len(boosters)}")
+    nodes = [capacitor.net("top") for capacitor, *_ in (*sides, *boosters)]
+    if len(set(nodes)) < len(nodes):
+        raise LayoutError(f"{cell.name}: two capacitors have their top plates on one net ({', '.join(nodes)})")
+    first = sides[0][1].net("g")
+    boosters.sort(key=lambda pair: pair[1].net("g") != first)
+    return Roles(tuple(sides), tuple(boosters))
 
 
 def _via1(x, y0, y1):
@@ -303,10 +385,15 @@ def _tap_via(x, y):
             Rect("metal2", x - METAL1_PAD // 2, y - METAL1_PAD // 2, x + METAL1_PAD // 2, y + METAL1_PAD // 2)]
 
 
+def _via2(x, y):
+    """From metal2 up to metal3."""
+    return [Rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2),
+            Rect("metal2", x - VIA2 // 2, y - VIA2 // 2 - ENCLOSURE, x + VIA2 // 2, y + VIA2 // 2 + ENCLOSURE)]
+
+
 def _drop(x, y):
     """From a metal2 track up to metal4."""
-    return [Rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2),
-            Rect("metal2", x - VIA2 // 2, y - VIA2 // 2 - ENCLOSURE, x + VIA2 // 2, y + VIA2 // 2 + ENCLOSURE),
+    return [*_via2(x, y),
             Rect("metal3", x - METAL3_PAD // 2, y - METAL3_PAD // 2, x + METAL3_PAD // 2, y + METAL3_PAD // 2),
             Rect("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)]
 
@@ -316,72 +403,109 @@ def _upright(layer, x, width, y0, y1):
     return Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
 
 
+def _plates(array, x, y, sign, drop_x, track_y, size):
+    """The metal of a capacitor array at (x, y): a sheet over its bottom plates, a bus of its top plates
+    on the side that sign points to, and a drop from that bus at drop_x to the track at track_y."""
+    half_x, half_y = array.half
+
+    # Join the units' bottom plates in one sheet of metal3
+    rects = [Rect("metal3", x - half_x, y - half_y, x + half_x, y + half_y)]
+
+    # Bus of the top plates, fed by a stub from the outermost unit of each column
+    xs, ys = array.centres
+    plate = y + (ys[-1] if sign > 0 else ys[0]) + sign * (array.length // 2 - CAP_SURROUND - size["stub"] // 2)
+    near = y + sign * (array.metal4_reach + size["bus_gap"])
+    far = near + sign * size["bus"]
+    for column in xs:
+        rects.append(_upright("metal4", x + column, size["stub"], plate, far))
+    reach = [x + xs[0] - size["stub"] // 2, x + xs[-1] + size["stub"] // 2, drop_x - size["drop"] // 2, drop_x + size["drop"] // 2]
+    bus = Rect("metal4", min(reach), min(near, far), max(reach), max(near, far))
+    rects.append(bus)
+
+    # Drop from the bus to the track
+    rects += _drop(drop_x, track_y)
+    rects.append(_upright("metal4", drop_x, size["drop"], track_y + (VIA3 if near < track_y else -VIA3), near))
+    return rects, bus
+
+
 def plan(block, name="stage", settings=None):
     """Where every device, wire and label of the cell goes, in nm."""
     cell = block.cell(name)
     settings = check(cell, settings)
     size = {key: nm(value) for key, value in settings.items()}
-    sides = _sides(cell)
-    (left_cap, left_nmos, left_pmos), (right_cap, right_nmos, right_pmos) = sides
-    left_node, right_node = left_cap.net("top"), right_cap.net("top")
-    low, high = left_nmos.net("s"), left_pmos.net("s")
+    roles = _roles(cell)
+    row = roles.row
+    half = len(row) // 2
+    low, high = roles.low, roles.high
     rects, labels, placements = [], [], []
 
-    # Switches, left to right, with the origin between the two PMOS
-    row = [left_nmos, left_pmos, right_pmos, right_nmos]
+    # Transistors, left to right, with the origin between the two PMOS
     shapes = {fet.name: Fet(fet.kind, nm(fet.width), nm(fet.length), fet.count) for fet in row}
-    gaps = [2 * size["well_gap"], size["pmos_gap"], 2 * size["well_gap"]]
     centres = [0]
-    for fet, after, gap in zip(row, row[1:], gaps):
+    for fet, after in zip(row, row[1:]):
+        gap = size["ring_gap"] if fet.kind == after.kind else 2 * size["well_gap"]
         centres.append(centres[-1] + shapes[fet.name].outer[0] + gap + shapes[after.name].outer[0])
-    shift = centres[1] + shapes[left_pmos.name].outer[0] + size["pmos_gap"] // 2
+    shift = centres[half - 1] + shapes[row[half - 1].name].outer[0] + size["ring_gap"] // 2
     centres = [centre - shift for centre in centres]
     for fet, x in zip(row, centres):
         parameters = (("w", f"{fet.width:g}"), ("l", f"{fet.length:g}"), ("nf", fet.count), ("guard", 1))
         placements.append(Placement(fet.name, f"{name}_{fet.name}", fet.model, fet.kind, parameters, x, 0, shapes[fet.name]))
 
-    # Tracks: the right node over the left gates, the left node under the right gates
+    # Gate tracks above and below the fingers, the nearest first
     gate_y = max(shape.gate_row for shape in shapes.values())
-    source_y = size["source_offset"]
-    tracks = {right_node: (gate_y, size["gate_track"]), left_node: (-gate_y, size["gate_track"]),
-              low: (source_y, size["source_track"]), high: (-source_y, size["source_track"])}
-    first, last = placements[0], placements[-1]
-    start = first.x - first.shape.outer[0] - METAL1_PAD // 2
-    end = last.x + last.shape.outer[0] + METAL1_PAD // 2
-    for y, width in tracks.values():
-        rects.append(Rect("metal2", start, y - width // 2, end, y + width // 2))
+    pitch = size["gate_track"] + size["track_gap"]
+    above, below = roles.tracks
+    heights = {net: gate_y + order * pitch for order, net in enumerate(above)}
+    heights.update({net: -gate_y - order * pitch for order, net in enumerate(below)})
+    widths = dict.fromkeys(heights, size["gate_track"])
+
+    # Run the NMOS source track on metal3 along the middle of the fingers, so that gate and drain wires pass under it and narrow NMOS fit
+    heights.update({low: 0, high: -size["source_offset"]})
+    widths.update({low: size["source_track"], high: size["source_track"]})
+    layers = {net: "metal3" if net == low else "metal2" for net in heights}
+    spans = {net: [] for net in heights}
 
     # Gates, drains, sources and bodies onto their tracks
-    for fet, placement in zip(row, placements[:4]):
+    for index, (fet, placement) in enumerate(zip(row, placements)):
         shape, x = placement.shape, placement.x
-        upper = fet in (left_nmos, left_pmos)
-        gate_track, _ = tracks[fet.net("g")]
-        drain_track, _ = tracks[fet.net("d")]
+        upper = index < half
+        gate_track = heights[fet.net("g")]
+        drain_track = heights[fet.net("d")]
         row_y = shape.gate_row if upper else -shape.gate_row
         for gate in shape.gates:
             rects += _via1(x + gate, row_y - VIA1 // 2, row_y + VIA1 // 2)
             rects.append(_upright("metal2", x + gate, VIA1, row_y, gate_track))
+            spans[fet.net("g")] += [x + gate - VIA1 // 2, x + gate + VIA1 // 2]
 
             # Widen the metal1 of the unused poly contact, which alone is under the least area
             rects.append(Rect("metal1", x + gate - METAL1_PAD // 2, -row_y - VIA1 // 2, x + gate + METAL1_PAD // 2, -row_y + VIA1 // 2))
         end_y = -shape.width // 2 if upper else shape.width // 2 - VIA1
-        source_track, source_width = tracks[fet.net("s")]
+        source_track, source_width = heights[fet.net("s")], widths[fet.net("s")]
         for offset, role in shape.contacts:
             if role == "d":
                 rects += _via1(x + offset, end_y, end_y + VIA1)
                 rects.append(_upright("metal2", x + offset, VIA1, end_y + (0 if upper else VIA1), drain_track))
+                spans[fet.net("d")] += [x + offset - VIA1 // 2, x + offset + VIA1 // 2]
+            elif fet.net("s") == low:
+                rects += _via1(x + offset, source_track - VIA1 // 2, source_track + VIA1 // 2) + _via2(x + offset, source_track)
+                spans[low] += [x + offset - VIA2 // 2, x + offset + VIA2 // 2]
             else:
-                half = source_width // 2 - ENCLOSURE
-                rects += _via1(x + offset, source_track - half, source_track + half)
-        body_track, _ = tracks[fet.net("b")]
+                rim = source_width // 2 - ENCLOSURE
+                rects += _via1(x + offset, source_track - rim, source_track + rim)
+                spans[fet.net("s")] += [x + offset - VIA1 // 2, x + offset + VIA1 // 2]
+        body_track = heights[fet.net("b")]
         reach = shape.ring[1]
         body_y = max(-reach, min(reach, body_track))
         ring_x = x - shape.ring[0]
         rects += _tap_via(ring_x, body_y)
+        if fet.net("b") == low:
+            rects += _via2(ring_x, body_y)
         if body_y != body_track:
             rects.append(_upright("metal2", ring_x, VIA1, body_y, body_track))
+        spans[fet.net("b")] += [ring_x - METAL1_PAD // 2, ring_x + METAL1_PAD // 2]
 
     # Deep n-well with its n-well ring, and the n-well of the PMOS joined to that ring
+    first, last = placements[0], placements[len(row) - 1]
     margin = size["well_gap"] + size["ring_inside"]
     half_height = max(shape.outer[1] for shape in shapes.values()) + margin
     deep = Rect("dnwell", first.x - first.shape.outer[0] - margin, -half_height, last.x + last.shape.outer[0] + margin, half_height)
@@ -391,46 +515,52 @@ def plan(block, name="stage", settings=None):
               Rect("nwell", deep.x1 - inside, deep.y0 - outside, deep.x1 + outside, deep.y1 + outside),
               Rect("nwell", deep.x0 - outside, deep.y0 - outside, deep.x1 + outside, deep.y0 + inside),
               Rect("nwell", deep.x0 - outside, deep.y1 - inside, deep.x1 + outside, deep.y1 + outside)]
-    pmos = placements[1:3]
+    pmos = placements[half - 1:half + 1]
     rects.append(Rect("nwell", pmos[0].x - pmos[0].shape.outer[0] - size["well_gap"], deep.y0,
                       pmos[1].x + pmos[1].shape.outer[0] + size["well_gap"], deep.y1))
-    block_x0, block_x1 = deep.x0 - outside, deep.x1 + outside
+
+    # Booster capacitors: the one on an upper track above the row and left of the drops, the other below and right
+    boosted = []
+    table = block.sizing.get("booster", {}).get("capacitor", {})
+    for capacitor, _ in roles.boosters:
+        columns, rows = arrangement(table, capacitor)
+        array = Array(nm(capacitor.width), nm(capacitor.length), columns, rows)
+        half_x, _ = array.half
+        sign = -1 if capacitor.net("top") in above else 1
+        x = sign * (size["drop"] // 2 + size["capacitor_gap"] + half_x)
+        y = -sign * (deep.y1 + outside + 2 * size["bus_gap"] + size["bus"] + array.metal4_reach)
+        xs, _ = array.centres
+        boosted.append((capacitor, array, x, y, sign, x + (xs[-1] if sign < 0 else xs[0])))
 
     # Flying capacitors: the left one raised with its bus below, the right one lowered with its bus above
     lift = (size["bus_gap"] + size["bus"]) // 2
-    for capacitor, sign in ((left_cap, -1), (right_cap, 1)):
-        columns, rows = arrangement(block, capacitor)
+    apart = max(size["capacitor_gap"], CAPM_TO_METAL3 - CAP_BOTTOM_SURROUND)
+    left_edge = min([deep.x0 - outside - size["capacitor_gap"], *(x - array.half[0] - apart for _, array, x, *_ in boosted)])
+    right_edge = max([deep.x1 + outside + size["capacitor_gap"], *(x + array.half[0] + apart for _, array, x, *_ in boosted)])
+    hung = []
+    for capacitor, sign in ((roles.sides[0][0], -1), (roles.sides[1][0], 1)):
+        columns, rows = arrangement(block.sizing.get("flying", {}), capacitor)
         array = Array(nm(capacitor.width), nm(capacitor.length), columns, rows)
-        half_x, half_y = array.half
-        x = block_x0 - size["capacitor_gap"] - half_x if sign < 0 else block_x1 + size["capacitor_gap"] + half_x
-        y = -sign * lift
-        parameters = (("w", f"{capacitor.width:g}"), ("l", f"{capacitor.length:g}"), ("nx", columns), ("ny", rows))
+        half_x, _ = array.half
+        x = left_edge - half_x if sign < 0 else right_edge + half_x
+        hung.append((capacitor, array, x, -sign * lift, sign, 0))
+
+    # Capacitors with their plates, buses and drops, the flying ones first
+    for capacitor, array, x, y, sign, drop_x in (*hung, *boosted):
+        parameters = (("w", f"{capacitor.width:g}"), ("l", f"{capacitor.length:g}"), ("nx", array.columns), ("ny", array.rows))
         placements.append(Placement(capacitor.name, f"{name}_{capacitor.name}", capacitor.model, "mim", parameters, x, y, array))
+        node = capacitor.net("top")
+        plates, bus = _plates(array, x, y, sign, drop_x, heights[node], size)
+        rects += plates
+        spans[node] += [drop_x - VIA2 // 2, drop_x + VIA2 // 2]
+        labels.append(Label(node, "metal4", (bus.x0 + bus.x1) // 2, (bus.y0 + bus.y1) // 2))
+        labels.append(Label(capacitor.net("bottom"), "metal3", x - array.half[0] + CAP_BOTTOM_SURROUND // 2, y))
 
-        # Join the units' bottom plates in one sheet of metal3
-        rects.append(Rect("metal3", x - half_x, y - half_y, x + half_x, y + half_y))
-
-        # Bus of the top plates, fed by a stub from the outermost unit of each column
-        xs, ys = array.centres
-        plate = y + (ys[-1] if sign > 0 else ys[0]) + sign * (array.length // 2 - CAP_SURROUND - size["stub"] // 2)
-        near = y + sign * (array.metal4_reach + size["bus_gap"])
-        far = near + sign * size["bus"]
-        for column in xs:
-            rects.append(_upright("metal4", x + column, size["stub"], plate, far))
-        reach = [x + xs[0] - size["stub"] // 2, x + xs[-1] + size["stub"] // 2, -size["drop"] // 2, size["drop"] // 2]
-        bus = Rect("metal4", min(reach), min(near, far), max(reach), max(near, far))
-        rects.append(bus)
-
-        # Drop from the bus to the gate track of this node
-        track_y, _ = tracks[capacitor.net("top")]
-        rects += _drop(0, track_y)
-        rects.append(_upright("metal4", 0, size["drop"], track_y - sign * VIA3, near))
-
-        labels.append(Label(capacitor.net("top"), "metal4", (bus.x0 + bus.x1) // 2, (bus.y0 + bus.y1) // 2))
-        labels.append(Label(capacitor.net("bottom"), "metal3", x - half_x + CAP_BOTTOM_SURROUND // 2, y))
-
+    # Tracks, each as long as the wires that reach it
+    for net, y in heights.items():
+        rects.append(Rect(layers[net], min(spans[net]), y - widths[net] // 2, max(spans[net]), y + widths[net] // 2))
     for net in (low, high):
-        labels.append(Label(net, "metal2", start + METAL1_PAD, tracks[net][0]))
+        labels.append(Label(net, layers[net], min(spans[net]) + METAL1_PAD, heights[net]))
     order = [*cell.ports, *cell.probes]
     labels.sort(key=lambda label: order.index(label.text) if label.text in order else len(order))
     return Plan(name, placements, rects, labels)
@@ -473,7 +603,9 @@ def build(block, folder="build", name="stage", source="designs/pump2.toml", repo
     rcfile = Path(os.environ["PDK_ROOT"]) / MAGICRC
     if not rcfile.is_file():
         raise LayoutError(f"{rcfile} is missing")
-    for path in (gds, lef):
+    # Remove the cells of an earlier drawing, because Magic would load them and draw over them
+    cells = [name, *(placement.cell for placement in drawing.placements)]
+    for path in (gds, lef, *(run / f"{cell}.mag" for cell in cells)):
         path.unlink(missing_ok=True)
 
     report(f"layout: Magic draws {name} (log {log})")

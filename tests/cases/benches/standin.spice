@@ -21,4 +21,5 @@ XS2 V1 VOUT PHB PHA standin_stage
 Rv1 V1 VSS 10meg
 Rpha PHA VSS 10meg
 Rphb PHB VSS 10meg
+Rvb VB VSS 10meg
 .ends pump2
