@@ -4,7 +4,7 @@ PYTHON ?= python3
 DESIGN ?= designs/pump2.toml
 CORNER ?= tt
 
-.PHONY: pump2 netlist layout benches check test signoff clean
+.PHONY: pump2 netlist layout benches check test signoff study clean
 
 pump2: netlist layout check
 
@@ -27,6 +27,12 @@ test:
 
 signoff: layout
 	signoff run signoff/pump2.toml
+
+# every variant of the start-up study through the benches, at schematic level
+study:
+	for variant in $(basename $(notdir $(wildcard doc/startup_study/*.toml))); do \
+		bash doc/startup_study/run.sh $$variant; \
+	done
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ DEEP_NWELLS = ("output",)
 BUFFER_STAGES = ("first", "second", "middle", "last")
 GATE_DRIVES = ("cross", "phases", "doubler")
 ASSISTS = ("none", "bypass")
+DOUBLER_DRIVES = ("phases", "own")
 
 
 class DesignError(ValueError):
@@ -138,7 +139,7 @@ def describe(name, data, where="design"):
     _check_fet(sizing, "nmos_switch", MIN_NMOS_WIDTH, where, "width")
     _check_fet(sizing, "pmos_switch", MIN_PMOS_WIDTH, where, "width")
     buffer = _table(sizing, "buffer", where)
-    for stage in BUFFER_STAGES:
+    for stage in BUFFER_STAGES + (("taper",) if "taper" in buffer else ()):
         _check_fet(buffer, stage, MIN_NMOS_WIDTH, where, "nmos_width")
         _check_fet(buffer, stage, MIN_PMOS_WIDTH, where, "pmos_width")
     _check_array(_table(sizing, "flying", where), where, "sizing.flying")
@@ -161,6 +162,11 @@ def describe(name, data, where="design"):
         _check_array(_table(doubler, "reservoir", where), where, "sizing.doubler.reservoir")
         _check_fet(buffer, "boost", MIN_NMOS_WIDTH, where, "nmos_width")
         _check_fet(buffer, "boost", MIN_PMOS_WIDTH, where, "pmos_width")
+        if doubler.get("drive", "phases") not in DOUBLER_DRIVES:
+            raise DesignError(f"{where}: [sizing.doubler] drive must be one of {', '.join(DOUBLER_DRIVES)}")
+        if doubler.get("drive", "phases") == "own":
+            _check_fet(buffer, "doubler", MIN_NMOS_WIDTH, where, "nmos_width")
+            _check_fet(buffer, "doubler", MIN_PMOS_WIDTH, where, "pmos_width")
     assist = sizing.get("assist", "none")
     if assist not in ASSISTS:
         raise DesignError(f"{where}: assist must be one of {', '.join(ASSISTS)}")
@@ -260,6 +266,11 @@ def _pump(sizing):
     chain = (("X0", "first", "CLK", "CK0"), ("X1", "second", "CK0", "CKI"),
              ("A0", "second", "CK0", "A0"), ("A1", "middle", "A0", "A1"), ("A2", "last", "A1", "PHA"),
              ("B0", "second", "CKI", "B0"), ("B1", "middle", "B0", "B1"), ("B2", "last", "B1", "PHB"))
+    if "taper" in buffer:
+        # Put two inverters between the minimum inverter and the chains, so it
+        # drives one small gate rather than both second-size inverters
+        chain = (("X0", "first", "CLK", "CK0"), ("T1", "taper", "CK0", "CKS"), ("T2", "second", "CKS", "CKT"),
+                 *((name, size, "CKT" if source == "CK0" else source, target) for name, size, source, target in chain[1:]))
     bodies = sizing["buffer_nmos_body"], sizing["buffer_pmos_body"]
     devices = [device for name, size, source, target in chain for device in _inverter(name, buffer[size], source, target, *bodies)]
     stage1 = [("IN", "VIN"), ("OUT", "V1"), ("CKA", "PHA"), ("CKB", "PHB")]
@@ -269,6 +280,10 @@ def _pump(sizing):
         probes += ["XS1.GA", "XS1.GB", "XS2.GA", "XS2.GB"]
     if drive == "doubler":
         devices += _doubler(sizing)
+        if sizing["doubler"].get("drive", "phases") == "own":
+            # Drive the doubler from inverters beside the last phase inverters, so its
+            # plates leave PHA and PHB and its clocks keep step with them
+            devices += [*_inverter("DA", buffer["doubler"], "A0", "DA", *bodies), *_inverter("DB", buffer["doubler"], "B0", "DB", *bodies)]
         stage1 += [("BA", "QA"), ("BB", "QB")]
         stage2 += [("BA", "QB"), ("BB", "QA")]
         probes += ["VB", "QA", "QB", "DN1", "DN2"]
@@ -286,8 +301,9 @@ def _doubler(sizing):
     level-shift its flying nodes into the booster clocks QA and QB (0 V to VB)."""
     doubler, boost = sizing["doubler"], sizing["buffer"]["boost"]
     flying, reservoir = doubler["flying"], doubler["reservoir"]
+    plates = ("PHA", "PHB") if doubler.get("drive", "phases") == "phases" else ("DB", "DA")
     devices = []
-    for node, other, phase in (("DN1", "DN2", "PHA"), ("DN2", "DN1", "PHB")):
+    for (node, other), phase in zip((("DN1", "DN2"), ("DN2", "DN1")), plates):
         side = node[-1]
         body = other if doubler["body"] == "gate" else "VIN"
         devices.append(Device(f"CD{side}", MIM, (("top", node), ("bottom", phase)),

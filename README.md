@@ -2,7 +2,7 @@
 
 ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node.
 
-This is the first cut. You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches and the sign-off configuration. The equation model, the solver, the area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
+You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration and the start-up study that chose the stage. The equation model, the solver, the area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -24,7 +24,7 @@ make pump2 && make test
 | VOUT | power output | pumped rail |
 | VSS | ground | substrate, photodiode cathode and load return |
 
-Each stage holds two MIM flying capacitors driven in antiphase, a cross-coupled `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The NMOS switches sit in isolated p-wells over deep n-well, tied to the stage output, and their bodies are tied to their gates. The CLK pin drives one small inverter, and two inverter chains powered from VIN drive the bottom plates. The buffer transistors also have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period.
+Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one small inverter, and two inverter chains powered from VIN drive the bottom plates. The buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. `doc/startup_study.md` tells how this stage was chosen.
 
 `designs/pump2.toml` holds the request and the sizing. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
@@ -37,6 +37,7 @@ Each stage holds two MIM flying capacitors driven in antiphase, a cross-coupled 
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
 | `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
 | `make test` | the unit tests |
+| `make study` | runs every variant of the start-up study through the benches (`doc/startup_study/run.sh`) |
 | `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
 | `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
 
