@@ -129,6 +129,7 @@ def doubler_with(path, value):
     (("sizing", "gate_drive"), "boosted", "phases"),
     (("sizing", "booster", "body"), "drain", "gate"),
     (("sizing", "assist"), "diode", "none"),
+    (("sizing", "doubler", "drive"), "clock", "phases"),
 ])
 def test_booster_limits_just_past_and_at(path, bad, good):
     print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
@@ -174,3 +175,43 @@ def test_bypass_reaches_description():
     bypass = {device.name: device for device in pump.devices}["MPE"]
     assert bypass.pins == (("d", "V1"), ("g", "VOUT"), ("s", "VIN"), ("b", "V1"))
     assert "MPE" not in {device.name for device in design.load(STUDY / "a_first_cut.toml").cell("pump2").devices}
+
+
+def test_own_doubler_drive_and_taper_reach_description():
+    block = design.load(ROOT / "designs" / "pump2.toml")
+    parts = {device.name: device for device in block.cell("pump2").devices}
+    assert (parts["CD1"].net("bottom"), parts["CD2"].net("bottom")) == ("DB", "DA")
+    assert parts["MNDA"].pins == (("d", "DA"), ("g", "A0"), ("s", "VSS"), ("b", "A0"))
+    assert parts["MPDB"].net("g") == "B0"
+
+    # The taper sits between the minimum inverter and both chains
+    assert parts["MNT1"].net("g") == "CK0" and parts["MNT2"].net("g") == "CKS"
+    assert parts["MNX1"].net("g") == parts["MNA0"].net("g") == "CKT"
+    assert parts["MNX0"].width == design.MIN_NMOS_WIDTH
+    assert parts["MPT1"].width < parts["MNT1"].width
+
+    phases = design.load(STUDY / "d6_doubler_narrow_strong.toml").cell("pump2")
+    earlier = {device.name: device for device in phases.devices}
+    assert (earlier["CD1"].net("bottom"), earlier["CD2"].net("bottom")) == ("PHA", "PHB")
+    assert "MNDA" not in earlier and "MNT1" not in earlier
+    assert earlier["MNA0"].net("g") == "CK0"
+
+
+@pytest.mark.parametrize("path, bad, good", [
+    (("sizing", "buffer", "taper", "nmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "taper", "pmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "doubler", "length"), 0.349, 0.35),
+    (("sizing", "buffer", "doubler", "fingers"), 0, 1),
+])
+def test_committed_buffer_limits_just_past_and_at(path, bad, good):
+    print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
+    with pytest.raises(design.DesignError):
+        design.describe("pump2", with_change(path, bad))
+    design.describe("pump2", with_change(path, good))
+
+
+def test_own_doubler_drive_needs_its_inverters():
+    data = committed()
+    del data["sizing"]["buffer"]["doubler"]
+    with pytest.raises(design.DesignError, match=r"\[sizing.doubler\] table is missing"):
+        design.describe("pump2", data)
