@@ -140,8 +140,8 @@ def describe(name, data, where="design"):
     _check_fet(sizing, "pmos_switch", MIN_PMOS_WIDTH, where, "width")
     buffer = _table(sizing, "buffer", where)
     for stage in BUFFER_STAGES + (("taper",) if "taper" in buffer else ()):
-        _check_fet(buffer, stage, MIN_NMOS_WIDTH, where, "nmos_width")
-        _check_fet(buffer, stage, MIN_PMOS_WIDTH, where, "pmos_width")
+        _check_fet(buffer, stage, MIN_NMOS_WIDTH, where, "nmos_width", f"sizing.buffer.{stage}")
+        _check_fet(buffer, stage, MIN_PMOS_WIDTH, where, "pmos_width", f"sizing.buffer.{stage}")
     _check_array(_table(sizing, "flying", where), where, "sizing.flying")
     drive = sizing.get("gate_drive", "cross")
     if drive not in GATE_DRIVES:
@@ -149,7 +149,7 @@ def describe(name, data, where="design"):
     if drive != "cross":
         booster = _table(sizing, "booster", where)
         _check_fet(sizing, "booster", MIN_NMOS_WIDTH, where, "nmos_width")
-        _check_array(_table(booster, "capacitor", where), where, "sizing.booster.capacitor")
+        _check_array(_table(booster, "capacitor", where, "sizing.booster.capacitor"), where, "sizing.booster.capacitor")
         if booster.get("body") not in BODIES:
             raise DesignError(f"{where}: [sizing.booster] body must be one of {', '.join(BODIES)}")
     if drive == "doubler":
@@ -158,15 +158,15 @@ def describe(name, data, where="design"):
         _check_fet(sizing, "doubler", MIN_PMOS_WIDTH, where, "pmos_width")
         if doubler.get("body") not in BODIES:
             raise DesignError(f"{where}: [sizing.doubler] body must be one of {', '.join(BODIES)}")
-        _check_array(_table(doubler, "flying", where), where, "sizing.doubler.flying")
-        _check_array(_table(doubler, "reservoir", where), where, "sizing.doubler.reservoir")
-        _check_fet(buffer, "boost", MIN_NMOS_WIDTH, where, "nmos_width")
-        _check_fet(buffer, "boost", MIN_PMOS_WIDTH, where, "pmos_width")
+        _check_array(_table(doubler, "flying", where, "sizing.doubler.flying"), where, "sizing.doubler.flying")
+        _check_array(_table(doubler, "reservoir", where, "sizing.doubler.reservoir"), where, "sizing.doubler.reservoir")
+        _check_fet(buffer, "boost", MIN_NMOS_WIDTH, where, "nmos_width", "sizing.buffer.boost")
+        _check_fet(buffer, "boost", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.boost")
         if doubler.get("drive", "phases") not in DOUBLER_DRIVES:
             raise DesignError(f"{where}: [sizing.doubler] drive must be one of {', '.join(DOUBLER_DRIVES)}")
         if doubler.get("drive", "phases") == "own":
-            _check_fet(buffer, "doubler", MIN_NMOS_WIDTH, where, "nmos_width")
-            _check_fet(buffer, "doubler", MIN_PMOS_WIDTH, where, "pmos_width")
+            _check_fet(buffer, "doubler", MIN_NMOS_WIDTH, where, "nmos_width", "sizing.buffer.doubler")
+            _check_fet(buffer, "doubler", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.doubler")
     assist = sizing.get("assist", "none")
     if assist not in ASSISTS:
         raise DesignError(f"{where}: assist must be one of {', '.join(ASSISTS)}")
@@ -180,9 +180,9 @@ def describe(name, data, where="design"):
     return Design(name, request, sizing, bench, (stage, _pump(sizing)))
 
 
-def _table(parent, key, where):
+def _table(parent, key, where, name=None):
     if not isinstance(parent.get(key), dict):
-        raise DesignError(f"{where}: the [sizing.{key}] table is missing")
+        raise DesignError(f"{where}: the [{name or 'sizing.' + key}] table is missing")
     return parent[key]
 
 
@@ -203,8 +203,8 @@ def _check_array(table, where, name):
             raise DesignError(f"{where}: [{name}] {key} must be a whole number of at least 1")
 
 
-def _check_fet(parent, key, least_width, where, width_key):
-    table = _table(parent, key, where)
+def _check_fet(parent, key, least_width, where, width_key, name=None):
+    table = _table(parent, key, where, name)
     for name in (width_key, "length"):
         _positive(table, name, f"{where} [{key}]")
     if table["length"] < MIN_LENGTH:

@@ -213,5 +213,5 @@ def test_committed_buffer_limits_just_past_and_at(path, bad, good):
 def test_own_doubler_drive_needs_its_inverters():
     data = committed()
     del data["sizing"]["buffer"]["doubler"]
-    with pytest.raises(design.DesignError, match=r"\[sizing.doubler\] table is missing"):
+    with pytest.raises(design.DesignError, match=r"\[sizing.buffer.doubler\] table is missing"):
         design.describe("pump2", data)
