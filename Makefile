@@ -3,6 +3,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/pump2.toml
 CORNER ?= tt
+CORES ?= 2
 
 .PHONY: pump2 netlist layout benches check test signoff study clean
 
@@ -28,11 +29,14 @@ test:
 signoff: layout
 	signoff run signoff/pump2.toml
 
-# every variant of the start-up study through the benches, at schematic level
-study:
-	for variant in $(basename $(notdir $(wildcard doc/startup_study/*.toml))); do \
-		bash doc/startup_study/run.sh $$variant; \
-	done
+# every variant of the start-up study through the benches, at schematic level;
+# make -j4 study runs four at once
+VARIANTS := $(basename $(notdir $(wildcard doc/startup_study/*.toml)))
+
+study: $(addprefix study-,$(VARIANTS))
+
+study-%:
+	bash doc/startup_study/run.sh $* $(CORES)
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
 | `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
 | `make test` | the unit tests |
-| `make study` | runs every variant of the start-up study through the benches (`doc/startup_study/run.sh`) |
+| `make -j4 study` | runs every variant of the start-up study through the benches, four at a time (`doc/startup_study/run.sh`) |
 | `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
 | `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
 
