@@ -17,8 +17,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R1
      - Start-up at ss and efficiency at tt cannot both be met with one clock amplitude of gate drive on plain NMOS.
      - high
-     - The start-up study (``doc/startup_study.md``) chose gate boosters kicked by a clock of 0 V to VB from an on-block doubler, so each NMOS switch sees about 0.9 V of gate drive. The boosted NMOS sit in isolated p-wells over deep n-well with the body on the stage input. The buffers' bodies are tied to their gates, because the plain-body chain did not switch at 0.45 V. Start-up at ss is still unmet (67.8 us on the schematic).
-     - ``tests/test_design.py::test_doubler_stage_reaches_description`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``). The printed loss budget is not covered yet (``model:equations``).
+     - The start-up study (``doc/startup_study.md``) chose gate boosters kicked by a clock of 0 V to VB from an on-block doubler, so each NMOS switch sees about 0.9 V of gate drive. The boosted NMOS sit in isolated p-wells over deep n-well with the body on the stage input. The buffers' bodies are tied to their gates, because the plain-body chain did not switch at 0.45 V. The clock buffers got a taper after the CLK inverter, inverters of their own for the doubler's plates and ratioed devices. Start-up at ss is still unmet (41.6 us on the schematic).
+     - ``tests/test_design.py::test_doubler_stage_reaches_description`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``), and so do the crossings the study could not mend (``crossing:ss-cold``, ``crossing:ff-hot-low-supply``, ``crossing:ss-passives``). The printed loss budget is not covered yet (``model:equations``).
    * - R2
      - A Ron fitted at small VDS overstates start-up current about six times.
      - high
@@ -47,8 +47,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R7
      - At ss the on-block phases are slow and may overlap.
      - high
-     - None yet. The steady bench has no phase-edge figure.
-     - Not covered yet (``build:phase-edge``).
+     - Partly. The start-up study found the phases, not the stage, to set start-up at ss, and gave the buffers a taper after the CLK inverter and PMOS half as wide as the NMOS ahead of the last inverters. The steady bench has no phase-edge figure yet.
+     - The study's runs, in ``doc/startup_study.md``. The phase-edge figure is not covered yet (``build:phase-edge``).
    * - R8
      - There was no defined outcome for a model-domain error, a scipy failure or an infeasible request.
      - medium
@@ -98,7 +98,7 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - The plan allows a start-up bank turned off by a VOUT threshold, so a preset start could reach another operating point than a start from 0 V.
      - medium
      - The chosen stage has no assist and holds no state but its node voltages. The rule stands for any later assist: its control starts in its start-up state in every bench, only capacitor voltages are preset, and the steady and mismatch figures are measured from that state.
-     - A steady run from 0 V at tt (``--at start=0``, in ``doc/startup_study.md``) read VOUT 1.9 mV below the preset start and the efficiency 0.10 points above it. The VOUT difference is past the 1 mV the check allows, so ``review:steady-from-zero`` holds it.
+     - A steady run from 0 V at tt (``--at start=0``, in ``doc/startup_study.md``) read VOUT 0.7 mV below the preset start and the efficiency 0.04 points above it, within the 1 mV and 0.5 points the case asks.
    * - S3
      - A run that started above its settled VOUT could pass the 0.5 mV/us drift limit while still falling and report a VOUT above the settled one.
      - high

@@ -24,7 +24,7 @@ make pump2 && make test
 | VOUT | power output | pumped rail |
 | VSS | ground | substrate, photodiode cathode and load return |
 
-Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one small inverter, and two inverter chains powered from VIN drive the bottom plates. The buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. `doc/startup_study.md` tells how this stage was chosen.
+Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one minimum inverter, a taper of two inverters follows it, and two inverter chains powered from VIN drive the bottom plates. Two more inverters beside the last ones drive the doubler's plates. The buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. Ahead of the last inverters the buffer PMOS are half as wide as the NMOS, which keeps the phases even at ss. `doc/startup_study.md` tells how this stage was chosen.
 
 `designs/pump2.toml` holds the request and the sizing. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
