@@ -57,8 +57,25 @@ def test_unknown_kit_fails():
     (("sizing", "flying", "rows"), 0, 1),
     (("request", "vout_min"), 1.35, 1.349),
     (("request", "iload"), 0.0, 1e-9),
+    (("sizing", "booster", "nmos_width"), 0.419, 0.42),
+    (("sizing", "booster", "length"), 0.349, 0.35),
+    (("sizing", "booster", "capacitor", "width"), 1.99, 2.0),
+    (("sizing", "booster", "capacitor", "length"), 30.01, 30.0),
+    (("sizing", "doubler", "pmos_width"), 0.419, 0.42),
+    (("sizing", "doubler", "flying", "columns"), 0, 1),
+    (("sizing", "doubler", "reservoir", "width"), 30.01, 30.0),
+    (("sizing", "buffer", "boost", "nmos_width"), 0.419, 0.42),
+    (("sizing", "gate_drive"), "boosted", "phases"),
+    (("sizing", "booster", "body"), "drain", "gate"),
+    (("sizing", "assist"), "diode", "none"),
+    (("sizing", "doubler", "drive"), "clock", "phases"),
+    (("sizing", "buffer", "taper", "nmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "taper", "pmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "doubler", "length"), 0.349, 0.35),
+    (("sizing", "buffer", "doubler", "fingers"), 0, 1),
 ])
 def test_limits_just_past_and_at(path, bad, good):
+    print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
     with pytest.raises(design.DesignError):
         design.describe("pump2", with_change(path, bad))
     design.describe("pump2", with_change(path, good))
@@ -106,36 +123,6 @@ def test_base_keeps_what_the_variant_leaves():
 def test_bad_base_fails(name, words):
     with pytest.raises(design.DesignError, match=words):
         design.load(CASES / f"{name}.toml")
-
-
-def doubler_with(path, value):
-    data = design._read(STUDY / "d_doubler.toml")
-    where = data
-    for key in path[:-1]:
-        where = where[key]
-    where[path[-1]] = value
-    return data
-
-
-@pytest.mark.parametrize("path, bad, good", [
-    (("sizing", "booster", "nmos_width"), 0.419, 0.42),
-    (("sizing", "booster", "length"), 0.349, 0.35),
-    (("sizing", "booster", "capacitor", "width"), 1.99, 2.0),
-    (("sizing", "booster", "capacitor", "length"), 30.01, 30.0),
-    (("sizing", "doubler", "pmos_width"), 0.419, 0.42),
-    (("sizing", "doubler", "flying", "columns"), 0, 1),
-    (("sizing", "doubler", "reservoir", "width"), 30.01, 30.0),
-    (("sizing", "buffer", "boost", "nmos_width"), 0.419, 0.42),
-    (("sizing", "gate_drive"), "boosted", "phases"),
-    (("sizing", "booster", "body"), "drain", "gate"),
-    (("sizing", "assist"), "diode", "none"),
-    (("sizing", "doubler", "drive"), "clock", "phases"),
-])
-def test_booster_limits_just_past_and_at(path, bad, good):
-    print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
-    with pytest.raises(design.DesignError):
-        design.describe("pump2", doubler_with(path, bad))
-    design.describe("pump2", doubler_with(path, good))
 
 
 def test_doubler_stage_reaches_description():
@@ -195,19 +182,6 @@ def test_own_doubler_drive_and_taper_reach_description():
     assert (earlier["CD1"].net("bottom"), earlier["CD2"].net("bottom")) == ("PHA", "PHB")
     assert "MNDA" not in earlier and "MNT1" not in earlier
     assert earlier["MNA0"].net("g") == "CK0"
-
-
-@pytest.mark.parametrize("path, bad, good", [
-    (("sizing", "buffer", "taper", "nmos_width"), 0.419, 0.42),
-    (("sizing", "buffer", "taper", "pmos_width"), 0.419, 0.42),
-    (("sizing", "buffer", "doubler", "length"), 0.349, 0.35),
-    (("sizing", "buffer", "doubler", "fingers"), 0, 1),
-])
-def test_committed_buffer_limits_just_past_and_at(path, bad, good):
-    print(f"{'.'.join(path)}: {bad!r} refused, {good!r} taken")
-    with pytest.raises(design.DesignError):
-        design.describe("pump2", with_change(path, bad))
-    design.describe("pump2", with_change(path, good))
 
 
 def test_own_doubler_drive_needs_its_inverters():
