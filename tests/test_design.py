@@ -189,3 +189,15 @@ def test_own_doubler_drive_needs_its_inverters():
     del data["sizing"]["buffer"]["doubler"]
     with pytest.raises(design.DesignError, match=r"\[sizing.buffer.doubler\] table is missing"):
         design.describe("pump2", data)
+
+
+@pytest.mark.parametrize("width, refused", [(0.419, True), (0.42, False)])
+def test_bypass_width_limit(width, refused):
+    data = design._read(STUDY / "e_bypass.toml")
+    data["sizing"]["bypass"]["width"] = width
+    print(f"bypass width {width} um, refused: {refused}")
+    if refused:
+        with pytest.raises(design.DesignError, match=r"\[bypass\] width"):
+            design.describe("pump2", data)
+    else:
+        design.describe("pump2", data)
