@@ -257,7 +257,7 @@ def _inverter(name, size, source, target, body, pmos_body):
 
 
 def _pump(sizing):
-    """Two stages and their clock buffers, all powered from VIN."""
+    """Two stages and their clock buffers, powered from VIN, with the booster clocks where the stage has them."""
     buffer = sizing["buffer"]
     drive = sizing.get("gate_drive", "cross")
     # Give both phase chains three inverters, so PHA and PHB are skewed by the
