@@ -92,8 +92,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium
-     - The deep n-well of each switch is tied to its stage output, and that of each buffer NMOS to VIN. A p-well then follows a flying node, so it sees the drain voltage of the PMOS switch on that node, which the FET model carries. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
-     - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic. The p-well bias peaks at 0.44 V in stage 2 in the first 0.15 us and is below 0.3 V after 0.145 us. Stage 1 peaks at 0.21 V. From 50 us to 60 us it is 47 mV in stage 2 and 28 mV in stage 1. With the kit's p-well to deep n-well diode (js 1.47e-17 A/um2, n 1.08) a p-well of about 200 um2 carries about 20 nA at 0.44 V, so this sizing loses little there. The junctions are not covered yet (``review:well-junctions``).
+     - The deep n-well of each switch is tied to its stage output, that of each buffer NMOS to VIN and that of the doubler's NMOS to VB. The boosted NMOS switches of the chosen stage have their p-wells on the stage input, so the p-well to deep n-well junction sees the stage input less the stage output. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
+     - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic of the chosen design. The junction is forward-biased at start-up, by up to 0.66 V in stage 2 at 0.65 us and 0.51 V in stage 1, above 0.3 V until 2.6 us and 0.8 us, and above 0 V until 8.2 us and 4.4 us. From 50 us to 60 us it is reverse-biased by at least 0.30 V and 0.40 V. With the kit's p-well to deep n-well diode (js 1.47e-17 A/um2, n 1.08) a p-well of about 200 um2 carries about 50 uA at 0.66 V, so the junctions and their vertical PNP matter during start-up and not in steady state. The junctions are not covered yet (``review:well-junctions``).
    * - S2
      - The plan allows a start-up bank turned off by a VOUT threshold, so a preset start could reach another operating point than a start from 0 V.
      - medium
