@@ -59,6 +59,18 @@ No variant meets t90 at ss with the efficiency that the specification asks at tt
 
 The chosen d15 meets the study's aims at tt and ff on the schematic (17.6 us and 12.9 us against 18 us, 49.3 % against 47 %) and keeps VOUT at ss at 1.145 V, above 0.95 V. Its 20 mismatch runs at tt (`signoff sim signoff/pump2.toml steady --schematic --corner tt --samples 20`, commit 1820cab) gave efficiencies from 48.07 % to 49.72 %.
 
+## After extraction of the stage
+
+The stage cell of d15 is laid out (7,585 um2) and clean in DRC and LVS under `signoff run`, but `pump2` is not, so the sign-off benches still run on the schematic. As a first look at the cost of extraction, the benches were run by hand at commit 8cdd476 on the `pump2` schematic with its stage replaced by the stage's RC extraction (`signoff extract signoff/pump2.toml stage`, then `signoff sim signoff/pump2.toml steady startup --schematic --corner tt,ss,ff --samples 0 -D build=build/ext` with that netlist in `build/ext/netlist`). This is not a sign-off run.
+
+| corner | VOUT (V) | efficiency (%) | t90 (us) | ripple (mV) |
+|---|---|---|---|---|
+| tt | 1.219 | 46.1 | 17.8 | 2.0 |
+| ss | 0.978 | 38.0 | 55.3 | 3.2 |
+| ff | 1.209 | 40.7 | 12.7 | 2.5 |
+
+The stage's wiring adds about 260 fF to each flying node and 276 fF to each bottom plate. The efficiency at tt falls by 3.2 points to 46.1 %, which still meets the specification's 45 % but not this study's 47 %, and VOUT at ss falls to 0.978 V. The buffers, the doubler and their wiring are not in these figures.
+
 ## Temperature
 
 The same runs give the specification's stretch rows for d15 at tt. At -20 C VOUT is 1.236 V, the efficiency 52.3 % and t90 25.1 us. At 85 C VOUT is 1.185 V, the efficiency 32.7 % and t90 17.1 us. The efficiency at 85 C and t90 at -20 C miss their rows and stand in `signoff/pending`.
