@@ -8,6 +8,9 @@ folder=build/study/$name
 
 echo "study: $name, netlists and benches in $folder"
 python3 -m ginkgo_pump netlist "doc/startup_study/$name.toml" --build "$folder" --benches-at "$folder/benches" >/dev/null
+
+# A row that misses exits non-zero too, so report the status and leave the judging to the reader of sim.txt
+status=0
 signoff sim signoff/pump2.toml steady startup leak --schematic --corner tt,ss,ff --samples 0 -j "$cores" \
-    -D "build=$folder" -D "benches=$folder/benches" --out "$folder/sim" > "$folder/sim.txt" 2>&1 || true
-echo "study: $name done, figures in $folder/sim.txt"
+    -D "build=$folder" -D "benches=$folder/benches" --out "$folder/sim" > "$folder/sim.txt" 2>&1 || status=$?
+echo "study: $name done (signoff sim exit status $status), figures in $folder/sim.txt"
