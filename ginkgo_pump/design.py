@@ -215,6 +215,11 @@ def _check_fet(parent, key, least_width, where, width_key, name=None):
         raise DesignError(f"{where}: [{key}] fingers must be a whole number of at least 1")
 
 
+def _capacitor(name, top, bottom, table):
+    """A MIM capacitor of the table's columns by rows of equal units."""
+    return Device(name, MIM, (("top", top), ("bottom", bottom)), table["width"], table["length"], table["columns"] * table["rows"])
+
+
 def _stage(sizing):
     """One cross-coupled stage: flying nodes N1 and N2, pumped from IN to OUT."""
     nmos, pmos, flying = sizing["nmos_switch"], sizing["pmos_switch"], sizing["flying"]
@@ -226,8 +231,7 @@ def _stage(sizing):
         # Drive each NMOS gate from the other flying node, or from the booster node of the other phase
         gate = other if drive == "cross" else "G" + ("B" if side == "1" else "A")
         body = gate if sizing["nmos_body"] == "gate" else "IN"
-        devices.append(Device(f"C{side}", MIM, (("top", node), ("bottom", phase)),
-                              flying["width"], flying["length"], flying["columns"] * flying["rows"]))
+        devices.append(_capacitor(f"C{side}", node, phase, flying))
         devices.append(Device(f"MN{side}", NMOS, (("d", node), ("g", gate), ("s", "IN"), ("b", body)),
                               nmos["width"], nmos["length"], nmos["fingers"], well))
         devices.append(Device(f"MP{side}", PMOS, (("d", node), ("g", other), ("s", "OUT"), ("b", "OUT")),
@@ -239,8 +243,7 @@ def _stage(sizing):
         kicks = {"phases": ("CKA", "CKB"), "doubler": ("BA", "BB")}[drive]
         for node, other, kick in (("GA", "GB", kicks[0]), ("GB", "GA", kicks[1])):
             body = other if booster["body"] == "gate" else "IN"
-            devices.append(Device(f"C{node}", MIM, (("top", node), ("bottom", kick)),
-                                  capacitor["width"], capacitor["length"], capacitor["columns"] * capacitor["rows"]))
+            devices.append(_capacitor(f"C{node}", node, kick, capacitor))
             devices.append(Device(f"M{node}", NMOS, (("d", node), ("g", other), ("s", "IN"), ("b", body)),
                                   booster["nmos_width"], booster["length"], booster["fingers"], well))
         ports = ports + kicks if drive == "doubler" else ports
@@ -306,14 +309,12 @@ def _doubler(sizing):
     for (node, other), phase in zip((("DN1", "DN2"), ("DN2", "DN1")), plates):
         side = node[-1]
         body = other if doubler["body"] == "gate" else "VIN"
-        devices.append(Device(f"CD{side}", MIM, (("top", node), ("bottom", phase)),
-                              flying["width"], flying["length"], flying["columns"] * flying["rows"]))
+        devices.append(_capacitor(f"CD{side}", node, phase, flying))
         devices.append(Device(f"MND{side}", NMOS, (("d", node), ("g", other), ("s", "VIN"), ("b", body)),
                               doubler["nmos_width"], doubler["length"], doubler["fingers"], "VB"))
         devices.append(Device(f"MPD{side}", PMOS, (("d", node), ("g", other), ("s", "VB"), ("b", "VB")),
                               doubler["pmos_width"], doubler["length"], doubler["fingers"]))
-    devices.append(Device("CVB", MIM, (("top", "VB"), ("bottom", "VSS")),
-                          reservoir["width"], reservoir["length"], reservoir["columns"] * reservoir["rows"]))
+    devices.append(_capacitor("CVB", "VB", "VSS", reservoir))
     # The inverters' NMOS keep their bodies on VSS: a gate-tied body would conduct at the low input level, VIN
     for target, source in (("QB", "DN1"), ("QA", "DN2")):
         devices.append(Device(f"MN{target}", NMOS, (("d", target), ("g", source), ("s", "VSS"), ("b", "VSS")),

@@ -7,7 +7,7 @@ cores=${2:-4}
 folder=build/study/$name
 
 echo "study: $name, netlists and benches in $folder"
-python3 -m ginkgo_pump netlist "doc/startup_study/$name.toml" --build "$folder" --benches-at "$folder/benches" >/dev/null
+"${PYTHON:-python3}" -m ginkgo_pump netlist "doc/startup_study/$name.toml" --build "$folder" --benches-at "$folder/benches" >/dev/null
 
 # A row that misses exits non-zero too, so report the status and leave the judging to the reader of sim.txt
 status=0
