@@ -5,7 +5,7 @@ DESIGN ?= designs/pump2.toml
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: pump2 netlist layout benches check test signoff study clean
+.PHONY: pump2 netlist layout benches check test signoff study fits solve accuracy clean
 
 pump2: netlist layout check
 
@@ -25,6 +25,19 @@ check: netlist
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# switch-law fits and photodiode figures by ngspice, into the package's table
+fits:
+	$(PYTHON) -m ginkgo_pump fit --jobs $(CORES)
+
+# the model's figures and loss budget at every corner
+solve:
+	$(PYTHON) -m ginkgo_pump solve $(DESIGN)
+
+# every accuracy case in ngspice and in the model: doc/accuracy.md, the model
+# misses of signoff/pending and build/accuracy/accuracy.png
+accuracy:
+	$(PYTHON) -m ginkgo_pump accuracy --jobs $(CORES)
 
 signoff: layout
 	signoff run signoff/pump2.toml

@@ -18,12 +18,12 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - Start-up at ss and efficiency at tt cannot both be met with one clock amplitude of gate drive on plain NMOS.
      - high
      - The start-up study (``doc/startup_study.md``) chose gate boosters kicked by a clock of 0 V to VB from an on-block doubler, so each NMOS switch sees about 0.9 V of gate drive. The boosted NMOS sit in isolated p-wells over deep n-well with the body on the stage input. The buffers' bodies are tied to their gates, because the plain-body chain did not switch at 0.45 V. The clock buffers got a taper after the CLK inverter, inverters of their own for the doubler's plates and ratioed devices. Start-up at ss is still unmet (41.6 us on the schematic).
-     - ``tests/test_design.py::test_doubler_stage_reaches_description`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``), and so do the crossings the study could not mend (``crossing:ss-cold``, ``crossing:ff-hot-low-supply``, ``crossing:ss-passives``). The printed loss budget is not covered yet (``model:equations``).
+     - ``tests/test_design.py::test_doubler_stage_reaches_description`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``), and so do the crossings the study could not mend (``crossing:ss-cold``, ``crossing:ff-hot-low-supply``, ``crossing:ss-passives``). ``ginkgo-pump solve`` prints the loss budget of every corner (``tests/test_model.py::test_solve_prints_every_corner``, and ``test_pumped_power_against_a_hand_calculation`` for its largest line).
    * - R2
      - A Ron fitted at small VDS overstates start-up current about six times.
      - high
-     - None yet. The fits are not built.
-     - Not covered yet (``model:fits``, ``model:accuracy``).
+     - ``ginkgo-pump fit`` keeps two fits per device type, body connection, L, corner and temperature, a steady one at a VDS of 0.05 V and a start-up one over 0.1 V to 0.9 V with a law that saturates above a knee. The model integrates start-up period by period with the start-up fits and the plate drivers' resistance in series with each switch.
+     - ``tests/test_devices.py::test_startup_law`` and ``test_committed_table``. ``make accuracy`` compares t90 at every case and corner (``doc/accuracy.md``). At ss the modelled t90 is still 20 % to 70 % short of ngspice, and every such miss is a ``model:t90:`` row of ``signoff/pending``.
    * - R3
      - The steady bench can read a falling VOUT as settled.
      - high
@@ -52,13 +52,13 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R8
      - There was no defined outcome for a model-domain error, a scipy failure or an infeasible request.
      - medium
-     - The design reader refuses a request at or above (N + 1) x VIN. The model, the solver and the optimiser are not built.
-     - ``tests/test_design.py::test_limits_just_past_and_at``. The rest is not covered yet (``model:equations``, ``model:solver``, ``model:optimiser``).
+     - The design reader refuses a request at or above (N + 1) x VIN. The switch law is continuous through threshold, and a value that is not finite raises a model-domain error, which ``ginkgo-pump solve`` reports as a crash (exit 3). The solver raises ``Unconverged`` after 200 iterations, and a stage that carries its load at no output raises ``Collapsed``; both are printed as a point with no result (exit 1). The optimiser is not built.
+     - ``tests/test_design.py::test_limits_just_past_and_at``, ``tests/test_devices.py::test_threshold_continuous`` and ``test_nonfinite_vgs``, ``tests/test_model.py::test_solver_stops_at_the_cap``, ``test_solver_refuses_a_non_finite_iterate`` and ``test_non_finite_condition_is_a_model_domain_error``. The optimiser's part is not covered yet (``model:optimiser``).
    * - R9
      - The accuracy check could not tell a miss from a failed run.
      - medium
-     - None yet. The accuracy report is not built.
-     - Not covered yet (``model:accuracy``).
+     - Every comparison of ``make accuracy`` has one of three outcomes: within 10 %, a miss (listed in ``doc/accuracy.md`` and as a ``model:`` row of ``signoff/pending``), or not measured, which fails the run. An ngspice that is missing, exits non-zero or times out, an ``Error`` line, a failed measure, a missing or unparsed figure, NaN and infinity are each not measured.
+     - ``tests/test_verify.py::test_bad_log_gives_no_figures``, ``test_missing_ngspice``, ``test_ngspice_exits_non_zero`` and ``test_ngspice_hangs``, and ``tests/test_accuracy.py::test_no_simulated_figure_is_not_measured`` and ``test_failed_ngspice_point_is_not_measured``.
    * - R10
      - A pending row keyed ``pump2:accuracy:ss`` stops ``signoff``.
      - low
@@ -77,8 +77,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R13
      - VIN sags during start-up.
      - medium
-     - Each bench feeds the block from the photodiode source. The model's start-up law is not built.
-     - Each bench prints the lowest VIN. The start-up law is not covered yet (``model:equations``).
+     - Each bench feeds the block from the photodiode source. The model's start-up moves VIN at the end of every period by the source law's current less the charge the pump drew, over the photodiode's junction capacitance, which the fit table holds for each corner and temperature.
+     - Each bench prints the lowest VIN. ``make accuracy`` compares t90 at ss for every case, and the misses are rows of ``signoff/pending``.
    * - R14
      - Efficiency left out the energy of the load capacitor.
      - high
@@ -112,5 +112,5 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - S5
      - A straight-line conductance law in VGS reaches zero near 0.35 V, inside the input range, and a domain error there would end the search.
      - medium
-     - The model is not built. The rule for it is that the switch law is continuous through weak inversion (an EKV-type expression), fitted from below 0.3 V to 0.5 V for each body connection.
-     - Not covered yet (``review:weak-inversion-law``).
+     - The switch law takes its overdrive as 2 n VT ln(1 + exp((VGS - VTH)/(2 n VT))), fitted from 0.25 V to 0.9 V for each body connection. A VGS below VTH is a valid point.
+     - ``tests/test_devices.py::test_strong_inversion``, ``test_weak_inversion`` and ``test_threshold_continuous``.

@@ -8,6 +8,10 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.special import lambertw
+
+from ginkgo_pump.devices import ModelDomainError, finite
+
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 LIT_PHOTOCURRENT = 50e-6
 TRIAL_AREA = 1e7
@@ -278,3 +282,87 @@ def check_law(corner="tt", celsius=27.0, area=None, volts=(0.1, 0.3, 0.45), **op
     if run.errors:
         raise SourceError("; ".join(run.errors))
     return [(v, measured, law) for v, measured, law, _ in run.points]
+
+
+# Photodiode law and its maximum power point, after "Self-powered image sensors with on-chip
+# energy harvesting, image compression and compressive sensing", sections 4.3.1 and 4.3.2,
+# with the shunt and series resistances left out.
+
+
+@dataclass(frozen=True)
+class SourceLaw:
+    """I = Iph - Is (exp(V / (n VT)) - 1): photocurrent and saturation of the whole diode in A."""
+    photocurrent: float
+    saturation: float
+    emission: float
+    celsius: float = 27.0
+
+    def __post_init__(self):
+        for name in ("photocurrent", "saturation", "emission", "celsius"):
+            finite(getattr(self, name), name)
+        if self.photocurrent < 0 or self.saturation <= 0 or self.emission <= 0:
+            raise ModelDomainError(f"source law needs Iph >= 0, Is > 0 and n > 0, not {self}")
+
+    @property
+    def slope(self):
+        """n VT in V."""
+        return self.emission * thermal_voltage(self.celsius)
+
+    def current(self, volts):
+        """Current in A delivered into the pump at the anode voltage."""
+        finite(volts, "source voltage")
+        try:
+            diode = self.saturation * math.expm1(volts / self.slope)
+        except OverflowError:
+            raise ModelDomainError(f"diode current overflows at {volts!r} V") from None
+        return finite(self.photocurrent - diode, "source current")
+
+    def voltage(self, amps):
+        """Anode voltage in V that delivers amps; below Iph + Is only."""
+        finite(amps, "source current")
+        excess = (self.photocurrent - amps) / self.saturation
+        if not excess > -1:
+            raise ModelDomainError(f"the source cannot deliver {amps!r} A, "
+                                   f"the most is Iph + Is = {self.photocurrent + self.saturation:.6e} A")
+        # Use log1p, so a current close to Iph keeps its small voltage
+        return finite(self.slope * math.log1p(excess), "source voltage")
+
+    def open_circuit_voltage(self):
+        """Voc = n VT ln((Iph + Is) / Is), equation 4.6."""
+        return self.voltage(0.0)
+
+    def maximum_power_point(self):
+        """(volts, amps, watts) at the maximum of V I, equations 4.4 and 4.5.
+
+        dP/dV = 0 gives (1 + V/(n VT)) exp(V/(n VT)) = (Iph + Is) / Is, so with
+        a = e (Iph + Is) / Is, Vmpp = n VT (W(a) - 1) and Impp = (Iph + Is) (1 - 1/W(a))."""
+        total = self.photocurrent + self.saturation
+        argument = finite(math.e * total / self.saturation, "Lambert W argument")
+        root = complex(lambertw(argument, 0))
+        if root.imag != 0 or not math.isfinite(root.real):
+            raise ModelDomainError(f"Lambert W of {argument!r} is {root!r}, not a finite real")
+        volts = finite(self.slope * (root.real - 1), "maximum power voltage")
+        amps = finite(total * (1 - 1 / root.real), "maximum power current")
+        return volts, amps, volts * amps
+
+    @classmethod
+    def from_open_circuit(cls, photocurrent, voc, emission, celsius=27.0):
+        """The law whose open-circuit voltage is voc: Is = Iph / (exp(Voc / (n VT)) - 1)."""
+        finite(voc, "open-circuit voltage")
+        slope = emission * thermal_voltage(celsius)
+        if not voc > 0:
+            raise ModelDomainError(f"open-circuit voltage must be above 0 V, not {voc!r}")
+        try:
+            saturation = photocurrent / math.expm1(voc / slope)
+        except OverflowError:
+            raise ModelDomainError(f"no saturation current gives Voc = {voc!r} V") from None
+        return cls(photocurrent, saturation, emission, celsius)
+
+
+def law_from_run(run, photocurrent=LIT_PHOTOCURRENT, celsius=27.0):
+    """The law of a sized source: the card's is and jsw at the run's area and perimeter, at celsius."""
+    emission = run.card["n"]
+    slope = emission * thermal_voltage(celsius)
+    # Take Is from shockley at V = n VT, so the temperature law stays in one place
+    current = shockley(run.card, celsius, run.area, run.perimeter, [slope])[0]
+    return SourceLaw(photocurrent, current / math.expm1(1.0), emission, celsius)

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 try:
-    from ginkgo_pump import source
+    from ginkgo_pump import devices, netlist, source
 except ImportError:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from ginkgo_pump import source
+    from ginkgo_pump import devices, netlist, source
 
 CASES = Path(__file__).resolve().parent / "cases" / "source"
 VDD = 0.45
@@ -130,3 +130,96 @@ def test_failed_ngspice(tmp_path):
     ngspice = fake_ngspice(tmp_path, "truncated_output.txt", code=1)
     with pytest.raises(source.SourceError, match="exited with 1"):
         source.run_source("tt", 27, library="sky130.lib.spice", ngspice=ngspice, folder=tmp_path / "run")
+
+
+# Photodiode law
+
+# Take n from the kit's pd2nw_05v5 card and Is from a source sized for Vin at 27 C
+EMISSION = 1.3632
+SIZED = source.SourceLaw.from_open_circuit(source.LIT_PHOTOCURRENT, VDD, EMISSION, 27)
+GRID_STEP = 1e-5
+
+
+def brute_force(law):
+    """Highest V I on a 0.01 mV grid from 0 V to Voc."""
+    steps = int(law.open_circuit_voltage() / GRID_STEP) + 1
+    return max((k * GRID_STEP * law.current(k * GRID_STEP), k * GRID_STEP) for k in range(steps + 1))
+
+
+@pytest.mark.parametrize("photocurrent", [50e-6, 5e-6])
+def test_law_mpp(photocurrent):
+    law = source.SourceLaw(photocurrent, SIZED.saturation, EMISSION, 27)
+    volts, amps, watts = law.maximum_power_point()
+    best_watts, best_volts = brute_force(law)
+    print(f"mpp at {photocurrent * 1e6:g} uA: Lambert W {volts:.6f} V {watts * 1e6:.6f} uW, "
+          f"grid {best_volts:.5f} V {best_watts * 1e6:.6f} uW")
+    assert abs(volts - best_volts) <= 0.05e-3
+    assert watts == pytest.approx(best_watts, rel=1e-4)
+    assert amps == pytest.approx(law.current(volts), rel=1e-12)
+    assert watts == pytest.approx(volts * amps, rel=1e-15)
+
+
+def test_law_inverse_and_voc():
+    law = source.SourceLaw(50e-6, 1e-12, EMISSION, 27)
+    # Keep to forward bias and allow 1 nV, because near 0 V and below the current rounds to Iph + Is
+    for volts in (0.0, 0.1, 0.3, 0.364, 0.5, 0.62):
+        back = law.voltage(law.current(volts))
+        print(f"  {volts:+.3f} V -> {law.current(volts):.9e} A -> {back:+.12f} V")
+        assert back == pytest.approx(volts, abs=1e-9)
+
+    # Check by hand: VT = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.86492579 mV,
+    # n VT = 35.25906684 mV, ln((50e-6 + 1e-12) / 1e-12) = 17.72753358, Voc = 0.62505629 V
+    print(f"voc {law.open_circuit_voltage():.9f} V, by hand 0.625056291 V")
+    assert law.slope == pytest.approx(0.03525906684, abs=1e-11)
+    assert law.open_circuit_voltage() == pytest.approx(0.625056291, abs=1e-9)
+
+
+@pytest.mark.parametrize("celsius", TEMPERATURES)
+@pytest.mark.parametrize("voc", [0.3, VDD, 0.6])
+def test_law_from_open_circuit(voc, celsius):
+    law = source.SourceLaw.from_open_circuit(source.LIT_PHOTOCURRENT, voc, EMISSION, celsius)
+    print(f"voc {voc} V at {celsius} C: Is {law.saturation:.6e} A, back {law.open_circuit_voltage():.12f} V")
+    assert law.open_circuit_voltage() == pytest.approx(voc, abs=1e-12)
+
+
+@pytest.mark.parametrize("amps", [
+    SIZED.photocurrent + SIZED.saturation,
+    2 * SIZED.photocurrent,
+    math.inf,
+    math.nan,
+])
+def test_law_domain(amps):
+    print(f"asking the source for {amps!r} A")
+    with pytest.raises(devices.ModelDomainError):
+        SIZED.voltage(amps)
+
+
+def test_law_nan_volts():
+    print("asking the source for its current at NaN V")
+    with pytest.raises(devices.ModelDomainError):
+        SIZED.current(math.nan)
+
+
+def test_law_against_ngspice(tmp_path):
+    volts = [float(text) for text in netlist.MPP_VOLTS]
+    step = volts[1] - volts[0]
+    print(f"running lit source at 27 C, {len(volts)} operating points from {volts[0]} V to {volts[-1]} V, in {tmp_path}")
+    run = source.run_source("tt", 27, vdd=VDD, volts=volts, folder=tmp_path)
+    assert run.errors == []
+    assert len(run.points) == len(volts)
+    law = source.law_from_run(run, source.LIT_PHOTOCURRENT, 27)
+
+    # Compare open-circuit voltages
+    voc = law.open_circuit_voltage()
+    print(f"  voc: law {voc:.6f} V, ngspice {run.voc_v:.6f} V, Is {law.saturation:.5e} A, n {law.emission}")
+    assert abs(voc - run.voc_v) <= 1e-3
+
+    # Search the operating points as the steady bench does
+    powers = [(v * (source.LIT_PHOTOCURRENT - diode), v) for v, diode, _, _ in run.points]
+    best_watts, best_volts = max(powers)
+    assert volts[1] <= best_volts <= volts[-2]
+    mpp_volts, _, mpp_watts = law.maximum_power_point()
+    print(f"  mpp: law {mpp_volts:.5f} V {mpp_watts * 1e6:.5f} uW, "
+          f"ngspice {best_volts:.3f} V {best_watts * 1e6:.5f} uW")
+    assert mpp_watts == pytest.approx(best_watts, rel=5e-3)
+    assert abs(mpp_volts - best_volts) <= 2e-3 + step

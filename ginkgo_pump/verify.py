@@ -1,0 +1,205 @@
+"""Accuracy runs in ngspice"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from ginkgo_pump import design, netlist
+from ginkgo_pump import source as photodiode
+
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "accuracy"
+CORNERS = ("tt", "ss", "ff")
+FIGURES = ("bench_settled", "bench_vout_mean_v", "final_vout_mean_v", "settled_us", "vout_v", "vout_mean_v", "ripple_mv",
+           "efficiency_pct", "vin_mean_v", "vin_current_ua", "voc_v", "source_mpp_uw", "t90_us")
+SETTLE_WINDOWS = 40
+WINDOWS = 200
+STARTUP_PERIODS = 1500
+TOLERANCE_MV = 1
+TIMEOUT = 3600
+DECK = "accuracy.sp"
+LOG = "accuracy.log"
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE_LINE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(.*?)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed")
+# A tran that aborts leaves its meas lines averaging over the data it did reach
+ABORTED = ("simulation(s) aborted", "Timestep too small")
+
+
+class NotMeasured(RuntimeError):
+    """A run that gave no figures: ngspice missing, failed, too slow, or its log unreadable."""
+
+
+@dataclasses.dataclass(frozen=True, order=True)
+class Point:
+    case: str
+    corner: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Measurement:
+    case: str
+    corner: str
+    figures: dict
+    seconds: float
+    folder: Path
+
+
+def cases(folder=CASES):
+    """Names of the accuracy cases, the stems of their design files."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+
+
+def kit_corners():
+    """Corners that the kit's combined library defines."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NotMeasured("PDK_ROOT is not set, so the sky130A library cannot be found")
+    library = Path(root) / LIBRARY
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise NotMeasured(f"cannot read the kit library {library}: {error.strerror}") from None
+    return tuple(re.findall(r"(?m)^\.lib\s+(\w+)\s*$", text))
+
+
+def deck(block, corner, source, include, windows=WINDOWS, startup_periods=STARTUP_PERIODS,
+         tolerance_mv=TOLERANCE_MV):
+    """The accuracy deck of one block at one corner; include is the pump2 netlist seen from the run folder."""
+    if windows <= SETTLE_WINDOWS:
+        raise ValueError(f"the window limit {windows} must lie above the steady bench's {SETTLE_WINDOWS} windows")
+    template = netlist.environment().get_template("accuracy.sp.j2")
+    return template.render(source=source, corner=corner, request=block.request, bench=block.bench,
+                           state=design.ideal_state(block), photodiode=photodiode, mpp_volts=netlist.MPP_VOLTS,
+                           netlist=include, settle_windows=SETTLE_WINDOWS, windows=windows,
+                           startup_periods=startup_periods, tolerance_mv=tolerance_mv)
+
+
+def parse(log):
+    """Every figure of an accuracy log, or NotMeasured for anything that keeps one from being read."""
+    lines = log.splitlines()
+
+    # Refuse a log that reports a problem
+    problems = [line.strip() for line in lines if line.lstrip().startswith("Error")]
+    problems += [line.strip() for line in lines if FAILED_MEASURE.match(line)]
+    problems += [line.strip() for line in lines if any(mark in line for mark in ABORTED)]
+    if problems:
+        raise NotMeasured("ngspice reported: " + "; ".join(problems[:3]))
+
+    # Collect the printed figures
+    printed = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, text = match.groups()
+        if printed.setdefault(name, text) != text:
+            raise NotMeasured(f"{name} is printed twice, as {printed[name]} and {text}")
+
+    # Read each as a finite number; a run whose preset start never met the
+    # steady bench's rule has no bench figure, and says so
+    expected = list(FIGURES)
+    if _number("bench_settled", printed) == 0:
+        expected.remove("bench_vout_mean_v")
+    missing = [name for name in expected if name not in printed]
+    if missing:
+        raise NotMeasured(f"no {', '.join(missing)} in the log")
+    figures = {name: _number(name, printed) for name in expected}
+    if figures["bench_settled"] not in (0.0, 1.0):
+        raise NotMeasured(f"bench_settled = {printed['bench_settled']}, neither 0 nor 1")
+    return figures
+
+
+def _number(name, printed):
+    if name not in printed:
+        raise NotMeasured(f"no {name} in the log")
+    try:
+        value = float(printed[name])
+    except ValueError:
+        raise NotMeasured(f"{name} = {printed[name]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise NotMeasured(f"{name} = {printed[name]} is not finite")
+    return value
+
+
+def run_ngspice(folder, ngspice="ngspice", timeout=TIMEOUT):
+    """Run the deck in folder on one thread; return its log and wall seconds."""
+    folder = Path(folder).resolve()
+    (folder / ".spiceinit").write_text("\n".join(photodiode.SPICEINIT) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    start = time.perf_counter()
+    try:
+        done = subprocess.run([ngspice, "-b", DECK], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise NotMeasured(f"ngspice executable {ngspice!r} not found") from None
+    except subprocess.TimeoutExpired:
+        raise NotMeasured(f"ngspice did not finish within {timeout} s in {folder}") from None
+    except OSError as error:
+        raise NotMeasured(f"ngspice executable {ngspice!r} cannot be run: {error.strerror}") from None
+    seconds = time.perf_counter() - start
+
+    # Put stderr after stdout rather than merge the streams, so a warning cannot split a figure line
+    log = done.stdout + done.stderr
+    (folder / LOG).write_text(log)
+    if done.returncode != 0:
+        tail = " | ".join(log.strip().splitlines()[-3:]) or "no output"
+        raise NotMeasured(f"ngspice exited with {done.returncode} in {folder} ({tail})")
+    return log, seconds
+
+
+def measure(design_path, corner, folder, ngspice="ngspice", timeout=TIMEOUT, windows=WINDOWS,
+            startup_periods=STARTUP_PERIODS):
+    """Netlist one case, run its accuracy deck at corner in folder and read its figures."""
+    design_path, folder = Path(design_path), Path(folder)
+    if corner not in kit_corners():
+        raise NotMeasured(f"corner {corner!r} is not in the kit library")
+    block = design.load(design_path)
+
+    # Write the netlists and the deck
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write(block, folder, source=str(design_path), benches_at=folder)
+    text = deck(block, corner, str(design_path), "netlist/pump2.spice", windows, startup_periods)
+    (folder / DECK).write_text(text)
+
+    log, seconds = run_ngspice(folder, ngspice, timeout)
+    try:
+        figures = parse(log)
+    except NotMeasured as error:
+        raise NotMeasured(f"{design_path.stem} at {corner}: {error} (log in {folder / LOG})") from None
+    return Measurement(design_path.stem, corner, figures, seconds, folder)
+
+
+def _measure_point(point, folder, cases_folder, ngspice, timeout):
+    return measure(Path(cases_folder) / f"{point.case}.toml", point.corner, Path(folder) / point.case / point.corner,
+                   ngspice, timeout)
+
+
+def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice="ngspice", timeout=TIMEOUT):
+    """Measure every point, jobs at a time; return point -> Measurement or NotMeasured."""
+    points = list(points)
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(jobs) as executor:
+        pending = {executor.submit(_measure_point, point, folder, cases_folder, ngspice, timeout): point
+                   for point in points}
+        try:
+            for future in concurrent.futures.as_completed(pending):
+                point = pending[future]
+                try:
+                    result = future.result()
+                except NotMeasured as error:
+                    result = error
+                    report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: not measured, {error}")
+                else:
+                    report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: "
+                           f"{result.figures['final_vout_mean_v']:.4f} V, {result.seconds:.1f} s")
+                results[point] = result
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+    return {point: results[point] for point in points}

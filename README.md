@@ -2,7 +2,7 @@
 
 ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node.
 
-You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration and the start-up study that chose the stage. The equation model, the solver, the area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
+You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, and a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice. The area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -36,10 +36,17 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 | `make netlist` | writes `build/netlist/*.spice` and `build/benches/*.sp` |
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
 | `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
-| `make test` | the unit tests |
+| `make test` | the unit tests, with one accuracy point (`pump2` at tt) in ngspice and in the model |
+| `make solve` | the model's figures and loss budget of `pump2` at tt, ss and ff (`ginkgo-pump solve designs/pump2.toml`) |
+| `make accuracy` | every accuracy case in ngspice and in the model, into `doc/accuracy.md`, the model misses of `signoff/pending` and `build/accuracy/accuracy.png` |
+| `make fits` | the switch-law fits and the photodiode's figures by ngspice, into `ginkgo_pump/data/sky130_fits.toml` |
 | `make -j4 study` | runs every variant of the start-up study through the benches, four at a time (`doc/startup_study/run.sh`) |
 | `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
 | `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
+
+## The model
+
+`ginkgo-pump solve` predicts VOUT, efficiency, ripple, t90 and area at each corner from the design file, and prints the power drawn at VIN and CLK by what it pays for. It reads the switch-law fits that `ginkgo-pump fit` made by ngspice and committed in `ginkgo_pump/data/sky130_fits.toml`, and runs no simulator itself. A point whose fixed-point iteration does not settle within 200 iterations is printed as unconverged, never as a result. `doc/model.md` gives the equations, and `doc/accuracy.md` gives how far the model lies from ngspice over the accuracy cases in `tests/cases/accuracy/`.
 
 ## Benches
 
@@ -59,4 +66,4 @@ The project needs the `signoff` command. `signoff/pump2.toml` configures it for 
 
 ## Packages
 
-The design names Jinja2 for the netlist templates, and that is the package used (pinned in `pyproject.toml`). No package named by the design is missing from the registry.
+The design names Jinja2 for the netlist templates and scipy for the model's fits, Lambert W function and later its optimiser. The project uses those, NumPy and matplotlib for the accuracy plot, each pinned in `pyproject.toml`. No package named by the design is missing from the registry.
