@@ -1,4 +1,4 @@
-# A 1 MHz clock at a light load, because at 2 uA the flying capacitors droop too far
+# A 1 MHz clock at a light load; at 2 uA the slow-switching drop alone would be about 0.2 V a stage
 base = "../../../designs/pump2.toml"
 
 [request]
