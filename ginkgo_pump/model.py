@@ -611,8 +611,8 @@ class Pump:
                 rise = self._boost_rise(vb, vin, level) if self.doubler else 0.0
                 if self.doubler:
                     vb -= (2 * stage.booster * level * (1 - stage.boost) + self.boost_node * level) / vb_cap
-                # Stage 1 charges its low side from VIN and delivers its high side to V1;
-                # stage 2 is driven in antiphase, so its low side is the other index
+                # Sides are indexed by the phase on their plates, so in each half period both
+                # stages deliver their high side and charge their low side
                 for step in range(steps):
                     # Let the booster clock ramp up to its level
                     boost = level * stage.boost * (min(1.0, (step + 0.5) * dt / rise) if rise > 0 else 1.0)
