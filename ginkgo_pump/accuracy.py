@@ -49,18 +49,6 @@ def judge(case, corner, figure, predicted, simulated, reason="", limit=LIMIT):
     return Comparison(case, corner, figure, predicted, simulated, WITHIN if abs(error) <= limit else MISS, reason)
 
 
-def worst(items, key):
-    """The item with the largest key; the first of equals."""
-    items = list(items)
-    if not items:
-        raise ValueError("no items to pick the worst of")
-    best = items[0]
-    for item in items[1:]:
-        if key(item) > key(best):
-            best = item
-    return best
-
-
 def model_point(path, corner, fits):
     """The model's figures of one case at one corner, or the reason it has none, with its wall seconds."""
     block = design.load(path)
@@ -149,7 +137,7 @@ def summary(comparisons, figure):
     rows = [row for row in comparisons if row.figure == figure and row.error is not None]
     if not rows:
         return None, None
-    return statistics.median(abs(row.error) for row in rows), worst(rows, lambda row: abs(row.error))
+    return statistics.median(abs(row.error) for row in rows), model.worst(rows, lambda row: abs(row.error))
 
 
 def pending_rows(comparisons):

@@ -116,7 +116,7 @@ def _solve(arguments):
             print(f"  {corner}: no result, {error}")
             status = 1
             continue
-        except devices.FitError as error:
+        except (design.DesignError, devices.FitError) as error:
             print(f"ginkgo-pump: {error}", file=sys.stderr)
             return 2
         except devices.ModelDomainError as error:
@@ -137,6 +137,12 @@ def _solve(arguments):
               + (f"{result.area_um2:,.0f} |" if result.area_um2 is not None else "none |"))
     print("area: two stage cells by the layout generator's plan; the buffers and the doubler are not drawn yet"
           + ("" if area is not None else "; the generator cannot draw this stage, so it has no area"))
+    if rows:
+        lowest = model.worst(rows, lambda result: -result.steady.vout)
+        slowest = model.worst(rows, lambda result: result.t90_us)
+        poorest = model.worst(rows, lambda result: -result.steady.efficiency)
+        print(f"worst corners: lowest VOUT at {lowest.corner}, longest t90 at {slowest.corner}, "
+              f"lowest efficiency at {poorest.corner}")
 
     # Power drawn at VIN and CLK
     if rows:
@@ -164,6 +170,9 @@ def _accuracy(arguments, argv):
     plot_path = arguments.build / "accuracy" / "accuracy.png"
     try:
         result = accuracy.run(cases, corners, arguments.jobs, arguments.build / "accuracy", fits)
+    except (design.DesignError, devices.FitError) as error:
+        print(f"ginkgo-pump: {error}", file=sys.stderr)
+        return 2
     except devices.ModelDomainError as error:
         print(f"ginkgo-pump: model-domain error: {error}", file=sys.stderr)
         return 3

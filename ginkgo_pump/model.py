@@ -769,6 +769,18 @@ def wiring_ratios(text):
     return {key: sum(values) / len(values) for key, values in ratios.items()}
 
 
+def worst(items, key):
+    """The item with the largest key; the first of equals."""
+    items = list(items)
+    if not items:
+        raise ValueError("no items to pick the worst of")
+    chosen = items[0]
+    for item in items[1:]:
+        if key(item) > key(chosen):
+            chosen = item
+    return chosen
+
+
 def stage_area(block):
     """Area of one stage cell by the layout generator's own plan, um^2, or None where it cannot draw the stage."""
     from ginkgo_pump import layout

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ginkgo_pump import accuracy, design, devices, verify
+from ginkgo_pump import accuracy, design, devices, model, verify
 
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
@@ -54,7 +54,7 @@ def test_worst_pick_in_both_orders():
     small = accuracy.judge("a", "tt", "vout_v", 1.02, 1.0)
     large = accuracy.judge("b", "ss", "vout_v", 0.85, 1.0)
     for rows in ([small, large], [large, small]):
-        assert accuracy.worst(rows, lambda row: abs(row.error)) is large
+        assert model.worst(rows, lambda row: abs(row.error)) is large
         median, worst = accuracy.summary(rows, "vout_v")
         assert worst is large
         assert median == pytest.approx((0.02 + 0.15) / 2)
@@ -62,7 +62,7 @@ def test_worst_pick_in_both_orders():
 
 def test_worst_of_nothing_is_refused():
     with pytest.raises(ValueError):
-        accuracy.worst([], abs)
+        model.worst([], abs)
 
 
 # pending rows

@@ -201,6 +201,15 @@ def test_solve_prints_every_corner(capsys):
         assert f"solving pump2 at {corner}" in output
         assert f"| {corner} | " in output
     assert "| pumped |" in output and "| total PIN |" in output
+    assert "worst corners: lowest VOUT at ss, longest t90 at ss" in output
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_corner_in_both_orders(order):
+    values = {"tt": 1.23, "ss": 1.15}
+    rows = [(corner, values[corner]) for corner in order]
+    assert model.worst(rows, lambda row: -row[1])[0] == "ss"
+    assert model.worst(rows, lambda row: row[1])[0] == "tt"
 
 
 def test_solve_refuses_nokit(capsys):
