@@ -23,7 +23,7 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - A Ron fitted at small VDS overstates start-up current about six times.
      - high
      - ``ginkgo-pump fit`` keeps two fits per device type, body connection, L, corner and temperature, a steady one at a VDS of 0.05 V and a start-up one over 0.1 V to 0.9 V with a law that saturates above a knee. The model integrates start-up period by period with the start-up fits and the plate drivers' resistance in series with each switch.
-     - ``tests/test_devices.py::test_startup_law`` and ``test_committed_table``. ``make accuracy`` compares t90 at every case and corner (``doc/accuracy.md``). At ss the modelled t90 is still 20 % to 70 % short of ngspice, and every such miss is a ``model:t90:`` row of ``signoff/pending``.
+     - ``tests/test_devices.py::test_startup_law`` and ``test_committed_table``. ``make accuracy`` compares t90 at every case and corner (``doc/accuracy.md``). At ss the modelled t90 is still 19 % to 70 % short of ngspice wherever the pump holds its output, and every such miss is a ``model:t90:`` row of ``signoff/pending``.
    * - R3
      - The steady bench can read a falling VOUT as settled.
      - high

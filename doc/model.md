@@ -64,4 +64,4 @@ The area is that of two stage cells by the layout generator's own plan. The buff
 
 ## Limits
 
-The following are not modelled: reversion during the phase overlap other than the lost conduction time, the timing of the booster clocks against the phases, the booster nodes' own precharge through their 1 um NMOS, the junction clamps on flying nodes kicked below their wells, the well junctions under the boosted NMOS, and the kit's mismatch. At ss the modelled start-up is faster than ngspice's at every case, by 20 % to 70 %, and `doc/accuracy.md` lists each case. The model also finds a steady state for two cases at ss (a 10 MHz clock, and a 5 uA load) where ngspice's pump collapses.
+The following are not modelled: reversion during the phase overlap other than the lost conduction time, the timing of the booster clocks against the phases, the booster nodes' own precharge through their 1 um NMOS, the junction clamps on flying nodes kicked below their wells, the well junctions under the boosted NMOS, and the kit's mismatch. At ss the modelled start-up is faster than ngspice's at every case whose pump holds its output, by 19 % to 70 %, and `doc/accuracy.md` lists each case. The model also finds a steady state for two cases at ss (a 10 MHz clock, and a 5 uA load) where ngspice's pump collapses.
