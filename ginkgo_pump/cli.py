@@ -85,9 +85,9 @@ def _fit(arguments, argv):
         corners = _list(arguments.corners, str)
         temperatures = _list(arguments.temperatures, float)
         lengths = _list(arguments.lengths, float)
-        fits, sources = devices.fit(devices.KINDS, devices.BODIES, lengths, corners, temperatures, arguments.jobs,
-                                    arguments.build / "fits", kit=arguments.kit)
-        devices.write_table(fits, sources, table, command)
+        fits, sources, bodies = devices.fit(devices.KINDS, devices.BODIES, lengths, corners, temperatures, arguments.jobs,
+                                            arguments.build / "fits", kit=arguments.kit)
+        devices.write_table(fits, sources, table, command, bodies)
     except devices.FitError as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 2

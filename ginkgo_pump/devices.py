@@ -102,6 +102,9 @@ ROW_KEYS = {"model": str, "kind": str, "body": str, "length": float, "corner": s
             "regime": str, "mu_cox": float, "vth": float, "n": float, "rms_error": float,
             "max_error": float, "points": int}
 SOURCE_KEYS = {"corner": str, "celsius": float, "emission": float, "capacitance": float}
+BODY_KEYS = {"kind": str, "length": float, "corner": str, "celsius": float, "volts": float, "current": float}
+# Drive of a body-tied-to-gate buffer device, at which its body current is read
+BODY_VOLTS = 0.45
 
 
 class FitError(ValueError):
@@ -157,6 +160,17 @@ class SourceFit:
     celsius: float
     emission: float
     capacitance: float
+
+
+@dataclasses.dataclass(frozen=True)
+class BodyFit:
+    """Body current per um of width of a body-tied-to-gate device that is on, at BODY_VOLTS."""
+    kind: str
+    length: float
+    corner: str
+    celsius: float
+    volts: float
+    current: float
 
 
 def _source():
@@ -394,6 +408,54 @@ def read_emission(corner, celsius, folder, ngspice="ngspice", library=None):
     return SourceFit(corner, float(celsius), float(emission), float(capacitance))
 
 
+def body_deck(kind, length, corner, celsius, library):
+    """Operating point of an on body-tied-to-gate device with its drain at its source: the gate
+    source then carries the body current of both forward junctions."""
+    model = MODELS[kind]
+    # Give the diffusions the netlist's 0.29 um, because the junctions carry the body current
+    diffusion = f"ad={WIDTH * 0.29:.4g} as={WIDTH * 0.29:.4g} pd={2 * (WIDTH + 0.29):.4g} ps={2 * (WIDTH + 0.29):.4g}"
+    if kind == "nmos":
+        lines = [f"vg g 0 dc {BODY_VOLTS:g}", f"xdevice 0 g 0 g {model} W={WIDTH:g} L={length:g} nf=1 {diffusion}"]
+    else:
+        lines = [f"vs s 0 dc {BODY_VOLTS:g}", f"xdevice s 0 s 0 {model} W={WIDTH:g} L={length:g} nf=1 {diffusion}"]
+    probe = "i(vg)" if kind == "nmos" else "i(vs)"
+    return [
+        f"* body current of a body-tied-to-gate {kind} at {BODY_VOLTS:g} V",
+        f".lib {library} {corner}",
+        f".temp {celsius:g}",
+        *lines,
+        ".control",
+        "op",
+        f"let body_current = abs({probe}) / {WIDTH:g}",
+        "print body_current",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def read_body(kind, length, corner, celsius, folder, ngspice="ngspice", library=None):
+    """Body current per um of a body-tied-to-gate device of kind, by one ngspice operating point."""
+    name = f"{kind} body current L={length:g} um {corner} {celsius:g} C"
+    source = _source()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        log = source.run_ngspice(body_deck(kind, length, corner, celsius, library or source.default_library()),
+                                 folder, ngspice)
+    except source.SourceError as error:
+        raise FitError(f"{name} in {folder}: {error}") from None
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise FitError(f"{name} in {folder}: ngspice printed {errors[0]!r}")
+    try:
+        current = source._value(log, "body_current")
+    except source.SourceError as error:
+        raise FitError(f"{name} in {folder}: {error}") from None
+    if not (math.isfinite(current) and current > 0):
+        raise FitError(f"{name} in {folder}: body current {current!r} is not a positive number")
+    return BodyFit(kind, float(length), corner, float(celsius), BODY_VOLTS, current)
+
+
 def _describe(fit):
     law = fit.law
     return (f"{fit.entry.name} {fit.regime}: mu_cox {law.mu_cox:.4g} A/V^2, vth {law.vth:.4f} V, n {law.n:.4f}; "
@@ -403,9 +465,11 @@ def _describe(fit):
 
 def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, report=print,
         ngspice="ngspice", library=None):
-    """Run and fit every entry and read every source emission, jobs at a time; return (fits, sources).
+    """Run and fit every entry, read every source emission and body current, jobs at a time;
+    return (fits, sources, bodies).
 
-    fits holds one Fit per entry and regime, sources one SourceFit per corner and temperature."""
+    fits holds one Fit per entry and regime, sources one SourceFit per corner and temperature,
+    and bodies one BodyFit per kind, length, corner and temperature."""
     if kit != KIT:
         raise FitError(f"kit {kit!r} has no fit decks; the only kit is {KIT}")
     if jobs < 1:
@@ -423,9 +487,11 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
             raise FitError(str(error)) from None
     folder = Path(folder)
     readings = [(corner, float(celsius)) for corner in corners for celsius in temperatures]
-    total = len(entries) + len(readings)
+    bodies = [(kind, float(length), corner, float(celsius)) for kind in kinds for length in lengths
+              for corner in corners for celsius in temperatures]
+    total = len(entries) + len(readings) + len(bodies)
     done = 0
-    fits, sources = {}, {}
+    fits, sources, currents = {}, {}, {}
 
     with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
         # Submit every run
@@ -436,6 +502,10 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
         for corner, celsius in readings:
             run_folder = folder / f"source_{corner}_{celsius:g}c"
             futures[pool.submit(read_emission, corner, celsius, run_folder, ngspice, library)] = ((corner, celsius), run_folder)
+        for body in bodies:
+            kind, length, corner, celsius = body
+            run_folder = folder / f"body_{kind}_l{length:g}_{corner}_{celsius:g}c"
+            futures[pool.submit(read_body, kind, length, corner, celsius, run_folder, ngspice, library)] = (body, run_folder)
 
         # Collect them as they finish
         try:
@@ -448,6 +518,10 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
                     fits[key] = result
                     for one in result:
                         report(f"  {_describe(one)}")
+                elif isinstance(result, BodyFit):
+                    currents[key] = result
+                    report(f"  {result.kind} L={result.length:g} um {result.corner} {result.celsius:g} C: body current "
+                           f"{result.current * 1e9:.4g} nA/um at {result.volts:g} V")
                 else:
                     sources[key] = result
                     report(f"  photodiode {key[0]} {key[1]:g} C: emission {result.emission:.6g}, "
@@ -458,7 +532,7 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
 
     ordered_fits = [one for entry in entries for one in fits[entry]]
     ordered_sources = [sources[key] for key in readings]
-    return ordered_fits, ordered_sources
+    return ordered_fits, ordered_sources, [currents[key] for key in bodies]
 
 
 def _number(value):
@@ -467,7 +541,7 @@ def _number(value):
     return repr(float(value))
 
 
-def write_table(entries, sources, path, command):
+def write_table(entries, sources, path, command, bodies=()):
     """Write the fits and the source emissions as TOML, headed by the generator and command."""
     path = Path(path)
     lines = [
@@ -515,6 +589,17 @@ def write_table(entries, sources, path, command):
             f"emission = {_number(one.emission)}",
             f"capacitance = {_number(one.capacitance)}",
         ]
+    for one in bodies:
+        lines += [
+            "",
+            "[[body]]",
+            f'kind = "{one.kind}"',
+            f"length = {_number(one.length)}",
+            f'corner = "{one.corner}"',
+            f"celsius = {_number(one.celsius)}",
+            f"volts = {_number(one.volts)}",
+            f"current = {_number(one.current)}",
+        ]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -545,8 +630,14 @@ def _key(*values):
 class Fits:
     """Fitted laws and source emissions of one table."""
 
-    def __init__(self, fits, sources, path):
+    def __init__(self, fits, sources, path, bodies=()):
         self.path = path
+        self._bodies = {}
+        for number, row in enumerate(bodies, 1):
+            key = _key(row["kind"], row["length"], row["corner"], row["celsius"])
+            if key in self._bodies:
+                raise FitError(f"{path}: body {number} repeats {key}")
+            self._bodies[key] = row["current"]
         self._laws = {}
         self._emissions = {}
         self._capacitances = {}
@@ -574,6 +665,13 @@ class Fits:
             raise FitError(f"{self.path} has no photodiode emission at {corner} {celsius:g} C")
         return self._emissions[key]
 
+    def body_current(self, kind, length, corner, celsius):
+        """Body current per um of width of a body-tied-to-gate device that is on, A."""
+        key = _key(kind, length, corner, celsius)
+        if key not in self._bodies:
+            raise FitError(f"{self.path} has no body current of {kind} L={length:g} um at {corner} {celsius:g} C")
+        return self._bodies[key]
+
     def capacitance(self, corner, celsius):
         """Zero-bias junction capacitance of the photodiode at the area that sets its Voc to Vin, F."""
         key = _key(corner, celsius)
@@ -600,4 +698,8 @@ def load_table(path=DEFAULT_TABLE):
         raise FitError(f"fit table {path} has no [[source]] rows")
     fits = [_row(table, ROW_KEYS, f"{path} fit {number}") for number, table in enumerate(fits, 1)]
     sources = [_row(table, SOURCE_KEYS, f"{path} source {number}") for number, table in enumerate(sources, 1)]
-    return Fits(fits, sources, path)
+    bodies = data.get("body", [])
+    if not isinstance(bodies, list):
+        raise FitError(f"fit table {path}: [[body]] must be a list of tables")
+    bodies = [_row(table, BODY_KEYS, f"{path} body {number}") for number, table in enumerate(bodies, 1)]
+    return Fits(fits, sources, path, bodies)

@@ -26,9 +26,6 @@ JUNCTION_CAP = 0.45e-15
 # body swing apart, so it counts about twice
 BODY_GATE_INPUT_CAP = 3.25e-15
 BODY_GATE_DRAIN_CAP = 0.95e-15
-# Body current of a body-tied-to-gate device at 0.45 V, tt and 27 C, per um of
-# width (the architecture, section "The central block")
-BODY_CURRENT = 0.7e-9
 
 CLOCK_EDGE = 5e-9
 STARTUP_STEPS = 8
@@ -82,6 +79,7 @@ class Fet:
     length: float
     steady: devices.Law
     startup: devices.Law
+    body_leak: float = 0.0
 
     @property
     def gate_cap(self):
@@ -101,7 +99,7 @@ class Fet:
 
     def body_current(self):
         """Forward current of a body tied to the gate, at the 0.45 V drive, while the device is on."""
-        return BODY_CURRENT * self.width if self.body == "gate" else 0.0
+        return self.body_leak * self.width if self.body == "gate" else 0.0
 
 
 def mim(device):
@@ -168,10 +166,11 @@ class Steady:
 
 
 def _fet(device, fits, conditions, body):
-    kind = device.kind
+    kind, corner, celsius = device.kind, conditions.corner, conditions.celsius
+    leak = fits.body_current(kind, device.length, corner, celsius) if body == "gate" else 0.0
     return Fet(kind, body, device.width * device.count, device.length,
-               fits.law(kind, body, device.length, conditions.corner, conditions.celsius, "steady"),
-               fits.law(kind, body, device.length, conditions.corner, conditions.celsius, "startup"))
+               fits.law(kind, body, device.length, corner, celsius, "steady"),
+               fits.law(kind, body, device.length, corner, celsius, "startup"), leak)
 
 
 def _body(device):

@@ -181,6 +181,20 @@ def test_table_without_entry(tmp_path):
         print(error.value)
     with pytest.raises(devices.FitError, match="emission at ff 85 C"):
         table.emission("ff", 85)
+    with pytest.raises(devices.FitError, match="no body current of nmos"):
+        table.body_current("nmos", 0.35, "tt", 27)
+
+
+def test_table_with_a_body_current(tmp_path):
+    entry = devices.Entry("nmos", "gate", 0.35, "tt", 27.0)
+    fits = [devices.Fit(entry, regime, LAW, 0.05, 0.1, 66) for regime in devices.REGIMES]
+    sources = [devices.SourceFit("tt", 27.0, 1.3, 7e-9)]
+    bodies = [devices.BodyFit("nmos", 0.35, "tt", 27.0, 0.45, 1.4e-9), devices.BodyFit("nmos", 0.35, "tt", 85.0, 0.45, 6.9e-8)]
+    table = devices.load_table(devices.write_table(fits, sources, tmp_path / "fits.toml", "test_devices", bodies))
+    assert table.body_current("nmos", 0.35, "tt", 27) == 1.4e-9
+    assert table.body_current("nmos", 0.35, "tt", 85) == 6.9e-8
+    with pytest.raises(devices.FitError, match="no body current of pmos"):
+        table.body_current("pmos", 0.35, "tt", 27)
 
 
 def test_committed_table():
@@ -201,6 +215,9 @@ def test_committed_table():
         assert row["mu_cox"] > 0 and row["n"] > 0 and row["points"] > 0
     for row in data["source"]:
         assert math.isfinite(row["emission"]) and row["emission"] > 0
+    assert len(data["body"]) == 2 * 9
+    for row in data["body"]:
+        assert math.isfinite(row["current"]) and row["current"] > 0 and row["volts"] == devices.BODY_VOLTS
 
     # Look every entry up through load_table
     table = devices.load_table()
@@ -211,6 +228,7 @@ def test_committed_table():
                     for regime in devices.REGIMES:
                         assert isinstance(table.law(kind, body, 0.35, corner, celsius, regime), devices.Law)
                     assert table.emission(corner, celsius) > 0
+                assert table.body_current(kind, 0.35, corner, celsius) > 0
 
 
 # Runs
@@ -239,10 +257,10 @@ def test_real_entry(tmp_path):
         lines.append(line)
 
     kind, body, length, corner, celsius = ENTRY
-    fits, sources = devices.fit([kind], [body], [length], [corner], [celsius], 2, tmp_path / "fits", report=report)
+    fits, sources, bodies = devices.fit([kind], [body], [length], [corner], [celsius], 2, tmp_path / "fits", report=report)
     assert [fit.regime for fit in fits] == list(devices.REGIMES)
-    assert len(sources) == 1
-    assert sum("finished" in line for line in lines) == 2
+    assert len(sources) == 1 and len(bodies) == 1
+    assert sum("finished" in line for line in lines) == 3
     table = devices.load_table()
     for fit in fits:
         assert math.isfinite(fit.rms_error) and fit.rms_error < 0.2
@@ -253,3 +271,19 @@ def test_real_entry(tmp_path):
     assert steady.vth == pytest.approx(committed.vth, rel=TABLE_TOLERANCE)
     assert steady.n == pytest.approx(committed.n, rel=TABLE_TOLERANCE)
     assert sources[0].emission == pytest.approx(table.emission(corner, celsius), rel=1e-9)
+    assert bodies[0].current == pytest.approx(table.body_current(kind, length, corner, celsius), rel=1e-9)
+
+
+def test_body_current_rises_with_temperature(tmp_path):
+    # A forward junction at a fixed 0.45 V carries more current when hot; the diode law with a
+    # 1.12 V gap gives about x110 from 27 C to 85 C, and the kit's n+ junctions about x50
+    table = devices.load_table()
+    cold, room, hot = (table.body_current("nmos", 0.35, "tt", celsius) for celsius in (-20, 27, 85))
+    print(f"nmos body current {cold:.3g}, {room:.3g}, {hot:.3g} A/um at -20, 27, 85 C")
+    assert cold < room < hot
+    assert 10 < hot / room < 300
+
+
+def test_body_current_without_ngspice(tmp_path):
+    with pytest.raises(devices.FitError, match="not found"):
+        devices.read_body("nmos", 0.35, "tt", 27, tmp_path / "body", ngspice=str(tmp_path / "no-ngspice"))

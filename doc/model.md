@@ -19,7 +19,7 @@ Each switch follows the specification's law, Ron = L / (µnCox W Vov), with the 
 | steady | 0.05 V | Ron in steady state |
 | startup | 0.1 V to 0.9 V | the saturating current during start-up, the buffers' drive and the booster clocks |
 
-Both fits cover VGS from 0.25 V to 0.9 V, because the boosted NMOS switches see about 0.75 V of gate drive. The fitted n is about half the physical slope factor, because the law's weak-inversion slope is 2 n VT. The table prints the RMS and largest error of each fit. The steady fits lie within a few percent RMS. The PMOS start-up fits are the weakest (up to 38 % RMS at ss and −20 °C), because below threshold the PMOS current keeps rising with VDS.
+The fit also reads, by one operating point each, the body current of an on body-tied-to-gate device at 0.45 V per um of width, for each device type, corner and temperature. It rises about fifty times from 27 °C to 85 °C, and it sets the model's efficiency when hot. Both fits cover VGS from 0.25 V to 0.9 V, because the boosted NMOS switches see about 0.75 V of gate drive. The fitted n is about half the physical slope factor, because the law's weak-inversion slope is 2 n VT. The table prints the RMS and largest error of each fit. The steady fits lie within a few percent RMS. The PMOS start-up fits are the weakest (up to 38 % RMS at ss and −20 °C), because below threshold the PMOS current keeps rising with VDS.
 
 ## Source
 
@@ -51,7 +51,7 @@ VIN is set from the source law at the input current. The steady state is found b
 | gate drive | the doubler's input and plate charges, which pay for the booster clocks |
 | buffer gates | every buffer node's gate and junction charge |
 | crowbar | current through both devices of each inverter during its input edge |
-| body | forward body current of the body-tied-to-gate buffers |
+| body | forward body current of the body-tied-to-gate buffers, half of each device's on time |
 | clock pin | body current of the first inverter's NMOS, which the CLK pin feeds |
 
 ## Ripple, start-up and area
@@ -61,6 +61,17 @@ The ripple is the peak-to-peak VOUT while one side delivers iload/2f with the PM
 Start-up is integrated period by period from 0 V on every node but VIN. Within each half period the conduction time is cut into eight steps, and each switch carries the saturating start-up current toward equal voltages, in series with its plate driver's resistance and never above that driver's saturated current. The booster clock ramps up to its level over its rise time. V1 is the node between stage 1's delivering side and stage 2's charging side, and at each step it is solved where their currents are equal. At the end of each period VIN moves by the source current less the charge the pump drew, over the photodiode's capacitance. t90 is the time at which VOUT first reaches 90 % of the steady mean. A pump that does not get there within 4,000 periods is reported as not started.
 
 The area is that of two stage cells by the layout generator's own plan. The buffers and the doubler are not drawn yet, so the area leaves them out.
+
+## Temperature
+
+The fit table holds −20 °C, 27 °C and 85 °C, so `solve --celsius` runs at each. The accuracy cases run at 27 °C only. For one independent check, the start-up study's schematic runs of `pump2` at tt (`doc/startup_study.md`, its temperature section) can be set beside the model:
+
+| temperature | VOUT, model / study (V) | efficiency, model / study (%) | t90, model / study (us) |
+|---|---|---|---|
+| −20 °C | 1.210 / 1.236 | 51.9 / 52.3 | 18.8 / 25.1 |
+| 85 °C | 1.196 / 1.185 | 29.9 / 32.7 | 17.3 / 17.1 |
+
+The model's figures are from `ginkgo-pump solve designs/pump2.toml --corners tt --celsius -20` (and 85) at the commit that added the body currents to the fit table.
 
 ## Limits
 
