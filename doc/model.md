@@ -71,7 +71,7 @@ The fit table holds −20 °C, 27 °C and 85 °C, so `solve --celsius` runs at e
 | −20 °C | 1.210 / 1.236 | 51.9 / 52.3 | 18.8 / 25.1 |
 | 85 °C | 1.196 / 1.185 | 29.9 / 32.7 | 17.3 / 17.1 |
 
-The model's figures are from `ginkgo-pump solve designs/pump2.toml --corners tt --celsius -20` (and 85) at the commit that added the body currents to the fit table.
+The model's figures are from `ginkgo-pump solve designs/pump2.toml --corners tt --celsius -20` (and 85) at commit 501170d.
 
 ## Limits
 
