@@ -155,9 +155,9 @@ else
   let settled_us = tk * 1e6
   let starts = $attempt
   print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+  set outpower = "$&outpower"
   * maximum power of the lit source, from operating points of its sizing replica
   * every 2 mV; a dc sweep of the replica gives currents of amperes here
-  set outpower = "$&outpower"
   set sourcemax = 0
   set bestvolts = 0
   delete all

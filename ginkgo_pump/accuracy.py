@@ -107,8 +107,8 @@ def run(cases, corners, jobs, folder, fits, report=print, area=True):
         result = measured[point]
         if point.case != AREA_CASE or isinstance(result, verify.NotMeasured):
             continue
-        pump = model.Pump(design.load(verify.CASES / f"{point.case}.toml"), fits,
-                          model.Conditions.of(design.load(verify.CASES / f"{point.case}.toml"), point.corner))
+        block = design.load(verify.CASES / f"{point.case}.toml")
+        pump = model.Pump(block, fits, model.Conditions.of(block, point.corner))
         _, _, watts = pump.source.maximum_power_point()
         sources.append((point.corner, pump.source.open_circuit_voltage(), result.figures["voc_v"],
                         watts * 1e6, result.figures["source_mpp_uw"]))

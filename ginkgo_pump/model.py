@@ -491,12 +491,9 @@ class Pump:
         internal = sum(self.node_caps[node] for node in self.node_caps)
         budget.buffer_gates = vin * f * internal * vin
         budget.crowbar = vin * f * crowbar
-        # Count half of every body-tied-to-gate device's body current, as each is on half the time;
-        # the CLK pin feeds the first NMOS's body, and its gate charge comes back on every falling edge
-        first = self._first()
-        bodies = sum(fet.body_current() for fet in self.top_fets.values()) / 2 - first.body_current() / 2
-        budget.body = vin * bodies
-        budget.clock_pin = vin * first.body_current() / 2
+        from_vin, from_clock = self._body_currents()
+        budget.body = vin * from_vin
+        budget.clock_pin = vin * from_clock
         input_current = (budget.total - budget.clock_pin) / vin
         update["VIN"] = self.source.voltage(input_current)
         return update, dict(budget=budget, input_current=input_current, edge=edge, skew=skew,
@@ -656,8 +653,16 @@ class Pump:
         """Charge per period that the buffers draw from VIN whatever the stages do: gates, crowbar and bodies."""
         _, crowbar = self._edges(vin, {})
         internal = sum(self.node_caps.values())
-        bodies = sum(fet.body_current() for fet in self.top_fets.values()) / 2
-        return internal * vin + crowbar + bodies / self.conditions.fclk
+        return internal * vin + crowbar + self._body_currents()[0] / self.conditions.fclk
+
+    def _body_currents(self):
+        """Mean body current of the body-tied-to-gate devices, A: (drawn from VIN, drawn from CLK).
+
+        Each is on half the time. The CLK pin feeds the first NMOS's body, and its
+        gate charge comes back on every falling edge, so that body current is the CLK pin's."""
+        first = self._first()
+        total = sum(fet.body_current() for fet in self.top_fets.values()) / 2
+        return total - first.body_current() / 2, first.body_current() / 2
 
     def _chain(self, high_node, low_node, gate_p, boost, gate_n_cross, dt, resistance=0.0, limit=math.inf):
         """Stage 1's delivering side through V1 into stage 2's charging side: (V1, charge moved)."""

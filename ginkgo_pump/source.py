@@ -10,7 +10,7 @@ from pathlib import Path
 
 from scipy.special import lambertw
 
-from ginkgo_pump.devices import ModelDomainError, finite
+from ginkgo_pump.devices import KELVIN, ModelDomainError, finite, thermal_voltage
 
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 LIT_PHOTOCURRENT = 50e-6
@@ -24,9 +24,6 @@ SPICEINIT = [
     "set numdgt=10",
     "set ngbehavior=hsa",
 ]
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 CAP_REFERENCE = 27.0
 CARD_KEYS = ["is", "jsw", "n", "ns", "tnom", "eg", "xti", "cjo", "cjp", "cta", "ctp"]
 
@@ -126,10 +123,6 @@ def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, na
 def reset_lines(name="photodiode"):
     """A reset for benches after the sizing lines; a bare reset drops the ns = n fix."""
     return ["reset", *_emission_lines(name)]
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
 def shockley(card, celsius, area, perimeter, volts):

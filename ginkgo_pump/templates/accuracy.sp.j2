@@ -101,25 +101,7 @@ if 1
     print final_vout_mean_v settled_us vout_v vout_mean_v ripple_mv efficiency_pct vin_mean_v vin_current_ua
     set target = "$&final"
 
-    * maximum power of the lit source, from operating points of its sizing replica
-    * every 2 mV; a dc sweep of the replica gives currents of amperes here
-    set sourcemax = 0
-    set bestvolts = 0
-    delete all
-    foreach volts {{ mpp_volts | join(' ') }}
-      alter vphotodiode_size dc = $volts
-      op
-      let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
-      if psource > $sourcemax
-        set sourcemax = "$&psource"
-        set bestvolts = $volts
-      end
-    end
-    if $bestvolts < {{ mpp_volts[1] }} | $bestvolts > {{ mpp_volts[-2] }}
-      echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
-    end
-    let source_mpp_uw = $sourcemax * 1e6
-    print source_mpp_uw
+{{ common.source_mpp(mpp_volts) | indent(4, first=true) }}    print source_mpp_uw
 
     * start-up: VIN at its open-circuit voltage, every other node at 0 V
     let target = 0.9 * $target

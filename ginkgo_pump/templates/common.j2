@@ -85,3 +85,24 @@ repeat {{ starts }}
   end
 end
 {% endmacro %}
+
+{% macro source_mpp(mpp_volts) %}
+* maximum power of the lit source, from operating points of its sizing replica
+* every 2 mV; a dc sweep of the replica gives currents of amperes here
+set sourcemax = 0
+set bestvolts = 0
+delete all
+foreach volts {{ mpp_volts | join(' ') }}
+  alter vphotodiode_size dc = $volts
+  op
+  let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
+  if psource > $sourcemax
+    set sourcemax = "$&psource"
+    set bestvolts = $volts
+  end
+end
+if $bestvolts < {{ mpp_volts[1] }} | $bestvolts > {{ mpp_volts[-2] }}
+  echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
+end
+let source_mpp_uw = $sourcemax * 1e6
+{% endmacro %}
