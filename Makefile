@@ -5,9 +5,18 @@ DESIGN ?= designs/pump2.toml
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: pump2 netlist layout benches check test signoff study fits solve accuracy clean
+.PHONY: pump2 size netlist layout benches check test signoff study fits solve accuracy clean
 
-pump2: netlist layout check
+REQUEST ?= tests/cases/requests/pump2.toml
+SCHEDULER ?=
+
+# size the pump, write its netlists and benches, draw it and check it at schematic level
+pump2: size
+	$(MAKE) benches layout check
+
+# least-area sizing of the request into the design file, checked in ngspice at tt, ss and ff
+size:
+	$(PYTHON) -m ginkgo_pump size $(REQUEST) --design $(DESIGN) --jobs $(CORES) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
 netlist:
 	$(PYTHON) -m ginkgo_pump netlist $(DESIGN)

@@ -85,13 +85,13 @@ class Run:
     seconds: float
 
 
-def run(cases, corners, jobs, folder, fits, report=print, area=True):
+def run(cases, corners, jobs, folder, fits, report=print, area=True, scheduler=None):
     """Measure every case at every corner in ngspice, solve each by the model, and compare them."""
     started = time.perf_counter()
     folder = Path(folder)
     points = [verify.Point(case, corner) for case in cases for corner in corners]
-    report(f"simulating {len(points)} points in ngspice, {jobs} at a time")
-    measured = verify.measure_all(points, jobs, folder, report=report)
+    report(f"simulating {len(points)} points in ngspice, " + (f"on the Dask scheduler at {scheduler}" if scheduler else f"{jobs} at a time"))
+    measured = verify.measure_all(points, jobs, folder, report=report, scheduler=scheduler)
 
     # Model every point
     modelled, seconds, comparisons = {}, {}, []

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ginkgo_pump import design, netlist
+from ginkgo_pump import design, executor, netlist, sizing
 
 
 def main(argv=None):
@@ -27,6 +27,7 @@ def main(argv=None):
     fit.add_argument("--kit", default="sky130")
     fit.add_argument("--table", type=Path, default=None, help="table to write (default: the package's own)")
     fit.add_argument("--build", type=Path, default=Path("build"), help="folder for the run folders")
+    fit.add_argument("--scheduler", default=None, help="address of a Dask scheduler to run the fits on")
     solve = commands.add_parser("solve", help="solve the model's steady state and start-up at each corner")
     solve.add_argument("design", type=Path, help="design file, such as designs/pump2.toml")
     solve.add_argument("--corners", default="tt,ss,ff")
@@ -42,8 +43,23 @@ def main(argv=None):
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"), help="pending list whose model misses are rewritten")
     check.add_argument("--build", type=Path, default=Path("build"))
     check.add_argument("--fits", type=Path, default=None)
+    check.add_argument("--scheduler", default=None, help="address of a Dask scheduler to run the ngspice points on")
+    size = commands.add_parser("size", help="size the least-area pump that meets a request at tt, ss and ff")
+    size.add_argument("request", type=Path, help="request file, such as tests/cases/requests/pump2.toml")
+    size.add_argument("--design", type=Path, default=None,
+                      help="design file to write the sizing into (default: BUILD/sizing/NAME.toml)")
+    size.add_argument("--jobs", type=int, default=2, help="model corners and ngspice runs at once, one thread each")
+    size.add_argument("--scheduler", default=None, help="address of a Dask scheduler to run the ngspice checks on")
+    size.add_argument("--rounds", type=int, default=sizing.ROUNDS, help="searches, each checked in ngspice")
+    size.add_argument("--evaluations", type=int, default=sizing.EVALUATIONS, help="model points per search")
+    size.add_argument("--accuracy", type=Path, default=Path("doc/accuracy.md"), help="accuracy report the margins start from")
+    size.add_argument("--topology", type=Path, default=sizing.TOPOLOGY, help="connections and starting sizes")
+    size.add_argument("--fits", type=Path, default=None)
+    size.add_argument("--build", type=Path, default=Path("build"))
     arguments = parser.parse_args(argv)
 
+    if arguments.command == "size":
+        return _size(arguments, argv)
     if arguments.command == "accuracy":
         return _accuracy(arguments, argv)
     if arguments.command == "fit":
@@ -86,9 +102,9 @@ def _fit(arguments, argv):
         temperatures = _list(arguments.temperatures, float)
         lengths = _list(arguments.lengths, float)
         fits, sources, bodies = devices.fit(devices.KINDS, devices.BODIES, lengths, corners, temperatures, arguments.jobs,
-                                            arguments.build / "fits", kit=arguments.kit)
+                                            arguments.build / "fits", kit=arguments.kit, scheduler=arguments.scheduler)
         devices.write_table(fits, sources, table, command, bodies)
-    except devices.FitError as error:
+    except (devices.FitError, executor.ExecutorError) as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 2
     print(f"wrote {table}")
@@ -169,8 +185,8 @@ def _accuracy(arguments, argv):
     corners = _list(arguments.corners, str)
     plot_path = arguments.build / "accuracy" / "accuracy.png"
     try:
-        result = accuracy.run(cases, corners, arguments.jobs, arguments.build / "accuracy", fits)
-    except (design.DesignError, devices.FitError) as error:
+        result = accuracy.run(cases, corners, arguments.jobs, arguments.build / "accuracy", fits, scheduler=arguments.scheduler)
+    except (design.DesignError, devices.FitError, executor.ExecutorError) as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 2
     except devices.ModelDomainError as error:
@@ -188,6 +204,114 @@ def _accuracy(arguments, argv):
         print(f"ginkgo-pump: {len(failed)} comparisons were not measured", file=sys.stderr)
         return 1
     return 0
+
+
+def _size(arguments, argv):
+    from ginkgo_pump import accuracy, devices
+
+    command = "ginkgo-pump " + " ".join(argv if argv is not None else sys.argv[1:])
+    revision = accuracy.commit()
+    try:
+        request = sizing.load_request(arguments.request)
+        topology = sizing.load_topology(arguments.topology)
+        errors = sizing.expected_errors(sizing.read_errors(arguments.accuracy))
+        fits_path = arguments.fits or devices.DEFAULT_TABLE
+        devices.load_table(fits_path)
+
+        # Reach the scheduler before the search rather than after it
+        if arguments.scheduler:
+            executor.Pool(1, arguments.scheduler).close()
+    except (design.DesignError, devices.FitError, sizing.SizingError, executor.ExecutorError) as error:
+        print(f"ginkgo-pump: {error}", file=sys.stderr)
+        return 2
+    target = arguments.design or arguments.build / "sizing" / f"{request.name}.toml"
+    print(f"sizing {request.name}: " + ", ".join(f"{key} {value:g}" for key, value in request.limits.items())
+          + f", fclk {_clock(request.clock)}")
+    for (key, corner), (limit, pending) in request.held.items():
+        print(f"  {key} at {corner} is held at {limit:g} against {request.limits[key]:g}, because it is out of reach ({pending})")
+    try:
+        result = sizing.size(request, topology, errors, arguments.build / "sizing" / request.name, arguments.jobs,
+                             arguments.scheduler, fits_path, rounds=arguments.rounds, evaluations=arguments.evaluations)
+    except (sizing.SizingError, executor.ExecutorError) as error:
+        print(f"ginkgo-pump: {error}", file=sys.stderr)
+        return 1
+    except devices.ModelDomainError as error:
+        print(f"ginkgo-pump: model-domain error: {error}", file=sys.stderr)
+        return 3
+    print(f"{len(result.rounds)} rounds, {result.evaluations} model points, {result.seconds:.0f} s")
+
+    # Accepted point, or the best figures and the binding row
+    chosen = result.accepted or next((entry for entry in reversed(result.rounds) if entry.search.point is not None), None)
+    if chosen is not None:
+        _print_point(request, chosen.search.point, chosen.errors, chosen.simulated, chosen.schematic)
+    elif result.rounds and result.rounds[-1].search.best is not None:
+        best = result.rounds[-1].search.best
+        print("no point of the search met every row in the model; the closest:")
+        _print_point(request, best, result.rounds[-1].errors)
+    if result.accepted is None:
+        rows = ", ".join(f"{row.key} at {corner}" for row, corner in chosen.misses) if chosen and chosen.misses else None
+        print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice after {len(result.rounds)} rounds"
+              + (f"; ngspice missed {rows}" if rows else ""), file=sys.stderr)
+        return 1
+    point = chosen.search.point
+    header = [f"{request.name}: request and sizing, written by ginkgo_pump.sizing with",
+              f"`{command}` at {revision}.",
+              "Run that command again rather than editing this file. The connections and the",
+              f"starting sizes of the search are in {arguments.topology.name if arguments.topology == sizing.TOPOLOGY else arguments.topology}"
+              + (" (ginkgo_pump/data), the start-up study's chosen variant." if arguments.topology == sizing.TOPOLOGY else "."),
+              f"Accepted in round {chosen.number} of {len(result.rounds)}: {point.area:,.0f} um2 by the area model, "
+              f"fclk {point.fclk / 1e6:g} MHz."]
+    sizing.write_design(target, request, topology, point.sizing, point.fclk, header)
+    print(f"wrote {target}")
+    return 0
+
+
+def _clock(clock):
+    return f"{clock[0] / 1e6:g} MHz" if clock[0] == clock[1] else f"{clock[0] / 1e6:g} to {clock[1] / 1e6:g} MHz"
+
+
+def _print_point(request, point, errors, simulated=None, schematic=None):
+    """Per-corner figures of the model and of ngspice, the margins and the binding rows."""
+    print(f"area {point.area:,.0f} um2 (two stage cells by the layout generator's plan, the buffers and the doubler "
+          f"estimated), fclk {point.fclk / 1e6:g} MHz")
+    if not point.converged:
+        print(f"  the model has no result: {point.failure}")
+        return
+    moved = sizing.judged(simulated, schematic or point.values, point.values) if simulated else None
+    extracted = request.parasitics != "schematic"
+    if extracted:
+        print("The model's figures are solved with the extracted stage's wiring. ngspice runs the schematic, and its "
+              "figure is judged after the model's own step from schematic to extracted.")
+    print("| row | corner | limit | margin | model | ngspice | " + ("ngspice, moved | " if extracted else "")
+          + "room, model with margin | room, ngspice |")
+    print("|---|---|---|---|---|---|---|---|" + ("---|" if extracted else ""))
+    for row, corner in request.rows():
+        limit = request.limit(row.key, corner)
+        key = (row.figure, corner)
+        value, error = point.values[key], errors[key]
+        cells = [row.key, corner, f"{limit:g} {row.unit}", f"{sizing.margin(row, error) * 100:+.1f} %", f"{value:.4g}"]
+        cells.append(f"{simulated[key]:.4g}" if simulated else "not run")
+        if extracted:
+            cells.append(f"{moved[key]:.4g}" if simulated else "not run")
+        cells.append(f"{sizing.slack(row, value, limit, error) * 100:+.1f} %")
+        cells.append(f"{sizing.slack(row, moved[key], limit) * 100:+.1f} %" if simulated else "not run")
+        print("| " + " | ".join(cells) + " |")
+    for corner in (*sizing.CORNERS, sizing.LAYOUT):
+        rows = [row for row, spot in request.rows() if spot == corner]
+        if not rows:
+            continue
+        by_model = min(rows, key=lambda row: sizing.slack(row, point.values[(row.figure, corner)],
+                                                          request.limit(row.key, corner), errors[(row.figure, corner)]))
+        line = f"binding at {corner}: {by_model.key} by the model"
+        if simulated:
+            by_ngspice = min(rows, key=lambda row: sizing.slack(row, moved[(row.figure, corner)], request.limit(row.key, corner)))
+            line += f", {by_ngspice.key} by ngspice"
+        print(line)
+    for (key, corner), (limit, pending) in request.held.items():
+        value = (moved or point.values)[(sizing.ROWS[key].figure, corner)]
+        met = sizing.slack(sizing.ROWS[key], value, request.limits[key]) >= 0
+        print(f"{'met' if met else 'unmet'}: {key} at {corner} is {value:.4g} against {request.limits[key]:g}, "
+              f"held at {limit:g} ({pending})")
 
 
 def _list(text, kind):

@@ -1,6 +1,5 @@
 """Switch law and device fits"""
 
-import concurrent.futures
 import dataclasses
 import json
 import math
@@ -9,6 +8,8 @@ from pathlib import Path
 
 import numpy
 from scipy import optimize
+
+from ginkgo_pump import executor
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -464,9 +465,9 @@ def _describe(fit):
 
 
 def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, report=print,
-        ngspice="ngspice", library=None):
-    """Run and fit every entry, read every source emission and body current, jobs at a time;
-    return (fits, sources, bodies).
+        ngspice="ngspice", library=None, scheduler=None):
+    """Run and fit every entry, read every source emission and body current, jobs at a time or on
+    the Dask scheduler at scheduler; return (fits, sources, bodies).
 
     fits holds one Fit per entry and regime, sources one SourceFit per corner and temperature,
     and bodies one BodyFit per kind, length, corner and temperature."""
@@ -493,7 +494,11 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
     done = 0
     fits, sources, currents = {}, {}, {}
 
-    with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
+    # Hand a cluster absolute paths, because every worker has its own working folder
+    if scheduler is not None:
+        folder = folder.absolute()
+
+    with executor.Pool(jobs, scheduler) as pool:
         # Submit every run
         futures = {}
         for entry in entries:
@@ -507,28 +512,24 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
             run_folder = folder / f"body_{kind}_l{length:g}_{corner}_{celsius:g}c"
             futures[pool.submit(read_body, kind, length, corner, celsius, run_folder, ngspice, library)] = (body, run_folder)
 
-        # Collect them as they finish
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                key, run_folder = futures[future]
-                result = future.result()
-                done += 1
-                report(f"[{done}/{total}] finished {run_folder}")
-                if isinstance(key, Entry):
-                    fits[key] = result
-                    for one in result:
-                        report(f"  {_describe(one)}")
-                elif isinstance(result, BodyFit):
-                    currents[key] = result
-                    report(f"  {result.kind} L={result.length:g} um {result.corner} {result.celsius:g} C: body current "
-                           f"{result.current * 1e9:.4g} nA/um at {result.volts:g} V")
-                else:
-                    sources[key] = result
-                    report(f"  photodiode {key[0]} {key[1]:g} C: emission {result.emission:.6g}, "
-                           f"junction capacitance {result.capacitance * 1e9:.4g} nF at the sized area")
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
+        # Collect them as they finish; an error leaves the pool, which cancels the runs not started
+        for future in pool.completed(futures):
+            key, run_folder = futures[future]
+            result = future.result()
+            done += 1
+            report(f"[{done}/{total}] finished {run_folder}")
+            if isinstance(key, Entry):
+                fits[key] = result
+                for one in result:
+                    report(f"  {_describe(one)}")
+            elif isinstance(result, BodyFit):
+                currents[key] = result
+                report(f"  {result.kind} L={result.length:g} um {result.corner} {result.celsius:g} C: body current "
+                       f"{result.current * 1e9:.4g} nA/um at {result.volts:g} V")
+            else:
+                sources[key] = result
+                report(f"  photodiode {key[0]} {key[1]:g} C: emission {result.emission:.6g}, "
+                       f"junction capacitance {result.capacitance * 1e9:.4g} nF at the sized area")
 
     ordered_fits = [one for entry in entries for one in fits[entry]]
     ordered_sources = [sources[key] for key in readings]

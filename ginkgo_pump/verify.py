@@ -1,6 +1,5 @@
 """Accuracy runs in ngspice"""
 
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -9,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ginkgo_pump import design, netlist
+from ginkgo_pump import design, executor, netlist
 from ginkgo_pump import source as photodiode
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "accuracy"
@@ -179,27 +178,29 @@ def _measure_point(point, folder, cases_folder, ngspice, timeout):
                    ngspice, timeout)
 
 
-def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice="ngspice", timeout=TIMEOUT):
-    """Measure every point, jobs at a time; return point -> Measurement or NotMeasured."""
+def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice="ngspice", timeout=TIMEOUT,
+                scheduler=None):
+    """Measure every point, jobs at a time or on the Dask scheduler at scheduler;
+    return point -> Measurement or NotMeasured."""
     points = list(points)
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(jobs) as executor:
-        pending = {executor.submit(_measure_point, point, folder, cases_folder, ngspice, timeout): point
+
+    # Hand a cluster absolute paths, because every worker has its own working folder
+    if scheduler is not None:
+        folder, cases_folder = Path(folder).absolute(), Path(cases_folder).absolute()
+
+    with executor.Pool(jobs, scheduler) as pool:
+        pending = {pool.submit(_measure_point, point, folder, cases_folder, ngspice, timeout): point
                    for point in points}
-        try:
-            for future in concurrent.futures.as_completed(pending):
-                point = pending[future]
-                try:
-                    result = future.result()
-                except NotMeasured as error:
-                    result = error
-                    report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: not measured, {error}")
-                else:
-                    report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: "
-                           f"{result.figures['final_vout_mean_v']:.4f} V, {result.seconds:.1f} s")
-                results[point] = result
-        except BaseException:
-            for future in pending:
-                future.cancel()
-            raise
+        for future in pool.completed(pending):
+            point = pending[future]
+            try:
+                result = future.result()
+            except NotMeasured as error:
+                result = error
+                report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: not measured, {error}")
+            else:
+                report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: "
+                       f"{result.figures['final_vout_mean_v']:.4f} V, {result.seconds:.1f} s")
+            results[point] = result
     return {point: results[point] for point in points}
