@@ -52,8 +52,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R8
      - There was no defined outcome for a model-domain error, a scipy failure or an infeasible request.
      - medium
-     - The design reader refuses a request at or above (N + 1) x VIN. The switch law is continuous through threshold, and a value that is not finite raises a model-domain error, which ``ginkgo-pump solve`` reports as a crash (exit 3). The solver raises ``Unconverged`` after 200 iterations, and a stage that carries its load at no output raises ``Collapsed``; both are printed as a point with no result (exit 1). The optimiser is not built.
-     - ``tests/test_design.py::test_limits_just_past_and_at``, ``tests/test_devices.py::test_threshold_continuous`` and ``test_nonfinite_vgs``, ``tests/test_model.py::test_solver_stops_at_the_cap``, ``test_solver_refuses_a_non_finite_iterate`` and ``test_non_finite_condition_is_a_model_domain_error``. The optimiser's part is not covered yet (``model:optimiser``).
+     - The design reader refuses a request at or above (N + 1) x VIN. The switch law is continuous through threshold, and a value that is not finite raises a model-domain error, which ``ginkgo-pump solve`` reports as a crash (exit 3). The solver raises ``Unconverged`` after 200 iterations, and a stage that carries its load at no output raises ``Collapsed``; both are printed as a point with no result (exit 1). ``ginkgo-pump size`` refuses a request at or above (N + 1) x VIN before the search, with one error line and nothing written. Its search is COBYQA, which takes no derivatives, over the natural logs of the sizes. A point the model cannot solve (unconverged, collapsed, not started, or a stage the layout generator cannot draw) fails every row. A model-domain error stops the sizing as a crash (exit 3). scipy's success flag is only printed: the least-area point that met every row is solved again at every corner and taken only if it still meets every row with its margin.
+     - ``tests/test_design.py::test_limits_just_past_and_at``, ``tests/test_devices.py::test_threshold_continuous`` and ``test_nonfinite_vgs``, ``tests/test_model.py::test_solver_stops_at_the_cap``, ``test_solver_refuses_a_non_finite_iterate`` and ``test_non_finite_condition_is_a_model_domain_error``. For the optimiser, ``tests/test_sizing.py::test_request_just_below_and_at_and_past_the_ideal``, ``test_refused_requests`` (``tests/cases/requests/above_ideal_1v40.toml`` among them), ``test_refusal_writes_nothing``, ``test_unconverged_point_is_infeasible`` and ``test_scipy_failure_is_judged_by_solving_again``.
    * - R9
      - The accuracy check could not tell a miss from a failed run.
      - medium
@@ -87,8 +87,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R15
      - A fixed 5 % margin is below the model error.
      - high
-     - None yet. The optimiser is not built, and its rule is given in S4.
-     - Not covered yet (``model:optimiser``).
+     - The rule of S4, with no fixed margin.
+     - The optimiser's ngspice check of the sized ``pump2``, in ``doc/sizing.md``.
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium
@@ -107,8 +107,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - S4
      - The plan fixed a floor of 10 % on each margin.
      - medium
-     - The optimiser is not built. The rule for it is that each row's margin starts from the measured model error for that figure and corner, is lowered or raised by the schematic-level ngspice result and has no fixed floor. The smallest sizing whose simulated figures meet all rows is accepted.
-     - Not covered yet (``review:optimiser-margin``).
+     - Each row's margin starts from the median model error for that figure and corner in ``doc/accuracy.md``, and has no fixed floor. After each round's schematic-level ngspice check a missed row takes the error observed there, which raises its margin. When every row passes, a row with room takes its observed error too, which lowers its margin. The smallest sizing whose simulated figures meet every row is accepted, after at most three rounds.
+     - ``tests/test_sizing.py::test_margin_raised_after_a_miss``, ``test_margin_lowered_after_a_pass_with_room``, ``test_rounds_raise_lower_and_accept_the_least_passing`` and ``test_least_area_pick_in_both_orders``. The 1.25 V request of this case (``tests/cases/requests/low_load_1v25.toml``) is sized in ``doc/sizing.md``.
    * - S5
      - A straight-line conductance law in VGS reaches zero near 0.35 V, inside the input range, and a domain error there would end the search.
      - medium

@@ -238,7 +238,9 @@ def _size(arguments, argv):
     except devices.ModelDomainError as error:
         print(f"ginkgo-pump: model-domain error: {error}", file=sys.stderr)
         return 3
-    print(f"{len(result.rounds)} rounds, {result.evaluations} model points, {result.seconds:.0f} s")
+    searched = sum(entry.number > 0 for entry in result.rounds)
+    print(f"{searched} search round{'s' if searched != 1 else ''} after the check of the starting sizing, "
+          f"{result.evaluations} model points, {result.seconds:.0f} s")
 
     # Accepted point, or the best figures and the binding row
     chosen = result.accepted or next((entry for entry in reversed(result.rounds) if entry.search.point is not None), None)
@@ -249,9 +251,18 @@ def _size(arguments, argv):
         print("no point of the search met every row in the model; the closest:")
         _print_point(request, best, result.rounds[-1].errors)
     if result.accepted is None:
-        rows = ", ".join(f"{row.key} at {corner}" for row, corner in chosen.misses) if chosen and chosen.misses else None
-        print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice after {len(result.rounds)} rounds"
-              + (f"; ngspice missed {rows}" if rows else ""), file=sys.stderr)
+        rounds = f"{searched} round" + ("s" if searched != 1 else "")
+        if chosen is None:
+            entry = result.rounds[-1] if result.rounds else None
+            closest = entry.search.best if entry else None
+            binding = (" The row that binds the closest point: {} at {}.".format(*sizing.binding(request, entry.errors, closest))
+                       if closest is not None else "")
+            print(f"ginkgo-pump: no sizing of {request.name} meets every row in the model after {rounds}.{binding}",
+                  file=sys.stderr)
+        else:
+            rows = ", ".join(f"{row.key} at {corner}" for row, corner in chosen.misses)
+            print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice after {rounds}; "
+                  f"the last missed {rows}", file=sys.stderr)
         return 1
     point = chosen.search.point
     header = [f"{request.name}: request and sizing, written by ginkgo_pump.sizing with",
@@ -259,8 +270,9 @@ def _size(arguments, argv):
               "Run that command again rather than editing this file. The connections and the",
               f"starting sizes of the search are in {arguments.topology.name if arguments.topology == sizing.TOPOLOGY else arguments.topology}"
               + (" (ginkgo_pump/data), the start-up study's chosen variant." if arguments.topology == sizing.TOPOLOGY else "."),
-              f"Accepted in round {chosen.number} of {len(result.rounds)}: {point.area:,.0f} um2 by the area model, "
-              f"fclk {point.fclk / 1e6:g} MHz."]
+              (f"Accepted in round {chosen.number} of {searched}" if chosen.number else
+               f"No search round of {searched} gave a smaller sizing that met every row, so the starting sizing stands")
+              + f": {point.area:,.0f} um2 by the area model, fclk {point.fclk / 1e6:g} MHz."]
     sizing.write_design(target, request, topology, point.sizing, point.fclk, header)
     print(f"wrote {target}")
     return 0

@@ -690,8 +690,8 @@ class Result:
 
 def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=None, report=print,
          rounds=ROUNDS, evaluations=EVALUATIONS, evaluator=None, checker=check, space=None):
-    """Search, simulate and adjust the margins, up to rounds times; the least-area round whose simulated figures
-    meet every row is accepted."""
+    """Check the starting sizing, then search, simulate and adjust the margins up to rounds times; the least-area
+    sizing whose simulated figures meet every row is accepted."""
     started = time.perf_counter()
     space = space or Space(topology["sizing"], knobs(topology["sizing"]), request.clock)
     fclk = request.clock[0] if not space.free_clock else math.sqrt(request.clock[0] * request.clock[1])
@@ -699,7 +699,35 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
     own = evaluator is None
     evaluate = evaluator or Evaluator(request, topology, fits_path or devices.DEFAULT_TABLE, jobs, report)
     history = []
+
+    def simulate(entry):
+        """Run the check on a round's point and adjust the margins by what it shows."""
+        point = entry.search.point
+        entry.simulated = checker(request, topology, point, Path(folder) / f"round{entry.number}", jobs, scheduler, report)
+        entry.schematic = point.values
+        if request.parasitics != "schematic":
+            schematic = evaluate(point.sizing, point.fclk, fresh=True, parasitics="schematic")
+            if not schematic.converged:
+                raise SizingError(f"the model has no schematic result at the point of round {entry.number}: {schematic.failure}")
+            entry.schematic = schematic.values
+        updated, entry.misses = adjust(request, entry.errors, entry.schematic, entry.simulated, point.values)
+        if entry.misses:
+            report(f"round {entry.number}: ngspice misses " + ", ".join(f"{row.key} at {corner}" for row, corner in entry.misses))
+        else:
+            report(f"round {entry.number}: ngspice meets every row")
+        return updated
+
     try:
+        # Check the starting sizing first, so that it stands as a candidate and its own errors set the margins
+        seed = evaluate(*space.decode(start), fresh=True)
+        if seed.converged:
+            report(f"round 0: the starting sizing, {seed.area:,.0f} um2 at {seed.fclk / 1e6:g} MHz; checking it in ngspice")
+            entry = Round(0, dict(errors), Search(seed, 1, "the starting sizing", seed, start))
+            history.append(entry)
+            errors = simulate(entry)
+        else:
+            report(f"round 0: the model has no result at the starting sizing ({seed.failure}), so it is not checked")
+
         for number in range(1, rounds + 1):
             report(f"round {number}: margins " + ", ".join(
                 f"{row.key} {corner} {margin(row, errors[(row.figure, corner)]) * 100:+.1f} %"
@@ -710,24 +738,12 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
             if found.point is None:
                 report(f"round {number}: no sizing meets every row in the model")
                 break
-            point = found.point
-            report(f"round {number}: least area {point.area:,.0f} um2 at {point.fclk / 1e6:g} MHz; checking it in ngspice")
-            entry.simulated = checker(request, topology, point, Path(folder) / f"round{number}", jobs, scheduler, report)
-            entry.schematic = point.values
-            if request.parasitics != "schematic":
-                schematic = evaluate(point.sizing, point.fclk, fresh=True, parasitics="schematic")
-                if not schematic.converged:
-                    raise SizingError(f"the model has no schematic result at the point of round {number}: {schematic.failure}")
-                entry.schematic = schematic.values
-            updated, entry.misses = adjust(request, errors, entry.schematic, entry.simulated, point.values)
-            if entry.misses:
-                report(f"round {number}: ngspice misses " + ", ".join(f"{row.key} at {corner}" for row, corner in entry.misses))
-            else:
-                report(f"round {number}: ngspice meets every row")
+            report(f"round {number}: least area {found.point.area:,.0f} um2 at {found.point.fclk / 1e6:g} MHz; "
+                   "checking it in ngspice")
+            updated = simulate(entry)
             if updated == errors:
                 break
-            errors = updated
-            start = found.x
+            errors, start = updated, found.x
     finally:
         if own:
             evaluate.close()

@@ -274,6 +274,19 @@ def test_scipy_failure_is_judged_by_solving_again():
     assert failed.best.sizing["size"] == 2.0
 
 
+def test_starting_sizing_stands_when_no_round_passes():
+    def checker(asked, topology, found, folder, jobs, scheduler, report):
+        low = 0.5 if found.sizing["size"] < 15 else 0.0
+        return {("vout_v", c): found.values[("vout_v", c)] - low for c in sizing.CORNERS} | {("area_um2", sizing.LAYOUT): found.area}
+
+    result = sizing.size(request(vout_min=0.9), {"sizing": {"size": 20.0}}, dict(ERRORS), "unused",
+                         evaluator=StandIn(), checker=checker, evaluations=60, space=OneSize())
+    print([(entry.number, entry.search.point and entry.search.point.area, [row.key for row, _ in entry.misses])
+           for entry in result.rounds])
+    assert not [entry for entry in result.rounds[1:] if entry.simulated is not None and not entry.misses]
+    assert result.accepted.number == 0 and result.accepted.search.point.area == 20.0
+
+
 def test_rounds_raise_lower_and_accept_the_least_passing():
     # ngspice reads 50 mV below the model on pumps smaller than 2.6
     def checker(asked, topology, found, folder, jobs, scheduler, report):
@@ -283,10 +296,12 @@ def test_rounds_raise_lower_and_accept_the_least_passing():
     result = sizing.size(request(vout_min=0.9), {"sizing": {"size": 20.0}}, dict(ERRORS), "unused",
                          evaluator=StandIn(), checker=checker, evaluations=60, space=OneSize())
     print([(entry.number, entry.search.point.area, [row.key for row, _ in entry.misses]) for entry in result.rounds])
-    assert [bool(entry.misses) for entry in result.rounds] == [True, False, True]
+    # round 0 checks the starting sizing, which passes with no room to lower a margin
+    assert [entry.number for entry in result.rounds] == [0, 1, 2, 3]
+    assert [bool(entry.misses) for entry in result.rounds] == [False, True, False, True]
     # raised after the miss of round 1, lowered again after the pass with room of round 2
-    assert result.rounds[1].errors[("vout_v", "ss")] == pytest.approx(0.9 / 0.85 - 1, rel=1e-3)
-    assert result.rounds[2].errors[("vout_v", "ss")] == pytest.approx(0.0, abs=1e-9)
+    assert result.rounds[2].errors[("vout_v", "ss")] == pytest.approx(0.9 / 0.85 - 1, rel=1e-3)
+    assert result.rounds[3].errors[("vout_v", "ss")] == pytest.approx(0.0, abs=1e-9)
     assert result.accepted.number == 2
     assert result.accepted.search.point.area == pytest.approx(2.75, rel=0.02)
 
@@ -349,3 +364,20 @@ def test_unreachable_scheduler_is_refused_before_the_search(tmp_path, capsys, mo
     assert captured.err.strip().count("\n") == 0 and "tcp://127.0.0.1:9" in captured.err
     assert "round 1" not in captured.out
     assert list(tmp_path.iterdir()) == []
+
+
+def test_low_load_request_is_sized_and_met_in_ngspice(tmp_path, capsys):
+    # One round of the second review's case 4, which a pump can meet
+    target = tmp_path / "low_load_1v25.toml"
+    status = cli.main(["size", str(REQUESTS / "low_load_1v25.toml"), "--rounds", "1", "--evaluations", "150", "--jobs", "3",
+                       "--build", str(tmp_path / "build"), "--design", str(target)])
+    out = capsys.readouterr().out
+    print(out[-3000:])
+    assert status == 0
+    rows = [line for line in out.splitlines() if line.startswith("| vout_min |")]
+    assert len(rows) == 3
+    for line in rows:
+        simulated = float(line.split("|")[7])
+        assert simulated >= 1.25
+    block = design.load(target)
+    assert block.request["vout_min"] == 1.25 and 1e6 <= block.request["fclk"] <= 5e6

@@ -2,7 +2,7 @@
 
 ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node.
 
-You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, and a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice. The area optimiser, the full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
+You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice, and a least-area optimiser that sizes the pump for a request and checks the result in ngspice. The full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -13,7 +13,7 @@ python3 -m pip install -e ".[test]"
 make pump2 && make test
 ```
 
-`make pump2` writes the netlists and benches, draws the layout of the stage and runs the steady bench on the `pump2` schematic at the typical corner. `make test` runs the unit tests.
+`make pump2` sizes `pump2` from its request (`tests/cases/requests/pump2.toml`) into `designs/pump2.toml`, writes the netlists and benches, draws the layout of the stage and runs the steady bench on the `pump2` schematic at the typical corner. The sizing takes several minutes (`doc/sizing.md` gives the time of the last run). `make test` runs the unit tests.
 
 ## The block
 
@@ -26,13 +26,14 @@ make pump2 && make test
 
 Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one minimum inverter, a taper of two inverters follows it, and two inverter chains powered from VIN drive the bottom plates. Two more inverters beside the last ones drive the doubler's plates. The buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. Ahead of the last inverters the buffer PMOS are half as wide as the NMOS, which keeps the phases even at ss. `doc/startup_study.md` tells how this stage was chosen.
 
-`designs/pump2.toml` holds the request and the sizing. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
+`designs/pump2.toml` holds the request and the sizing. It is written by `ginkgo-pump size`, so change the request or the topology (`ginkgo_pump/data/topology.toml`) and size again rather than editing it. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make pump2` | netlist, layout of the stage and a schematic-level steady run of `pump2` |
+| `make pump2` | sizing, netlist and benches, layout of the stage and a schematic-level steady run of `pump2` |
+| `make size` | the least-area sizing of `REQUEST` (default `tests/cases/requests/pump2.toml`) into `DESIGN`, with `SCHEDULER=ADDRESS` to run its ngspice checks on a Dask cluster |
 | `make netlist` | writes `build/netlist/*.spice` and `build/benches/*.sp` |
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
 | `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
@@ -42,11 +43,18 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 | `make fits` | the switch-law fits and the photodiode's figures by ngspice, into `ginkgo_pump/data/sky130_fits.toml` |
 | `make -j4 study` | runs every variant of the start-up study through the benches, four at a time (`doc/startup_study/run.sh`) |
 | `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
+| `ginkgo-pump size REQUEST --design FILE` | sizes a pump for a request and writes the design file (`doc/sizing.md`) |
 | `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
 
 ## The model
 
 `ginkgo-pump solve` predicts VOUT, efficiency, ripple, t90 and area at each corner from the design file, and prints the power drawn at VIN and CLK by what it pays for. It reads the switch-law fits that `ginkgo-pump fit` made by ngspice and committed in `ginkgo_pump/data/sky130_fits.toml`, and runs no simulator itself. A point whose fixed-point iteration does not settle within 200 iterations is printed as unconverged, never as a result. `doc/model.md` gives the equations, and `doc/accuracy.md` gives how far the model lies from ngspice over the accuracy cases in `tests/cases/accuracy/`.
+
+## Sizing
+
+`ginkgo-pump size` minimises the area of the pump over its switch, capacitor and buffer sizes, and over the clock where the request leaves it free. It solves the model at tt, ss and ff for every point it tries, and holds every row of the request with a margin that starts from the model's measured error in `doc/accuracy.md`. The point it finds is simulated in schematic-level ngspice at tt, ss and ff. Where a row fails there, its margin is raised and the search runs again, up to three rounds. A request that no pump of its stage count can reach, a missing or garbled request and a kit that is not on this machine are refused with one error line before any search, and nothing is written. `doc/sizing.md` describes the request file, the margins and the results for the requests in `tests/cases/requests/`.
+
+The ngspice checks of the optimiser, the accuracy runs and the fits go through one executor. It is a local process pool by default. With `--scheduler ADDRESS` the same jobs run on an existing Dask cluster, whose workers must share the run folders' storage with you and have ngspice, the kit and this package installed.
 
 ## Benches
 
@@ -66,4 +74,4 @@ The project needs the `signoff` command. `signoff/pump2.toml` configures it for 
 
 ## Packages
 
-The design names Jinja2 for the netlist templates and scipy for the model's fits, Lambert W function and later its optimiser. The project uses those, NumPy and matplotlib for the accuracy plot, each pinned in `pyproject.toml`. No package named by the design is missing from the registry.
+The design names Jinja2 for the netlist templates, scipy for the model's fits, its Lambert W function and the optimiser's search, and Dask (`dask.distributed`) for running ngspice jobs on a cluster. The project uses those, NumPy and matplotlib for the accuracy plot, each pinned in `pyproject.toml`. No package named by the design is missing from the registry.

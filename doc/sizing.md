@@ -1,0 +1,95 @@
+# Least-area sizing
+
+`ginkgo-pump size REQUEST` finds the sizing of least area that meets every row of a request at tt, ss and ff, checks it in schematic-level ngspice at the same corners and writes it into a design file. The pump it sizes is the topology of `pump2`, which the start-up study chose (`doc/startup_study.md`). The connections and the starting sizes come from `ginkgo_pump/data/topology.toml`, and the search moves sizes only.
+
+```
+ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 6
+```
+
+`make size` runs this command, and `make pump2` runs it before the netlists, the benches, the layout and the schematic check. Without `--design` the sizing goes to `build/sizing/NAME.toml`.
+
+## Requests
+
+A request is a TOML file with one `[request]` table. A design file can serve as a request too, because its `[request]` table has the same keys.
+
+| key | meaning |
+|---|---|
+| `kit` | process kit, `sky130` |
+| `stages` | number of stages N, 2 |
+| `vin` | open-circuit voltage of the photodiode source, V |
+| `fclk` | clock frequency, Hz, which the search holds, or a range `[lowest, highest]` that the search chooses from |
+| `iload`, `cload` | load current, A, and load capacitance, F |
+| `vout_min` | lowest VOUT at every corner, V |
+| `efficiency_min` | lowest efficiency at tt, % |
+| `t90_max` | longest start-up time to 90 % of VOUT at every corner, us |
+| `ripple_max` | largest peak-to-peak ripple at every corner, mV |
+| `area_max` | largest area, um2 |
+| `parasitics` | `extracted` (the default) solves the model with the extracted stage's wiring, as sign-off sees the block, and `schematic` without it |
+| `[request.held.ROW]` | a row that is out of reach: its `corner`, the `limit` the search holds it to there, and the `pending` row of `signoff/pending` that keeps it open |
+
+The photocurrent is 50 uA, as in every bench. A held row must name a limit that the request's own limit does not reach, and the command prints it as unmet wherever the request's limit is missed.
+
+The following requests are refused before any search, with one error line, exit status 2 and nothing written:
+
+- a missing file, a file that is not TOML, a missing `[request]` table, an unknown key or a value of the wrong kind;
+- a kit that is not on this machine (`tests/cases/requests/nokit.toml`);
+- a `vout_min` at or above (N + 1) x `vin`, which no pump of N stages reaches (`tests/cases/requests/above_ideal_1v40.toml`);
+- a stage count other than two, which the topology does not describe;
+- a Dask scheduler given with `--scheduler` that cannot be reached.
+
+## What the search moves
+
+Each size is searched as the natural log of its total, so every step is relative. A width is split into fingers no wider than the starting sizing's finger (or 4 um where that is narrower), and a capacitor into a near-square array of units no larger than the starting unit (or 20 um a side where that is smaller). Every width and unit side lies on the 0.01 um grid.
+
+| size | bounds | split into |
+|---|---|---|
+| NMOS switch width | 0.59 um to 40 um | fingers of up to 4 um |
+| PMOS switch width | 4 um to 200 um | fingers of up to 15 um |
+| flying capacitor, per capacitor | 16 um2 to 8,100 um2 | units of up to 25 um a side |
+| booster NMOS width | 0.59 um to 20 um | fingers of up to 4 um |
+| booster capacitor | 4 um2 to 900 um2 | units of up to 20 um a side |
+| doubler NMOS and PMOS width, in their starting ratio | 0.42 um to 60 um | fingers of up to 8 um |
+| doubler flying capacitor and reservoir, each | 4 um2 to 3,600 um2 | units of up to 20 um a side |
+| buffer inverters second, middle, last, boost and doubler, each with its PMOS in the starting ratio | 0.42 um to 40, 100, 200, 60 and 60 um | fingers of up to 4, 16, 20, 8 and 8 um |
+| clock, where the request gives a range | the range | |
+
+The channel length stays at 0.35 um, because the fit table holds fits at that length only (`ginkgo-pump fit --lengths` adds more). The first inverter, which loads the CLK pin, and the taper inverter keep their starting sizes. Both stages are instances of one `stage` cell, so they share one flying capacitance.
+
+The area is that of two stage cells by the layout generator's plan, with the clock buffers and the doubler added at the stage cell's own ratio of drawn area to device footprint, because the generator does not draw them yet. A device's footprint is its MIM units, each with 1.2 um of spacing, or its fingers, each with 1 um of diffusion and spacing.
+
+## Margins
+
+Each row holds the model's figure after its expected error is taken out: a figure F with expected error e is held as F / (1 + e) against the limit. The expected error of a figure at a corner starts as the median of the signed errors, (model - ngspice) / ngspice, over every case of `doc/accuracy.md` at that corner. A corner that the report does not compare (efficiency and ripple at ss and ff) takes the figure's median over the corners it does. Area takes no margin, because the model's area is the layout generator's own plan. There is no fixed floor.
+
+The margin of a row is the expected error on the side that would pass a failing pump, so a positive margin tightens the row:
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| `vout_min` | +0.0 % | +5.1 % | +1.4 % |
+| `efficiency_min` | +3.3 % | | |
+| `t90_max` | +10.0 % | +38.5 % | +0.7 % |
+| `ripple_max` | +1.4 % | +1.4 % | +1.4 % |
+
+These are the starting margins from `doc/accuracy.md` at 501170d.
+
+## Search and rounds
+
+Each round runs scipy's COBYQA, which takes no derivatives, from the last round's point (the starting sizing in the first round). Its first step is 0.25 in the log of each size and its last 0.002, and a round solves at most 400 points. While a pass lowers the least area by more than 0.5 %, the search starts again from its least-area point. A point that the model cannot solve at some corner (unconverged within 200 iterations, collapsed or not started), or whose stage the layout generator cannot draw, fails every row. A model-domain error stops the command (exit 3).
+
+scipy's success flag is printed but decides nothing. The least-area point that met every row is solved again at every corner and taken only if it still meets every row with its margin.
+
+That point is then simulated with the accuracy deck (`ginkgo_pump/templates/accuracy.sp.j2`) at tt, ss and ff. When the request's parasitics are extracted, each ngspice figure is judged after the model's own step from schematic to extracted, because ngspice runs the schematic. A figure the check cannot measure stops the command (exit 1).
+
+- A row that fails in ngspice takes the error observed there, which raises its margin, and the search runs again.
+- When every row passes, a row whose observed error leaves room takes that error, which lowers its margin, and the search runs again for a smaller point.
+- The rounds stop after three, or when the margins do not change.
+
+The sizing accepted is the smallest whose simulated figures met every row. When no round's point did, the command prints the best figures and the rows that failed, exits with status 1 and writes nothing.
+
+## Running the checks on a cluster
+
+With `--scheduler tcp://HOST:PORT` the ngspice checks run on the Dask cluster of that scheduler rather than on the local pool (`make size SCHEDULER=tcp://HOST:PORT`). The same executor serves `ginkgo-pump accuracy` and `ginkgo-pump fit`. The cluster's workers then set how many runs go at once, and `--jobs` sets only the model's corners. Each worker must have this package, ngspice and the kit, and must see the run folders under `--build` at the same path as you, because each run writes its deck and log there. The model's points are always solved on the local machine.
+
+## Results
+
+RESULTS
