@@ -268,8 +268,8 @@ def _size(arguments, argv):
     header = [f"{request.name}: request and sizing, written by ginkgo_pump.sizing with",
               f"`{command}` at {revision}.",
               "Run that command again rather than editing this file. The connections and the",
-              f"starting sizes of the search are in {arguments.topology.name if arguments.topology == sizing.TOPOLOGY else arguments.topology}"
-              + (" (ginkgo_pump/data), the start-up study's chosen variant." if arguments.topology == sizing.TOPOLOGY else "."),
+              "starting sizes of the search are in " + ("ginkgo_pump/data/topology.toml, the start-up study's chosen variant."
+                                                        if arguments.topology == sizing.TOPOLOGY else f"{arguments.topology}."),
               (f"Accepted in round {chosen.number} of {searched}" if chosen.number else
                f"No search round of {searched} gave a smaller sizing that met every row, so the starting sizing stands")
               + f": {point.area:,.0f} um2 by the area model, fclk {point.fclk / 1e6:g} MHz."]

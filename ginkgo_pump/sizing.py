@@ -621,15 +621,13 @@ def write_design(path, request, topology, sizing, fclk, header):
 
 
 def _toml(table, prefix=()):
-    lines = [f"[{'.'.join(prefix)}]"] if prefix else []
-    tables = []
-    for key, value in table.items():
-        if isinstance(value, dict):
-            tables.append((key, value))
-        else:
-            lines.append(f"{key} = {_toml_value(value)}")
-    if prefix:
-        lines.append("")
+    scalars = [(key, value) for key, value in table.items() if not isinstance(value, dict)]
+    tables = [(key, value) for key, value in table.items() if isinstance(value, dict)]
+
+    # Give a table its header only where it holds values of its own
+    lines = []
+    if prefix and (scalars or not tables):
+        lines = [f"[{'.'.join(prefix)}]", *(f"{key} = {_toml_value(value)}" for key, value in scalars), ""]
     for key, value in tables:
         lines += _toml(value, (*prefix, key))
     return lines

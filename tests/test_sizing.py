@@ -274,13 +274,17 @@ def test_scipy_failure_is_judged_by_solving_again():
     assert failed.best.sizing["size"] == 2.0
 
 
-def test_starting_sizing_stands_when_no_round_passes():
+def reading_low(volts, below):
+    """An ngspice check that reads volts below the model on pumps smaller than below."""
     def checker(asked, topology, found, folder, jobs, scheduler, report):
-        low = 0.5 if found.sizing["size"] < 15 else 0.0
+        low = volts if found.sizing["size"] < below else 0.0
         return {("vout_v", c): found.values[("vout_v", c)] - low for c in sizing.CORNERS} | {("area_um2", sizing.LAYOUT): found.area}
+    return checker
 
+
+def test_starting_sizing_stands_when_no_round_passes():
     result = sizing.size(request(vout_min=0.9), {"sizing": {"size": 20.0}}, dict(ERRORS), "unused",
-                         evaluator=StandIn(), checker=checker, evaluations=60, space=OneSize())
+                         evaluator=StandIn(), checker=reading_low(0.5, 15), evaluations=60, space=OneSize())
     print([(entry.number, entry.search.point and entry.search.point.area, [row.key for row, _ in entry.misses])
            for entry in result.rounds])
     assert not [entry for entry in result.rounds[1:] if entry.simulated is not None and not entry.misses]
@@ -288,13 +292,8 @@ def test_starting_sizing_stands_when_no_round_passes():
 
 
 def test_rounds_raise_lower_and_accept_the_least_passing():
-    # ngspice reads 50 mV below the model on pumps smaller than 2.6
-    def checker(asked, topology, found, folder, jobs, scheduler, report):
-        low = 0.05 if found.sizing["size"] < 2.6 else 0.0
-        return {("vout_v", c): found.values[("vout_v", c)] - low for c in sizing.CORNERS} | {("area_um2", sizing.LAYOUT): found.area}
-
     result = sizing.size(request(vout_min=0.9), {"sizing": {"size": 20.0}}, dict(ERRORS), "unused",
-                         evaluator=StandIn(), checker=checker, evaluations=60, space=OneSize())
+                         evaluator=StandIn(), checker=reading_low(0.05, 2.6), evaluations=60, space=OneSize())
     print([(entry.number, entry.search.point.area, [row.key for row, _ in entry.misses]) for entry in result.rounds])
     # round 0 checks the starting sizing, which passes with no room to lower a margin
     assert [entry.number for entry in result.rounds] == [0, 1, 2, 3]
@@ -381,3 +380,9 @@ def test_low_load_request_is_sized_and_met_in_ngspice(tmp_path, capsys):
         assert simulated >= 1.25
     block = design.load(target)
     assert block.request["vout_min"] == 1.25 and 1e6 <= block.request["fclk"] <= 5e6
+
+
+def test_table_of_sub_tables_has_no_header_of_its_own():
+    lines = sizing._toml({"request": {"vin": 0.45, "held": {"t90_max": {"corner": "ss"}}}})
+    print(lines)
+    assert lines == ["[request]", "vin = 0.45", "", "[request.held.t90_max]", 'corner = "ss"', ""]

@@ -74,7 +74,7 @@ These are the starting margins from `doc/accuracy.md` at 501170d.
 
 ## Search and rounds
 
-Each round runs scipy's COBYQA, which takes no derivatives, from the last round's point (the starting sizing in the first round). Its first step is 0.25 in the log of each size and its last 0.002, and a round solves at most 400 points. While a pass lowers the least area by more than 0.5 %, the search starts again from its least-area point. A point that the model cannot solve at some corner (unconverged within 200 iterations, collapsed or not started), or whose stage the layout generator cannot draw, fails every row. A model-domain error stops the command (exit 3).
+The starting sizing is checked in ngspice first, as round 0, so that it stands as a candidate and its own errors adjust the margins by the rule below. Each search round then runs scipy's COBYQA, which takes no derivatives, from the last round's point (the starting sizing in the first round). Its first step is 0.25 in the log of each size and its last 0.002, and a round solves at most 400 points. While a pass lowers the least area by more than 0.5 %, the search starts again from its least-area point. A point that the model cannot solve at some corner (unconverged within 200 iterations, collapsed or not started), or whose stage the layout generator cannot draw, fails every row. A model-domain error stops the command (exit 3).
 
 scipy's success flag is printed but decides nothing. The least-area point that met every row is solved again at every corner and taken only if it still meets every row with its margin.
 
@@ -82,9 +82,9 @@ That point is then simulated with the accuracy deck (`ginkgo_pump/templates/accu
 
 - A row that fails in ngspice takes the error observed there, which raises its margin, and the search runs again.
 - When every row passes, a row whose observed error leaves room takes that error, which lowers its margin, and the search runs again for a smaller point.
-- The rounds stop after three, or when the margins do not change.
+- The search rounds stop after three, when the margins do not change, or when the model finds no point that meets every row.
 
-The sizing accepted is the smallest whose simulated figures met every row. When no round's point did, the command prints the best figures and the rows that failed, exits with status 1 and writes nothing.
+The sizing accepted is the smallest whose simulated figures met every row, the starting sizing among them. When none did, the command prints the best figures and the rows that failed, exits with status 1 and writes nothing. The design file's header names the command, the commit and the round whose sizing it holds.
 
 ## Running the checks on a cluster
 
