@@ -709,6 +709,10 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
                 raise SizingError(f"the model has no schematic result at the point of round {entry.number}: {schematic.failure}")
             entry.schematic = schematic.values
         updated, entry.misses = adjust(request, entry.errors, entry.schematic, entry.simulated, point.values)
+        for corner in CORNERS:
+            report(f"  ngspice at {corner}: " + ", ".join(
+                f"{row.figure} {entry.simulated[(row.figure, corner)]:.4g}" for row in ROWS.values()
+                if (row.figure, corner) in entry.simulated))
         if entry.misses:
             report(f"round {entry.number}: ngspice misses " + ", ".join(f"{row.key} at {corner}" for row, corner in entry.misses))
         else:
