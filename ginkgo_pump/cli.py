@@ -243,26 +243,24 @@ def _size(arguments, argv):
           f"{result.evaluations} model points, {result.seconds:.0f} s")
 
     # Accepted point, or the best figures and the binding row
-    chosen = result.accepted or next((entry for entry in reversed(result.rounds) if entry.search.point is not None), None)
-    if chosen is not None:
+    last = result.rounds[-1] if result.rounds else None
+    if result.accepted is not None:
+        chosen = result.accepted
         _print_point(request, chosen.search.point, chosen.errors, chosen.simulated, chosen.schematic)
-    elif result.rounds and result.rounds[-1].search.best is not None:
-        best = result.rounds[-1].search.best
-        print("no point of the search met every row in the model; the closest:")
-        _print_point(request, best, result.rounds[-1].errors)
-    if result.accepted is None:
+    elif last is not None and last.search.point is None:
         rounds = f"{searched} round" + ("s" if searched != 1 else "")
-        if chosen is None:
-            entry = result.rounds[-1] if result.rounds else None
-            closest = entry.search.best if entry else None
-            binding = (" The row that binds the closest point: {} at {}.".format(*sizing.binding(request, entry.errors, closest))
-                       if closest is not None else "")
-            print(f"ginkgo-pump: no sizing of {request.name} meets every row in the model after {rounds}.{binding}",
-                  file=sys.stderr)
-        else:
-            rows = ", ".join(f"{row.key} at {corner}" for row, corner in chosen.misses)
-            print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice after {rounds}; "
-                  f"the last missed {rows}", file=sys.stderr)
+        binding = ""
+        if last.search.best is not None:
+            print("no point of the last search met every row in the model; the closest:")
+            _print_point(request, last.search.best, last.errors)
+            binding = " The row that binds the closest point: {} at {}.".format(*sizing.binding(request, last.errors, last.search.best))
+        print(f"ginkgo-pump: no sizing of {request.name} meets every row in the model after {rounds}.{binding}", file=sys.stderr)
+        return 1
+    else:
+        if last is not None:
+            _print_point(request, last.search.point, last.errors, last.simulated, last.schematic)
+        rows = ", ".join(f"{row.key} at {corner}" for row, corner in last.misses) if last else "no round"
+        print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice; the last missed {rows}", file=sys.stderr)
         return 1
     point = chosen.search.point
     header = [f"{request.name}: request and sizing, written by ginkgo_pump.sizing with",

@@ -92,4 +92,60 @@ With `--scheduler tcp://HOST:PORT` the ngspice checks run on the Dask cluster of
 
 ## Results
 
-RESULTS
+Each figure below comes from the run named above it. VOUT is the lowest VOUT over the accuracy deck's last window, and t90 the time to 90 % of the final mean VOUT.
+
+### pump2
+
+The run was `make size CORES=6` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 6`) at a46a20e. It took 996 s for three search rounds and 1,102 model points. The request holds start-up at ss no slower than the start-up study's sizing (42.25 us in the accuracy deck), because the specification's 20 us is out of reach there (`pump2:spec:startup/schematic`).
+
+No search round gave a smaller sizing that met every row in ngspice, so the starting sizing stands in `designs/pump2.toml`, at 17,282 um2 by the area model.
+
+| round | t90 margin at tt and ss, efficiency margin at tt | area (um2) | ngspice at tt: efficiency, t90 | ngspice at ss: VOUT, t90 | rows missed in ngspice |
+|---|---|---|---|---|---|
+| 0, the starting sizing | 10.0 %, 38.5 %, 3.3 % | 17,282 | 49.03 %, 17.68 us | 1.150 V, 42.25 us | none |
+| 1 | 9.4 %, 38.5 %, 3.1 % | 13,663 | 50.15 %, 21.37 us | 0.908 V, 55.94 us | t90 at tt and ss |
+| 2 | 13.7 %, 52.9 %, 3.1 % | 15,776 | 43.71 %, 17.40 us | 1.008 V, 57.94 us | efficiency at tt, t90 at ss |
+| 3 | 13.7 %, 65.4 %, 10.1 % | none met every row in the model | | | |
+
+The search shrinks the pump where the model is most optimistic. At 13,663 um2 the model gives 1.11 V at ss where ngspice gives 0.908 V, so the pump nears the collapse at ss that the model does not see (the `model:vout:` rows of `signoff/pending` for fast_clock and heavy_load at ss). Its error on t90 at ss grows from 39 % at the starting sizing to 53 % and 65 %, and its error on efficiency at tt reaches 10 %. Every margin raised by those errors leaves no point in the model by round 3. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
+
+The figures of the accepted sizing, with the margins it was checked against:
+
+| row | corner | limit | model, extracted wiring | ngspice, schematic | ngspice moved to extracted | room in ngspice |
+|---|---|---|---|---|---|---|
+| vout_min | tt | 0.9 V | 1.228 | 1.227 | 1.228 | +36.4 % |
+| vout_min | ss | 0.9 V | 1.191 | 1.150 | 1.147 | +27.4 % |
+| vout_min | ff | 0.9 V | 1.230 | 1.213 | 1.214 | +34.9 % |
+| efficiency_min | tt | 45 % | 48.41 | 49.03 | 46.94 | +4.3 % |
+| t90_max | tt | 20 us | 15.72 | 17.68 | 17.36 | +13.2 % |
+| t90_max | ss | 42.25 us, held | 25.64 | 42.25 | 42.23 | +0.0 % |
+| t90_max | ff | 20 us | 13.02 | 13.05 | 12.74 | +36.3 % |
+| ripple_max | tt | 20 mV | 1.298 | 1.375 | 1.346 | +93.3 % |
+| ripple_max | ss | 20 mV | 0.617 | 0.953 | 0.911 | +95.4 % |
+| ripple_max | ff | 20 mV | 1.607 | 1.634 | 1.618 | +91.9 % |
+| area_max | | 25,000 um2 | 17,282 | | | +30.9 % |
+
+The rows that bind are efficiency at tt and the held start-up at ss, by the model and by ngspice alike. At ff the model's tightest row is t90, and ngspice's is VOUT.
+
+### pump2 with start-up held to 20 us at every corner
+
+`tests/cases/requests/pump2_unheld.toml` is `pump2`'s request without the held row. The run `ginkgo-pump size tests/cases/requests/pump2_unheld.toml --jobs 2` at a46a20e took 438 s. The starting sizing missed t90 at ss in round 0 (42.25 us), which raised that margin to 39.3 %, and the first search solved 402 points without finding one that met every row in the model. The command exited with status 1 and wrote nothing. This is a fourth attempt on start-up at ss beside the three of the start-up study.
+
+### 1.25 V at 0.2 uA from 0.45 V
+
+`tests/cases/requests/low_load_1v25.toml` is the second review's case 4, which a pump can meet and which a fixed 10 % margin would refuse. The run `ginkgo-pump size tests/cases/requests/low_load_1v25.toml --jobs 3` at 2f25d15 took 252 s. The starting sizing met VOUT in round 0 (1.309 V, 1.312 V and 1.284 V at tt, ss and ff, at 2.236 MHz), which lowered the margin at ss to -0.1 %. Round 1 found 13,325 um2 at 2.752 MHz, against 17,282 um2 for the starting sizing, and ngspice gave 1.309 V, 1.286 V and 1.292 V. The check left every margin as it was, so the rounds stopped there. Note that the search stopped at its count of 400 points while it was still gaining, so a larger `--evaluations` can find a smaller pump. `tests/test_sizing.py::test_low_load_request_is_sized_and_met_in_ngspice` runs one round of 150 points of this request in `make test`.
+
+### 1.40 V from 0.45 V
+
+`tests/cases/requests/above_ideal_1v40.toml` is refused before the search:
+
+```
+ginkgo-pump: tests/cases/requests/above_ideal_1v40.toml: vout_min 1.4 V is at or above (N + 1) x vin = 1.35 V for N = 2 stages, so no such pump reaches it
+```
+
+## Limits
+
+- The model's start-up at ss and its VOUT near the collapse at ss are the weakest parts of the search, as the `pump2` rounds show. The check in ngspice catches them, but three rounds may end where the search began.
+- Mismatch is not modelled or simulated by the search. The efficiency row of the 20-run Monte Carlo is judged by `signoff` only.
+- The clock buffers and the doubler are not drawn yet, so their area is an estimate.
+- The ngspice check runs the schematic. Extraction reaches the search only through the model's wiring ratios of the extracted stage.
