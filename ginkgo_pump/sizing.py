@@ -467,9 +467,9 @@ def solve_corner(data, corner, startup, fits_path, parasitics="schematic"):
 class Evaluator:
     """Model figures of points at every corner, a corner to a worker, cached by the sizes they decode to."""
 
-    def __init__(self, request, topology, fits_path, jobs=3, report=print, solve=solve_corner):
+    def __init__(self, request, topology, fits_path, jobs=3, solve=solve_corner):
         self.request, self.topology, self.fits_path = request, topology, str(fits_path)
-        self.report, self.solve = report, solve
+        self.solve = solve
         self.startup = "t90_max" in request.limits
         self.pool = concurrent.futures.ProcessPoolExecutor(max(1, min(jobs, len(CORNERS)))) if jobs > 1 else None
         self.cache = {}
@@ -695,7 +695,7 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
     fclk = request.clock[0] if not space.free_clock else math.sqrt(request.clock[0] * request.clock[1])
     start = space.encode(topology["sizing"], fclk)
     own = evaluator is None
-    evaluate = evaluator or Evaluator(request, topology, fits_path or devices.DEFAULT_TABLE, jobs, report)
+    evaluate = evaluator or Evaluator(request, topology, fits_path or devices.DEFAULT_TABLE, jobs)
     history = []
 
     def simulate(entry):

@@ -72,6 +72,15 @@ def test_garbled_request_tables(changes, message):
         request(**changes)
 
 
+def test_missing_topology_or_report_is_refused(tmp_path, capsys):
+    for option in (["--topology", str(tmp_path / "none.toml")], ["--accuracy", str(tmp_path / "none.md")]):
+        status = cli.main(["size", str(REQUESTS / "pump2.toml"), *option, "--build", str(tmp_path / "build")])
+        error = capsys.readouterr().err.strip()
+        print(option, error)
+        assert status == 2 and "none." in error and "\n" not in error
+    assert [path.name for path in tmp_path.iterdir()] == []
+
+
 def test_refusal_writes_nothing(tmp_path, capsys):
     for name in ("above_ideal_1v40.toml", "nokit.toml", "garbled.toml", "missing.toml"):
         print(f"sizing {name}")
@@ -267,11 +276,12 @@ def test_scipy_failure_is_judged_by_solving_again():
     print(found.message, found.point.sizing)
     assert "Iteration limit" in found.message
     assert found.point.sizing["size"] == 3.0
-    failed = sizing.search(request(vout_min=1.25), OneSize(), ERRORS, stand_in, numpy.array([math.log(0.5)]),
-                           minimize=fake_minimize([1.0, 2.0]))
-    print(failed.point, failed.best.sizing)
-    assert failed.point is None
-    assert failed.best.sizing["size"] == 2.0
+    for tried in ([1.0, 2.0], [2.0, 1.0]):
+        failed = sizing.search(request(vout_min=1.25), OneSize(), ERRORS, StandIn(), numpy.array([math.log(0.5)]),
+                               minimize=fake_minimize(tried))
+        print(tried, failed.point, failed.best.sizing)
+        assert failed.point is None
+        assert failed.best.sizing["size"] == 2.0
 
 
 def reading_low(volts, below):

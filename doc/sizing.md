@@ -127,6 +127,16 @@ The figures of the accepted sizing, with the margins it was checked against:
 
 The rows that bind are efficiency at tt and the held start-up at ss, by the model and by ngspice alike. At ff the model's tightest row is t90, and ngspice's is VOUT.
 
+`signoff run signoff/pump2.toml` at 7b9e321 measures the same sizing on the schematic with the sign-off benches:
+
+| corner | VOUT (V) | efficiency (%) | t90 (us) | ripple (mV) | row that binds |
+|---|---|---|---|---|---|
+| tt | 1.2248 | 49.27 | 17.57 | 2.19 | efficiency, 9.5 % of room |
+| ss | 1.1451 | | 41.62 | 2.14 | t90, unmet against 20 us |
+| ff | 1.2108 | | 12.95 | 2.30 | VOUT, 34.5 % of room |
+
+The worst of the 20 mismatch runs gives 48.07 % at tt.
+
 ### pump2 with start-up held to 20 us at every corner
 
 `tests/cases/requests/pump2_unheld.toml` is `pump2`'s request without the held row. The run `ginkgo-pump size tests/cases/requests/pump2_unheld.toml --jobs 2` at a46a20e took 438 s. The starting sizing missed t90 at ss in round 0 (42.25 us), which raised that margin to 39.3 %, and the first search solved 402 points without finding one that met every row in the model. The command exited with status 1 and wrote nothing. This is a fourth attempt on start-up at ss beside the three of the start-up study.
