@@ -53,7 +53,7 @@ Each size is searched as the natural log of its total, so every step is relative
 | buffer inverters second, middle, last, boost and doubler, each with its PMOS in the starting ratio | 0.42 um to 40, 100, 200, 60 and 60 um | fingers of up to 4, 16, 20, 8 and 8 um |
 | clock, where the request gives a range | the range | |
 
-The channel length stays at 0.35 um, because the fit table holds fits at that length only (`ginkgo-pump fit --lengths` adds more). The first inverter, which loads the CLK pin, and the taper inverter keep their starting sizes. Both stages are instances of one `stage` cell, so they share one flying capacitance.
+The search holds every channel length at 0.35 um, the only length in the fit table. The first inverter, which loads the CLK pin, and the taper inverter keep their starting sizes. Both stages are instances of one `stage` cell, so they share one flying capacitance.
 
 The area is that of two stage cells by the layout generator's plan, with the clock buffers and the doubler added at the stage cell's own ratio of drawn area to device footprint, because the generator does not draw them yet. A device's footprint is its MIM units, each with 1.2 um of spacing, or its fingers, each with 1 um of diffusion and spacing.
 
@@ -74,7 +74,7 @@ These are the starting margins from `doc/accuracy.md` at 501170d.
 
 ## Search and rounds
 
-The starting sizing is checked in ngspice first, as round 0, so that it stands as a candidate and its own errors adjust the margins by the rule below. Each search round then runs scipy's COBYQA, which takes no derivatives, from the last round's point (the starting sizing in the first round). Its first step is 0.25 in the log of each size and its last 0.002, and a round solves at most 400 points. While a pass lowers the least area by more than 0.5 %, the search starts again from its least-area point. A point that the model cannot solve at some corner (unconverged within 200 iterations, collapsed or not started), or whose stage the layout generator cannot draw, fails every row. A model-domain error stops the command (exit 3).
+The starting sizing is checked in ngspice first, as round 0, so that it stands as a candidate and its own errors adjust the margins by the rule below. Each search round then runs scipy's COBYQA, which takes no derivatives, from the last round's point (the starting sizing in the first round). Its first step is 0.25 in the log of each size and its last 0.002, and a round evaluates at most 400 points. While a pass lowers the least area by more than 0.5 %, the search starts again from its least-area point. A point that the model cannot solve at some corner (unconverged within 200 iterations, collapsed or not started), or whose stage the layout generator cannot draw, fails every row. A model-domain error stops the command (exit 3).
 
 scipy's success flag is printed but decides nothing. The least-area point that met every row is solved again at every corner and taken only if it still meets every row with its margin.
 
@@ -107,7 +107,7 @@ No search round gave a smaller sizing that met every row in ngspice, so the star
 | 2 | 13.7 %, 52.9 %, 3.1 % | 15,776 | 43.71 %, 17.40 us | 1.008 V, 57.94 us | efficiency at tt, t90 at ss |
 | 3 | 13.7 %, 65.4 %, 10.1 % | none met every row in the model | | | |
 
-The search shrinks the pump where the model is most optimistic. At 13,663 um2 the model gives 1.11 V at ss where ngspice gives 0.908 V, so the pump nears the collapse at ss that the model does not see (the `model:vout:` rows of `signoff/pending` for fast_clock and heavy_load at ss). Its error on t90 at ss grows from 39 % at the starting sizing to 53 % and 65 %, and its error on efficiency at tt reaches 10 %. Every margin raised by those errors leaves no point in the model by round 3. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
+The search shrinks the pump where the model is most optimistic. At 13,663 um2 the model gives 1.10 V at ss where ngspice gives 0.908 V, so the pump nears the collapse at ss that the model does not see (the `model:vout:` rows of `signoff/pending` for fast_clock and heavy_load at ss). Its error on t90 at ss grows from -39 % at the starting sizing to -53 % and -65 % in rounds 1 and 2 (26.3 us and 20.0 us against 55.9 us and 57.9 us), and its error on efficiency at tt reaches +10 % in round 2. Every margin raised by those errors leaves no point in the model by round 3. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
 
 The figures of the accepted sizing, with the margins it was checked against:
 
@@ -143,7 +143,7 @@ The worst of the 20 mismatch runs gives 48.07 % at tt.
 
 ### 1.25 V at 0.2 uA from 0.45 V
 
-`tests/cases/requests/low_load_1v25.toml` is the second review's case 4, which a pump can meet and which a fixed 10 % margin would refuse. The run `ginkgo-pump size tests/cases/requests/low_load_1v25.toml --jobs 3` at 2f25d15 took 252 s. The starting sizing met VOUT in round 0 (1.309 V, 1.312 V and 1.284 V at tt, ss and ff, at 2.236 MHz), which lowered the margin at ss to -0.1 %. Round 1 found 13,325 um2 at 2.752 MHz, against 17,282 um2 for the starting sizing, and ngspice gave 1.309 V, 1.286 V and 1.292 V. The check left every margin as it was, so the rounds stopped there. Note that the search stopped at its count of 400 points while it was still gaining, so a larger `--evaluations` can find a smaller pump. `tests/test_sizing.py::test_low_load_request_is_sized_and_met_in_ngspice` runs one round of 150 points of this request in `make test`.
+`tests/cases/requests/low_load_1v25.toml` is the second review's case 4, which a pump can meet and which a fixed 10 % margin would refuse. The run `ginkgo-pump size tests/cases/requests/low_load_1v25.toml --jobs 3` at 2f25d15 took 252 s. The starting sizing met VOUT in round 0 at 2.236 MHz (its final mean VOUT was 1.309 V, 1.312 V and 1.284 V at tt, ss and ff), which lowered the margin at ss to -0.1 %. Round 1 found 13,325 um2 at 2.752 MHz, against 17,282 um2 for the starting sizing, and ngspice gave a lowest VOUT of 1.309 V, 1.286 V and 1.292 V. The check left every margin as it was, so the rounds stopped there. Note that the search stopped at its count of 400 points while it was still gaining, so a larger `--evaluations` can find a smaller pump. `tests/test_sizing.py::test_low_load_request_is_sized_and_met_in_ngspice` runs one round of 150 points of this request in `make test`.
 
 ### 1.40 V from 0.45 V
 
