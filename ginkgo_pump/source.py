@@ -242,7 +242,7 @@ def run_ngspice(deck_lines, folder, ngspice="ngspice", timeout=120):
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
     except FileNotFoundError:
-        raise SourceError(f"ngspice executable {ngspice!r} not found on PATH") from None
+        raise SourceError(f"ngspice executable {ngspice!r} not found") from None
     except subprocess.TimeoutExpired:
         raise SourceError(f"ngspice did not finish within {timeout} s in {folder}") from None
     log = result.stdout + result.stderr

@@ -269,11 +269,11 @@ def fake_minimize(x_list, success=False):
     return minimize
 
 
-def test_scipy_failure_is_judged_by_solving_again():
-    stand_in = StandIn()
-    found = sizing.search(request(vout_min=0.9), OneSize(), ERRORS, stand_in, numpy.array([math.log(20)]),
-                          minimize=fake_minimize([1.0, 10.0, 3.0]))
-    print(found.message, found.point.sizing)
+@pytest.mark.parametrize("tried", [[1.0, 10.0, 3.0], [1.0, 3.0, 10.0]])
+def test_scipy_failure_is_judged_by_solving_again(tried):
+    found = sizing.search(request(vout_min=0.9), OneSize(), ERRORS, StandIn(), numpy.array([math.log(20)]),
+                          minimize=fake_minimize(tried))
+    print(tried, found.message, found.point.sizing)
     assert "Iteration limit" in found.message
     assert found.point.sizing["size"] == 3.0
     for tried in ([1.0, 2.0], [2.0, 1.0]):
