@@ -1,6 +1,7 @@
 """ginkgo-pump command"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -306,16 +307,11 @@ def _print_point(request, point, errors, simulated=None, schematic=None):
         cells.append(f"{sizing.slack(row, value, limit, error) * 100:+.1f} %")
         cells.append(f"{sizing.slack(row, moved[key], limit) * 100:+.1f} %" if simulated else "not run")
         print("| " + " | ".join(cells) + " |")
-    for corner in (*sizing.CORNERS, sizing.LAYOUT):
-        rows = [row for row, spot in request.rows() if spot == corner]
-        if not rows:
-            continue
-        by_model = min(rows, key=lambda row: sizing.slack(row, point.values[(row.figure, corner)],
-                                                          request.limit(row.key, corner), errors[(row.figure, corner)]))
-        line = f"binding at {corner}: {by_model.key} by the model"
+    for corner in sorted({spot for _, spot in request.rows()}, key=(*sizing.CORNERS, sizing.LAYOUT).index):
+        line = f"binding at {corner}: {sizing.binding(request, errors, point, corner)[0]} by the model"
         if simulated:
-            by_ngspice = min(rows, key=lambda row: sizing.slack(row, moved[(row.figure, corner)], request.limit(row.key, corner)))
-            line += f", {by_ngspice.key} by ngspice"
+            measured = dataclasses.replace(point, values=moved)
+            line += f", {sizing.binding(request, dict.fromkeys(errors, 0.0), measured, corner)[0]} by ngspice"
         print(line)
     for (key, corner), (limit, pending) in request.held.items():
         value = (moved or point.values)[(sizing.ROWS[key].figure, corner)]

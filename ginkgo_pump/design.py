@@ -120,15 +120,7 @@ def describe(name, data, where="design"):
         if not isinstance(data.get(section), dict):
             raise DesignError(f"{where}: the [{section}] table is missing")
     request, sizing = data["request"], data["sizing"]
-    kit = request.get("kit")
-    if kit not in KITS:
-        raise DesignError(f"{where}: kit {kit!r} is not on this machine; known kits: {', '.join(KITS)}")
-    if request.get("stages") != 2:
-        raise DesignError(f"{where}: only two-stage pumps are described, not stages = {request.get('stages')!r}")
-    for key in ("vin", "fclk", "iload", "cload", "vout_min"):
-        _positive(request, key, f"{where} [request]")
-    if request["vout_min"] >= (request["stages"] + 1) * request["vin"]:
-        raise DesignError(f"{where}: vout_min {request['vout_min']} V is not below {request['stages'] + 1} x vin; no such pump exists")
+    check_request(request, where)
     if sizing.get("nmos_body") not in BODIES:
         raise DesignError(f"{where}: nmos_body must be one of {', '.join(BODIES)}")
     for key in ("buffer_nmos_body", "buffer_pmos_body"):
@@ -186,10 +178,31 @@ def _table(parent, key, where, name=None):
     return parent[key]
 
 
-def _positive(table, key, where):
+def check_request(request, where, error=DesignError, clock=True):
+    """The conditions of a [request] table; refuse what no pump of its stage count reaches.
+
+    clock=False leaves fclk to the caller, which may take a range."""
+    kit = request.get("kit")
+    if kit not in KITS:
+        raise error(f"{where}: kit {kit!r} is not on this machine; known kits: {', '.join(KITS)}")
+    stages = request.get("stages")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise error(f"{where}: stages must be a whole number of at least 1, not {stages!r}")
+    for key in ("vin", "iload", "cload", "vout_min") + (("fclk",) if clock else ()):
+        _positive(request, key, f"{where} [request]", error)
+    ideal = (stages + 1) * request["vin"]
+    if request["vout_min"] >= ideal:
+        raise error(f"{where}: vout_min {request['vout_min']:g} V is at or above (N + 1) x vin = {ideal:g} V "
+                    f"for N = {stages} stages, so no such pump reaches it")
+    if stages != 2:
+        raise error(f"{where}: only two-stage pumps are described, not stages = {stages}")
+
+
+def _positive(table, key, where, error=DesignError):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise DesignError(f"{where}: {key} must be a positive number, not {value!r}")
+        raise error(f"{where}: {key} must be a positive number, not {value!r}")
+    return float(value)
 
 
 def _check_array(table, where, name):

@@ -1,6 +1,5 @@
 """Least-area sizing"""
 
-import concurrent.futures
 import copy
 import dataclasses
 import functools
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from ginkgo_pump import design, devices, model, solver, verify
+from ginkgo_pump import design, devices, executor, model, solver, verify
 
 CORNERS = ("tt", "ss", "ff")
 LAYOUT = "layout"
@@ -110,10 +109,7 @@ def load_request(path):
 
 
 def _number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise RequestError(f"{where}: {key} must be a positive number, not {value!r}")
-    return float(value)
+    return design._positive(table, key, where, RequestError)
 
 
 def parse_request(name, table, where="request"):
@@ -121,22 +117,7 @@ def parse_request(name, table, where="request"):
     known = set(CONDITIONS) | set(ROWS) | {"held"}
     if unknown := sorted(set(table) - known):
         raise RequestError(f"{where}: unknown request keys {', '.join(unknown)}; known keys: {', '.join(sorted(known))}")
-    kit = table.get("kit")
-    if kit not in design.KITS:
-        raise RequestError(f"{where}: kit {kit!r} is not on this machine; known kits: {', '.join(design.KITS)}")
-    stages = table.get("stages")
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
-        raise RequestError(f"{where}: stages must be a whole number of at least 1, not {stages!r}")
-    for key in ("vin", "iload", "cload", "vout_min"):
-        _number(table, key, where)
-
-    # Refuse what no pump of this stage count reaches
-    ideal = (stages + 1) * table["vin"]
-    if table["vout_min"] >= ideal:
-        raise RequestError(f"{where}: vout_min {table['vout_min']:g} V is at or above (N + 1) x vin = {ideal:g} V "
-                           f"for N = {stages} stages, so no such pump reaches it")
-    if stages != 2:
-        raise RequestError(f"{where}: only two-stage pumps can be sized, not stages = {stages}")
+    design.check_request(table, where, RequestError, clock=False)
 
     # Clock, held or searched
     clock = table.get("fclk")
@@ -471,13 +452,13 @@ class Evaluator:
         self.request, self.topology, self.fits_path = request, topology, str(fits_path)
         self.solve = solve
         self.startup = "t90_max" in request.limits
-        self.pool = concurrent.futures.ProcessPoolExecutor(max(1, min(jobs, len(CORNERS)))) if jobs > 1 else None
+        self.pool = executor.Pool(min(jobs, len(CORNERS))) if jobs > 1 else None
         self.cache = {}
         self.count = 0
 
     def close(self):
         if self.pool is not None:
-            self.pool.shutdown(cancel_futures=True)
+            self.pool.close(cancel=True)
 
     def __call__(self, sizing, fclk, fresh=False, parasitics=None):
         parasitics = parasitics or self.request.parasitics
@@ -523,17 +504,14 @@ def feasible(request, errors, point):
 
 
 def least(points):
-    """The point of least area; the first of equals."""
-    chosen = None
-    for point in points:
-        if chosen is None or point.area < chosen.area:
-            chosen = point
-    return chosen
+    """The point of least area, the first of equals; None when there is none."""
+    points = list(points)
+    return model.worst(points, lambda point: -point.area) if points else None
 
 
-def binding(request, errors, point):
-    """The row and corner with the least room."""
-    room = slacks(request, errors, point)
+def binding(request, errors, point, corner=None):
+    """The row and corner with the least room, over every corner or at one."""
+    room = {key: value for key, value in slacks(request, errors, point).items() if corner in (None, key[1])}
     return min(room, key=room.get)
 
 
