@@ -57,8 +57,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R9
      - The accuracy check could not tell a miss from a failed run.
      - medium
-     - Every comparison of ``make accuracy`` has one of three outcomes: within 10 %, a miss (listed in ``doc/accuracy.md`` and as a ``model:`` row of ``signoff/pending``), or not measured, which fails the run. An ngspice that is missing, exits non-zero or times out, an ``Error`` line, a failed measure, a missing or unparsed figure, NaN and infinity are each not measured.
-     - ``tests/test_verify.py::test_bad_log_gives_no_figures``, ``test_missing_ngspice``, ``test_ngspice_exits_non_zero`` and ``test_ngspice_hangs``, and ``tests/test_accuracy.py::test_no_simulated_figure_is_not_measured`` and ``test_failed_ngspice_point_is_not_measured``.
+     - Every comparison of ``make accuracy`` has one of three outcomes: within 10 %, a miss (listed in ``doc/accuracy.md`` and as a ``model:`` row of ``signoff/pending``), or not measured, which fails the run. An ngspice that is missing or exits non-zero, an ``Error`` line, a failed measure, a missing or unparsed figure, NaN and infinity are each not measured. Every run goes through one runner, ``ginkgo_pump.ngspice``, whose error names the deck and its log. No run is stopped after a number of seconds, because the accuracy deck's counts of windows and periods bound it.
+     - ``tests/test_verify.py::test_bad_log_gives_no_figures``, ``test_missing_ngspice`` and ``test_ngspice_exits_non_zero``, ``tests/test_ngspice.py::test_missing_ngspice_names_the_deck_and_its_log``, ``test_failing_deck_names_the_deck_and_its_log``, ``test_failed_measure_is_an_error_and_its_figure_is_missing`` and ``test_garbled_or_missing_figure``, and ``tests/test_accuracy.py::test_no_simulated_figure_is_not_measured`` and ``test_failed_ngspice_point_is_not_measured``.
    * - R10
      - A pending row keyed ``pump2:accuracy:ss`` stops ``signoff``.
      - low
@@ -88,7 +88,7 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - A fixed 5 % margin is below the model error.
      - high
      - The rule of S4, with no fixed margin.
-     - The optimiser's ngspice check of the sized ``pump2``, in ``doc/sizing.md``.
+     - The optimiser's ngspice check of ``pump2``'s starting sizing, in ``doc/sizing.md``. No request holds a row to a limit of its own, so ``pump2``'s request keeps 20 us at ss and the sizing of it exits 1 (``tests/test_sizing.py::test_failed_sizing_names_the_unmet_row_and_its_best_figure``).
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium

@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ginkgo_pump import design, devices, model, solver, verify
+from ginkgo_pump import design, model, physics, solver, verify
 
 LIMIT = 0.10
 WITHIN, MISS, NOT_MEASURED = "within", "miss", "not measured"
@@ -44,7 +44,7 @@ def judge(case, corner, figure, predicted, simulated, reason="", limit=LIMIT):
     if predicted is None:
         return Comparison(case, corner, figure, None, simulated, MISS, reason or "the model has no result")
     if not math.isfinite(predicted):
-        raise devices.ModelDomainError(f"{case} {corner} {figure}: the model gave {predicted!r}")
+        raise physics.ModelDomainError(f"{case} {corner} {figure}: the model gave {predicted!r}")
     error = (predicted - simulated) / simulated
     return Comparison(case, corner, figure, predicted, simulated, WITHIN if abs(error) <= limit else MISS, reason)
 

@@ -9,29 +9,12 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from ginkgo_pump import executor
+from ginkgo_pump import executor, ngspice as runner, source
+from ginkgo_pump.physics import ModelDomainError, finite, thermal_voltage
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 KINDS = ("nmos", "pmos")
 BODIES = ("source", "gate")
 REGIMES = ("steady", "startup")
-
-
-class ModelDomainError(ArithmeticError):
-    """A law or model value that is not a finite number; a crash, never a result."""
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
-
-
-def finite(value, what):
-    """value, or ModelDomainError when it is NaN or infinite."""
-    if not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ModelDomainError(f"{what} is {value!r}, not a finite number")
-    return value
 
 
 @dataclasses.dataclass(frozen=True)
@@ -174,13 +157,6 @@ class BodyFit:
     current: float
 
 
-def _source():
-    # Import the source module on use, because it imports this one
-    from ginkgo_pump import source
-
-    return source
-
-
 def sweep_values(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     return numpy.linspace(start, stop, count)
@@ -282,17 +258,14 @@ def run_entry(entry, folder, ngspice="ngspice", library=None):
 
     # Remove the data of an earlier run, so a failed run never reads it
     data.unlink(missing_ok=True)
-    source = _source()
     try:
-        deck = fit_deck(entry, library or source.default_library())
-        log = source.run_ngspice(deck, folder, ngspice)
-    except source.SourceError as error:
-        raise FitError(f"{entry.name} in {folder}: {error}") from None
+        run = runner.run(fit_deck(entry, library or runner.library()), folder, ngspice=ngspice)
+    except (runner.RunError, runner.KitError) as error:
+        raise FitError(f"{entry.name}: {error}") from None
 
     # Refuse a run that printed an error, because ngspice still exits with 0 after one
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise FitError(f"{entry.name} in {folder}: ngspice printed {errors[0]!r}")
+    if run.errors:
+        raise FitError(f"{entry.name}: ngspice printed {run.errors[0]!r} (log {run.log_path})")
     try:
         return parse_sweep(data)
     except FitError as error:
@@ -393,7 +366,6 @@ def _entry_job(entry, folder, ngspice, library):
 def read_emission(corner, celsius, folder, ngspice="ngspice", library=None):
     """Emission coefficient n of the photodiode's card, as ngspice reads it at corner and celsius."""
     name = f"photodiode {corner} {celsius:g} C"
-    source = _source()
     try:
         run = source.run_source(corner, celsius, volts=(), ngspice=ngspice, library=library, folder=folder)
     except source.SourceError as error:
@@ -438,20 +410,13 @@ def body_deck(kind, length, corner, celsius, library):
 def read_body(kind, length, corner, celsius, folder, ngspice="ngspice", library=None):
     """Body current per um of a body-tied-to-gate device of kind, by one ngspice operating point."""
     name = f"{kind} body current L={length:g} um {corner} {celsius:g} C"
-    source = _source()
-    Path(folder).mkdir(parents=True, exist_ok=True)
     try:
-        log = source.run_ngspice(body_deck(kind, length, corner, celsius, library or source.default_library()),
-                                 folder, ngspice)
-    except source.SourceError as error:
-        raise FitError(f"{name} in {folder}: {error}") from None
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise FitError(f"{name} in {folder}: ngspice printed {errors[0]!r}")
-    try:
-        current = source._value(log, "body_current")
-    except source.SourceError as error:
-        raise FitError(f"{name} in {folder}: {error}") from None
+        run = runner.run(body_deck(kind, length, corner, celsius, library or runner.library()), folder, ngspice=ngspice)
+        if run.errors:
+            raise FitError(f"{name}: ngspice printed {run.errors[0]!r} (log {run.log_path})")
+        current = run.value("body_current")
+    except (runner.RunError, runner.KitError) as error:
+        raise FitError(f"{name}: {error}") from None
     if not (math.isfinite(current) and current > 0):
         raise FitError(f"{name} in {folder}: body current {current!r} is not a positive number")
     return BodyFit(kind, float(length), corner, float(celsius), BODY_VOLTS, current)
@@ -480,11 +445,10 @@ def fit(kinds, bodies, lengths, corners, temperatures, jobs, folder, kit=KIT, re
                for corner in corners for celsius in temperatures]
     for entry in entries:
         _check_entry(entry)
-    source = _source()
     if library is None:
         try:
-            library = source.default_library()
-        except source.SourceError as error:
+            library = runner.library()
+        except runner.KitError as error:
             raise FitError(str(error)) from None
     folder = Path(folder)
     readings = [(corner, float(celsius)) for corner in corners for celsius in temperatures]

@@ -4,9 +4,9 @@ import dataclasses
 import math
 
 from ginkgo_pump import design as designs
-from ginkgo_pump import devices, solver
+from ginkgo_pump import devices, physics, solver
 from ginkgo_pump import source as photodiode
-from ginkgo_pump.devices import finite
+from ginkgo_pump.physics import finite
 
 # Kit figures
 # MIM: the nominal card of cap_mim_m3_1, C = ca (w + dw) (l + dw)
@@ -688,7 +688,7 @@ def _root(function, low, high, tolerance=1e-9, limit=100):
     if f_high == 0:
         return high
     if (f_low > 0) == (f_high > 0):
-        raise devices.ModelDomainError(f"no sign change between {low:.6g} V and {high:.6g} V")
+        raise physics.ModelDomainError(f"no sign change between {low:.6g} V and {high:.6g} V")
     side = 0
     for _ in range(limit):
         middle = (low * f_high - high * f_low) / (f_high - f_low)
@@ -705,7 +705,7 @@ def _root(function, low, high, tolerance=1e-9, limit=100):
             if side == 1:
                 f_low /= 2
             side = 1
-    raise devices.ModelDomainError(f"no root within {tolerance:g} V after {limit} steps")
+    raise physics.ModelDomainError(f"no root within {tolerance:g} V after {limit} steps")
 
 
 def _conductance(fet, drive, span, points=5):

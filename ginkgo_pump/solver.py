@@ -2,7 +2,7 @@
 
 import math
 
-from ginkgo_pump.devices import ModelDomainError
+from ginkgo_pump.physics import ModelDomainError
 
 TOLERANCE = 1e-6
 LIMIT = 200

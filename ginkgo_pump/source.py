@@ -1,35 +1,25 @@
 """Photodiode harvester source."""
 
 import math
-import os
-import re
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from scipy.special import lambertw
 
-from ginkgo_pump.devices import KELVIN, ModelDomainError, finite, thermal_voltage
+from ginkgo_pump import ngspice as runner
+from ginkgo_pump.physics import KELVIN, ModelDomainError, finite, thermal_voltage
 
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 LIT_PHOTOCURRENT = 50e-6
 TRIAL_AREA = 1e7
 SIZING_STEPS = 4
 VOC_LIMIT = 2e-3
-SPICEINIT = [
-    "set num_threads=1",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set numdgt=10",
-    "set ngbehavior=hsa",
-]
 CAP_REFERENCE = 27.0
 CARD_KEYS = ["is", "jsw", "n", "ns", "tnom", "eg", "xti", "cjo", "cjp", "cta", "ctp"]
 
 
 class SourceError(RuntimeError):
-    """ngspice is missing, failed, or printed output that cannot be read."""
+    """A source run that ngspice could not make, or whose output cannot be read."""
 
 
 def _names(name):
@@ -160,10 +150,10 @@ class SourceRun:
 
 
 def default_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SourceError("PDK_ROOT is not set, so the sky130A library cannot be found")
-    return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    try:
+        return runner.library()
+    except runner.KitError as error:
+        raise SourceError(str(error)) from None
 
 
 def source_deck(corner, celsius, vdd, photocurrent, area, volts, load, library, reset=False):
@@ -203,53 +193,34 @@ def source_deck(corner, celsius, vdd, photocurrent, area, volts, load, library, 
     return lines + [".endc", ".end", ""]
 
 
-def _value(log, key):
-    match = re.search(rf"^(?:\w+\.)?{key}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise SourceError(f"ngspice output has no {key} value")
+def parse(run, volts=(), celsius=27.0, load=0.0):
+    """Read a check run into a SourceRun."""
     try:
-        return float(match.group(1))
-    except ValueError:
-        raise SourceError(f"ngspice printed {key} = {match.group(1)!r}, not a number") from None
+        source = SourceRun(
+            area=run.value("source_area_um2"),
+            voc_v=run.value("voc_v"),
+            vdd_v=run.value("vdd_v"),
+            anode_v=run.value("source_v"),
+            card={key: run.value(f"card_{key}") for key in CARD_KEYS},
+            errors=run.errors,
+            log=run.log,
+        )
+        laws = shockley(source.card, celsius, source.area, source.perimeter, volts)
+        for index, (v, law) in enumerate(zip(volts, laws)):
+            source.points.append((v, run.value(f"probe_{index}_i"), law, run.value(f"probe_{index}_cd")))
+        if load:
+            source.tran_min = run.value("tran_min")
+            source.tran_end = run.value("tran_end")
+    except runner.RunError as error:
+        raise SourceError(str(error)) from None
+    return source
 
 
-def parse(log, volts=(), celsius=27.0, load=0.0):
-    """Read a check run's log into a SourceRun."""
-    run = SourceRun(
-        area=_value(log, "source_area_um2"),
-        voc_v=_value(log, "voc_v"),
-        vdd_v=_value(log, "vdd_v"),
-        anode_v=_value(log, "source_v"),
-        card={key: _value(log, f"card_{key}") for key in CARD_KEYS},
-        errors=[line for line in log.splitlines() if line.startswith("Error")],
-        log=log,
-    )
-    laws = shockley(run.card, celsius, run.area, run.perimeter, volts)
-    for index, (v, law) in enumerate(zip(volts, laws)):
-        run.points.append((v, _value(log, f"probe_{index}_i"), law, _value(log, f"probe_{index}_cd")))
-    if load:
-        run.tran_min = _value(log, "tran_min")
-        run.tran_end = _value(log, "tran_end")
-    return run
-
-
-def run_ngspice(deck_lines, folder, ngspice="ngspice", timeout=120):
-    """Run one deck in folder with the sign-off .spiceinit and return its log."""
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "deck.sp").write_text("\n".join(deck_lines))
+def _run(deck, folder, ngspice):
     try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SourceError(f"ngspice executable {ngspice!r} not found") from None
-    except subprocess.TimeoutExpired:
-        raise SourceError(f"ngspice did not finish within {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "log.txt").write_text(log)
-    if result.returncode != 0:
-        raise SourceError(f"ngspice exited with {result.returncode}: {log[-500:]}")
-    return log
+        return runner.run(deck, folder, ngspice=ngspice)
+    except runner.RunError as error:
+        raise SourceError(str(error)) from None
 
 
 def run_source(corner="tt", celsius=27.0, vdd=0.45, photocurrent=LIT_PHOTOCURRENT, area=None,
@@ -261,12 +232,9 @@ def run_source(corner="tt", celsius=27.0, vdd=0.45, photocurrent=LIT_PHOTOCURREN
     deck = source_deck(corner, celsius, vdd, photocurrent, area, volts, load,
                        library or default_library(), reset)
     if folder is not None:
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        log = run_ngspice(deck, folder, ngspice)
-    else:
-        with tempfile.TemporaryDirectory(prefix="source_") as temporary:
-            log = run_ngspice(deck, temporary, ngspice)
-    return parse(log, volts, celsius, load)
+        return parse(_run(deck, folder, ngspice), volts, celsius, load)
+    with tempfile.TemporaryDirectory(prefix="source_") as temporary:
+        return parse(_run(deck, temporary, ngspice), volts, celsius, load)
 
 
 def check_law(corner="tt", celsius=27.0, area=None, volts=(0.1, 0.3, 0.45), **options):

@@ -2,13 +2,11 @@
 
 import dataclasses
 import math
-import os
 import re
-import subprocess
-import time
 from pathlib import Path
 
 from ginkgo_pump import design, executor, netlist
+from ginkgo_pump import ngspice as runner
 from ginkgo_pump import source as photodiode
 
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "accuracy"
@@ -19,10 +17,8 @@ SETTLE_WINDOWS = 40
 WINDOWS = 200
 STARTUP_PERIODS = 1500
 TOLERANCE_MV = 1
-TIMEOUT = 3600
 DECK = "accuracy.sp"
 LOG = "accuracy.log"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE_LINE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(.*?)\s*$")
 FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed")
 # A tran that aborts leaves its meas lines averaging over the data it did reach
@@ -30,7 +26,7 @@ ABORTED = ("simulation(s) aborted", "Timestep too small")
 
 
 class NotMeasured(RuntimeError):
-    """A run that gave no figures: ngspice missing, failed, too slow, or its log unreadable."""
+    """A run that gave no figures: ngspice missing or failed, or its log unreadable."""
 
 
 @dataclasses.dataclass(frozen=True, order=True)
@@ -55,10 +51,10 @@ def cases(folder=CASES):
 
 def kit_corners():
     """Corners that the kit's combined library defines."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NotMeasured("PDK_ROOT is not set, so the sky130A library cannot be found")
-    library = Path(root) / LIBRARY
+    try:
+        library = runner.library()
+    except runner.KitError as error:
+        raise NotMeasured(str(error)) from None
     try:
         text = library.read_text()
     except OSError as error:
@@ -125,34 +121,7 @@ def _number(name, printed):
     return value
 
 
-def run_ngspice(folder, ngspice="ngspice", timeout=TIMEOUT):
-    """Run the deck in folder on one thread; return its log and wall seconds."""
-    folder = Path(folder).resolve()
-    (folder / ".spiceinit").write_text("\n".join(photodiode.SPICEINIT) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    start = time.perf_counter()
-    try:
-        done = subprocess.run([ngspice, "-b", DECK], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=environment)
-    except FileNotFoundError:
-        raise NotMeasured(f"ngspice executable {ngspice!r} not found") from None
-    except subprocess.TimeoutExpired:
-        raise NotMeasured(f"ngspice did not finish within {timeout} s in {folder}") from None
-    except OSError as error:
-        raise NotMeasured(f"ngspice executable {ngspice!r} cannot be run: {error.strerror}") from None
-    seconds = time.perf_counter() - start
-
-    # Put stderr after stdout rather than merge the streams, so a warning cannot split a figure line
-    log = done.stdout + done.stderr
-    (folder / LOG).write_text(log)
-    if done.returncode != 0:
-        tail = " | ".join(log.strip().splitlines()[-3:]) or "no output"
-        raise NotMeasured(f"ngspice exited with {done.returncode} in {folder} ({tail})")
-    return log, seconds
-
-
-def measure(design_path, corner, folder, ngspice="ngspice", timeout=TIMEOUT, windows=WINDOWS,
-            startup_periods=STARTUP_PERIODS):
+def measure(design_path, corner, folder, ngspice="ngspice", windows=WINDOWS, startup_periods=STARTUP_PERIODS):
     """Netlist one case, run its accuracy deck at corner in folder and read its figures."""
     design_path, folder = Path(design_path), Path(folder)
     if corner not in kit_corners():
@@ -163,23 +132,23 @@ def measure(design_path, corner, folder, ngspice="ngspice", timeout=TIMEOUT, win
     folder.mkdir(parents=True, exist_ok=True)
     netlist.write(block, folder, source=str(design_path), benches_at=folder)
     text = deck(block, corner, str(design_path), "netlist/pump2.spice", windows, startup_periods)
-    (folder / DECK).write_text(text)
-
-    log, seconds = run_ngspice(folder, ngspice, timeout)
     try:
-        figures = parse(log)
+        run = runner.run(text, folder, DECK, ngspice)
+    except runner.RunError as error:
+        raise NotMeasured(f"{design_path.stem} at {corner}: {error}") from None
+    try:
+        figures = parse(run.log)
     except NotMeasured as error:
-        raise NotMeasured(f"{design_path.stem} at {corner}: {error} (log in {folder / LOG})") from None
-    return Measurement(design_path.stem, corner, figures, seconds, folder)
+        raise NotMeasured(f"{design_path.stem} at {corner}: {error} (deck {run.deck}, log {run.log_path})") from None
+    return Measurement(design_path.stem, corner, figures, run.seconds, folder)
 
 
-def _measure_point(point, folder, cases_folder, ngspice, timeout):
+def _measure_point(point, folder, cases_folder, ngspice):
     return measure(Path(cases_folder) / f"{point.case}.toml", point.corner, Path(folder) / point.case / point.corner,
-                   ngspice, timeout)
+                   ngspice)
 
 
-def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice="ngspice", timeout=TIMEOUT,
-                scheduler=None):
+def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice="ngspice", scheduler=None):
     """Measure every point, jobs at a time or on the Dask scheduler at scheduler;
     return point -> Measurement or NotMeasured."""
     points = list(points)
@@ -190,7 +159,7 @@ def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice=
         folder, cases_folder = Path(folder).absolute(), Path(cases_folder).absolute()
 
     with executor.Pool(jobs, scheduler) as pool:
-        pending = {pool.submit(_measure_point, point, folder, cases_folder, ngspice, timeout): point
+        pending = {pool.submit(_measure_point, point, folder, cases_folder, ngspice): point
                    for point in points}
         for future in pool.completed(pending):
             point = pending[future]

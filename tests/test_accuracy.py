@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ginkgo_pump import accuracy, design, devices, model, verify
+from ginkgo_pump import accuracy, design, devices, model, physics, verify
 
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
@@ -37,7 +37,7 @@ def test_model_without_a_result_is_a_miss():
 
 
 def test_non_finite_model_value_is_a_model_domain_error():
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         accuracy.judge("case", "tt", "vout_v", math.nan, 1.0)
 
 

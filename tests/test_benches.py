@@ -2,15 +2,12 @@
 
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from conftest import ROOT
-from ginkgo_pump import design, netlist, source
+from ginkgo_pump import design, netlist, ngspice
 
 STANDIN = ROOT / "tests" / "cases" / "benches" / "standin.spice"
 CLOAD = 100e-12
@@ -26,14 +23,8 @@ def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, **sta
     deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts).replace("../build/netlist/pump2.spice", str(STANDIN))
     settings = " ".join(f"standin_{key}={value:g}" for key, value in standin.items())
     deck = deck.replace(".control", f".param {settings}\n.control", 1) if settings else deck
-    (tmp_path / "bench.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("\n".join(source.SPICEINIT) + "\n")
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
     print(f"running {bench} with {settings or 'default stand-in'}")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    text = done.stdout + done.stderr
+    text = ngspice.run(deck, tmp_path, "bench.sp").log
     values = {name: float(number) for name, number in re.findall(r"(?m)^(?:\w+\.)?(\w+) = (\S+)$", text)}
     errors = re.findall(r"(?m)^Error: .*", text)
     return values, errors

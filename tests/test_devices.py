@@ -10,10 +10,10 @@ import numpy
 import pytest
 
 try:
-    from ginkgo_pump import devices
+    from ginkgo_pump import devices, physics
 except ImportError:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from ginkgo_pump import devices
+    from ginkgo_pump import devices, physics
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LAW = devices.Law(mu_cox=2.5e-4, vth=0.55, n=0.75, celsius=27.0)
@@ -25,7 +25,7 @@ TABLE_TOLERANCE = 0.02
 
 
 def slope(law):
-    return 2 * law.n * devices.thermal_voltage(law.celsius)
+    return 2 * law.n * physics.thermal_voltage(law.celsius)
 
 
 # Switch law
@@ -64,11 +64,11 @@ def test_threshold_continuous():
 @pytest.mark.parametrize("vgs", [math.nan, math.inf, -math.inf])
 def test_nonfinite_vgs(vgs):
     print(f"VGS {vgs}")
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         LAW.overdrive(vgs)
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         LAW.resistance(WIDTH, LENGTH, vgs)
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         LAW.current(WIDTH, LENGTH, vgs, 0.1)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ginkgo_pump import cli, design, devices, model, solver
+from ginkgo_pump import cli, design, devices, model, physics, solver
 
 ROOT = Path(__file__).resolve().parents[1]
 PUMP2 = ROOT / "designs" / "pump2.toml"
@@ -58,12 +58,12 @@ def test_solver_one_iteration_short_of_the_cap_converges():
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
 def test_solver_refuses_a_non_finite_iterate(bad):
-    with pytest.raises(devices.ModelDomainError, match="not a finite voltage"):
+    with pytest.raises(physics.ModelDomainError, match="not a finite voltage"):
         solver.solve(lambda state: {"V": bad}, {"V": 0.4})
 
 
 def test_solver_refuses_a_lost_node():
-    with pytest.raises(devices.ModelDomainError, match="update returned"):
+    with pytest.raises(physics.ModelDomainError, match="update returned"):
         solver.solve(lambda state: {"W": 0.4}, {"V": 0.4})
 
 
@@ -175,7 +175,7 @@ def test_target_above_the_ideal_never_starts(pump):
 
 def test_non_finite_condition_is_a_model_domain_error(block, fits):
     conditions = dataclasses.replace(model.Conditions.of(block, "tt"), iload=math.nan)
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         model.Pump(block, fits, conditions).steady()
 
 
@@ -258,5 +258,5 @@ def test_root_in_either_order(low, high):
 
 
 def test_root_without_a_sign_change():
-    with pytest.raises(devices.ModelDomainError, match="no sign change"):
+    with pytest.raises(physics.ModelDomainError, match="no sign change"):
         model._root(lambda x: x + 1.0, 0.0, 1.0)

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 try:
-    from ginkgo_pump import devices, netlist, source
+    from ginkgo_pump import netlist, physics, source
 except ImportError:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from ginkgo_pump import devices, netlist, source
+    from ginkgo_pump import netlist, physics, source
 
 CASES = Path(__file__).resolve().parent / "cases" / "source"
 VDD = 0.45
@@ -118,7 +118,7 @@ def fake_ngspice(folder, case, code=0):
 
 @pytest.mark.parametrize("case, message", [
     ("garbled_output.txt", "voc_v = '4.50#0271577e-01'"),
-    ("truncated_output.txt", "no voc_v value"),
+    ("truncated_output.txt", "printed no voc_v"),
 ])
 def test_garbled_output(case, message, tmp_path):
     ngspice = fake_ngspice(tmp_path, case)
@@ -190,13 +190,13 @@ def test_law_from_open_circuit(voc, celsius):
 ])
 def test_law_domain(amps):
     print(f"asking the source for {amps!r} A")
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         SIZED.voltage(amps)
 
 
 def test_law_nan_volts():
     print("asking the source for its current at NaN V")
-    with pytest.raises(devices.ModelDomainError):
+    with pytest.raises(physics.ModelDomainError):
         SIZED.current(math.nan)
 
 

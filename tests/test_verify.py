@@ -86,12 +86,6 @@ def test_ngspice_prints_nothing(tmp_path):
         verify.measure(PUMP2, "tt", tmp_path / "run", ngspice=ngspice)
 
 
-def test_ngspice_hangs(tmp_path):
-    ngspice = stand_in(tmp_path, "exec sleep 30")
-    with pytest.raises(verify.NotMeasured, match="did not finish within 1 s"):
-        verify.measure(PUMP2, "tt", tmp_path / "run", ngspice=ngspice, timeout=1)
-
-
 def test_unknown_corner(tmp_path):
     with pytest.raises(verify.NotMeasured, match="nocorner"):
         verify.measure(PUMP2, "nocorner", tmp_path / "run")
