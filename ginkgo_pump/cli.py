@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from ginkgo_pump import design, executor, netlist, sizing
+from ginkgo_pump import design, executor, netlist, physics, sizing
 
 
 def main(argv=None):
@@ -136,7 +136,7 @@ def _solve(arguments):
         except (design.DesignError, devices.FitError) as error:
             print(f"ginkgo-pump: {error}", file=sys.stderr)
             return 2
-        except devices.ModelDomainError as error:
+        except physics.ModelDomainError as error:
             print(f"ginkgo-pump: model-domain error at {corner}: {error}", file=sys.stderr)
             return 3
         steady = result.steady
@@ -190,7 +190,7 @@ def _accuracy(arguments, argv):
     except (design.DesignError, devices.FitError, executor.ExecutorError) as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 2
-    except devices.ModelDomainError as error:
+    except physics.ModelDomainError as error:
         print(f"ginkgo-pump: model-domain error: {error}", file=sys.stderr)
         return 3
     accuracy.plot(result.comparisons, plot_path)
@@ -228,41 +228,24 @@ def _size(arguments, argv):
     target = arguments.design or arguments.build / "sizing" / f"{request.name}.toml"
     print(f"sizing {request.name}: " + ", ".join(f"{key} {value:g}" for key, value in request.limits.items())
           + f", fclk {_clock(request.clock)}")
-    for (key, corner), (limit, pending) in request.held.items():
-        print(f"  {key} at {corner} is held at {limit:g} against {request.limits[key]:g}, because it is out of reach ({pending})")
     try:
         result = sizing.size(request, topology, errors, arguments.build / "sizing" / request.name, arguments.jobs,
                              arguments.scheduler, fits_path, rounds=arguments.rounds, evaluations=arguments.evaluations)
     except (sizing.SizingError, executor.ExecutorError) as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 1
-    except devices.ModelDomainError as error:
+    except physics.ModelDomainError as error:
         print(f"ginkgo-pump: model-domain error: {error}", file=sys.stderr)
         return 3
     searched = sum(entry.number > 0 for entry in result.rounds)
     print(f"{searched} search round{'s' if searched != 1 else ''} after the check of the starting sizing, "
           f"{result.evaluations} model points, {result.seconds:.0f} s")
 
-    # Accepted point, or the best figures and the binding row
-    last = result.rounds[-1] if result.rounds else None
-    if result.accepted is not None:
-        chosen = result.accepted
-        _print_point(request, chosen.search.point, chosen.errors, chosen.simulated, chosen.schematic)
-    elif last is not None and last.search.point is None:
-        rounds = f"{searched} round" + ("s" if searched != 1 else "")
-        binding = ""
-        if last.search.best is not None:
-            print("no point of the last search met every row in the model; the closest:")
-            _print_point(request, last.search.best, last.errors)
-            binding = " The row that binds the closest point: {} at {}.".format(*sizing.binding(request, last.errors, last.search.best))
-        print(f"ginkgo-pump: no sizing of {request.name} meets every row in the model after {rounds}.{binding}", file=sys.stderr)
-        return 1
-    else:
-        if last is not None:
-            _print_point(request, last.search.point, last.errors, last.simulated, last.schematic)
-        rows = ", ".join(f"{row.key} at {corner}" for row, corner in last.misses) if last else "no round"
-        print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice; the last missed {rows}", file=sys.stderr)
-        return 1
+    # Accepted point, or the best figures and the unmet rows
+    if result.accepted is None:
+        return _unmet(request, result, searched)
+    chosen = result.accepted
+    _print_point(request, chosen.search.point, chosen.errors, chosen.simulated, chosen.schematic)
     point = chosen.search.point
     header = [f"{request.name}: request and sizing, written by ginkgo_pump.sizing with",
               f"`{command}` at {revision}.",
@@ -275,6 +258,40 @@ def _size(arguments, argv):
     sizing.write_design(target, request, topology, point.sizing, point.fclk, header)
     print(f"wrote {target}")
     return 0
+
+
+def _unmet(request, result, searched):
+    """Print the closest figures, then one line that names the rows no round met in ngspice and their best figures."""
+    last = result.rounds[-1] if result.rounds else None
+    reasons = []
+    if last is not None and last.search.point is None:
+        if last.search.best is not None:
+            print("no point of the last search met every row in the model; the closest:")
+            _print_point(request, last.search.best, last.errors)
+            reasons.append("the closest point of round {} binds at {} at {} in the model".format(
+                last.number, *sizing.binding(request, last.errors, last.search.best)))
+        else:
+            reasons.append(f"round {last.number} found no point in the model")
+    elif last is not None:
+        _print_point(request, last.search.point, last.errors, last.simulated, last.schematic)
+    short = sizing.shortfalls(result)
+    if short:
+        print("| row | corner | limit | best figure in ngspice | round |")
+        print("|---|---|---|---|---|")
+        for item in short:
+            print(f"| {item.row.key} | {item.corner} | {item.limit:g} {item.row.unit} | {item.best:.4g} {item.row.unit} | {item.round} |")
+        reasons.insert(0, "unmet in every round checked in ngspice: " + ", ".join(
+            f"{item.row.key} at {item.corner}, best {item.best:.4g} {item.row.unit} (round {item.round}) "
+            f"against {item.limit:g} {item.row.unit}" for item in short))
+    elif last is not None and last.misses:
+        reasons.insert(0, "the last round checked in ngspice missed " + ", ".join(
+            f"{row.key} at {corner}" for row, corner in last.misses))
+    if not any(entry.simulated is not None for entry in result.rounds):
+        reasons.insert(0, "no round was checked in ngspice")
+    rounds = f"{searched} search round" + ("s" if searched != 1 else "")
+    print(f"ginkgo-pump: no sizing of {request.name} met every row in ngspice after {rounds}; " + "; ".join(reasons),
+          file=sys.stderr)
+    return 1
 
 
 def _clock(clock):
@@ -297,7 +314,7 @@ def _print_point(request, point, errors, simulated=None, schematic=None):
           + "room, model with margin | room, ngspice |")
     print("|---|---|---|---|---|---|---|---|" + ("---|" if extracted else ""))
     for row, corner in request.rows():
-        limit = request.limit(row.key, corner)
+        limit = request.limits[row.key]
         key = (row.figure, corner)
         value, error = point.values[key], errors[key]
         cells = [row.key, corner, f"{limit:g} {row.unit}", f"{sizing.margin(row, error) * 100:+.1f} %", f"{value:.4g}"]
@@ -313,11 +330,6 @@ def _print_point(request, point, errors, simulated=None, schematic=None):
             measured = dataclasses.replace(point, values=moved)
             line += f", {sizing.binding(request, dict.fromkeys(errors, 0.0), measured, corner)[0]} by ngspice"
         print(line)
-    for (key, corner), (limit, pending) in request.held.items():
-        value = (moved or point.values)[(sizing.ROWS[key].figure, corner)]
-        met = sizing.slack(sizing.ROWS[key], value, request.limits[key]) >= 0
-        print(f"{'met' if met else 'unmet'}: {key} at {corner} is {value:.4g} against {request.limits[key]:g}, "
-              f"held at {limit:g} ({pending})")
 
 
 def _list(text, kind):

@@ -68,7 +68,6 @@ class Request:
     name: str
     table: dict
     limits: dict
-    held: dict
     clock: tuple
 
     @property
@@ -78,11 +77,6 @@ class Request:
     @property
     def parasitics(self):
         return self.table.get("parasitics", "extracted")
-
-    def limit(self, key, corner):
-        """The limit the search and the check hold a row to: the request's, or a held one."""
-        held = self.held.get((key, corner))
-        return held[0] if held else self.limits[key]
 
     def rows(self):
         for key in self.limits:
@@ -114,12 +108,12 @@ def _number(table, key, where):
 
 def parse_request(name, table, where="request"):
     """Check a [request] table and refuse, before any search, a request that no pump can meet."""
-    known = set(CONDITIONS) | set(ROWS) | {"held"}
+    known = set(CONDITIONS) | set(ROWS)
     if unknown := sorted(set(table) - known):
         raise RequestError(f"{where}: unknown request keys {', '.join(unknown)}; known keys: {', '.join(sorted(known))}")
     design.check_request(table, where, RequestError, clock=False)
 
-    # Clock, held or searched
+    # Clock, fixed or searched
     clock = table.get("fclk")
     if isinstance(clock, list):
         if len(clock) != 2:
@@ -135,26 +129,7 @@ def parse_request(name, table, where="request"):
     if table.get("parasitics", "extracted") not in model.PARASITICS:
         raise RequestError(f"{where}: parasitics must be one of {', '.join(model.PARASITICS)}")
 
-    # Held rows
-    held = {}
-    table_held = table.get("held", {})
-    if not isinstance(table_held, dict):
-        raise RequestError(f"{where}: [request.held] must be a table")
-    for key, entry in table_held.items():
-        if key not in limits:
-            raise RequestError(f"{where}: held row {key} is not a row of this request")
-        if not isinstance(entry, dict) or set(entry) != {"corner", "limit", "pending"}:
-            raise RequestError(f"{where}: held row {key} needs exactly a corner, a limit and a pending key")
-        row = ROWS[key]
-        if entry["corner"] not in row.corners:
-            raise RequestError(f"{where}: held row {key} names corner {entry['corner']!r}, not one of {', '.join(row.corners)}")
-        limit = _number(entry, "limit", f"{where} held row {key}")
-        if (limit <= limits[key]) if row.sense == "max" else (limit >= limits[key]):
-            raise RequestError(f"{where}: held row {key} at {entry['corner']} must hold a limit the request's {limits[key]:g} does not reach")
-        if not isinstance(entry["pending"], str) or not entry["pending"].strip():
-            raise RequestError(f"{where}: held row {key} must name its row of signoff/pending")
-        held[(key, entry["corner"])] = (limit, entry["pending"])
-    return Request(name, dict(table), limits, held, clock)
+    return Request(name, dict(table), limits, clock)
 
 
 # Margins from the accuracy report
@@ -244,7 +219,7 @@ def adjust(request, errors, predicted, simulated, searched=None):
             continue
         key = (row.figure, corner)
         observed[key] = predicted[key] / simulated[key] - 1
-        if slack(row, moved[key], request.limit(row.key, corner)) < 0:
+        if slack(row, moved[key], request.limits[row.key]) < 0:
             misses.append((row, corner))
     updated = dict(errors)
     for (row, corner) in misses:
@@ -494,7 +469,7 @@ def slacks(request, errors, point):
     """Room of every row at every corner with its margin; FAILED for each row of a point with no result."""
     if not point.converged:
         return {(row.key, corner): FAILED for row, corner in request.rows()}
-    return {(row.key, corner): slack(row, point.values[(row.figure, corner)], request.limit(row.key, corner),
+    return {(row.key, corner): slack(row, point.values[(row.figure, corner)], request.limits[row.key],
                                      errors[(row.figure, corner)])
             for row, corner in request.rows()}
 
@@ -653,6 +628,8 @@ class Round:
     misses: list = dataclasses.field(default_factory=list)
     # The model's schematic figures of the point, which the check measures its error against
     schematic: dict = None
+    # ngspice's figures moved to the parasitics of the search, on which each row is judged
+    moved: dict = None
 
 
 @dataclasses.dataclass
@@ -687,6 +664,7 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
                 raise SizingError(f"the model has no schematic result at the point of round {entry.number}: {schematic.failure}")
             entry.schematic = schematic.values
         updated, entry.misses = adjust(request, entry.errors, entry.schematic, entry.simulated, point.values)
+        entry.moved = judged(entry.simulated, entry.schematic, point.values)
         for corner in CORNERS:
             report(f"  ngspice at {corner}: " + ", ".join(
                 f"{row.figure} {entry.simulated[(row.figure, corner)]:.4g}" for row in ROWS.values()
@@ -733,6 +711,29 @@ def size(request, topology, errors, folder, jobs=2, scheduler=None, fits_path=No
         chosen = least(entry.search.point for entry in passed)
         accepted = next(entry for entry in passed if entry.search.point is chosen)
     return Result(request, accepted, history, time.perf_counter() - started, evaluate.count)
+
+
+@dataclasses.dataclass(frozen=True)
+class Shortfall:
+    row: Row
+    corner: str
+    limit: float
+    best: float
+    round: int
+
+
+def shortfalls(result):
+    """Rows that every round checked in ngspice missed, each with its best judged figure and the round that gave it."""
+    checked = [entry for entry in result.rounds if entry.simulated is not None]
+    found = []
+    for row, corner in result.request.rows():
+        if not checked or any((row, corner) not in entry.misses for entry in checked):
+            continue
+        limit = result.request.limits[row.key]
+        key = (row.figure, corner)
+        best = model.worst(checked, lambda entry: slack(row, entry.moved[key], limit))
+        found.append(Shortfall(row, corner, limit, best.moved[key], best.number))
+    return found
 
 
 def load_topology(path=TOPOLOGY):

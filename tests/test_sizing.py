@@ -28,11 +28,22 @@ def point(area, **values):
 
 def test_pump2_request_reads():
     asked = sizing.load_request(REQUESTS / "pump2.toml")
-    print(asked.limits, asked.held)
+    print(asked.limits)
     assert asked.limits == {"vout_min": 0.9, "efficiency_min": 45, "t90_max": 20, "ripple_max": 20, "area_max": 25000}
     assert asked.clock == (5e6, 5e6)
-    assert asked.limit("t90_max", "ss") == 42.25
-    assert asked.limit("t90_max", "tt") == 20
+    assert [corner for row, corner in asked.rows() if row.key == "t90_max"] == list(sizing.CORNERS)
+
+
+def test_committed_design_is_the_request_with_the_starting_sizes(tmp_path):
+    topology = sizing.load_topology()
+    asked = sizing.load_request(REQUESTS / "pump2.toml")
+    sizing.write_design(tmp_path / "pump2.toml", asked, topology, topology["sizing"], 5e6, [])
+    written = (tmp_path / "pump2.toml").read_text().lstrip()
+    committed = (ROOT / "designs" / "pump2.toml").read_text()
+    header = [line for line in committed.splitlines() if line.startswith("#")]
+    print("\n".join(header))
+    assert committed.split("\n\n", 1)[1] == written
+    assert "t90 at ss" in " ".join(header) and "exits 1" in " ".join(header)
 
 
 def test_request_just_below_and_at_and_past_the_ideal():
@@ -62,9 +73,7 @@ def test_refused_requests(name, message):
     ({"stages": 3, "vout_min": 1.5}, "only two-stage pumps"),
     ({"stages": 2.0}, "stages must be a whole number"),
     ({"vout_max": 2.0}, "unknown request keys vout_max"),
-    ({"t90_max": 20, "held": {"t90_max": {"corner": "ss", "limit": 10, "pending": "x"}}}, "does not reach"),
-    ({"t90_max": 20, "held": {"t90_max": {"corner": "hot", "limit": 40, "pending": "x"}}}, "names corner 'hot'"),
-    ({"held": {"t90_max": {"corner": "ss", "limit": 40, "pending": "x"}}}, "not a row of this request"),
+    ({"t90_max": 20, "held": {"t90_max": {"corner": "ss", "limit": 42.25, "pending": "x"}}}, "unknown request keys held"),
 ])
 def test_garbled_request_tables(changes, message):
     print(changes)
@@ -315,6 +324,49 @@ def test_rounds_raise_lower_and_accept_the_least_passing():
     assert result.accepted.search.point.area == pytest.approx(2.75, rel=0.02)
 
 
+def checked_round(number, t90_ss, t90_tt=15.0):
+    """A round whose point was checked in ngspice, with its start-up figures judged as given."""
+    asked = request(t90_max=20)
+    moved = {("vout_v", c): 1.1 for c in sizing.CORNERS} | {("t90_us", c): t90_tt for c in sizing.CORNERS}
+    moved[("t90_us", "ss")] = t90_ss
+    misses = [(row, corner) for row, corner in asked.rows() if sizing.slack(row, moved[(row.figure, corner)], 20 if row.key == "t90_max" else 0.9) < 0]
+    found = sizing.Search(point(1.0), 1, "", None)
+    return sizing.Round(number, dict(ERRORS), found, simulated=moved, misses=misses, schematic=moved, moved=moved)
+
+
+@pytest.mark.parametrize("figures", [(42.25, 55.9), (55.9, 42.25)])
+def test_unmet_row_named_with_its_best_figure_in_both_orders(figures):
+    asked = request(t90_max=20)
+    rounds = [checked_round(number, t90) for number, t90 in enumerate(figures)]
+    short = sizing.shortfalls(sizing.Result(asked, None, rounds, 1.0, 2))
+    print(figures, short)
+    assert [(item.row.key, item.corner, item.best, item.limit) for item in short] == [("t90_max", "ss", 42.25, 20)]
+    assert short[0].round == figures.index(42.25)
+
+
+def test_row_met_in_one_round_is_not_unmet_in_every_round():
+    asked = request(t90_max=20)
+    rounds = [checked_round(0, 42.25), checked_round(1, 19.9, t90_tt=20.5)]
+    print([[(row.key, corner) for row, corner in entry.misses] for entry in rounds])
+    assert sizing.shortfalls(sizing.Result(asked, None, rounds, 1.0, 2)) == []
+    # a round never checked in ngspice names nothing
+    unchecked = sizing.Round(2, dict(ERRORS), sizing.Search(None, 1, "", None))
+    assert sizing.shortfalls(sizing.Result(asked, None, [unchecked], 1.0, 1)) == []
+
+
+def test_failed_sizing_names_the_unmet_row_and_its_best_figure(capsys):
+    asked = request(t90_max=20)
+    no_point = sizing.Round(1, dict(ERRORS), sizing.Search(None, 400, "", None))
+    result = sizing.Result(asked, None, [checked_round(0, 42.25), no_point], 1.0, 401)
+    status = cli._unmet(asked, result, 1)
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 1
+    assert captured.err.count("\n") == 1
+    assert "t90_max at ss, best 42.25 us (round 0) against 20 us" in captured.err
+    assert "round 1 found no point in the model" in captured.err
+
+
 # sizes and area
 
 def test_decoded_sizes_draw_and_load():
@@ -356,7 +408,7 @@ def test_written_design_reads_back(tmp_path):
     assert text.startswith("# written by a test\n")
     data = tomllib.loads(text)
     assert data["sizing"] == topology["sizing"]
-    assert data["request"]["held"]["t90_max"]["limit"] == 42.25
+    assert data["request"]["t90_max"] == 20 and "held" not in data["request"]
     assert sizing.load_request(path).limits == asked.limits
     design.load(path)
 
@@ -393,6 +445,6 @@ def test_low_load_request_is_sized_and_met_in_ngspice(tmp_path, capsys):
 
 
 def test_table_of_sub_tables_has_no_header_of_its_own():
-    lines = sizing._toml({"request": {"vin": 0.45, "held": {"t90_max": {"corner": "ss"}}}})
+    lines = sizing._toml({"sizing": {"gate_drive": "doubler", "booster": {"capacitor": {"rows": 1}}}})
     print(lines)
-    assert lines == ["[request]", "vin = 0.45", "", "[request.held.t90_max]", 'corner = "ss"', ""]
+    assert lines == ["[sizing]", 'gate_drive = "doubler"', "", "[sizing.booster.capacitor]", "rows = 1", ""]

@@ -6,7 +6,7 @@
 ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 6
 ```
 
-`make size` runs this command, and `make pump2` runs it before the netlists, the benches, the layout and the schematic check. Without `--design` the sizing goes to `build/sizing/NAME.toml`.
+`make size` runs this command. Without `--design` the sizing goes to `build/sizing/NAME.toml`. No sizing meets every row of `pump2`'s request, so on that request the command exits with status 1 and writes nothing, and `make pump2` builds and signs off the committed sizing without sizing first.
 
 ## Requests
 
@@ -25,9 +25,8 @@ A request is a TOML file with one `[request]` table. A design file can serve as 
 | `ripple_max` | largest peak-to-peak ripple at every corner, mV |
 | `area_max` | largest area, um2 |
 | `parasitics` | `extracted` (the default) solves the model with the extracted stage's wiring, as sign-off sees the block, and `schematic` without it |
-| `[request.held.ROW]` | a row that is out of reach: its `corner`, the `limit` the search holds it to there, and the `pending` row of `signoff/pending` that keeps it open |
 
-The photocurrent is 50 uA, as in every bench. A held row must name a limit that the request's own limit does not reach, and the command prints it as unmet wherever the request's limit is missed.
+The photocurrent is 50 uA, as in every bench. Each row holds at the request's own limit at every corner it binds, and no key of a request can hold a row to another limit.
 
 The following requests are refused before any search, with one error line, exit status 2 and nothing written:
 
@@ -84,7 +83,13 @@ That point is then simulated with the accuracy deck (`ginkgo_pump/templates/accu
 - When every row passes, a row whose observed error leaves room takes that error, which lowers its margin, and the search runs again for a smaller point.
 - The search rounds stop after three, when the margins do not change, or when the model finds no point that meets every row.
 
-The sizing accepted is the smallest whose simulated figures met every row, the starting sizing among them. When none did, the command prints the best figures and the rows that failed, exits with status 1 and writes nothing. The design file's header names the command, the commit and the round whose sizing it holds.
+The sizing accepted is the smallest whose simulated figures met every row, the starting sizing among them. The design file's header names the command, the commit and the round whose sizing it holds.
+
+When no sizing met every row, the command prints the figures of the last round's point (or of the model's closest point, when the last search found none), then a table of every row that each round checked in ngspice missed, with the best figure that any round gave for it and that round. It exits with status 1 and writes nothing. Its last line names those rows with their best figures, for example:
+
+```
+ginkgo-pump: no sizing of pump2 met every row in ngspice after 1 search round; unmet in every round checked in ngspice: t90_max at ss, best 42.25 us (round 0) against 20 us; ...
+```
 
 ## Running the checks on a cluster
 
