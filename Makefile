@@ -1,24 +1,39 @@
 # ginkgo-pump
 
-PYTHON ?= python3
+# Every target runs the project's own virtual environment, because a system
+# Python may refuse installs; BOOTSTRAP is the Python that makes it
+BOOTSTRAP ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+
 DESIGN ?= designs/pump2.toml
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: pump2 size netlist layout benches check test signoff study fits solve accuracy clean
+.PHONY: pump2 venv size netlist layout benches check test signoff study fits solve accuracy clean
 
 REQUEST ?= tests/cases/requests/pump2.toml
 SCHEDULER ?=
 
-# size the pump, write its netlists and benches, draw it and check it at schematic level
-pump2: size
-	$(MAKE) benches layout check
+# netlists, benches and layout of the committed sizing, then signoff run; its last line is the verdict
+pump2: benches layout
+	signoff run signoff/pump2.toml
+
+# the virtual environment with the pinned packages and the project installed
+venv: $(INSTALLED)
+
+# Make the environment only where it is missing, because another Python over it would mix two versions
+$(INSTALLED): pyproject.toml
+	test -x $(PYTHON) || $(BOOTSTRAP) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # least-area sizing of the request into the design file, checked in ngspice at tt, ss and ff
-size:
+size: $(INSTALLED)
 	$(PYTHON) -m ginkgo_pump size $(REQUEST) --design $(DESIGN) --jobs $(CORES) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-netlist:
+netlist: $(INSTALLED)
 	$(PYTHON) -m ginkgo_pump netlist $(DESIGN)
 
 layout: netlist
@@ -32,20 +47,20 @@ benches: netlist
 check: netlist
 	signoff sim signoff/pump2.toml steady --schematic --corner $(CORNER)
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # switch-law fits and photodiode figures by ngspice, into the package's table
-fits:
+fits: $(INSTALLED)
 	$(PYTHON) -m ginkgo_pump fit --jobs $(CORES)
 
 # the model's figures and loss budget at every corner
-solve:
+solve: $(INSTALLED)
 	$(PYTHON) -m ginkgo_pump solve $(DESIGN)
 
 # every accuracy case in ngspice and in the model: doc/accuracy.md, the model
 # misses of signoff/pending and build/accuracy/accuracy.png
-accuracy:
+accuracy: $(INSTALLED)
 	$(PYTHON) -m ginkgo_pump accuracy --jobs $(CORES)
 
 signoff: layout
@@ -57,8 +72,8 @@ VARIANTS := $(basename $(notdir $(wildcard doc/startup_study/*.toml)))
 
 study: $(addprefix study-,$(VARIANTS))
 
-study-%:
-	bash doc/startup_study/run.sh $* $(CORES)
+study-%: $(INSTALLED)
+	PYTHON=$(PYTHON) bash doc/startup_study/run.sh $* $(CORES)
 
 clean:
 	rm -rf build

@@ -6,14 +6,16 @@ You get one description of the block, its schematic netlists, the layout of one 
 
 ## Set-up on a fresh machine
 
-You need the tools of the `chip` machine on your PATH: ngspice 45, Magic, Netgen, KLayout, the SKY130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Then run these two commands from a clone:
+You need the tools of the `chip` machine on your PATH: ngspice 45, Magic, Netgen, KLayout, the SKY130A kit under `$PDK_ROOT`, the sign-off command `signoff`, and a `python3` of 3.11 or newer that can make a virtual environment (Debian's `python3-venv`). Then run these two commands from a clone:
 
 ```
-python3 -m pip install -e ".[test]"
-make pump2 && make test
+make pump2
+make test
 ```
 
-`make pump2` sizes `pump2` from its request (`tests/cases/requests/pump2.toml`) into `designs/pump2.toml`, writes the netlists and benches, draws the layout of the stage and runs the steady bench on the `pump2` schematic at the typical corner. The sizing takes several minutes (`doc/sizing.md` gives the time of the last run). `make test` runs the unit tests.
+The first target that needs Python makes the project's own virtual environment in `.venv` with `python3 -m venv` and installs the pinned packages and the project into it, so a system Python that refuses installs is never touched. Every target runs that environment's Python, and so do the builds that `signoff` starts for its planted faults. Run `. .venv/bin/activate` to put the `ginkgo-pump` command on your PATH.
+
+`make pump2` writes the netlists and benches of the committed sizing in `designs/pump2.toml`, draws the layout of the stage and runs `signoff run signoff/pump2.toml`, whose last line is the verdict. No sizing meets every row of `pump2`'s request yet, because start-up at ss is out of reach, so the committed sizing is the start-up study's chosen variant and the verdict is SIGNOFF OPEN. `make size` runs the least-area sizing on that request, and it exits with status 1 and names t90 at ss with its best figure. `make test` runs the unit tests.
 
 ## The block
 
@@ -26,14 +28,16 @@ make pump2 && make test
 
 Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one minimum inverter, a taper of two inverters follows it, and two inverter chains powered from VIN drive the bottom plates. Two more inverters beside the last ones drive the doubler's plates. The buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. Ahead of the last inverters the buffer PMOS are half as wide as the NMOS, which keeps the phases even at ss. `doc/startup_study.md` tells how this stage was chosen.
 
-`designs/pump2.toml` holds the request and the sizing. It is written by `ginkgo-pump size`, so change the request or the topology (`ginkgo_pump/data/topology.toml`) and size again rather than editing it. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
+`designs/pump2.toml` holds the request and the sizing. Its sizing is the start-up study's chosen variant, the starting sizes in `ginkgo_pump/data/topology.toml`, because `ginkgo-pump size` finds no sizing that meets every row of the request. Change the request or the topology rather than editing it. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make pump2` | sizing, netlist and benches, layout of the stage and a schematic-level steady run of `pump2` |
+| `make pump2` | netlists and benches of the committed sizing, layout of the stage and `signoff run signoff/pump2.toml` |
+| `make venv` | makes `.venv` and installs the pinned packages and the project into it; every other target does this first when needed |
 | `make size` | the least-area sizing of `REQUEST` (default `tests/cases/requests/pump2.toml`) into `DESIGN`, with `SCHEDULER=ADDRESS` to run its ngspice checks on a Dask cluster |
+| `make check` | the steady bench on the `pump2` schematic at `CORNER` (default tt) |
 | `make netlist` | writes `build/netlist/*.spice` and `build/benches/*.sp` |
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
 | `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
@@ -53,6 +57,8 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 ## Sizing
 
 `ginkgo-pump size` minimises the area of the pump over its switch, capacitor and buffer sizes, and over the clock where the request leaves it free. It solves the model at tt, ss and ff for every point it tries, and holds every row of the request with a margin that starts from the model's measured error in `doc/accuracy.md`. The point it finds is simulated in schematic-level ngspice at tt, ss and ff. Where a row fails there, its margin is raised and the search runs again, up to three rounds. A request that no pump of its stage count can reach, a missing or garbled request and a kit that is not on this machine are refused with one error line before any search, and nothing is written. `doc/sizing.md` describes the request file, the margins and the results for the requests in `tests/cases/requests/`.
+
+Every ngspice run of the tool (the fits, the source checks, the accuracy runs and the optimiser's checks) goes through one runner, `ginkgo_pump.ngspice`. It writes the deck into a run folder of its own with the `.spiceinit` that `signoff` uses, asks for one thread on the command line, times the run and raises one error that names the deck and its log. No run is stopped after a number of seconds, because each deck's own counts of windows, periods and iterations bound it.
 
 The ngspice checks of the optimiser, the accuracy runs and the fits go through one executor. It is a local process pool by default. With `--scheduler ADDRESS` the same jobs run on an existing Dask cluster, whose workers must share the run folders' storage with you and have ngspice, the kit and this package installed.
 
@@ -74,4 +80,4 @@ The project needs the `signoff` command. `signoff/pump2.toml` configures it for 
 
 ## Packages
 
-The design names Jinja2 for the netlist templates, scipy for the model's fits, its Lambert W function and the optimiser's search, and Dask (`dask.distributed`) for running ngspice jobs on a cluster. The project uses those, NumPy and matplotlib for the accuracy plot, each pinned in `pyproject.toml`. No package named by the design is missing from the registry.
+The design names Jinja2 for the netlist templates, scipy for the model's fits, its Lambert W function and the optimiser's search, and Dask (`dask.distributed`) for running ngspice jobs on a cluster. The project uses those, NumPy, matplotlib for the accuracy plot and KLayout's Python module for reading the GDS that Magic draws, each pinned in `pyproject.toml` and installed into `.venv`. No package named by the design is missing from the registry.
