@@ -399,8 +399,10 @@ def _drop(x, y):
 
 
 def _upright(layer, x, width, y0, y1):
-    """A vertical wire of the given width between two heights in either order."""
-    return Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
+    """A vertical wire of the given width between two heights in either order, or nothing where they are equal."""
+    if y0 == y1:
+        return []
+    return [Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))]
 
 
 def _plates(array, x, y, sign, drop_x, track_y, size):
@@ -417,14 +419,14 @@ def _plates(array, x, y, sign, drop_x, track_y, size):
     near = y + sign * (array.metal4_reach + size["bus_gap"])
     far = near + sign * size["bus"]
     for column in xs:
-        rects.append(_upright("metal4", x + column, size["stub"], plate, far))
+        rects += _upright("metal4", x + column, size["stub"], plate, far)
     reach = [x + xs[0] - size["stub"] // 2, x + xs[-1] + size["stub"] // 2, drop_x - size["drop"] // 2, drop_x + size["drop"] // 2]
     bus = Rect("metal4", min(reach), min(near, far), max(reach), max(near, far))
     rects.append(bus)
 
     # Drop from the bus to the track
     rects += _drop(drop_x, track_y)
-    rects.append(_upright("metal4", drop_x, size["drop"], track_y + (VIA3 if near < track_y else -VIA3), near))
+    rects += _upright("metal4", drop_x, size["drop"], track_y + (VIA3 if near < track_y else -VIA3), near)
     return rects, bus
 
 
@@ -474,7 +476,7 @@ def plan(block, name="stage", settings=None):
         row_y = shape.gate_row if upper else -shape.gate_row
         for gate in shape.gates:
             rects += _via1(x + gate, row_y - VIA1 // 2, row_y + VIA1 // 2)
-            rects.append(_upright("metal2", x + gate, VIA1, row_y, gate_track))
+            rects += _upright("metal2", x + gate, VIA1, row_y, gate_track)
             spans[fet.net("g")] += [x + gate - VIA1 // 2, x + gate + VIA1 // 2]
 
             # Widen the metal1 of the unused poly contact, which alone is under the least area
@@ -484,7 +486,7 @@ def plan(block, name="stage", settings=None):
         for offset, role in shape.contacts:
             if role == "d":
                 rects += _via1(x + offset, end_y, end_y + VIA1)
-                rects.append(_upright("metal2", x + offset, VIA1, end_y + (0 if upper else VIA1), drain_track))
+                rects += _upright("metal2", x + offset, VIA1, end_y + (0 if upper else VIA1), drain_track)
                 spans[fet.net("d")] += [x + offset - VIA1 // 2, x + offset + VIA1 // 2]
             elif fet.net("s") == low:
                 rects += _via1(x + offset, source_track - VIA1 // 2, source_track + VIA1 // 2) + _via2(x + offset, source_track)
@@ -500,8 +502,7 @@ def plan(block, name="stage", settings=None):
         rects += _tap_via(ring_x, body_y)
         if fet.net("b") == low:
             rects += _via2(ring_x, body_y)
-        if body_y != body_track:
-            rects.append(_upright("metal2", ring_x, VIA1, body_y, body_track))
+        rects += _upright("metal2", ring_x, VIA1, body_y, body_track)
         spans[fet.net("b")] += [ring_x - METAL1_PAD // 2, ring_x + METAL1_PAD // 2]
 
     # Deep n-well with its n-well ring, and the n-well of the PMOS joined to that ring
