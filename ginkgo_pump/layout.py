@@ -185,6 +185,15 @@ class Plan:
     rects: list
     labels: list
 
+    def __post_init__(self):
+        # Refuse an empty or inverted shape, because Magic paints nothing for an empty one and nothing notices it missing
+        for rect in self.rects:
+            where = f"{self.cell}: {rect.layer} from ({um(rect.x0)}, {um(rect.y0)}) to ({um(rect.x1)}, {um(rect.y1)}) um"
+            if rect.x1 < rect.x0 or rect.y1 < rect.y0:
+                raise LayoutError(f"{where} is inverted")
+            if rect.x1 == rect.x0 or rect.y1 == rect.y0:
+                raise LayoutError(f"{where} has no area, so Magic would paint nothing")
+
     @property
     def box(self):
         shapes = list(self.rects)
