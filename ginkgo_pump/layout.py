@@ -619,12 +619,9 @@ def build(block, folder="build", name="stage", source="designs/pump2.toml", repo
         path.unlink(missing_ok=True)
 
     report(f"layout: Magic draws {name} (log {log})")
-    try:
-        with open(log, "w") as stream:
-            subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), deck.name], cwd=run,
-                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, timeout=600, check=False)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"Magic took over 10 minutes to draw {name}; see {log}") from None
+    with open(log, "w") as stream:
+        subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), deck.name], cwd=run,
+                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
     failed = re.search(r"^LAYOUT FAILED: (.*)$", output, re.M)
     if failed or "LAYOUT WRITTEN" not in output or not gds.is_file():
