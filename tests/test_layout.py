@@ -74,6 +74,48 @@ def test_every_device_is_placed_with_its_size(block):
             assert int(drawn["nf"]) == device.count
 
 
+def drawn_rects(text):
+    """(layer, x0, y0, x1, y1) of every ginkgo::rect line of a layout script, in um."""
+    return [(layer, *map(float, corners))
+            for layer, *corners in re.findall(r"^\s*ginkgo::rect (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M)]
+
+
+def test_every_drawn_rectangle_has_area(block):
+    rects = drawn_rects(layout.script(block))
+    empty = [rect for rect in rects if rect[3] <= rect[1] or rect[4] <= rect[2]]
+    print(f"{len(rects)} rectangles, {len(empty)} with no area: {empty}")
+    assert rects, "the script draws no rectangle"
+    assert not empty
+
+
+@pytest.mark.parametrize("corners, words", [
+    ((0, 0, 0, 500), "has no area"),
+    ((0, 0, 1, 500), None),
+    ((0, 0, 260, 0), "has no area"),
+    ((0, 0, 260, 1), None),
+    ((130, 0, -130, 500), "is inverted"),
+    ((0, 500, 260, 0), "is inverted"),
+])
+def test_plan_refuses_a_rectangle_without_area(corners, words):
+    rect = layout.Rect("metal2", *corners)
+    print(f"{rect}: {words or 'accepted'}")
+    if words is None:
+        assert layout.Plan("stage", [], [rect], []).rects == [rect]
+    else:
+        with pytest.raises(layout.LayoutError, match=words):
+            layout.Plan("stage", [], [rect], [])
+
+
+def test_plan_refuses_a_jog_of_zero_length(doubler, monkeypatch):
+    def upright(layer, x, width, y0, y1):
+        return [layout.Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))]
+
+    print("wires between equal heights drawn as before, with no area")
+    monkeypatch.setattr(layout, "_upright", upright)
+    with pytest.raises(layout.LayoutError, match="metal2 .* has no area"):
+        layout.plan(doubler)
+
+
 @pytest.mark.parametrize("name, sizes, words", [
     ("MN1", {"width": 0.4}, "below 0.42 um"),
     ("MP2", {"length": 0.3}, "below 0.35 um"),
