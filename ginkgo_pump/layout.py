@@ -185,6 +185,15 @@ class Plan:
     rects: list
     labels: list
 
+    def __post_init__(self):
+        # Refuse an empty or inverted shape, because Magic paints nothing for an empty one and nothing notices it missing
+        for rect in self.rects:
+            where = f"{self.cell}: {rect.layer} from ({um(rect.x0)}, {um(rect.y0)}) to ({um(rect.x1)}, {um(rect.y1)}) um"
+            if rect.x1 < rect.x0 or rect.y1 < rect.y0:
+                raise LayoutError(f"{where} is inverted")
+            if rect.x1 == rect.x0 or rect.y1 == rect.y0:
+                raise LayoutError(f"{where} has no area, so Magic would paint nothing")
+
     @property
     def box(self):
         shapes = list(self.rects)
@@ -399,8 +408,10 @@ def _drop(x, y):
 
 
 def _upright(layer, x, width, y0, y1):
-    """A vertical wire of the given width between two heights in either order."""
-    return Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
+    """A vertical wire of the given width between two heights in either order, or nothing where they are equal."""
+    if y0 == y1:
+        return []
+    return [Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))]
 
 
 def _plates(array, x, y, sign, drop_x, track_y, size):
@@ -417,14 +428,14 @@ def _plates(array, x, y, sign, drop_x, track_y, size):
     near = y + sign * (array.metal4_reach + size["bus_gap"])
     far = near + sign * size["bus"]
     for column in xs:
-        rects.append(_upright("metal4", x + column, size["stub"], plate, far))
+        rects += _upright("metal4", x + column, size["stub"], plate, far)
     reach = [x + xs[0] - size["stub"] // 2, x + xs[-1] + size["stub"] // 2, drop_x - size["drop"] // 2, drop_x + size["drop"] // 2]
     bus = Rect("metal4", min(reach), min(near, far), max(reach), max(near, far))
     rects.append(bus)
 
     # Drop from the bus to the track
     rects += _drop(drop_x, track_y)
-    rects.append(_upright("metal4", drop_x, size["drop"], track_y + (VIA3 if near < track_y else -VIA3), near))
+    rects += _upright("metal4", drop_x, size["drop"], track_y + (VIA3 if near < track_y else -VIA3), near)
     return rects, bus
 
 
@@ -474,7 +485,7 @@ def plan(block, name="stage", settings=None):
         row_y = shape.gate_row if upper else -shape.gate_row
         for gate in shape.gates:
             rects += _via1(x + gate, row_y - VIA1 // 2, row_y + VIA1 // 2)
-            rects.append(_upright("metal2", x + gate, VIA1, row_y, gate_track))
+            rects += _upright("metal2", x + gate, VIA1, row_y, gate_track)
             spans[fet.net("g")] += [x + gate - VIA1 // 2, x + gate + VIA1 // 2]
 
             # Widen the metal1 of the unused poly contact, which alone is under the least area
@@ -484,7 +495,7 @@ def plan(block, name="stage", settings=None):
         for offset, role in shape.contacts:
             if role == "d":
                 rects += _via1(x + offset, end_y, end_y + VIA1)
-                rects.append(_upright("metal2", x + offset, VIA1, end_y + (0 if upper else VIA1), drain_track))
+                rects += _upright("metal2", x + offset, VIA1, end_y + (0 if upper else VIA1), drain_track)
                 spans[fet.net("d")] += [x + offset - VIA1 // 2, x + offset + VIA1 // 2]
             elif fet.net("s") == low:
                 rects += _via1(x + offset, source_track - VIA1 // 2, source_track + VIA1 // 2) + _via2(x + offset, source_track)
@@ -500,8 +511,7 @@ def plan(block, name="stage", settings=None):
         rects += _tap_via(ring_x, body_y)
         if fet.net("b") == low:
             rects += _via2(ring_x, body_y)
-        if body_y != body_track:
-            rects.append(_upright("metal2", ring_x, VIA1, body_y, body_track))
+        rects += _upright("metal2", ring_x, VIA1, body_y, body_track)
         spans[fet.net("b")] += [ring_x - METAL1_PAD // 2, ring_x + METAL1_PAD // 2]
 
     # Deep n-well with its n-well ring, and the n-well of the PMOS joined to that ring
@@ -609,12 +619,9 @@ def build(block, folder="build", name="stage", source="designs/pump2.toml", repo
         path.unlink(missing_ok=True)
 
     report(f"layout: Magic draws {name} (log {log})")
-    try:
-        with open(log, "w") as stream:
-            subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), deck.name], cwd=run,
-                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, timeout=600, check=False)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"Magic took over 10 minutes to draw {name}; see {log}") from None
+    with open(log, "w") as stream:
+        subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), deck.name], cwd=run,
+                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
     failed = re.search(r"^LAYOUT FAILED: (.*)$", output, re.M)
     if failed or "LAYOUT WRITTEN" not in output or not gds.is_file():
