@@ -107,6 +107,8 @@ def test_plan_refuses_a_rectangle_without_area(corners, words):
 
 
 def test_plan_refuses_a_jog_of_zero_length(doubler, monkeypatch):
+    # Deliberate test bug, in this test's process only: the wire helper as it was before
+    # it dropped wires between equal heights
     def upright(layer, x, width, y0, y1):
         return [layout.Rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))]
 
