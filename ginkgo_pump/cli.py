@@ -276,10 +276,12 @@ def _unmet(request, result, searched):
         _print_point(request, last.search.point, last.errors, last.simulated, last.schematic)
     short = sizing.shortfalls(result)
     if short:
-        print("| row | corner | limit | best figure in ngspice | round |")
-        print("|---|---|---|---|---|")
+        print("Rows that every round checked in ngspice missed, with the best judged figure of any round:")
+        print("| row | corner | limit | best figure, judged | ngspice, schematic | round |")
+        print("|---|---|---|---|---|---|")
         for item in short:
-            print(f"| {item.row.key} | {item.corner} | {item.limit:g} {item.row.unit} | {item.best:.4g} {item.row.unit} | {item.round} |")
+            print(f"| {item.row.key} | {item.corner} | {item.limit:g} {item.row.unit} | {item.best:.4g} {item.row.unit} "
+                  f"| {item.simulated:.4g} {item.row.unit} | {item.round} |")
         reasons.insert(0, "unmet in every round checked in ngspice: " + ", ".join(
             f"{item.row.key} at {item.corner}, best {item.best:.4g} {item.row.unit} (round {item.round}) "
             f"against {item.limit:g} {item.row.unit}" for item in short))

@@ -718,7 +718,9 @@ class Shortfall:
     row: Row
     corner: str
     limit: float
+    # The judged figure and the schematic-level ngspice figure it was moved from
     best: float
+    simulated: float
     round: int
 
 
@@ -732,7 +734,7 @@ def shortfalls(result):
         limit = result.request.limits[row.key]
         key = (row.figure, corner)
         best = model.worst(checked, lambda entry: slack(row, entry.moved[key], limit))
-        found.append(Shortfall(row, corner, limit, best.moved[key], best.number))
+        found.append(Shortfall(row, corner, limit, best.moved[key], best.simulated[key], best.number))
     return found
 
 

@@ -246,7 +246,7 @@ def test_missing_ngspice(tmp_path):
         devices.fit(["nmos"], ["source"], [0.35], ["tt"], [27], 2, folder, ngspice=missing)
     print(error.value)
     assert "not found" in str(error.value)
-    assert re.search(rf"in {re.escape(str(folder))}/\S+", str(error.value))
+    assert re.search(rf"deck {re.escape(str(folder))}/\S+/deck\.sp, log {re.escape(str(folder))}/\S+/deck\.log", str(error.value))
 
 
 def test_real_entry(tmp_path):

@@ -331,7 +331,9 @@ def checked_round(number, t90_ss, t90_tt=15.0):
     moved[("t90_us", "ss")] = t90_ss
     misses = [(row, corner) for row, corner in asked.rows() if sizing.slack(row, moved[(row.figure, corner)], 20 if row.key == "t90_max" else 0.9) < 0]
     found = sizing.Search(point(1.0), 1, "", None)
-    return sizing.Round(number, dict(ERRORS), found, simulated=moved, misses=misses, schematic=moved, moved=moved)
+    # the schematic figure lies 0.02 us above the judged one, as the extracted wiring's step would move it
+    simulated = moved | {("t90_us", "ss"): t90_ss + 0.02}
+    return sizing.Round(number, dict(ERRORS), found, simulated=simulated, misses=misses, schematic=simulated, moved=moved)
 
 
 @pytest.mark.parametrize("figures", [(42.25, 55.9), (55.9, 42.25)])
@@ -341,6 +343,7 @@ def test_unmet_row_named_with_its_best_figure_in_both_orders(figures):
     short = sizing.shortfalls(sizing.Result(asked, None, rounds, 1.0, 2))
     print(figures, short)
     assert [(item.row.key, item.corner, item.best, item.limit) for item in short] == [("t90_max", "ss", 42.25, 20)]
+    assert short[0].simulated == pytest.approx(42.27)
     assert short[0].round == figures.index(42.25)
 
 
@@ -364,6 +367,7 @@ def test_failed_sizing_names_the_unmet_row_and_its_best_figure(capsys):
     assert status == 1
     assert captured.err.count("\n") == 1
     assert "t90_max at ss, best 42.25 us (round 0) against 20 us" in captured.err
+    assert "| t90_max | ss | 20 us | 42.25 us | 42.27 us | 0 |" in captured.out
     assert "round 1 found no point in the model" in captured.err
 
 
