@@ -101,36 +101,26 @@ Each figure below comes from the run named above it. VOUT is the lowest VOUT ove
 
 ### pump2
 
-The run was `make size CORES=6` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 6`) at a46a20e. It took 996 s for three search rounds and 1,102 model points. The request holds start-up at ss no slower than the start-up study's sizing (42.25 us in the accuracy deck), because the specification's 20 us is out of reach there (`pump2:spec:startup/schematic`).
+The run was `make size CORES=4` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 4`) at 8f0d19f, in a clean clone with `/usr/bin/python3` first on PATH. It took 145 s, 402 model points and one search round after round 0. The request holds every row at the specification's limit, t90 at 20 us at every corner among them. The command exited with status 1 and wrote nothing, so `designs/pump2.toml` holds the starting sizing, the start-up study's chosen variant, at 17,282 um2 by the area model.
 
-No search round gave a smaller sizing that met every row in ngspice, so the starting sizing stands in `designs/pump2.toml`, at 17,282 um2 by the area model.
+Round 0 checked the starting sizing in ngspice and found it short only of start-up at ss:
 
-| round | t90 margin at tt and ss, efficiency margin at tt | area (um2) | ngspice at tt: efficiency, t90 | ngspice at ss: VOUT, t90 | rows missed in ngspice |
-|---|---|---|---|---|---|
-| 0, the starting sizing | 10.0 %, 38.5 %, 3.3 % | 17,282 | 49.03 %, 17.68 us | 1.150 V, 42.25 us | none |
-| 1 | 9.4 %, 38.5 %, 3.1 % | 13,663 | 50.15 %, 21.37 us | 0.908 V, 55.94 us | t90 at tt and ss |
-| 2 | 13.7 %, 52.9 %, 3.1 % | 15,776 | 43.71 %, 17.40 us | 1.008 V, 57.94 us | efficiency at tt, t90 at ss |
-| 3 | 13.7 %, 65.4 %, 10.1 % | none met every row in the model | | | |
+| row | corner | limit | ngspice, schematic | ngspice moved to extracted |
+|---|---|---|---|---|
+| vout_min | tt, ss, ff | 0.9 V | 1.227, 1.150, 1.213 | |
+| efficiency_min | tt | 45 % | 49.03 | |
+| t90_max | tt, ss, ff | 20 us | 17.68, 42.25, 13.05 | t90 at ss 42.23, unmet |
+| ripple_max | tt, ss, ff | 20 mV | 1.375, 0.953, 1.634 | |
 
-The search shrinks the pump where the model is most optimistic. At 13,663 um2 the model gives 1.10 V at ss where ngspice gives 0.908 V, so the pump nears the collapse at ss that the model does not see (the `model:vout:` rows of `signoff/pending` for fast_clock and heavy_load at ss). Its error on t90 at ss grows from -39 % at the starting sizing to -53 % and -65 % in rounds 1 and 2 (26.3 us and 20.0 us against 55.9 us and 57.9 us), and its error on efficiency at tt reaches +10 % in round 2. Every margin raised by those errors leaves no point in the model by round 3. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
+The miss raised the margin of t90 at ss to 39.3 %. Round 1 then solved 402 points and found none that met every row in the model. Its closest point (17,429 um2) gives 15.12 us at ss in the model, which the margin holds at 24.5 % over the limit, and 35.1 % efficiency at tt. The search stopped there, and the command's last line named the row with its best figure:
 
-The figures of the accepted sizing, with the margins it was checked against:
+```
+ginkgo-pump: no sizing of pump2 met every row in ngspice after 1 search round; unmet in every round checked in ngspice: t90_max at ss, best 42.23 us (round 0) against 20 us; the closest point of round 1 binds at t90_max at ss in the model
+```
 
-| row | corner | limit | model, extracted wiring | ngspice, schematic | ngspice moved to extracted | room in ngspice |
-|---|---|---|---|---|---|---|
-| vout_min | tt | 0.9 V | 1.228 | 1.227 | 1.228 | +36.4 % |
-| vout_min | ss | 0.9 V | 1.191 | 1.150 | 1.147 | +27.4 % |
-| vout_min | ff | 0.9 V | 1.230 | 1.213 | 1.214 | +34.9 % |
-| efficiency_min | tt | 45 % | 48.41 | 49.03 | 46.94 | +4.3 % |
-| t90_max | tt | 20 us | 15.72 | 17.68 | 17.36 | +13.2 % |
-| t90_max | ss | 42.25 us, held | 25.64 | 42.25 | 42.23 | +0.0 % |
-| t90_max | ff | 20 us | 13.02 | 13.05 | 12.74 | +36.3 % |
-| ripple_max | tt | 20 mV | 1.298 | 1.375 | 1.346 | +93.3 % |
-| ripple_max | ss | 20 mV | 0.617 | 0.953 | 0.911 | +95.4 % |
-| ripple_max | ff | 20 mV | 1.607 | 1.634 | 1.618 | +91.9 % |
-| area_max | | 25,000 um2 | 17,282 | | | +30.9 % |
+This is a fourth recorded attempt on start-up at ss, beside the three of the start-up study (`doc/startup_study.md`), and the row stays open in `signoff/pending` (`pump2:spec:startup/schematic`).
 
-The rows that bind are efficiency at tt and the held start-up at ss, by the model and by ngspice alike. At ff the model's tightest row is t90, and ngspice's is VOUT.
+An earlier run at a46a20e, when `pump2`'s request held t90 at ss to 42.25 us, searched three rounds in 996 s. It found 13,663 um2 and 15,776 um2, and ngspice rejected both (t90 at ss of 55.94 us and 57.94 us, and 43.71 % efficiency at tt for the second). The search shrinks the pump where the model is most optimistic. Its error on t90 at ss grew from -39 % at the starting sizing to -53 % and -65 %, and at 13,663 um2 the model gave 1.10 V at ss where ngspice gave 0.908 V, so the pump neared the collapse at ss that the model does not see. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
 
 `signoff run signoff/pump2.toml` at 7b9e321 measures the same sizing on the schematic with the sign-off benches:
 
@@ -141,10 +131,6 @@ The rows that bind are efficiency at tt and the held start-up at ss, by the mode
 | ff | 1.2108 | | 12.95 | 2.30 | VOUT, 34.5 % of room |
 
 The worst of the 20 mismatch runs gives 48.07 % at tt.
-
-### pump2 with start-up held to 20 us at every corner
-
-`tests/cases/requests/pump2_unheld.toml` is `pump2`'s request without the held row. The run `ginkgo-pump size tests/cases/requests/pump2_unheld.toml --jobs 2` at a46a20e took 438 s. The starting sizing missed t90 at ss in round 0 (42.25 us), which raised that margin to 39.3 %, and the first search solved 402 points without finding one that met every row in the model. The command exited with status 1 and wrote nothing. This is a fourth attempt on start-up at ss beside the three of the start-up study.
 
 ### 1.25 V at 0.2 uA from 0.45 V
 
