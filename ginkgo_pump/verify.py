@@ -20,7 +20,6 @@ TOLERANCE_MV = 1
 DECK = "accuracy.sp"
 LOG = "accuracy.log"
 FIGURE_LINE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(.*?)\s*$")
-FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed")
 # A tran that aborts leaves its meas lines averaging over the data it did reach
 ABORTED = ("simulation(s) aborted", "Timestep too small")
 
@@ -80,7 +79,7 @@ def parse(log):
 
     # Refuse a log that reports a problem
     problems = [line.strip() for line in lines if line.lstrip().startswith("Error")]
-    problems += [line.strip() for line in lines if FAILED_MEASURE.match(line)]
+    problems += [line.strip() for line in lines if runner.FAILED_MEASURE.match(line)]
     problems += [line.strip() for line in lines if any(mark in line for mark in ABORTED)]
     if problems:
         raise NotMeasured("ngspice reported: " + "; ".join(problems[:3]))
