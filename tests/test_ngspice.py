@@ -45,8 +45,8 @@ def test_deck_runs_in_its_folder_on_one_thread(tmp_path):
     assert run.errors == [] and run.seconds > 0
 
 
-def test_thread_count_held_against_a_deck_folder_init(tmp_path, monkeypatch):
-    # A user's init file that asks for more threads must not reach the run
+def test_thread_count_held_against_a_user_init_in_home(tmp_path, monkeypatch):
+    # Point ngspice at the run folder, so an init file in HOME that asks for more threads is not read
     home = tmp_path / "home"
     home.mkdir()
     (home / ".spiceinit").write_text("set num_threads=4\n")
