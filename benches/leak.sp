@@ -71,6 +71,7 @@ end
 set lit = "$&source_lit"
 set worst = -1e30
 set lowest = 1e30
+set vblowest = 1e30
 foreach light 1 0
   let photocurrent = $lit * $light
   set photocurrent = "$&photocurrent"
@@ -94,10 +95,16 @@ foreach light 1 0
     if vin_now < $lowest
       set lowest = "$&vin_now"
     end
+    let vb_now = v(xdut.vb)
+    if vb_now < $vblowest
+      set vblowest = "$&vb_now"
+    end
   end
 end
 let reverse_na = $worst
 let vin_min_v = $lowest
 print reverse_na vin_min_v
+let vb_min_v = $vblowest
+print vb_min_v
 .endc
 .end

@@ -85,7 +85,8 @@ end
 * settle window by window: up to 40 windows of 20 clock periods and 4
 * starts, each 10 % lower than the last. A window counts only when its mean VOUT
 * has not fallen below the first window's and moved less than 0.5 mV/us since the
-* window before. Shell variables carry the state, because each tran makes a new plot.
+* window before. Shell variables carry
+* the state, because each tran makes a new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
@@ -141,7 +142,10 @@ if $settled = 0
 else
   meas tran settledmean avg v(vout) from=$&ta to=$&tk
   let target = 0.9 * settledmean
+  * stop a little past the target, so that the run's highest VOUT is above the target as printed
+  let stopat = 1.002 * target
   set target = "$&target"
+  set stopat = "$&stopat"
   set settledmean = "$&settledmean"
   * start-up: VIN at its open-circuit voltage, every other node at 0 V
   alterparam start = 0
@@ -153,7 +157,7 @@ else
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
   delete all
-  stop when v(vout) > $target
+  stop when v(vout) > $stopat
   tran 2n $&tlimit uic
   meas tran lowest min v(vin)
   meas tran reached max v(vout)
@@ -161,6 +165,20 @@ else
   let vout_settled_v = $settledmean
   let vout_reached_v = reached
   print vout_settled_v vin_min_v vout_reached_v
+  * VB from 0 V: its highest value, when it first reaches 1.8 x VIN, and its lowest value after that
+  meas tran vbpeak max v(xdut.vb)
+  let vb_peak_v = vbpeak
+  print vb_peak_v
+  let vbgap = v(xdut.vb) - 1.8 * v(vin)
+  if vecmax(vbgap) > 0
+    meas tran vbcross when vbgap=0 rise=1
+    let vb_18_us = vbcross * 1e6
+    meas tran vblow min v(xdut.vb) from=$&vbcross
+    let vb_min_v = vblow
+    print vb_18_us vb_min_v
+  else
+    echo VB stayed below 1.8 x VIN through the start-up
+  end
   if reached < $target
     echo Error: start-up reached $&reached V, short of the $target V target, within $&tlimit s
   else

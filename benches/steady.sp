@@ -83,7 +83,8 @@ end
 * settle window by window: up to 40 windows of 20 clock periods and 4
 * starts, each 10 % lower than the last. A window counts only when its mean VOUT
 * has not fallen below the first window's and moved less than 0.5 mV/us since the
-* window before. Shell variables carry the state, because each tran makes a new plot.
+* window before. Shell variables carry
+* the state, because each tran makes a new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
@@ -155,6 +156,10 @@ else
   let settled_us = tk * 1e6
   let starts = $attempt
   print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+  * VB over the settled window
+  meas tran vblow min v(xdut.vb) from=$&ta to=$&tk
+  let vb_min_v = vblow
+  print vb_min_v
   set outpower = "$&outpower"
   * maximum power of the lit source, from operating points of its sizing replica
   * every 2 mV; a dc sweep of the replica gives currents of amperes here

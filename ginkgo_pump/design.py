@@ -18,7 +18,12 @@ DEEP_NWELLS = ("output",)
 BUFFER_STAGES = ("first", "second", "middle", "last")
 GATE_DRIVES = ("cross", "phases", "doubler")
 ASSISTS = ("none", "bypass")
-DOUBLER_DRIVES = ("phases", "own")
+DOUBLER_DRIVES = ("phases", "own", "early")
+PLATE_GATES = ("vin", "vb")
+BOOST_CHAINS = (1, 2)
+VB_INPUTS = ("node", "split")
+DOUBLER_GATES = ("cross", "boosted")
+MIDDLE_INPUTS = ("phase", "plate")
 
 
 class DesignError(ValueError):
@@ -156,9 +161,36 @@ def describe(name, data, where="design"):
         _check_fet(buffer, "boost", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.boost")
         if doubler.get("drive", "phases") not in DOUBLER_DRIVES:
             raise DesignError(f"{where}: [sizing.doubler] drive must be one of {', '.join(DOUBLER_DRIVES)}")
-        if doubler.get("drive", "phases") == "own":
+        if doubler.get("drive", "phases") in ("own", "early"):
             _check_fet(buffer, "doubler", MIN_NMOS_WIDTH, where, "nmos_width", "sizing.buffer.doubler")
             _check_fet(buffer, "doubler", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.doubler")
+        if doubler.get("gate", "cross") not in DOUBLER_GATES:
+            raise DesignError(f"{where}: [sizing.doubler] gate must be one of {', '.join(DOUBLER_GATES)}")
+        if isinstance(sizing.get("boost_chain", 1), bool) or sizing.get("boost_chain", 1) not in BOOST_CHAINS:
+            raise DesignError(f"{where}: boost_chain must be one of {', '.join(map(str, BOOST_CHAINS))}")
+        if sizing.get("boost_chain", 1) == 2:
+            _check_fet(buffer, "boost_first", MIN_NMOS_WIDTH, where, "nmos_width", "sizing.buffer.boost_first")
+            _check_fet(buffer, "boost_first", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.boost_first")
+    if sizing.get("middle_input", "phase") not in MIDDLE_INPUTS:
+        raise DesignError(f"{where}: middle_input must be one of {', '.join(MIDDLE_INPUTS)}")
+    if sizing.get("middle_input", "phase") == "plate" and (drive != "doubler" or sizing["doubler"].get("drive", "phases") != "own"):
+        raise DesignError(f"{where}: middle_input = \"plate\" needs the doubler's own plate drivers (drive = \"own\")")
+    if sizing.get("vb_input", "node") not in VB_INPUTS:
+        raise DesignError(f"{where}: vb_input must be one of {', '.join(VB_INPUTS)}")
+    plate_gate = sizing.get("plate_gate", "vin")
+    if plate_gate not in PLATE_GATES:
+        raise DesignError(f"{where}: plate_gate must be one of {', '.join(PLATE_GATES)}")
+    if plate_gate == "vb":
+        if drive != "doubler":
+            raise DesignError(f"{where}: plate_gate = \"vb\" needs VB, so gate_drive must be doubler")
+        _check_fet(buffer, "predriver", MIN_NMOS_WIDTH, where, "nmos_width", "sizing.buffer.predriver")
+        _check_fet(buffer, "predriver", MIN_PMOS_WIDTH, where, "pmos_width", "sizing.buffer.predriver")
+    if "startup" in sizing:
+        startup = _table(sizing, "startup", where)
+        _check_fet(startup, "divider", MIN_PMOS_WIDTH, where, "width", "sizing.startup.divider")
+        for part in ("trigger", "gates", "drivers"):
+            _check_fet(startup, part, MIN_NMOS_WIDTH, where, "nmos_width", f"sizing.startup.{part}")
+            _check_fet(startup, part, MIN_PMOS_WIDTH, where, "pmos_width", f"sizing.startup.{part}")
     assist = sizing.get("assist", "none")
     if assist not in ASSISTS:
         raise DesignError(f"{where}: assist must be one of {', '.join(ASSISTS)}")
@@ -288,7 +320,17 @@ def _pump(sizing):
         chain = (("X0", "first", "CLK", "CK0"), ("T1", "taper", "CK0", "CKS"), ("T2", "second", "CKS", "CKT"),
                  *((name, size, "CKT" if source == "CK0" else source, target) for name, size, source, target in chain[1:]))
     bodies = sizing["buffer_nmos_body"], sizing["buffer_pmos_body"]
-    devices = [device for name, size, source, target in chain for device in _inverter(name, buffer[size], source, target, *bodies)]
+    plate_gate = sizing.get("plate_gate", "vin")
+    if sizing.get("middle_input", "phase") == "plate":
+        # Take the middle inverters' inputs from the doubler plates, the nodes that the
+        # pre-drivers on VB follow, so that each plate driver's PMOS turns on only after
+        # its NMOS has turned off
+        chain = tuple((name, size, {"A1": "DB", "B1": "DA"}.get(target, source), target) for name, size, source, target in chain)
+    devices = [device for name, size, source, target in chain
+               if not (plate_gate == "vb" and size == "last")
+               for device in _inverter(name, buffer[size], source, target, *bodies)]
+    if plate_gate == "vb":
+        devices += _plate_drivers(sizing)
     stage1 = [("IN", "VIN"), ("OUT", "V1"), ("CKA", "PHA"), ("CKB", "PHB")]
     stage2 = [("IN", "V1"), ("OUT", "VOUT"), ("CKA", "PHB"), ("CKB", "PHA")]
     probes = ["V1", "PHA", "PHB", "XS1.N1", "XS1.N2", "XS2.N1", "XS2.N2"]
@@ -300,9 +342,20 @@ def _pump(sizing):
             # Drive the doubler from inverters beside the last phase inverters, so its
             # plates leave PHA and PHB and its clocks keep step with them
             devices += [*_inverter("DA", buffer["doubler"], "A0", "DA", *bodies), *_inverter("DB", buffer["doubler"], "B0", "DB", *bodies)]
+        elif sizing["doubler"].get("drive", "phases") == "early":
+            # Drive the doubler one inverter earlier, beside A0 and B0, so that each doubler
+            # node is in step with the phase input that the level shifter beside it takes
+            devices += [*_inverter("DA", buffer["doubler"], "CKI", "DA", *bodies),
+                        *_inverter("DB", buffer["doubler"], "CKT" if "taper" in buffer else "CK0", "DB", *bodies)]
         stage1 += [("BA", "QA"), ("BB", "QB")]
         stage2 += [("BA", "QB"), ("BB", "QA")]
         probes += ["VB", "QA", "QB", "DN1", "DN2"]
+        if plate_gate == "vb":
+            probes += ["AN", "BN"]
+    if "startup" in sizing:
+        middles = {device.net("d"): device.net("g") for device in devices if device.name in ("MNA1", "MNB1")}
+        devices += _startup_mode(sizing["startup"], middles)
+        probes += ["SU", "VQ"]
     if sizing.get("assist", "none") == "bypass":
         bypass = sizing["bypass"]
         # Precharge V1 from VIN while VOUT is low; VOUT on the gate turns it off once pumped
@@ -319,21 +372,118 @@ def _doubler(sizing):
     flying, reservoir = doubler["flying"], doubler["reservoir"]
     plates = ("PHA", "PHB") if doubler.get("drive", "phases") == "phases" else ("DB", "DA")
     devices = []
+    boosted = doubler.get("gate", "cross") == "boosted"
     for (node, other), phase in zip((("DN1", "DN2"), ("DN2", "DN1")), plates):
         side = node[-1]
         body = other if doubler["body"] == "gate" else "VIN"
+        # A boosted doubler NMOS takes its gate from a booster node of its own, kicked by the
+        # booster clock that is high while its plate is low, so it sees about VB - VIN more drive
+        gate = f"GD{side}" if boosted else other
         devices.append(_capacitor(f"CD{side}", node, phase, flying))
-        devices.append(Device(f"MND{side}", NMOS, (("d", node), ("g", other), ("s", "VIN"), ("b", body)),
+        devices.append(Device(f"MND{side}", NMOS, (("d", node), ("g", gate), ("s", "VIN"), ("b", body)),
                               doubler["nmos_width"], doubler["length"], doubler["fingers"], "VB"))
         devices.append(Device(f"MPD{side}", PMOS, (("d", node), ("g", other), ("s", "VB"), ("b", "VB")),
                               doubler["pmos_width"], doubler["length"], doubler["fingers"]))
     devices.append(_capacitor("CVB", "VB", "VSS", reservoir))
+    if boosted:
+        booster = sizing["booster"]
+        for node, other, kick in (("GD1", "GD2", "QB"), ("GD2", "GD1", "QA")):
+            devices.append(_capacitor(f"C{node}", node, kick, booster["capacitor"]))
+            devices.append(Device(f"M{node}", NMOS, (("d", node), ("g", other), ("s", "VIN"), ("b", "VIN")),
+                                  booster["nmos_width"], booster["length"], booster["fingers"], "VB"))
     # The inverters' NMOS keep their bodies on VSS: a gate-tied body would conduct at the low input level, VIN
-    for target, source in (("QB", "DN1"), ("QA", "DN2")):
-        devices.append(Device(f"MN{target}", NMOS, (("d", target), ("g", source), ("s", "VSS"), ("b", "VSS")),
-                              boost["nmos_width"], boost["length"], boost["fingers"]))
-        devices.append(Device(f"MP{target}", PMOS, (("d", target), ("g", source), ("s", "VB"), ("b", "VB")),
-                              boost["pmos_width"], boost["length"], boost["fingers"]))
+    if sizing.get("boost_chain", 1) == 1:
+        pairs = (("QB", "DN1", boost), ("QA", "DN2", boost))
+    else:
+        # Put a small inverter ahead of each booster-clock inverter, so that the weak pull-up
+        # of a doubler-node input (VB - VIN of drive) loads only one small gate
+        first = sizing["buffer"]["boost_first"]
+        pairs = (("QAI", "DN1", first), ("QBI", "DN2", first), ("QA", "QAI", boost), ("QB", "QBI", boost))
+    for target, source, size in pairs:
+        devices += _vb_inverter(target, size, source, target, _split(sizing, source))
+    return devices
+
+
+def _split(sizing, source):
+    """The NMOS gate of a level shifter whose PMOS gate is the doubler node source: a node that
+    swings 0 V to VIN in step with it (the plate under it, or with the early drive the phase
+    inverter beside that plate's driver), so that the NMOS is off while the PMOS pulls up.
+    None where VB inverters take one input."""
+    if sizing.get("vb_input", "node") != "split" or source not in ("DN1", "DN2"):
+        return None
+    plates = {"phases": ("PHB", "PHA"), "own": ("DB", "DA"), "early": ("A0", "B0")}[sizing["doubler"].get("drive", "phases")]
+    return dict(zip(("DN1", "DN2"), plates))[source]
+
+
+def _fet_pair(name, nmos, pmos, size):
+    """An NMOS and a PMOS of one size table, each given as (drain, gate, source, body)."""
+    pins = ("d", "g", "s", "b")
+    return [Device(f"{name}N", NMOS, tuple(zip(pins, nmos)), size["nmos_width"], size["length"], size["fingers"]),
+            Device(f"{name}P", PMOS, tuple(zip(pins, pmos)), size["pmos_width"], size["length"], size["fingers"])]
+
+
+def _startup_mode(startup, middles):
+    """Extra plate drivers that are on only while VOUT is below about 2 x VIN.
+
+    Three equal diode-connected PMOS divide VOUT, so VQ is VOUT / 3, and a Schmitt trigger on
+    VIN compares it with its upper switching point, near 2 x VIN / 3. Its output SU is high at start-up,
+    when every node is at 0 V, and falls once VOUT has passed about 2 x VIN. A NAND and a NOR
+    per phase hold the extra drivers' gates off while SU is low, so that they switch nothing
+    once VOUT has settled."""
+    divider, trigger, gates, drivers = startup["divider"], startup["trigger"], startup["gates"], startup["drivers"]
+    devices = []
+
+    # Divider, each PMOS in an n-well of its own tied to its source, so that the three are alike
+    taps = ("VOUT", "VT1", "VQ", "VSS")
+    for index, (top, bottom) in enumerate(zip(taps, taps[1:]), 1):
+        devices.append(Device(f"MV{index}", PMOS, (("d", bottom), ("g", bottom), ("s", top), ("b", top)),
+                              divider["width"], divider["length"], divider["fingers"]))
+
+    # Schmitt trigger; the feedback devices move its switching point away from the side it is on
+    devices += _fet_pair("MS1", ("SN", "VQ", "VSS", "VSS"), ("SP", "VQ", "VIN", "VIN"), trigger)
+    devices += _fet_pair("MS2", ("SU", "VQ", "SN", "VSS"), ("SU", "VQ", "SP", "VIN"), trigger)
+    devices += _fet_pair("MSF", ("SN", "SU", "VIN", "VSS"), ("SP", "SU", "VSS", "VIN"), trigger)
+    devices += _fet_pair("MSI", ("SUB", "SU", "VSS", "VSS"), ("SUB", "SU", "VIN", "VIN"), trigger)
+
+    # Per phase: NAND for the extra PMOS gate, NOR for the extra NMOS gate, then the extra drivers
+    for side, phase in (("A", "PHA"), ("B", "PHB")):
+        source = middles[f"{side}1"]
+        nand, nor = f"XP{side}", f"XN{side}"
+        devices += _fet_pair(f"MGA{side}", (nand, source, f"GN{side}", "VSS"), (nand, source, "VIN", "VIN"), gates)
+        devices += _fet_pair(f"MGB{side}", (f"GN{side}", "SU", "VSS", "VSS"), (nand, "SU", "VIN", "VIN"), gates)
+        devices += _fet_pair(f"MGC{side}", (nor, source, "VSS", "VSS"), (f"GP{side}", source, "VIN", "VIN"), gates)
+        devices += _fet_pair(f"MGD{side}", (nor, "SUB", "VSS", "VSS"), (nor, "SUB", f"GP{side}", "VIN"), gates)
+        devices += _fet_pair(f"MX{side}", (phase, nor, "VSS", "VSS"), (phase, nand, "VIN", "VIN"), drivers)
+    return devices
+
+
+def _vb_inverter(name, size, source, target, nmos_gate=None):
+    """An inverter on VB with its bodies on its sources, because a gate-tied p-well under a gate at VB is forward-biased."""
+    return [Device(f"MN{name}", NMOS, (("d", target), ("g", nmos_gate or source), ("s", "VSS"), ("b", "VSS")),
+                   size["nmos_width"], size["length"], size["fingers"]),
+            Device(f"MP{name}", PMOS, (("d", target), ("g", source), ("s", "VB"), ("b", "VB")),
+                   size["pmos_width"], size["length"], size["fingers"])]
+
+
+def _plate_drivers(sizing):
+    """Last inverters whose NMOS gates swing 0 V to VB from pre-drivers on VB (AN, BN), while their
+    PMOS gates keep the VIN-level middle outputs (A1, B1), because a PMOS whose source is VIN gains
+    nothing from a gate above VIN."""
+    buffer = sizing["buffer"]
+    last, predriver = buffer["last"], buffer["predriver"]
+    # Take each pre-driver's input from a node that swings to VB and is in phase with the other middle input
+    sources = {"A": "DN1", "B": "DN2"} if sizing.get("boost_chain", 1) == 1 else {"A": "QBI", "B": "QAI"}
+    devices = []
+    for side, phase in (("A", "PHA"), ("B", "PHB")):
+        middle, gate = f"{side}1", f"{side}N"
+        devices += _vb_inverter(gate, predriver, sources[side], gate, _split(sizing, sources[side]))
+        # A gate-tied NMOS body follows the VIN-level middle output, so it is never forward-biased beyond VIN
+        gate_body = sizing["buffer_nmos_body"] == "gate"
+        devices.append(Device(f"MN{side}2", NMOS, (("d", phase), ("g", gate), ("s", "VSS"), ("b", middle if gate_body else "VSS")),
+                              last["nmos_width"], last["length"], last["fingers"], "VIN" if gate_body else ""))
+        devices.append(Device(f"MP{side}2", PMOS, (("d", phase), ("g", middle), ("s", "VIN"),
+                                                   ("b", middle if sizing["buffer_pmos_body"] == "gate" else "VIN")),
+                              last["pmos_width"], last["length"], last["fingers"]))
     return devices
 
 

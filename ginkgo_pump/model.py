@@ -248,14 +248,27 @@ class Pump:
             self.boost_n, self.boost_p = top_fets["MNQB"], top_fets["MPQB"]
             self.boost_node = _node_cap(self.top_cell, "QA", top_fets)
 
+            # Other inverters on VB (pre-drivers of the plate drivers' NMOS), per phase
+            outputs = {dict(device.pins)["d"] for device in self.top_cell.devices
+                       if device.kind == "pmos" and dict(device.pins)["s"] == "VB"} - {"VB", "QA", "QB", "DN1", "DN2"}
+            self.predriver_node = sum(_node_cap(self.top_cell, node, top_fets) for node in outputs) / 2
+            self.vb_nodes = outputs
+        else:
+            self.predriver_node, self.vb_nodes = 0.0, set()
+        self.vb_level = conditions.vin
+
         # Inverters of the clock buffers, by output node
-        self.inverters = []
+        self.inverters, self.vb_gated = [], set()
         for device in self.top_cell.devices:
             pins = dict(device.pins)
             if device.kind == "nmos" and pins["s"] == "VSS" and device.name.startswith("MN") and f"MP{device.name[2:]}" in top:
                 partner = top[f"MP{device.name[2:]}"]
                 if dict(partner.pins)["s"] == "VIN":
-                    self.inverters.append((pins["d"], pins["g"], top_fets[device.name], top_fets[partner.name]))
+                    # A plate driver whose NMOS gate is on VB follows the VIN-level gate of its PMOS
+                    source = dict(partner.pins)["g"] if pins["g"] in self.vb_nodes else pins["g"]
+                    self.inverters.append((pins["d"], source, top_fets[device.name], top_fets[partner.name]))
+                    if pins["g"] in self.vb_nodes:
+                        self.vb_gated.add(pins["d"])
         self.node_caps = {output: _node_cap(self.top_cell, output, top_fets) for output, *_ in self.inverters}
 
         # Inverters that drive flying capacitors' bottom plates, with the count each drives
@@ -287,7 +300,7 @@ class Pump:
         for output, source, nmos, pmos in self._ordered():
             load = self.node_caps[output] * vin + plate_charge.get(output, 0.0)
             edges[output] = (finite(load / self._drive(pmos, vin), "buffer rise"),
-                             finite(load / self._drive(nmos, vin), "buffer fall"))
+                             finite(load / self._drive(nmos, self._gate(output, vin)), "buffer fall"))
             input_edge = sum(edges[source]) / 2 if source in order else CLOCK_EDGE
             peak = min(nmos.current(vin / 2, vin / 2), pmos.current(vin / 2, vin / 2))
             crowbar += 2 * peak * input_edge / 3
@@ -327,27 +340,37 @@ class Pump:
         stage, f = self.stage, self.conditions.fclk
         lows = self._doubler_lows(vb, vin)
         level = self.boost_level(vb, vin, sum(lows) / len(lows))
-        charge = 2 * stage.booster * level * (1 - stage.boost) + self.boost_node * level
+        charge = self._vb_charge(level)
         return 2 * f * charge + self._static(vb, vin, level), level
+
+    def _gate(self, node, vin):
+        """Gate drive of the NMOS that pulls a buffer output down, V: VB's level where a pre-driver
+        on VB drives it, never below VIN, from which VB is precharged."""
+        return max(self.vb_level, vin) if node in self.vb_gated else vin
 
     def _plate_resistance(self, node, vin):
         """Resistance each flying capacitor on a plate node sees through its driver, ohm:
         (pull-down, pull-up), the driver's own Ron times the capacitors it drives at once."""
         nmos, pmos, count = self.plates[node]
-        return count * nmos.resistance(vin), count * pmos.resistance(vin)
+        return count * nmos.resistance(self._gate(node, vin)), count * pmos.resistance(vin)
 
     def _plate_limit(self, node, vin):
         """Saturated current each flying capacitor on a plate node can draw through its driver, A."""
         nmos, pmos, count = self.plates[node]
-        return nmos.current(vin, vin) / count, pmos.current(vin, vin) / count
+        return nmos.current(self._gate(node, vin), vin) / count, pmos.current(vin, vin) / count
+
+    def _vb_charge(self, level):
+        """Charge that VB gives each half period, C: a booster clock with its two booster
+        capacitors, and the pre-drivers on VB."""
+        stage = self.stage
+        return 2 * stage.booster * level * (1 - stage.boost) + (self.boost_node + self.predriver_node) * level
 
     def _boost_rise(self, vb, vin, level):
         """Time a booster clock takes to rise to its level, s: the charge it moves over its
         PMOS's current less its NMOS's, both at half the level."""
         if level <= 0:
             return 0.0
-        stage = self.stage
-        charge = 2 * stage.booster * level * (1 - stage.boost) + self.boost_node * level
+        charge = self._vb_charge(level)
         net = self.boost_p.current(max(vb - vin, 0.0), vb - level / 2) - self.boost_n.current(vin, level / 2)
         if net <= 0:
             raise Collapsed(f"the booster clock cannot rise: {net * 1e6:.3g} uA net at half its level")
@@ -431,6 +454,7 @@ class Pump:
         f, half = c.fclk, 0.5 / c.fclk
         vin, v1, vout = state["VIN"], state["V1"], state["VOUT"]
         vb = state.get("VB", 0.0)
+        self.vb_level = vb
         stage = self.stage
 
         # Charge each bottom plate takes per period, before the edges are known
@@ -587,6 +611,7 @@ class Pump:
         bottoms = [stage.bottom, stage.bottom, doubler.bottom if doubler else 0.0]
         for period in range(periods):
             swing = vin
+            self.vb_level = vb
             drawn = self._fixed_charge(vin)
             pull_down, pull_up = self._plate_resistance("PHA", vin)
             sink, source = self._plate_limit("PHA", vin)
@@ -606,7 +631,7 @@ class Pump:
                 level = self.boost_level(vb, vin) if self.doubler else 0.0
                 rise = self._boost_rise(vb, vin, level) if self.doubler else 0.0
                 if self.doubler:
-                    vb -= (2 * stage.booster * level * (1 - stage.boost) + self.boost_node * level) / vb_cap
+                    vb -= self._vb_charge(level) / vb_cap
                 # Sides are indexed by the phase on their plates, so in each half period both
                 # stages deliver their high side and charge their low side
                 for step in range(steps):

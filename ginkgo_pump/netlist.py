@@ -49,10 +49,11 @@ def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, n
     """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power,
     and netlist is the pump2 netlist as seen from the folder the deck runs in."""
     state = designs.ideal_state(block)
+    probes = block.cell("pump2").probes
     template = environment().get_template(f"{bench}.sp.j2")
     return template.render(source=source, request=block.request, bench=block.bench, state=state,
                            photodiode=photodiode, startup_periods=STARTUP_PERIODS,
-                           mpp_volts=mpp_volts, netlist=netlist)
+                           mpp_volts=mpp_volts, netlist=netlist, vb="VB" in probes, mode="SU" in probes)
 
 
 def write(block, folder, source="designs/pump2.toml", benches_at="benches"):

@@ -15,9 +15,9 @@ ILOAD = 2e-6
 RESISTANCE = 228e3
 
 
-def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, **standin):
-    """Run one bench on the stand-in; return its printed values and its error lines."""
-    block = design.load(ROOT / "designs" / "pump2.toml")
+def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, source=ROOT / "designs" / "pump2.toml", **standin):
+    """Run one bench, written for the design file source, on the stand-in; return its printed values and its error lines."""
+    block = design.load(source)
     if fraction is not None:
         block = dataclasses.replace(block, bench={"start_fraction": fraction})
     deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts).replace("../build/netlist/pump2.spice", str(STANDIN))
@@ -121,3 +121,37 @@ def test_leak_picks_the_worst_in_either_order(tmp_path, standin, worst):
     values, errors = run_bench(tmp_path, "leak", gain=0, ratio=0, r=1e12, **standin)
     assert not errors, errors
     assert values["reverse_na"] == pytest.approx(worst, abs=0.5)
+
+
+@pytest.mark.parametrize("ratio, reaches", [(1.79, False), (1.81, True), (2.0, True)])
+def test_vb_time_to_18_vin_against_hand_calculation(tmp_path, ratio, reaches):
+    """VB ramping to ratio x VIN over 4 us reaches 1.8 x VIN after 4 us x 1.8 / ratio, or never."""
+    values, errors = run_bench(tmp_path, "startup", ratio=0, vb=ratio, vbrise=4e-6)
+    assert not errors, errors
+    assert values["vb_peak_v"] == pytest.approx(ratio * values["vin_min_v"], rel=0.05)
+    if reaches:
+        assert values["vb_18_us"] == pytest.approx(4 * 1.8 / ratio, rel=0.02)
+        assert values["vb_min_v"] == pytest.approx(1.8 * values["vin_min_v"], rel=0.05)
+    else:
+        assert "vb_18_us" not in values and "vb_min_v" not in values
+
+
+@pytest.mark.parametrize("wave", [0.05, -0.05])
+def test_vb_lowest_in_the_settled_window_in_either_order(tmp_path, wave):
+    """A VB of 2 x VIN with a 5 % ripple reads 1.9 x VIN at its lowest, whether the ripple rises or dips first."""
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, vb=2.0, vbrise=1e-9, vbwave=wave)
+    assert not errors, errors
+    vin = values["vin_min_v"]
+    assert values["vb_min_v"] == pytest.approx(2.0 * 0.95 * vin, rel=0.01)
+
+
+@pytest.mark.parametrize("mode, settles", [(0.0, True), (0.45, True), (0.55, False)])
+def test_steady_window_with_the_start_up_mode_on_does_not_count(tmp_path, mode, settles):
+    """With a start-up mode (study variant h1) a window counts only while SU stays below VIN / 2."""
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, source=ROOT / "doc" / "startup_study" / "h1_startup_mode.toml", su=mode)
+    if settles:
+        assert not errors, errors
+        assert values["mode_max_v"] == pytest.approx(mode * values["vin_min_v"], abs=2e-3)
+    else:
+        assert any("no settled window" in line for line in errors)
+        assert "vout_v" not in values

@@ -65,10 +65,10 @@ def test_unknown_kit_fails():
     (("sizing", "doubler", "flying", "columns"), 0, 1),
     (("sizing", "doubler", "reservoir", "width"), 30.01, 30.0),
     (("sizing", "buffer", "boost", "nmos_width"), 0.419, 0.42),
-    (("sizing", "gate_drive"), "boosted", "phases"),
+    (("sizing", "gate_drive"), "boosted", "doubler"),
     (("sizing", "booster", "body"), "drain", "gate"),
     (("sizing", "assist"), "diode", "none"),
-    (("sizing", "doubler", "drive"), "clock", "phases"),
+    (("sizing", "doubler", "drive"), "clock", "own"),
     (("sizing", "buffer", "taper", "nmos_width"), 0.419, 0.42),
     (("sizing", "buffer", "taper", "pmos_width"), 0.419, 0.42),
     (("sizing", "buffer", "doubler", "length"), 0.349, 0.35),
@@ -201,3 +201,169 @@ def test_bypass_width_limit(width, refused):
             design.describe("pump2", data)
     else:
         design.describe("pump2", data)
+
+
+COMMITTED = ROOT / "designs" / "pump2.toml"
+
+
+def parts(path):
+    return {device.name: device for device in design.load(path).cell("pump2").devices}
+
+
+def doubler_designs():
+    """The committed design and every study variant that loads with gate_drive = "doubler"."""
+    found = [COMMITTED]
+    for path in sorted(STUDY.glob("*.toml")):
+        try:
+            block = design.load(path)
+        except design.DesignError:
+            continue
+        if block.sizing.get("gate_drive") == "doubler":
+            found.append(path)
+    return found
+
+
+# Plate drivers on VB
+@pytest.mark.parametrize("side, middle_gate", [("A", "DB"), ("B", "DA")])
+def test_last_inverters_take_vb_gates(side, middle_gate):
+    pump = design.load(COMMITTED).cell("pump2")
+    found = {device.name: device for device in pump.devices}
+    nmos, pmos = found[f"MN{side}2"], found[f"MP{side}2"]
+    print(f"MN{side}2 {nmos.pins} well {nmos.well}, MP{side}2 gate {pmos.net('g')}")
+    assert (nmos.net("g"), nmos.net("b"), nmos.well) == (f"{side}N", f"{side}1", "VIN")
+    assert pmos.net("g") == f"{side}1"
+    assert found[f"MN{side}1"].net("g") == middle_gate
+    assert f"{side}N" in pump.probes
+
+
+@pytest.mark.parametrize("path", doubler_designs(), ids=lambda path: path.stem)
+def test_r17_inverters_on_vb(path):
+    print(f"R17: {path.relative_to(ROOT)}")
+    devices = design.load(path).cell("pump2").devices
+    on_vb = [device for device in devices if device.kind == "pmos" and device.net("s") == "VB"]
+    drains = {device.net("d") for device in on_vb}
+
+    # Leave out the doubler's own NMOS, whose sources are on VIN, so they form no inverter on VB
+    pulldowns = [device for device in devices
+                 if device.kind == "nmos" and device.net("s") == "VSS" and device.net("d") in drains]
+    assert on_vb and pulldowns
+    assert [device.name for device in on_vb if device.net("b") != "VB"] == []
+    assert [device.name for device in pulldowns if device.net("b") != "VSS"] == []
+    assert [device.name for device in on_vb
+            if device.net("g") not in {"DN1", "DN2"} | (drains - {device.net("d")})] == []
+
+
+def test_r18_clock_path_stays_on_vin():
+    found = parts(COMMITTED)
+    for name in ("X0", "T1", "T2", "DA", "DB"):
+        nmos, pmos = found[f"MN{name}"], found[f"MP{name}"]
+        print(f"R18: MP{name} source {pmos.net('s')}")
+        assert pmos.net("s") == "VIN"
+        assert "VB" not in {net for _, net in (*nmos.pins, *pmos.pins)}
+
+
+# Refusals of the new options
+@pytest.mark.parametrize("path, bad", [
+    (("sizing", "plate_gate"), "vdd"),
+    (("sizing", "middle_input"), "x"),
+    (("sizing", "vb_input"), "x"),
+    (("sizing", "boost_chain"), 3),
+    (("sizing", "boost_chain"), True),
+    (("sizing", "doubler", "gate"), "x"),
+    (("sizing", "doubler", "drive"), "x"),
+])
+def test_new_options_refuse_bad_values(path, bad):
+    print(f"{'.'.join(path)} = {bad!r} refused")
+    with pytest.raises(design.DesignError, match=f"{path[-1]} must be one of"):
+        design.describe("pump2", with_change(path, bad))
+
+
+def test_vb_plate_gates_need_the_doubler():
+    data = design._read(STUDY / "a_first_cut.toml")
+    data["sizing"]["plate_gate"] = "vb"
+    with pytest.raises(design.DesignError, match="gate_drive must be doubler"):
+        design.describe("pump2", data)
+
+
+def test_plate_middle_input_needs_own_drive():
+    with pytest.raises(design.DesignError, match="middle_input"):
+        design.describe("pump2", with_change(("sizing", "doubler", "drive"), "phases"))
+
+
+def test_plate_middle_input_needs_the_doubler():
+    data = design._read(STUDY / "a_first_cut.toml")
+    data["sizing"]["middle_input"] = "plate"
+    data["sizing"]["doubler"] = {"drive": "own"}
+    with pytest.raises(design.DesignError):
+        design.describe("pump2", data)
+
+
+def test_vb_plate_gates_need_predrivers():
+    data = committed()
+    del data["sizing"]["buffer"]["predriver"]
+    with pytest.raises(design.DesignError, match=r"\[sizing.buffer.predriver\] table is missing"):
+        design.describe("pump2", data)
+
+
+@pytest.mark.parametrize("width, refused", [(0.419, True), (0.42, False)])
+def test_predriver_width_limit(width, refused):
+    data = with_change(("sizing", "buffer", "predriver", "nmos_width"), width)
+    print(f"pre-driver nmos_width {width} um, refused: {refused}")
+    if refused:
+        with pytest.raises(design.DesignError, match=r"\[predriver\] nmos_width"):
+            design.describe("pump2", data)
+    else:
+        design.describe("pump2", data)
+
+
+# Study variants
+def test_split_input_takes_the_plate():
+    found = parts(STUDY / "f2_vb_split.toml")
+    print(f"f2 MNAN gate {found['MNAN'].net('g')}, MPAN gate {found['MPAN'].net('g')}")
+    assert found["CD1"].net("bottom") == "DB"
+    assert (found["MNAN"].net("g"), found["MPAN"].net("g")) == ("DB", "DN1")
+
+
+@pytest.mark.parametrize("path", [COMMITTED, STUDY / "f1_vb_plate_gates.toml"], ids=lambda path: path.stem)
+def test_single_input_without_split(path):
+    found = parts(path)
+    print(f"{path.stem} MNAN and MPAN gates: {found['MNAN'].net('g')}, {found['MPAN'].net('g')}")
+    assert found["MNAN"].net("g") == found["MPAN"].net("g")
+
+
+def test_early_split_input_is_in_step_with_the_plate():
+    found = parts(STUDY / "f3_vb_early.toml")
+    driver = {device.net("d"): device for device in found.values() if device.kind == "nmos"}
+
+    # Compare the inputs of the inverters that drive the split gate and the plate under DN1
+    split_gate, plate = found["MNAN"].net("g"), found["CD1"].net("bottom")
+    print(f"f3 split gate {split_gate}, plate {plate}")
+    assert driver[split_gate].net("g") == driver[plate].net("g")
+
+
+def test_boost_chain_adds_first_inverters():
+    found = parts(STUDY / "k2_cold_boost_chain.toml")
+    print(f"k2 MPQA gate {found['MPQA'].net('g')}, MPAN gate {found['MPAN'].net('g')}")
+    assert {"MNQAI", "MPQAI", "MNQBI", "MPQBI"} <= set(found)
+    assert found["MPQA"].net("g") == "QAI"
+    assert found["MPAN"].net("g") == "QBI"
+
+
+def test_boosted_doubler_gates():
+    found = parts(STUDY / "g4_vb_flying_boosted_doubler.toml")
+    print(f"g4 MND1 gate {found['MND1'].net('g')}")
+    assert found["MND1"].net("g") == "GD1"
+    assert (found["CGD1"].net("bottom"), found["CGD2"].net("bottom")) == ("QB", "QA")
+
+
+def test_startup_mode_divider_and_drivers():
+    pump = design.load(STUDY / "h1_startup_mode.toml").cell("pump2")
+    found = {device.name: device for device in pump.devices}
+    taps = ("VOUT", "VT1", "VQ", "VSS")
+    for index, (top, bottom) in enumerate(zip(taps, taps[1:]), 1):
+        divider = found[f"MV{index}"]
+        print(f"MV{index} {divider.pins}")
+        assert (divider.net("s"), divider.net("d"), divider.net("g"), divider.net("b")) == (top, bottom, bottom, top)
+    assert {"SU", "VQ"} <= set(pump.probes)
+    assert [(found[name].net("d"), found[name].net("g")) for name in ("MXAN", "MXAP")] == [("PHA", "XNA"), ("PHA", "XPA")]
+    assert "SU" not in design.load(COMMITTED).cell("pump2").probes

@@ -260,3 +260,43 @@ def test_root_in_either_order(low, high):
 def test_root_without_a_sign_change():
     with pytest.raises(physics.ModelDomainError, match="no sign change"):
         model._root(lambda x: x + 1.0, 0.0, 1.0)
+
+
+def test_predriver_load_costs_a_gate_swung_to_vb(block, fits):
+    """VB's pre-drivers draw C x level twice a period from VB, which costs VIN (1 + kick) a coulomb at VIN."""
+    pump = model.Pump(block, fits, model.Conditions.of(block, "tt"))
+    state = pump.steady().state
+    vb, vin, f = state["VB"], state["VIN"], pump.conditions.fclk
+    loaded, level = pump._booster_load(vb, vin)
+    cap, pump.predriver_node = pump.predriver_node, 0.0
+    bare, _ = pump._booster_load(vb, vin)
+    energy = (loaded - bare) * vin * (1 + pump.pump_doubler.kick) / (2 * f)
+    print(f"pre-driver nodes {cap * 1e15:.1f} fF a phase at {level:.3f} V: {energy / (cap * vin ** 2):.2f} x C VIN^2 a swing")
+    assert cap > 0
+    assert loaded - bare == pytest.approx(2 * f * cap * level, rel=1e-9)
+    assert 3.0 < energy / (cap * vin ** 2) < 4.5
+
+
+def test_plate_drivers_on_vb_pull_down_with_vb(block, fits):
+    pump = model.Pump(block, fits, model.Conditions.of(block, "tt"))
+    assert pump.vb_gated == {"PHA", "PHB"}
+    pump.vb_level = 0.8
+    assert pump._gate("PHA", 0.45) == 0.8 and pump._gate("A1", 0.45) == 0.45
+    pump.vb_level = 0.3
+    assert pump._gate("PHA", 0.45) == 0.45
+    earlier = model.Pump(design.load(ROOT / "doc" / "startup_study" / "d15_doubler_taper_ratioed.toml"), fits,
+                         model.Conditions.of(block, "tt"))
+    assert earlier.vb_gated == set() and earlier.predriver_node == 0.0
+
+
+# Clock path of the committed design at tt in ngspice: VIN's power less stage 1's input and the plate
+# drivers' supply, over the steady window (doc/runs/clock_power, written by doc/startup_study/power.py)
+MEASURED_CLOCK_PATH = 1.373e-6
+
+
+def test_clock_path_power_against_ngspice(pump):
+    budget = pump.steady().budget
+    modelled = budget.gate_drive + budget.buffer_gates + budget.crowbar
+    print(f"clock path: model {modelled * 1e6:.3f} uW (gate drive {budget.gate_drive * 1e6:.3f}, buffer gates "
+          f"{budget.buffer_gates * 1e6:.3f}, crowbar {budget.crowbar * 1e6:.3f}), ngspice {MEASURED_CLOCK_PATH * 1e6:.3f} uW")
+    assert 0.7 < modelled / MEASURED_CLOCK_PATH < 1.4

@@ -36,11 +36,12 @@ Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 .csparam tend = {{ '{' }}{{ windows }}*20/fclk{{ '}' }}
 {% endmacro %}
 
-{% macro settle(fraction, windows, reset, starts=4) %}
+{% macro settle(fraction, windows, reset, starts=4, mode=False) %}
 * settle window by window: up to {{ windows }} windows of 20 clock periods and {{ starts }}
 * starts, each 10 % lower than the last. A window counts only when its mean VOUT
 * has not fallen below the first window's and moved less than 0.5 mV/us since the
-* window before. Shell variables carry the state, because each tran makes a new plot.
+* window before{% if mode %}, and the start-up mode (SU) stayed off through it{% endif %}. Shell variables carry
+* the state, because each tran makes a new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
@@ -77,7 +78,13 @@ repeat {{ starts }}
         set falling = 1
         break
       end
+{% if mode %}
+      meas tran modemax max v(xdut.su) from=$&ta to=$&tk
+      meas tran vinmean avg v(vin) from=$&ta to=$&tk
+      if abs(drift) < 0.5 & modemax < 0.5 * vinmean
+{% else %}
       if abs(drift) < 0.5
+{% endif %}
         set settled = 1
         break
       end

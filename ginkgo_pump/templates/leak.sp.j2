@@ -16,6 +16,9 @@ set num_threads=1
 set lit = "$&source_lit"
 set worst = -1e30
 set lowest = 1e30
+{% if vb %}
+set vblowest = 1e30
+{% endif %}
 foreach light 1 0
   let photocurrent = $lit * $light
   set photocurrent = "$&photocurrent"
@@ -33,10 +36,20 @@ foreach light 1 0
     if vin_now < $lowest
       set lowest = "$&vin_now"
     end
+{% if vb %}
+    let vb_now = v(xdut.vb)
+    if vb_now < $vblowest
+      set vblowest = "$&vb_now"
+    end
+{% endif %}
   end
 end
 let reverse_na = $worst
 let vin_min_v = $lowest
 print reverse_na vin_min_v
+{% if vb %}
+let vb_min_v = $vblowest
+print vb_min_v
+{% endif %}
 .endc
 .end

@@ -7,7 +7,7 @@
 .control
 set num_threads=1
 {{ photodiode.control_lines() | join('\n') }}
-{{ common.settle(bench.start_fraction, 40, photodiode.reset_lines() | join('\n')) }}
+{{ common.settle(bench.start_fraction, 40, photodiode.reset_lines() | join('\n'), mode=mode) }}
 if $settled = 0
   echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
 else
@@ -29,6 +29,17 @@ else
   let settled_us = tk * 1e6
   let starts = $attempt
   print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+{% if vb %}
+  * VB over the settled window
+  meas tran vblow min v(xdut.vb) from=$&ta to=$&tk
+  let vb_min_v = vblow
+  print vb_min_v
+{% endif %}
+{% if mode %}
+  * start-up mode over the settled window, off throughout
+  let mode_max_v = modemax
+  print mode_max_v
+{% endif %}
   set outpower = "$&outpower"
 {{ common.source_mpp(mpp_volts) | indent(2, first=true) }}  let mpp_efficiency_pct = 100 * $outpower / $sourcemax
   print source_emission source_mpp_uw mpp_efficiency_pct

@@ -1,0 +1,200 @@
+* pump2 power split (study deck written by doc/startup_study/power.py): steady-state VOUT, efficiency, ripple and drift
+* Written by ginkgo_pump.netlist from doc/startup_study/g7_vb_flying_28.toml and templates/steady.sp.j2; edit those, not this file.
+* By hand, after make netlist: cd benches && ngspice -b steady.sp (tt, 27 C, the defaults below).
+
+* defaults for a run by hand; signoff's corner values come last and win
+.param vdd=0.45 iph=50e-6 fclk=5000000.0 cload=1e-10 iload=2e-06
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include pump2.spice
+
+* photodiode source
+* kit subckt pd2nw_05v5: area in um^2, perim in um of a square, no m or mult
+* rs_int=0 because the card's rs is per m^2 of area: with um^2 it becomes a ~1e16 S
+* series conductance that rounds the diode current out of the branch
+* the control lines set ns = n, else ngspice scales jsw over temperature with ns = 1
+.param photodiode_area=1e+07 photodiode_iph={iph} photodiode_iph_lit={iph}
+iphotodiode 0 src dc {photodiode_iph}
+xphotodiode src 0 sky130_fd_pr__diode_pd2nw_05v5 area={photodiode_area} perim={4*sqrt(photodiode_area)} rs_int=0
+* sizing replicas
+vphotodiode_size photodiode_size 0 dc {vdd}
+xphotodiode_size photodiode_size 0 sky130_fd_pr__diode_pd2nw_05v5 area={photodiode_area} perim={4*sqrt(photodiode_area)} rs_int=0
+iphotodiode_open 0 photodiode_open dc {photodiode_iph_lit}
+xphotodiode_open photodiode_open 0 sky130_fd_pr__diode_pd2nw_05v5 area={photodiode_area} perim={4*sqrt(photodiode_area)} rs_int=0
+* clock at the CLK pin, 0 V to Vin, 50 % duty
+Vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
+
+* block, with sense sources at VIN and VOUT
+Vsvin src vin 0
+xdut vin clk vout 0 pump2
+Vsout vout load 0
+
+* load: 2 uA sink that falls to zero below about 50 mV, and 100 pF
+Cload load 0 {cload}
+Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
+
+* starting state, a fraction of the ideal node voltages (start = 0 for start-up)
+.param start=0.7
+.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*1.35} v(load)={start*1.35}
++ v(xdut.v1)={start*0.9} v(xdut.xs1.n1)={start*0.45} v(xdut.xs1.n2)={start*0.9} v(xdut.xs2.n1)={start*1.35} v(xdut.xs2.n2)={start*0.9} v(xdut.vb)={start*0.9} 
+.csparam window = {20/fclk}
+.csparam wmax = 40
+.csparam tend = {40*20/fclk}
+
+.control
+set num_threads=1
+* size photodiode area
+* repeat the scaling, because the perimeter current grows only as the root of the area
+* keep the sizing vectors in const, because each op makes a new plot
+setplot const
+let source_area_um2 = 1e+07
+let source_lit = @iphotodiode_open[dc]
+let source_step = 0
+while source_step < 4
+  alterparam photodiode_area = $&source_area_um2
+  reset
+  let source_emission = @xphotodiode:pdiode[n]
+  altermod @xphotodiode:pdiode[ns] = $&source_emission
+  let source_emission = @xphotodiode_size:pdiode[n]
+  altermod @xphotodiode_size:pdiode[ns] = $&source_emission
+  let source_emission = @xphotodiode_open:pdiode[n]
+  altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+  op
+  let source_area_um2 = source_area_um2 * source_lit / (-i(vphotodiode_size))
+  let source_step = source_step + 1
+end
+alterparam photodiode_area = $&source_area_um2
+reset
+let source_emission = @xphotodiode:pdiode[n]
+altermod @xphotodiode:pdiode[ns] = $&source_emission
+let source_emission = @xphotodiode_size:pdiode[n]
+altermod @xphotodiode_size:pdiode[ns] = $&source_emission
+let source_emission = @xphotodiode_open:pdiode[n]
+altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+op
+* check open-circuit voltage
+let voc_v = v(photodiode_open)
+let vdd_v = v(photodiode_size)
+print source_area_um2
+print voc_v
+print vdd_v
+if abs(voc_v - vdd_v) > 0.002
+  echo Error: photodiode voc_v = $&voc_v V is more than 2 mV from vdd = $&vdd_v V
+end
+* settle window by window: up to 40 windows of 20 clock periods and 4
+* starts, each 10 % lower than the last. A window counts only when its mean VOUT
+* has not fallen below the first window's and moved less than 0.5 mV/us since the
+* window before. Shell variables carry
+* the state, because each tran makes a new plot.
+set settled = 0
+set falling = 1
+set attempt = 0
+set from = 0.7
+repeat 4
+  if $settled = 0 & $falling = 1
+    let number = $attempt + 1
+    set attempt = "$&number"
+    if $attempt > 1
+      let lower = $from * 0.9
+      set from = "$&lower"
+      alterparam start = $from
+      reset
+      let source_emission = @xphotodiode:pdiode[n]
+      altermod @xphotodiode:pdiode[ns] = $&source_emission
+      let source_emission = @xphotodiode_size:pdiode[n]
+      altermod @xphotodiode_size:pdiode[ns] = $&source_emission
+      let source_emission = @xphotodiode_open:pdiode[n]
+      altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+    end
+    delete all
+    stop when time > $&window
+    tran 2n $&tend
+    set falling = 0
+    let k = 1
+    let tk = window
+    meas tran first avg v(vout) from=0 to=$&tk
+    let previous = first
+    while k < wmax
+      let k = k + 1
+      let ta = tk
+      let tk = k * window
+      delete all
+      stop when time > $&tk
+      resume
+      meas tran wmean avg v(vout) from=$&ta to=$&tk
+      let drift = (wmean - previous) / (window * 1e6) * 1e3
+      let previous = wmean
+      if wmean < first - 1e-4
+        set falling = 1
+        break
+      end
+      if abs(drift) < 0.5
+        set settled = 1
+        break
+      end
+    end
+  end
+end
+
+if $settled = 0
+  echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
+else
+  * figures over the settled window
+  let pvin = v(vin) * i(vsvin)
+  let pclk = -v(clk) * i(vclk)
+  let pout = v(vout) * i(vsout)
+  meas tran vmin min v(vout) from=$&ta to=$&tk
+  meas tran vpp pp v(vout) from=$&ta to=$&tk
+  meas tran inpower avg pvin from=$&ta to=$&tk
+  meas tran clockpower avg pclk from=$&ta to=$&tk
+  meas tran outpower avg pout from=$&ta to=$&tk
+  meas tran lowest min v(vin) from=0 to=$&tk
+  let vout_v = vmin
+  let ripple_mv = vpp * 1e3
+  let efficiency_pct = 100 * outpower / (inpower + clockpower)
+  let drift_mv_per_us = drift
+  let vin_min_v = lowest
+  let settled_us = tk * 1e6
+  let starts = $attempt
+  print vout_v efficiency_pct ripple_mv drift_mv_per_us vin_min_v settled_us starts
+  * power at stage 1's input, into the plate pins and through the plate drivers' PMOS
+  let pinput = v(vin) * i(v.xdut.vstage)
+  let pplates = v(xdut.pha) * (i(v.xdut.vppha1) + i(v.xdut.vppha2)) + v(xdut.phb) * (i(v.xdut.vpphb1) + i(v.xdut.vpphb2))
+  let pdrivers = v(vin) * i(v.xdut.vplate)
+  meas tran inputpower avg pinput from=$&ta to=$&tk
+  meas tran platepower avg pplates from=$&ta to=$&tk
+  meas tran driverpower avg pdrivers from=$&ta to=$&tk
+  * the stages draw at their input and at the plates, the plate drivers lose the rest of their supply,
+  * and the clock path (buffers, doubler, VB) draws what is left of VIN
+  let stage_uw = (inputpower + platepower) * 1e6
+  let plate_driver_loss_uw = (driverpower - platepower) * 1e6
+  let clock_path_uw = (inpower - inputpower - driverpower) * 1e6
+  let vin_uw = inpower * 1e6
+  print stage_uw plate_driver_loss_uw clock_path_uw vin_uw
+  * VB over the settled window
+  meas tran vblow min v(xdut.vb) from=$&ta to=$&tk
+  let vb_min_v = vblow
+  print vb_min_v
+  set outpower = "$&outpower"
+  * maximum power of the lit source, from operating points of its sizing replica
+  * every 2 mV; a dc sweep of the replica gives currents of amperes here
+  set sourcemax = 0
+  set bestvolts = 0
+  delete all
+  foreach volts 0.300 0.302 0.304 0.306 0.308 0.310 0.312 0.314 0.316 0.318 0.320 0.322 0.324 0.326 0.328 0.330 0.332 0.334 0.336 0.338 0.340 0.342 0.344 0.346 0.348 0.350 0.352 0.354 0.356 0.358 0.360 0.362 0.364 0.366 0.368 0.370 0.372 0.374 0.376 0.378 0.380 0.382 0.384 0.386 0.388 0.390 0.392 0.394 0.396 0.398 0.400 0.402 0.404 0.406 0.408 0.410 0.412 0.414 0.416 0.418 0.420 0.422 0.424 0.426 0.428 0.430 0.432 0.434 0.436 0.438 0.440
+    alter vphotodiode_size dc = $volts
+    op
+    let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
+    if psource > $sourcemax
+      set sourcemax = "$&psource"
+      set bestvolts = $volts
+    end
+  end
+  if $bestvolts < 0.302 | $bestvolts > 0.438
+    echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
+  end
+  let source_mpp_uw = $sourcemax * 1e6
+  let mpp_efficiency_pct = 100 * $outpower / $sourcemax
+  print source_emission source_mpp_uw mpp_efficiency_pct
+end
+.endc
+.end
