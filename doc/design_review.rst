@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in two reviews. Findings R1 to R15 come from the design review of the plan, where the full failing case and the change made to the plan are given for each. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
+The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in two reviews. Findings R1 to R20 come from the design review of the plan, where the full failing case and the change made to the plan are given for each. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
 
 Severity is high when a binding row or the sign-off would be wrong or would fail, medium when a figure could be misread or a later part could be built wrongly, and low when the case is bookkeeping. A case that is not covered yet is held by the named row of ``signoff/pending``. Where a case waits for a part not built yet, its rule is given in the fix column, and you should build that part to it.
 
@@ -17,8 +17,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R1
      - Start-up at ss and efficiency at tt cannot both be met with one clock amplitude of gate drive on plain NMOS.
      - high
-     - The start-up study (``doc/startup_study.md``) chose gate boosters kicked by a clock of 0 V to VB from an on-block doubler, so each NMOS switch sees about 0.9 V of gate drive. The boosted NMOS sit in isolated p-wells over deep n-well with the body on the stage input. The buffers' bodies are tied to their gates, because the plain-body chain did not switch at 0.45 V. The clock buffers got a taper after the CLK inverter, inverters of their own for the doubler's plates and ratioed devices. Start-up at ss is still unmet (41.6 us on the schematic).
-     - ``tests/test_design.py::test_doubler_stage_reaches_description`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``), and so do the crossings the study could not mend (``crossing:ss-cold``, ``crossing:ff-hot-low-supply``, ``crossing:ss-passives``). ``ginkgo-pump solve`` prints the loss budget of every corner (``tests/test_model.py::test_solve_prints_every_corner``, and ``test_pumped_power_against_a_hand_calculation`` for its largest line).
+     - The start-up study (``doc/startup_study.md``) chose gate boosters kicked by a clock of 0 V to VB from an on-block doubler, so each NMOS switch sees about 0.9 V of gate drive. The boosted NMOS sit in isolated p-wells over deep n-well with the body on the stage input. Its second round took the clock path out of weak inversion: the plate drivers' NMOS gates swing 0 V to VB from pre-drivers on VB, the middle inverters follow the doubler plates so that each plate driver breaks before it makes, and the flying capacitors are 1.25 times larger (variant g7). Start-up at ss is still unmet (28.6 us on the schematic, 33.2 us with the extracted stage).
+     - ``tests/test_design.py::test_doubler_stage_reaches_description``, ``test_last_inverters_take_vb_gates`` and ``test_switch_nmos_sit_in_deep_nwell``. The efficiency and startup rows run in ``signoff run`` on the ``pump2`` schematic, and the study's runs are named in its report. Start-up at ss stays in ``signoff/pending`` (``pump2:spec:startup/schematic``), and so do the crossings the study could not mend (``crossing:ss-cold``, ``crossing:ff-hot-low-supply``, ``crossing:ss-passives``). ``ginkgo-pump solve`` prints the loss budget of every corner (``tests/test_model.py::test_solve_prints_every_corner``, and ``test_pumped_power_against_a_hand_calculation`` for its largest line).
    * - R2
      - A Ron fitted at small VDS overstates start-up current about six times.
      - high
@@ -89,6 +89,31 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - high
      - The rule of S4, with no fixed margin.
      - The optimiser's ngspice check of ``pump2``'s starting sizing, in ``doc/sizing.md``. No request holds a row to a limit of its own, so ``pump2``'s request keeps 20 us at ss and the sizing of it exits 1 (``tests/test_sizing.py::test_failed_sizing_names_the_unmet_row_and_its_best_figure``).
+   * - R16
+     - Efficiency at tt has no room left, and candidates were judged before extraction.
+     - high
+     - Every candidate of the study's second round was judged with the stage's RC extraction in the ``pump2`` schematic and by the worst of the 20 mismatch runs (``doc/startup_study/extracted.sh``). The chosen g7 gives 48.7 % at tt with the extracted stage and 46.4 % in its worst mismatch run, against the study's aims of 46.5 % and 45.5 %. The model counts VB's load, the booster clocks and the pre-drivers, at the energy of a gate swung to VB (about 3.5 times that of a gate swung to VIN at tt).
+     - The study's table of the extracted stage (``doc/startup_study.md``). ``tests/test_model.py::test_predriver_load_costs_a_gate_swung_to_vb``, and ``test_clock_path_power_against_ngspice``, which sets the model's clock-path lines (1.28 uW) beside the ngspice figure of ``doc/runs/clock_power`` (1.37 uW).
+   * - R17
+     - Inverters on VB fed from VIN-domain phases stay half on, and gate-tied bodies on VB forward-bias.
+     - high
+     - Every inverter on VB (the booster-clock inverters and the pre-drivers AN and BN) takes its input from a doubler node, and its NMOS is narrow (1 um and 0.42 um), because that input rests near VIN while its PMOS pulls up. Their bodies are on their sources, and so are the doubler NMOS bodies (VIN). The doubler has two 25 um units a side. It still sags at ss, where VB's lowest value in steady state is 0.726 V (1.64 x VIN).
+     - ``tests/test_design.py::test_r17_inverters_on_vb`` on the committed design and every study variant with a doubler. The steady bench prints VB's lowest value at every corner (0.745 V, 0.726 V and 0.721 V at tt, ss and ff), and ``tests/test_benches.py::test_vb_lowest_in_the_settled_window_in_either_order`` checks that figure on a stand-in. The clock path's power against the model is under R16.
+   * - R18
+     - VB is 0 V when the clock starts.
+     - high
+     - The CLK inverter, the taper and the doubler's own drivers stay on VIN, and VB is precharged from VIN through the doubler. The startup bench prints VB's highest value, when VB first reaches 1.8 x VIN and its lowest value after that. For g7 VB reaches 1.8 x VIN after 1.53 us at tt and 1.12 us at ff. At ss it peaks at 0.784 V and never reaches 1.8 x VIN, and at ss and -20 °C the pump does not start.
+     - ``tests/test_design.py::test_r18_clock_path_stays_on_vin``, and ``tests/test_benches.py::test_vb_time_to_18_vin_against_hand_calculation``, with ramps just short of and just past 1.8 x VIN. VB at ss stays in ``signoff/pending`` (``study:vb-at-ss``), and so does the start at ss and -20 °C (``crossing:ss-cold``).
+   * - R19
+     - No fixed trip point of a start-up mode works at every corner and input.
+     - high
+     - The study's start-up mode (variants h1 to h3) trips on VOUT / 3, from a divider of three equal PMOS, against the switching points of a Schmitt trigger on VIN, so its trip follows VIN. From all nodes at 0 V its control starts on, with no ``.ic`` on it, and the steady bench fails a window in which it is on. With VIN at 0.45 V, the trigger's switching points at tt, ss and ff and at -20 °C, 27 °C and 85 °C put the trip between 0.80 V and 0.98 V of VOUT and the return between 0.58 V and 0.85 V. The mode made start-up at ss slower in both variants that carry it (45.3 us against 41.6 us for d15, 34.2 us against 26.6 us for g2) and cost 0.2 and 1.3 points of efficiency at tt, so it was not chosen, and its trip was not run over mismatch.
+     - ``doc/runs/startup_trigger.sp`` for the switching points. ``tests/test_benches.py::test_steady_window_with_the_start_up_mode_on_does_not_count``, with SU just below and just above VIN / 2, and ``tests/test_design.py::test_startup_mode_divider_and_drivers``.
+   * - R20
+     - Points without a figure break the accuracy check and the closest sizing.
+     - high
+     - The accuracy deck calls a VOUT that falls through each of its last 10 windows to below VIN collapsed, and prints that in place of a figure. The accuracy check matches it where the model finds the pump collapsed too (collapsed in both, with no error), counts it as a miss where the model does not, and the sizing takes no margin from it. The chosen design's 10 MHz case at ss is collapsed in both. The not-reached outcome and the ranking of the closest sizing by the fewest unmet rows wait for the sizing tool's issue.
+     - ``tests/test_accuracy.py::test_collapse_in_both_is_a_match``, ``test_collapse_in_ngspice_alone_is_a_miss`` and ``test_collapse_in_the_model_alone_is_a_miss``. ``tests/test_verify.py::test_deck_calls_a_fall_below_vin_a_collapse``, with VOUT falling through VIN and still just above it at the window limit, and ``test_collapsed_log_gives_its_last_vout_alone``. ``tests/test_sizing.py::test_report_skips_a_collapse_in_both``. The rest is not covered yet (``review:collapsed-outcomes``).
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium

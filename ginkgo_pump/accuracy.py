@@ -11,7 +11,7 @@ from pathlib import Path
 from ginkgo_pump import design, model, physics, solver, verify
 
 LIMIT = 0.10
-WITHIN, MISS, NOT_MEASURED = "within", "miss", "not measured"
+WITHIN, MISS, NOT_MEASURED, COLLAPSED = "within", "miss", "not measured", "collapsed in both"
 # Figure, the corners it is compared at, and its unit
 COMPARED = (("vout_v", ("tt", "ss", "ff"), "V"), ("t90_us", ("tt", "ss", "ff"), "us"),
             ("efficiency_pct", ("tt",), "%"), ("ripple_mv", ("tt",), "mV"))
@@ -69,6 +69,14 @@ def compare(case, corner, measured, figures, reason):
         predicted = figures.values[figure] if figures is not None else None
         if isinstance(measured, verify.NotMeasured):
             rows.append(judge(case, corner, figure, predicted, None, f"ngspice: {measured}"))
+        elif verify.COLLAPSED in measured.figures:
+            # Match a collapse only where the model collapses too
+            fell = f"ngspice collapses to {measured.figures[verify.COLLAPSED]:.3g} V"
+            if figures is None and reason.startswith("Collapsed"):
+                rows.append(Comparison(case, corner, figure, None, None, COLLAPSED, f"{fell}; the model: {reason}"))
+            else:
+                rows.append(Comparison(case, corner, figure, predicted, None, MISS,
+                                       f"{fell}; the model " + (f"has no result ({reason})" if figures is None else "does not")))
         else:
             rows.append(judge(case, corner, figure, predicted, measured.figures.get(figure), reason))
     return rows
@@ -231,20 +239,22 @@ def write_report(result, path, command):
         f"Not measured means that ngspice gave no figure, and it fails the run.",
         "",
         "VOUT is the lowest VOUT over the last window, and t90 is the time from clock start to 90 % of the final mean VOUT. "
-        "A model point with no result (unconverged, collapsed or not started) counts as a miss.",
+        "A model point with no result (unconverged, collapsed or not started) counts as a miss. "
+        f"A pump whose VOUT falls through each of its last {verify.COLLAPSE_WINDOWS} windows to below VIN has collapsed in ngspice. "
+        "Where the model finds it collapsed too, the point is collapsed in both, a match with no error; where the model does not, it is a miss.",
         "",
         "## Summary",
         "",
-        "| figure | corners | within | miss | not measured | median error | worst error |",
-        "|---|---|---|---|---|---|---|",
+        "| figure | corners | within | collapsed in both | miss | not measured | median error | worst error |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for figure, corners, _ in COMPARED:
         rows = [row for row in comparisons if row.figure == figure]
         median, worst_row = summary(comparisons, figure)
-        counts = [sum(row.outcome == outcome for row in rows) for outcome in (WITHIN, MISS, NOT_MEASURED)]
+        counts = [sum(row.outcome == outcome for row in rows) for outcome in (WITHIN, COLLAPSED, MISS, NOT_MEASURED)]
         worst_text = (f"{worst_row.error * 100:+.1f} % ({worst_row.case}, {worst_row.corner})" if worst_row else "none")
         median_text = f"{median * 100:.1f} %" if median is not None else "none"
-        lines.append(f"| {figure} | {', '.join(corners)} | {counts[0]} | {counts[1]} | {counts[2]} | {median_text} | {worst_text} |")
+        lines.append(f"| {figure} | {', '.join(corners)} | {' | '.join(map(str, counts))} | {median_text} | {worst_text} |")
     lines += ["", "The plot of predicted against simulated VOUT and t90 is written to `build/accuracy/accuracy.png` by the same run.", ""]
 
     # Per figure
@@ -254,7 +264,7 @@ def write_report(result, path, command):
             if row.figure != figure:
                 continue
             error = f"{row.error * 100:+.1f} %" if row.error is not None else "none"
-            outcome = row.outcome + (f" ({row.reason})" if row.reason and row.outcome != WITHIN else "")
+            outcome = row.outcome + (f" ({row.reason})" if row.reason and row.outcome not in (WITHIN, COLLAPSED) else "")
             lines.append(f"| {row.case} | {row.corner} | {_value(row.predicted, 4)} | {_value(row.simulated, 4)} | {error} | {outcome} |")
         lines.append("")
 

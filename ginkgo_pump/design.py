@@ -22,6 +22,7 @@ DOUBLER_DRIVES = ("phases", "own", "early")
 PLATE_GATES = ("vin", "vb")
 BOOST_CHAINS = (1, 2)
 VB_INPUTS = ("node", "split")
+VB_NMOS_STACKS = (1, 2)
 DOUBLER_GATES = ("cross", "boosted")
 MIDDLE_INPUTS = ("phase", "plate")
 
@@ -175,6 +176,8 @@ def describe(name, data, where="design"):
         raise DesignError(f"{where}: middle_input must be one of {', '.join(MIDDLE_INPUTS)}")
     if sizing.get("middle_input", "phase") == "plate" and (drive != "doubler" or sizing["doubler"].get("drive", "phases") != "own"):
         raise DesignError(f"{where}: middle_input = \"plate\" needs the doubler's own plate drivers (drive = \"own\")")
+    if isinstance(sizing.get("vb_nmos_stack", 1), bool) or sizing.get("vb_nmos_stack", 1) not in VB_NMOS_STACKS:
+        raise DesignError(f"{where}: vb_nmos_stack must be one of {', '.join(map(str, VB_NMOS_STACKS))}")
     if sizing.get("vb_input", "node") not in VB_INPUTS:
         raise DesignError(f"{where}: vb_input must be one of {', '.join(VB_INPUTS)}")
     plate_gate = sizing.get("plate_gate", "vin")
@@ -400,7 +403,7 @@ def _doubler(sizing):
         first = sizing["buffer"]["boost_first"]
         pairs = (("QAI", "DN1", first), ("QBI", "DN2", first), ("QA", "QAI", boost), ("QB", "QBI", boost))
     for target, source, size in pairs:
-        devices += _vb_inverter(target, size, source, target, _split(sizing, source))
+        devices += _vb_inverter(target, size, source, target, _split(sizing, source), sizing.get("vb_nmos_stack", 1))
     return devices
 
 
@@ -457,12 +460,23 @@ def _startup_mode(startup, middles):
     return devices
 
 
-def _vb_inverter(name, size, source, target, nmos_gate=None):
-    """An inverter on VB with its bodies on its sources, because a gate-tied p-well under a gate at VB is forward-biased."""
-    return [Device(f"MN{name}", NMOS, (("d", target), ("g", nmos_gate or source), ("s", "VSS"), ("b", "VSS")),
-                   size["nmos_width"], size["length"], size["fingers"]),
-            Device(f"MP{name}", PMOS, (("d", target), ("g", source), ("s", "VB"), ("b", "VB")),
-                   size["pmos_width"], size["length"], size["fingers"])]
+def _vb_inverter(name, size, source, target, nmos_gate=None, stack=1):
+    """An inverter on VB with its bodies on its sources, because a gate-tied p-well under a gate at VB is forward-biased.
+
+    With stack = 2 its NMOS is two in series, which leak far less than one while their gate
+    rests near VIN and still pull down hard with it at VB."""
+    gate = nmos_gate or source
+    devices = [Device(f"MP{name}", PMOS, (("d", target), ("g", source), ("s", "VB"), ("b", "VB")),
+                      size["pmos_width"], size["length"], size["fingers"])]
+    if stack == 1:
+        devices.insert(0, Device(f"MN{name}", NMOS, (("d", target), ("g", gate), ("s", "VSS"), ("b", "VSS")),
+                                 size["nmos_width"], size["length"], size["fingers"]))
+    else:
+        devices[:0] = [Device(f"MN{name}", NMOS, (("d", target), ("g", gate), ("s", f"{name}S"), ("b", "VSS")),
+                              size["nmos_width"], size["length"], size["fingers"]),
+                       Device(f"MS{name}", NMOS, (("d", f"{name}S"), ("g", gate), ("s", "VSS"), ("b", "VSS")),
+                              size["nmos_width"], size["length"], size["fingers"])]
+    return devices
 
 
 def _plate_drivers(sizing):
@@ -476,7 +490,7 @@ def _plate_drivers(sizing):
     devices = []
     for side, phase in (("A", "PHA"), ("B", "PHB")):
         middle, gate = f"{side}1", f"{side}N"
-        devices += _vb_inverter(gate, predriver, sources[side], gate, _split(sizing, sources[side]))
+        devices += _vb_inverter(gate, predriver, sources[side], gate, _split(sizing, sources[side]), sizing.get("vb_nmos_stack", 1))
         # A gate-tied NMOS body follows the VIN-level middle output, so it is never forward-biased beyond VIN
         gate_body = sizing["buffer_nmos_body"] == "gate"
         devices.append(Device(f"MN{side}2", NMOS, (("d", phase), ("g", gate), ("s", "VSS"), ("b", middle if gate_body else "VSS")),

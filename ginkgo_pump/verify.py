@@ -17,6 +17,8 @@ SETTLE_WINDOWS = 40
 WINDOWS = 200
 STARTUP_PERIODS = 1500
 TOLERANCE_MV = 1
+COLLAPSE_WINDOWS = 10
+COLLAPSED = "collapsed_vout_v"
 DECK = "accuracy.sp"
 LOG = "accuracy.log"
 FIGURE_LINE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(.*?)\s*$")
@@ -70,7 +72,7 @@ def deck(block, corner, source, include, windows=WINDOWS, startup_periods=STARTU
     return template.render(source=source, corner=corner, request=block.request, bench=block.bench,
                            state=design.ideal_state(block), photodiode=photodiode, mpp_volts=netlist.MPP_VOLTS,
                            netlist=include, settle_windows=SETTLE_WINDOWS, windows=windows,
-                           startup_periods=startup_periods, tolerance_mv=tolerance_mv)
+                           startup_periods=startup_periods, tolerance_mv=tolerance_mv, collapse_windows=COLLAPSE_WINDOWS)
 
 
 def parse(log):
@@ -88,11 +90,18 @@ def parse(log):
     printed = {}
     for line in lines:
         match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in (*FIGURES, COLLAPSED):
             continue
         name, text = match.groups()
         if printed.setdefault(name, text) != text:
             raise NotMeasured(f"{name} is printed twice, as {printed[name]} and {text}")
+
+    # A collapsed pump prints its last VOUT and no other figure
+    if COLLAPSED in printed:
+        extra = sorted(set(printed) - {COLLAPSED, "bench_settled", "bench_vout_mean_v", "voc_v"})
+        if extra:
+            raise NotMeasured(f"{COLLAPSED} is printed beside {', '.join(extra)}")
+        return {COLLAPSED: _number(COLLAPSED, printed)}
 
     # Read each as a finite number; a run whose preset start never met the
     # steady bench's rule has no bench figure, and says so
@@ -168,7 +177,8 @@ def measure_all(points, jobs, folder, report=print, cases_folder=CASES, ngspice=
                 result = error
                 report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: not measured, {error}")
             else:
-                report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: "
-                       f"{result.figures['final_vout_mean_v']:.4f} V, {result.seconds:.1f} s")
+                outcome = (f"collapsed to {result.figures[COLLAPSED]:.4f} V" if COLLAPSED in result.figures
+                           else f"{result.figures['final_vout_mean_v']:.4f} V")
+                report(f"[{len(results) + 1}/{len(points)}] {point.case} {point.corner}: {outcome}, {result.seconds:.1f} s")
             results[point] = result
     return {point: results[point] for point in points}

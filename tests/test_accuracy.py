@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import types
 from pathlib import Path
 
 import pytest
@@ -46,6 +47,34 @@ def test_failed_ngspice_point_is_not_measured():
     print([row.outcome for row in rows])
     assert [row.figure for row in rows] == ["vout_v", "t90_us", "efficiency_pct", "ripple_mv"]
     assert all(row.outcome == accuracy.NOT_MEASURED for row in rows)
+
+
+
+def _collapsed(volts=0.17):
+    return verify.Measurement("case", "ss", {verify.COLLAPSED: volts}, 1.0, Path("."))
+
+
+def test_collapse_in_both_is_a_match():
+    rows = accuracy.compare("case", "ss", _collapsed(), None, "Collapsed: the booster clock cannot rise")
+    print([(row.outcome, row.reason) for row in rows])
+    assert [row.figure for row in rows] == ["vout_v", "t90_us"]
+    assert all(row.outcome == accuracy.COLLAPSED and row.error is None for row in rows)
+
+
+@pytest.mark.parametrize("figures, reason", [
+    (types.SimpleNamespace(values={"vout_v": 1.1, "t90_us": 30.0, "efficiency_pct": 50.0, "ripple_mv": 1.0}), ""),
+    (None, "Unconverged: no fixed point in 200 iterations"),
+])
+def test_collapse_in_ngspice_alone_is_a_miss(figures, reason):
+    rows = accuracy.compare("case", "ss", _collapsed(), figures, reason)
+    print([(row.outcome, row.reason) for row in rows])
+    assert all(row.outcome == accuracy.MISS and "ngspice collapses to 0.17 V" in row.reason for row in rows)
+
+
+def test_collapse_in_the_model_alone_is_a_miss():
+    measured = verify.Measurement("case", "ss", {"vout_v": 0.9, "t90_us": 40.0}, 1.0, Path("."))
+    rows = accuracy.compare("case", "ss", measured, None, "Collapsed: the booster clock cannot rise")
+    assert all(row.outcome == accuracy.MISS for row in rows)
 
 
 # worst pick

@@ -155,3 +155,11 @@ def test_steady_window_with_the_start_up_mode_on_does_not_count(tmp_path, mode, 
     else:
         assert any("no settled window" in line for line in errors)
         assert "vout_v" not in values
+
+
+def test_vb_already_above_18_vin_at_the_start(tmp_path):
+    """Found by a probe with VB held at 2 x VIN: a VB above 1.8 x VIN from the first point reads 0 us, not a failed measure."""
+    values, errors = run_bench(tmp_path, "startup", ratio=0, vb0=2.0)
+    assert not errors, errors
+    assert values["vb_18_us"] == 0
+    assert "t90_us" in values

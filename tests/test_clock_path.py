@@ -1,5 +1,8 @@
 """Clock path netlist and benches"""
 
+import importlib.util
+import re
+
 import pytest
 
 from conftest import ROOT
@@ -27,3 +30,43 @@ def test_bench_measures(path, bench, present, absent):
     print(f"{path.stem} {bench}: wants {present}, refuses {absent}")
     assert [word for word in present if word not in deck] == []
     assert [word for word in absent if word in deck] == []
+
+
+# power split of the start-up study
+
+def _power_script():
+    spec = importlib.util.spec_from_file_location("power", ROOT / "doc" / "startup_study" / "power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_power_split_feeds_the_stage_input_plates_and_plate_drivers():
+    power = _power_script()
+    block = design.load(ROOT / "designs" / "pump2.toml")
+    text = power.split_netlist(netlist.cell_netlist(block, "pump2"))
+    print("\n".join(line for line in text.splitlines() if line.startswith(("XS", "V", "XMPA2", "XMPB2"))))
+    assert "XS1 VINS V1 PHA1 PHB1 QA QB stage" in text and "XS2 V1 VOUT PHB2 PHA2 QB QA stage" in text
+    assert {"VSTAGE VIN VINS 0", "VPLATE VIN VINP 0", "VPPHA1 PHA PHA1 0", "VPPHB2 PHB PHB2 0"} <= set(text.splitlines())
+    assert re.search(r"^XMPA2 PHA A1 VINP ", text, re.M) and re.search(r"^XMPB2 PHB B1 VINP ", text, re.M)
+    bench = power.split_bench(netlist.bench_deck(block, "steady"))
+    assert ".include pump2.spice" in bench and "print stage_uw plate_driver_loss_uw clock_path_uw vin_uw" in bench
+
+
+@pytest.mark.parametrize("change, words", [
+    (("XS1 VIN ", "XS9 VIN "), "no stage instance XS1"),
+    (("XMPA2 PHA A1 VIN ", "XMPA2 PHA A1 VB "), "1 plate driver PMOS"),
+    ((".ends pump2", ".ends"), "no .ends pump2"),
+])
+def test_power_split_refuses_a_netlist_it_cannot_rewire(change, words):
+    power = _power_script()
+    text = netlist.cell_netlist(design.load(ROOT / "designs" / "pump2.toml"), "pump2").replace(*change)
+    with pytest.raises(power.SplitError, match=words):
+        power.split_netlist(text)
+
+
+def test_power_split_refuses_a_bench_without_its_figure_line():
+    power = _power_script()
+    bench = netlist.bench_deck(design.load(ROOT / "designs" / "pump2.toml"), "steady").replace("print vout_v", "print vmin")
+    with pytest.raises(power.SplitError, match="no pump2 include or no figure line"):
+        power.split_bench(bench)

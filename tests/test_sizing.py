@@ -123,6 +123,16 @@ def test_report_median_by_hand(tmp_path):
     assert errors[("t90_us", "ff")] == pytest.approx(-0.5)
 
 
+def test_report_skips_a_collapse_in_both(tmp_path):
+    report = tmp_path / "accuracy.md"
+    text = []
+    for figure in ("vout_v", "t90_us", "efficiency_pct", "ripple_mv"):
+        text += [f"## {figure}", "", "| a | tt | 2.0000 | 4.0000 | -50.0 % | miss |", "| b | ss | none | none | none | collapsed in both |"]
+    report.write_text("\n".join(text) + "\n")
+    errors = sizing.read_errors(report)
+    assert errors[("vout_v", "tt")] == [pytest.approx(-0.5)] and ("vout_v", "ss") not in errors
+
+
 @pytest.mark.parametrize("text, message", [
     ("## vout_v\n\n| a | tt | 1.0 |\n", "unparsed row"),
     ("## vout_v\n\n| a | tt | one | 1.0 | +0.0 % | within |\n", "unparsed figures"),

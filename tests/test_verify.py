@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT
 from ginkgo_pump import design, netlist, verify
+from ginkgo_pump import ngspice as runner
 
 LOGS = ROOT / "tests" / "cases" / "verify"
 PUMP2 = verify.CASES / "pump2.toml"
@@ -65,6 +66,45 @@ def test_figure_printed_twice_with_two_values():
     text = (LOGS / "good.txt").read_text() + "t90_us = 2.0e+01\n"
     with pytest.raises(verify.NotMeasured, match="printed twice"):
         verify.parse(text)
+
+
+
+def test_collapsed_log_gives_its_last_vout_alone():
+    figures = verify.parse((LOGS / "collapsed.txt").read_text())
+    print(figures)
+    assert figures == {verify.COLLAPSED: pytest.approx(0.1654392)}
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("collapsed_vout_v = 1.6543920000e-01", "collapsed_vout_v = low"), "is not a number"),
+    (("collapsed_vout_v = 1.6543920000e-01", "collapsed_vout_v = 1.6543920000e-01\nvout_v = 1.2"), "printed beside vout_v"),
+])
+def test_garbled_collapse_gives_no_figures(change, reason):
+    text = (LOGS / "collapsed.txt").read_text().replace(*change)
+    with pytest.raises(verify.NotMeasured, match=reason):
+        verify.parse(text)
+
+
+# the accuracy deck's collapse rule on the stand-in block of the bench tests
+
+STANDIN = ROOT / "tests" / "cases" / "benches" / "standin.spice"
+
+
+@pytest.mark.parametrize("rate, collapsed", [(0.6, True), (0.28, False)])
+def test_deck_calls_a_fall_below_vin_a_collapse(tmp_path, rate, collapsed):
+    """VOUT falling at rate mV/us: through VIN within the window limit, or still above it at the end."""
+    block = design.load(ROOT / "designs" / "pump2.toml")
+    deck = verify.deck(block, "tt", "stand-in", str(STANDIN), windows=200, startup_periods=10)
+    push = 2e-6 - 100e-12 * rate * 1e-3 / 1e-6
+    deck = deck.replace(".control", f".param standin_gain=0 standin_ratio=0 standin_r=1e12 standin_push={push:g}\n.control", 1)
+    print(f"VOUT falling at {rate} mV/us")
+    log = runner.run(deck, tmp_path, "accuracy.sp").log
+    if collapsed:
+        figures = verify.parse(log)
+        assert figures[verify.COLLAPSED] < 0.45
+    else:
+        with pytest.raises(verify.NotMeasured, match="did not settle"):
+            verify.parse(log)
 
 
 # ngspice failures

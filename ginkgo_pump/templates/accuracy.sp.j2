@@ -48,6 +48,7 @@ if 1
   meas tran m1 avg v(vout) from=$&earlier to=$&ta
   let m2 = benchmean
   set converged = 0
+  let falls = 0
   while k < wlimit
     let k = k + 1
     let ta = tk
@@ -57,6 +58,11 @@ if 1
     resume
     meas tran m3 avg v(vout) from=$&ta to=$&tk
     let step = m3 - m2
+    if step < 0
+      let falls = falls + 1
+    else
+      let falls = 0
+    end
     let bend = step - (m2 - m1)
     if bend = 0
       let final = m3
@@ -72,7 +78,16 @@ if 1
   end
 
   if $converged = 0
-    echo Error: accuracy bench VOUT did not settle to within {{ tolerance_mv }} mV in $&wlimit windows
+    * A VOUT that fell through each of its last {{ collapse_windows }} windows to below VIN has collapsed,
+    * an outcome of its own; any other unsettled VOUT gives no figure
+    meas tran vinlast avg v(vin) from=$&ta to=$&tk
+    if falls >= {{ collapse_windows }} & m3 < vinlast
+      echo Note: accuracy bench VOUT fell through its last $&falls windows to $&m3 V, below VIN: collapsed
+      let collapsed_vout_v = m3
+      print collapsed_vout_v
+    else
+      echo Error: accuracy bench VOUT did not settle to within {{ tolerance_mv }} mV in $&wlimit windows
+    end
   else
     * figures over the last window
     let pvin = v(vin) * i(vsvin)

@@ -39,7 +39,12 @@ else
   print vb_peak_v
   let vbgap = v(xdut.vb) - 1.8 * v(vin)
   if vecmax(vbgap) > 0
-    meas tran vbcross when vbgap=0 rise=1
+    * a VB already above 1.8 x VIN at the start has no rising crossing
+    if vbgap[0] > 0
+      let vbcross = 0
+    else
+      meas tran vbcross when vbgap=0 rise=1
+    end
     let vb_18_us = vbcross * 1e6
     meas tran vblow min v(xdut.vb) from=$&vbcross
     let vb_min_v = vblow

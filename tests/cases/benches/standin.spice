@@ -4,11 +4,11 @@
 * plus standin_draw.
 * standin_push is an extra current into VOUT. The reverse current into VOUT is
 * standin_leak + standin_clock x V(CLK) / 0.45 + standin_light x V(VIN) / 0.45.
-* VB ramps from 0 V to standin_vb x VIN over standin_vbrise, with a ripple of
+* VB ramps from standin_vb0 x VIN up by standin_vb x VIN over standin_vbrise, with a ripple of
 * standin_vbwave of its value at a period of 4 us (a negative wave dips first).
 * SU, the start-up mode's control, sits at standin_su x VIN.
 .param standin_gain=3 standin_ratio=3 standin_draw=0 standin_r=228k standin_push=0 standin_leak=0 standin_clock=0 standin_light=0
-.param standin_vb=0 standin_vbrise=4u standin_vbwave=0 standin_su=0
+.param standin_vb=0 standin_vb0=0 standin_vbrise=4u standin_vbwave=0 standin_su=0
 .subckt standin_stage IN OUT CKA CKB
 R1 N1 IN 1meg
 R2 N2 IN 1meg
@@ -26,5 +26,5 @@ Rv1 V1 VSS 10meg
 Rpha PHA VSS 10meg
 Rphb PHB VSS 10meg
 Bsu SU VSS V = {standin_su} * V(VIN)
-Bvb VB VSS V = {standin_vb} * V(VIN) * min(time / {standin_vbrise}, 1) * (1 + {standin_vbwave} * sin(2 * pi * time / 4u))
+Bvb VB VSS V = ({standin_vb0} + {standin_vb} * min(time / {standin_vbrise}, 1)) * V(VIN) * (1 + {standin_vbwave} * sin(2 * pi * time / 4u))
 .ends pump2

@@ -33,9 +33,9 @@ R = (1 − ab) / (2 f C (1 − a)(1 − b)),
 
 which is 1/(2fC) when the switches are fast and (Rn + Rp)/(2 f t) when they are slow. Rn and Rp each hold the plate driver's own resistance too, times the two flying capacitors that each last inverter drives at once, because the same charge flows through it. Because the switches work near threshold, each conductance is averaged over the drive the gate sees during a transfer. A boosted gate also follows its booster clock, whose rise time comes from the boost inverter's PMOS current less its NMOS current.
 
-The doubler is solved the same way, against the charge the booster clocks take from VB and the current through the boost inverter whose input is low. That input is a doubler node, kicked down from VB and charging back to VIN, so the current is averaged over its low half period. The high level of a booster clock is where the boost inverter's PMOS and NMOS carry equal current.
+The doubler is solved the same way, against the charge the booster clocks and the pre-drivers on VB take from VB and the current through the boost inverter whose input is low. Each coulomb drawn from VB costs VIN (1 + K) at VIN, so a gate swung to VB costs about 3.5 times one swung to VIN at tt. That input is a doubler node, kicked down from VB and charging back to VIN, so the current is averaged over its low half period. The high level of a booster clock is where the boost inverter's PMOS and NMOS carry equal current.
 
-The buffers set the conduction time. Each inverter's rise is the charge on its output over its PMOS's drive current, and its fall the same charge over its NMOS's, the last inverters carrying the plate charge of the flying capacitors. A CLK edge reaches PHA and PHB through chains of different length, and its arrival at each is the sum of half of every edge on the way. The slower phase edge and the mean skew of the two CLK transitions are taken off the conduction time. The input and output capacitances of the body-tied-to-gate inverters come from `doc/runs/inverter_charge.sp`, and the gate capacitances of the switches from `doc/runs/gate_charge.sp`.
+The buffers set the conduction time. Each inverter's rise is the charge on its output over its PMOS's drive current, and its fall the same charge over its NMOS's, the last inverters carrying the plate charge of the flying capacitors. A plate driver whose NMOS gate is on a pre-driver on VB pulls down with VB's level as its gate drive, never less than VIN, from which VB is precharged. A CLK edge reaches PHA and PHB through chains of different length, and its arrival at each is the sum of half of every edge on the way. The slower phase edge and the mean skew of the two CLK transitions are taken off the conduction time. The input and output capacitances of the body-tied-to-gate inverters come from `doc/runs/inverter_charge.sp`, and the gate capacitances of the switches from `doc/runs/gate_charge.sp`.
 
 VIN is set from the source law at the input current. The steady state is found by the fixed-point iteration of the reference dissertation (section 4.3.6, Listing 4.1): start from the ideal voltages, update every node, average the old and new estimates, and stop when the largest change is below 1 uV. Each node's update solves its own stage against its own load, so the outer loop couples only the stages, VB and VIN. After 200 iterations the point is reported as unconverged, never as a result. A stage that cannot carry its current at any output is reported as collapsed. A value that is not finite raises a model-domain error, which is a crash.
 
@@ -48,7 +48,7 @@ VIN is set from the source law at the input current. The steady state is found b
 | pumped | VIN times the charge the stages move, 1 + 2K/VIN times the load current |
 | top plate | charging of each flying capacitor's top-plate capacitance |
 | bottom plate | charging of the bottom-plate wiring (with `--parasitics extracted`) |
-| gate drive | the doubler's input and plate charges, which pay for the booster clocks |
+| gate drive | the doubler's input and plate charges, which pay for the booster clocks and the pre-drivers on VB |
 | buffer gates | every buffer node's gate and junction charge |
 | crowbar | current through both devices of each inverter during its input edge |
 | body | forward body current of the body-tied-to-gate buffers, half of each device's on time |
@@ -60,7 +60,7 @@ The ripple is the peak-to-peak VOUT while one side delivers iload/2f with the PM
 
 Start-up is integrated period by period from 0 V on every node but VIN. Within each half period the conduction time is cut into eight steps, and each switch carries the saturating start-up current toward equal voltages, in series with its plate driver's resistance and never above that driver's saturated current. The booster clock ramps up to its level over its rise time. V1 is the node between stage 1's delivering side and stage 2's charging side, and at each step it is solved where their currents are equal. At the end of each period VIN moves by the source current less the charge the pump drew, over the photodiode's capacitance. t90 is the time at which VOUT first reaches 90 % of the steady mean. A pump that does not get there within 4,000 periods is reported as not started.
 
-The area is that of two stage cells by the layout generator's own plan. The buffers and the doubler are not drawn yet, so the area leaves them out.
+The area is that of two stage cells by the layout generator's own plan. The buffers, the pre-drivers and the doubler are not drawn yet, so the area leaves them out.
 
 ## Temperature
 
@@ -68,11 +68,11 @@ The fit table holds −20 °C, 27 °C and 85 °C, so `solve --celsius` runs at e
 
 | temperature | VOUT, model / study (V) | efficiency, model / study (%) | t90, model / study (us) |
 |---|---|---|---|
-| −20 °C | 1.210 / 1.236 | 51.9 / 52.3 | 18.8 / 25.1 |
-| 85 °C | 1.196 / 1.185 | 29.9 / 32.7 | 17.3 / 17.1 |
+| −20 °C | 1.165 / 1.253 | 55.5 / 57.8 | 15.1 / 19.7 |
+| 85 °C | 1.237 / 1.210 | 45.1 / 38.0 | 14.3 / 14.8 |
 
-The model's figures are from `ginkgo-pump solve designs/pump2.toml --corners tt --celsius -20` (and 85) at commit 501170d.
+The model's figures are from `ginkgo-pump solve designs/pump2.toml --corners tt --celsius -20` (and 85) on the tree of commit c6544a7, for the chosen variant g7. At 85 °C the model misses the efficiency by 7 points, because it does not carry the leakage of the inverters on VB.
 
 ## Limits
 
-The following are not modelled: reversion during the phase overlap other than the lost conduction time, the timing of the booster clocks against the phases, the booster nodes' own precharge through their 1 um NMOS, the junction clamps on flying nodes kicked below their wells, the well junctions under the boosted NMOS, and the kit's mismatch. At ss the modelled start-up is faster than ngspice's at every case whose pump holds its output, by 19 % to 70 %, and `doc/accuracy.md` lists each case. The model also finds a steady state for two cases at ss (a 10 MHz clock, and a 5 uA load) where ngspice's pump collapses.
+The following are not modelled: reversion during the phase overlap other than the lost conduction time, the timing of the booster clocks and the pre-drivers against the phases, the pre-drivers' own leak from VB, the booster nodes' own precharge through their 1 um NMOS, the junction clamps on flying nodes kicked below their wells, the well junctions under the boosted NMOS, and the kit's mismatch. At ss the modelled start-up is faster than ngspice's at every case whose pump holds its output, and `doc/accuracy.md` lists each case with its error. With a 10 MHz clock at ss both the model and ngspice find the pump collapsed.
