@@ -243,9 +243,10 @@ def test_r17_inverters_on_vb(path):
     on_vb = [device for device in devices if device.kind == "pmos" and device.net("s") == "VB"]
     drains = {device.net("d") for device in on_vb}
 
-    # Leave out the doubler's own NMOS, whose sources are on VIN, so they form no inverter on VB
-    pulldowns = [device for device in devices
-                 if device.kind == "nmos" and device.net("s") == "VSS" and device.net("d") in drains]
+    # Leave out the doubler's own NMOS, whose sources are on VIN, so they form no inverter on VB;
+    # a stacked pull-down's lower NMOS drains into the upper one's source
+    pulldowns = [device for device in devices if device.kind == "nmos" and device.net("s") != "VIN" and device.net("d") in drains]
+    pulldowns += [device for device in devices if device.kind == "nmos" and device.net("d") in {pull.net("s") for pull in pulldowns} - {"VSS"}]
     assert on_vb and pulldowns
     assert [device.name for device in on_vb if device.net("b") != "VB"] == []
     assert [device.name for device in pulldowns if device.net("b") != "VSS"] == []
@@ -269,6 +270,8 @@ def test_r18_clock_path_stays_on_vin():
     (("sizing", "vb_input"), "x"),
     (("sizing", "boost_chain"), 3),
     (("sizing", "boost_chain"), True),
+    (("sizing", "vb_nmos_stack"), 3),
+    (("sizing", "vb_nmos_stack"), True),
     (("sizing", "doubler", "gate"), "x"),
     (("sizing", "doubler", "drive"), "x"),
 ])
@@ -367,3 +370,12 @@ def test_startup_mode_divider_and_drivers():
     assert {"SU", "VQ"} <= set(pump.probes)
     assert [(found[name].net("d"), found[name].net("g")) for name in ("MXAN", "MXAP")] == [("PHA", "XNA"), ("PHA", "XPA")]
     assert "SU" not in design.load(COMMITTED).cell("pump2").probes
+
+
+def test_stacked_pull_downs_on_vb():
+    found = parts(STUDY / "g9_vb_stacked.toml")
+    print({name: found[name].pins for name in ("MNQA", "MSQA", "MNAN", "MSAN")})
+    assert found["MNQA"].pins == (("d", "QA"), ("g", "DN2"), ("s", "QAS"), ("b", "VSS"))
+    assert found["MSQA"].pins == (("d", "QAS"), ("g", "DN2"), ("s", "VSS"), ("b", "VSS"))
+    assert found["MSAN"].net("g") == found["MNAN"].net("g") == "DN1"
+    assert "MSQA" not in parts(COMMITTED)

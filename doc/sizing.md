@@ -101,28 +101,30 @@ Each figure below comes from the run named above it. VOUT is the lowest VOUT ove
 
 ### pump2
 
-The run was `make size CORES=4` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 4`) at 8f0d19f, in a clean clone with `/usr/bin/python3` first on PATH. It took 145 s, 402 model points and one search round after round 0. The request holds every row at the specification's limit, t90 at 20 us at every corner among them. The command exited with status 1 and wrote nothing, so `designs/pump2.toml` holds the starting sizing, the start-up study's chosen variant, at 17,282 um2 by the area model.
+The run was `make size CORES=4` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 4`) on the tree of commit 110d201, with the start-up study's second choice (variant g7) as the starting sizing. It took 102 s of search, 402 model points and one search round after round 0. The request holds every row at the specification's limit, t90 at 20 us at every corner among them. The command exited with status 1 and wrote nothing, so `designs/pump2.toml` holds the starting sizing at 22,615 um2 by the area model.
 
 Round 0 checked the starting sizing in ngspice and found it short only of start-up at ss:
 
-| row | corner | limit | ngspice, schematic | ngspice moved to extracted |
-|---|---|---|---|---|
-| vout_min | tt, ss, ff | 0.9 V | 1.227, 1.150, 1.213 | |
-| efficiency_min | tt | 45 % | 49.03 | |
-| t90_max | tt, ss, ff | 20 us | 17.68, 42.25, 13.05 | t90 at ss 42.23, unmet |
-| ripple_max | tt, ss, ff | 20 mV | 1.375, 0.953, 1.634 | |
+| row | corner | limit | ngspice, schematic |
+|---|---|---|---|
+| vout_min | tt, ss, ff | 0.9 V | 1.239, 1.215, 1.228 |
+| efficiency_min | tt | 45 % | 53.11 |
+| t90_max | tt, ss, ff | 20 us | 14.09, 28.91, 10.94 |
+| ripple_max | tt, ss, ff | 20 mV | 2.175, 0.911, 2.632 |
 
-The miss raised the margin of t90 at ss to 39.3 %. Round 1 then solved 402 points and found none that met every row in the model. Its closest point (17,429 um2) gives 15.12 us at ss in the model, which the margin holds at 24.5 % over the limit, and 35.1 % efficiency at tt. The search stopped there, and the command's last line named the row with its best figure:
+The miss raised the margin of t90 at ss to 26.3 %. Round 1 then solved 402 points and found none that met every row in the model. Its closest point (25,330 um2) gives 15.11 us at ss in the model, which the margin holds at 2.5 % over the limit, 48.28 % efficiency at tt, 2.3 % short with its margin, and an area 1.3 % over 25,000 um2. The search stopped there, and the command's last line named the row with its best figure:
 
 ```
-ginkgo-pump: no sizing of pump2 met every row in ngspice after 1 search round; unmet in every round checked in ngspice: t90_max at ss, best 42.23 us (round 0) against 20 us; the closest point of round 1 binds at t90_max at ss in the model
+ginkgo-pump: no sizing of pump2 met every row in ngspice after 1 search round; unmet in every round checked in ngspice: t90_max at ss, best 28.91 us (round 0) against 20 us; the closest point of round 1 binds at t90_max at ss in the model
 ```
 
-This is a fourth recorded attempt on start-up at ss, beside the three of the start-up study (`doc/startup_study.md`), and the row stays open in `signoff/pending` (`pump2:spec:startup/schematic`).
+The accuracy report now holds one collapsed point (the 10 MHz case at ss, collapsed in both), from which the sizing takes no margin. The row stays open in `signoff/pending` (`pump2:spec:startup/schematic`).
+
+An earlier run at 8f0d19f, on the first choice of the start-up study (d15), took 145 s and also exited with status 1, with 42.23 us at ss as its best figure and a closest point of 17,429 um2.
 
 An earlier run at a46a20e, when `pump2`'s request held t90 at ss to 42.25 us, searched three rounds in 996 s. It found 13,663 um2 and 15,776 um2, and ngspice rejected both (t90 at ss of 55.94 us and 57.94 us, and 43.71 % efficiency at tt for the second). The search shrinks the pump where the model is most optimistic. Its error on t90 at ss grew from -39 % at the starting sizing to -53 % and -65 %, and at 13,663 um2 the model gave 1.10 V at ss where ngspice gave 0.908 V, so the pump neared the collapse at ss that the model does not see. A smaller `pump2` waits for a model whose start-up at ss holds over the sizes the search visits.
 
-`signoff run signoff/pump2.toml` at 7b9e321 measures the same sizing on the schematic with the sign-off benches:
+`signoff run signoff/pump2.toml` at 7b9e321 measured the first choice (d15) on the schematic with the sign-off benches:
 
 | corner | VOUT (V) | efficiency (%) | t90 (us) | ripple (mV) | row that binds |
 |---|---|---|---|---|---|
@@ -131,6 +133,16 @@ An earlier run at a46a20e, when `pump2`'s request held t90 at ss to 42.25 us, se
 | ff | 1.2108 | | 12.95 | 2.30 | VOUT, 34.5 % of room |
 
 The worst of the 20 mismatch runs gives 48.07 % at tt.
+
+On the tree of commit c6544a7, `signoff run signoff/pump2.toml` measures the second choice (g7) on the schematic:
+
+| corner | VOUT (V) | efficiency (%) | t90 (us) | ripple (mV) | row that binds |
+|---|---|---|---|---|---|
+| tt | 1.2382 | 53.36 | 14.07 | 2.57 | efficiency, 18.6 % of room |
+| ss | 1.2116 | | 28.61 | 1.99 | t90, unmet against 20 us |
+| ff | 1.2268 | | 10.85 | 3.03 | VOUT, 36.3 % of room |
+
+The worst of its 20 mismatch runs gives 51.41 % at tt.
 
 ### 1.25 V at 0.2 uA from 0.45 V
 

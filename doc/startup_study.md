@@ -79,7 +79,7 @@ The stage's wiring adds about 260 fF to each flying node and 276 fF to each bott
 
 ## Second round: the clock path out of weak inversion (variants f to k)
 
-At ss the first round's clock path, not its stage, set the start-up time. Its inverters switch in weak inversion at about 0.43 V, so a few tens of millivolts of VIN sag cost microseconds, and wider inverters draw more, sag VIN further and lose efficiency at tt. The plate drivers' NMOS are the weakest part: a gate-tied NMOS at 0.44 V carries 4.8 uA per 10 um at ss, against 83 uA with its gate at 0.70 V and its body on its source (`doc/runs/plate_nmos_drive.sp`). The second round therefore drives the plate drivers' NMOS from VB (variants f and g), tries a start-up drive mode (variants h), adds flying capacitance once the clock path keeps up (g and h), and tries to mend the start at ss and -20 °C (variants k).
+At ss the first round's clock path, not its stage, set the start-up time (ginkgo-pump architecture, section "Start-up after the study", gives the probes that showed it). Its inverters switch in weak inversion at about 0.43 V, so a few tens of millivolts of VIN sag cost microseconds, and wider inverters draw more, sag VIN further and lose efficiency at tt. The plate drivers' NMOS are the weakest part: a gate-tied NMOS at 0.44 V carries 4.8 uA per 10 um at ss, against 83 uA with its gate at 0.70 V and its body on its source (`doc/runs/plate_nmos_drive.sp`). The second round therefore drives the plate drivers' NMOS from VB (variants f and g), tries a start-up drive mode (variants h), adds flying capacitance once the clock path keeps up (g and h), and tries to mend the start at ss and -20 °C (variants k).
 
 Every row below was made by `make study-NAME` on the tree of commit c6544a7, with the benches that print VB. The clock path and stage powers are at tt, from `doc/startup_study/power.py`, which runs the variant's steady bench with stage 1's input, the plate pins and the plate drivers' supply fed through 0 V sources. The stages draw what their input and plate pins carry. The clock path is VIN's power less stage 1's input and the plate drivers' supply, so it holds the other buffers, the doubler, the pre-drivers and any start-up mode. VB is the lowest value over the steady window at the worst corner, and "VB to 1.8 x VIN" is when VB first reaches 1.8 x VIN in the startup bench.
 
@@ -106,7 +106,7 @@ Every row below was made by `make study-NAME` on the tree of commit c6544a7, wit
 
 ### Plate drivers' NMOS on VB
 
-Driving the plate drivers' NMOS from VB works only when three things hold together, and the f attempts found them one at a time. The pre-drivers load VB, so with d15's doubler VB collapsed to 0.49 V and start-up at ss took 129 us (f1). A two-input level shifter, PMOS gate on a doubler node and NMOS gate on the plate under it, draws no current from VB at rest, but its NMOS pulls down with VIN of drive only, so the booster clocks lost their low level and the pump found no steady state (f2, and f3 with the doubler driven earlier). Narrow plate-driver NMOS and a larger doubler gave back the efficiency but not the start-up (f4), because each pre-driver follows its doubler plate one inverter after the middle inverter follows the phase, so the plate driver's PMOS turned on before its NMOS had turned off. Feeding the middle inverters from the doubler plates puts both gates of each plate driver on one timing, so the NMOS turns off first and turns on last. That step alone raised the efficiency at tt from 48.4 % to 53.9 % and shortened t90 at ss from 40.9 us to 34.5 us (f5).
+Driving the plate drivers' NMOS from VB works only when three things hold together, and the f attempts found them one at a time. The pre-drivers load VB, so with d15's doubler VB collapsed to 0.49 V and start-up at ss took 129 us (f1). A two-input level shifter, PMOS gate on a doubler node and NMOS gate on the plate under it, draws no current from VB at rest, but its NMOS pulls down with VIN of drive only, too weakly for the booster capacitors, and the pump found no steady state at tt and ss (f2, and f3 with the doubler driven earlier). Narrow plate-driver NMOS and a larger doubler gave back the efficiency but not the start-up (f4), because a pre-driver's input, a doubler node, follows its plate, which switches one inverter after the middle inverter's input, so the plate driver's PMOS can turn on before its NMOS has turned off. Feeding the middle inverters from the doubler plates puts both gates of each plate driver on one timing, so the NMOS turns off first and turns on last. That step alone raised the efficiency at tt from 48.4 % to 53.9 % and shortened t90 at ss from 40.9 us to 34.5 us (f5).
 
 From there the limit was VB itself. The booster-clock inverters and the pre-drivers take a doubler node as input, which rests near VIN while their PMOS pull up, so their NMOS leak from VB for half of each period. Narrowing those NMOS (g5) and using 25 um doubler units (g6) raised VB's lowest value from 0.676 V to 0.721 V, and VB now reaches 1.8 x VIN within 1.5 us at tt and 1.1 us at ff. At ss it peaks at about 0.78 V, just under 1.8 x VIN. A doubler whose NMOS gates are boosted as the switches' are (g4) drew more than it gave and lost 12 points at tt.
 
@@ -128,7 +128,7 @@ Every trip lies below the settled VOUT of its corner, and the steady bench saw t
 
 ### The start at ss and -20 °C
 
-At ss and -20 °C the chosen g7 does not hold its output, as d15 did not: from the steady bench's first start at 0.945 V the first window's mean is 0.899 V and the second's 0.826 V, and every later start falls too (`signoff/crossings.toml`, the command in its header). VB is the reason. The doubler's NMOS see only VB - VIN of gate drive, so VB stays near 0.6 V, the inverters on VB see about VB - VIN on their PMOS, and the booster clocks swing about 0.3 V, too little to precharge the booster nodes. With VB held at 2 x VIN by an ideal source (`doc/runs/ideal_vb.sh`), the pump holds its output there, at 0.914 V and 46.9 % (steady bench, second start), and starts from 0 V in 60.5 us. Four attempts to make VB hold there were made, each at ss and -20 °C with `doc/startup_study/cold.sh`:
+At ss and -20 °C the chosen g7 does not hold its output, as d15 did not: from the steady bench's first start at 0.945 V the first window's mean is 0.899 V and the second's 0.826 V, and every later start falls too (`signoff/crossings.toml`, the command in its header). VB is the reason. The doubler's NMOS see only VB - VIN of gate drive, and so do the PMOS of the inverters on VB, which is below their threshold at ss and -20 °C, so VB sags and the booster clocks and pre-drivers swing too little. With VB held at 2 x VIN by an ideal source (`doc/runs/ideal_vb.sh`), the pump holds its output there, at 0.914 V and 46.9 % (steady bench, second start), and starts from 0 V in 60.5 us. Four attempts to make VB hold there were made, each at ss and -20 °C with `doc/startup_study/cold.sh`:
 
 | variant | change to g7 | outcome at ss and -20 °C |
 |---|---|---|
@@ -163,11 +163,11 @@ The pump must also hold its output at ss with a 10 MHz clock and with a 5 uA loa
 
 ### Clock path power against the model
 
-For g7 at tt the clock path draws 1.37 uW in ngspice (`doc/runs/clock_power`, written by `doc/startup_study/power.py`), and the plate drivers lose another 0.58 uW. The model's gate drive, buffer gates and crowbar lines, which cover the same parts, come to 1.28 uW (`ginkgo-pump solve designs/pump2.toml`: 0.38 uW, 0.90 uW and 0.001 uW). `tests/test_model.py::test_clock_path_power_against_ngspice` keeps the two within 0.7 to 1.4 times of each other. The first round's d15 drew 4.86 uW in the model's budget with 1.38 uW in its buffer gates alone. In g7 the plate drivers' NMOS gates are a tenth as wide and swing to VB, so they cost 0.38 uW of gate drive in place of most of that line.
+For g7 at tt the clock path draws 1.37 uW in ngspice (`doc/runs/clock_power`, written by `doc/startup_study/power.py`), and the plate drivers lose another 0.58 uW. The model's gate drive, buffer gates and crowbar lines, which cover the same parts, come to 1.28 uW (`ginkgo-pump solve designs/pump2.toml`: 0.38 uW, 0.90 uW and 0.001 uW). `tests/test_model.py::test_clock_path_power_against_ngspice` keeps the two within 0.7 to 1.4 times of each other. The first round's d15 drew 4.86 uW in the model's budget with 1.38 uW in its buffer gates alone. In g7 the buffer gates line falls to 0.90 uW, because the plate drivers' NMOS are a tenth as wide, and the gate drive line, which now also holds the pre-drivers on VB, is 0.38 uW.
 
 ### Start-up at ss is not met
 
-t90 at ss stays above 20 us in every variant of both rounds. The best on the schematic is g2 at 26.6 us, which loses 3.5 points at tt, and the chosen g7 takes 28.6 us on the schematic and 33.2 us with the extracted stage. Two limits remain. Starting in 18 us takes about 11 uW, which the photodiode gives only near 0.42 V, so the pump must pull VIN down while its switches still run near threshold at ss. And VB sags at ss, so the boosted NMOS and the plate drivers' NMOS see less than 2 x VIN: with VB held at 2 x VIN by an ideal source the same pump starts at ss in 25.1 us against 28.6 us (`doc/runs/ideal_vb.sh`). Recorded attempts in this round (f1 to h3, seventeen of them) moved t90 at ss from 41.6 us to between 26.6 us and 28.6 us at an efficiency of at least 49.9 %. The row stays in `signoff/pending` with the best figure.
+t90 at ss stays above 20 us in every variant of both rounds. The best on the schematic is g2 at 26.6 us, which loses 3.5 points at tt, and the chosen g7 takes 28.6 us on the schematic and 33.2 us with the extracted stage. Two limits remain. Starting in 18 us takes about 11 uW, which the photodiode gives only near 0.42 V (ginkgo-pump architecture, section "Start-up after the study"), so the pump must pull VIN down while its switches still run near threshold at ss. And VB sags at ss, so the boosted NMOS and the plate drivers' NMOS see less than 2 x VIN: with VB held at 2 x VIN by an ideal source the same pump starts at ss in 25.1 us against 28.6 us (`doc/runs/ideal_vb.sh`). Recorded attempts in this round (f1 to h3, seventeen of them) moved t90 at ss from 41.6 us to between 26.6 us and 28.6 us at an efficiency of at least 49.9 %. The row stays in `signoff/pending` with the best figure.
 
 ## Temperature
 
