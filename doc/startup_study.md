@@ -128,7 +128,7 @@ Every trip lies below the settled VOUT of its corner, and the steady bench saw t
 
 ### The start at ss and -20 °C
 
-At ss and -20 °C the chosen g7 does not hold its output, as d15 did not: from the steady bench's first start at 0.945 V the first window's mean is 0.899 V and the second's 0.826 V, and every later start falls too (`signoff/crossings.toml`, the command in its header). VB is the reason. The doubler's NMOS see only VB - VIN of gate drive, and so do the PMOS of the inverters on VB, which is below their threshold at ss and -20 °C, so VB sags and the booster clocks and pre-drivers swing too little. With VB held at 2 x VIN by an ideal source (`doc/runs/ideal_vb.sh`), the pump holds its output there, at 0.914 V and 46.9 % (steady bench, second start), and starts from 0 V in 60.5 us. Four attempts to make VB hold there were made, each at ss and -20 °C with `doc/startup_study/cold.sh`:
+At ss and -20 °C the chosen g7 does not hold its output, as d15 did not: from the steady bench's first start at 0.945 V the first window's mean is 0.899 V and the second's 0.826 V, and every later start falls too (`signoff/crossings.toml`, the command in its header). VB is the reason. The doubler's NMOS see only VB - VIN of gate drive, and so do the PMOS of the inverters on VB, which is below their threshold at ss and -20 °C, so VB sags and the booster clocks and pre-drivers swing too little. With VB held at 2 x VIN by an ideal source (`doc/runs/ideal_vb.sh`), the pump holds its output there, at 0.914 V and 46.9 % (steady bench, second start), and starts from 0 V in 60.5 us. Four attempts to make VB hold there were made, each at ss and -20 °C with `bash doc/startup_study/run.sh NAME 2 cold`:
 
 | variant | change to g7 | outcome at ss and -20 °C |
 |---|---|---|
