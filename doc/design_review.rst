@@ -92,22 +92,22 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R16
      - Efficiency at tt has no room left, and candidates were judged before extraction.
      - high
-     - Every candidate of the study's second round was judged with the stage's RC extraction in the ``pump2`` schematic and by the worst of the 20 mismatch runs (``doc/startup_study/extracted.sh``). The chosen g7 gives 48.7 % at tt with the extracted stage and 46.4 % in its worst mismatch run, against the study's aims of 46.5 % and 45.5 %. The model counts VB's load, the booster clocks and the pre-drivers, at the energy of a gate swung to VB (about 3.5 times that of a gate swung to VIN at tt).
+     - The second round's candidates nearest the aims (g3, g7 and g8) were judged with the stage's RC extraction in the ``pump2`` schematic and by the worst of the 20 mismatch runs (``doc/startup_study/extracted.sh``). The chosen g7 gives 48.7 % at tt with the extracted stage and 46.4 % in its worst mismatch run, against the study's aims of 46.5 % and 45.5 %. The model counts VB's load, the booster clocks and the pre-drivers, at the energy of a gate swung to VB (about 3.7 times that of a gate swung to VIN at tt).
      - The study's table of the extracted stage (``doc/startup_study.md``). ``tests/test_model.py::test_predriver_load_costs_a_gate_swung_to_vb``, and ``test_clock_path_power_against_ngspice``, which sets the model's clock-path lines (1.28 uW) beside the ngspice figure of ``doc/runs/clock_power`` (1.37 uW).
    * - R17
      - Inverters on VB fed from VIN-domain phases stay half on, and gate-tied bodies on VB forward-bias.
      - high
-     - Every inverter on VB (the booster-clock inverters and the pre-drivers AN and BN) takes its input from a doubler node, and its NMOS is narrow (1 um and 0.42 um), because that input rests near VIN while its PMOS pulls up. Their bodies are on their sources, and so are the doubler NMOS bodies (VIN). The doubler has two 25 um units a side. It still sags at ss, where VB's lowest value in steady state is 0.726 V (1.64 x VIN).
+     - Every inverter on VB (the booster-clock inverters and the pre-drivers AN and BN) takes its input from a doubler node, and its NMOS is narrow (1 um and 0.42 um), because that input rests near VIN while its PMOS pulls up. Their bodies are on their sources, and so are the doubler NMOS bodies (VIN). The doubler has two 25 um units a side. It still sags at ss, where VB's lowest value in steady state is 0.726 V (1.65 x the lowest VIN).
      - ``tests/test_design.py::test_r17_inverters_on_vb`` on the committed design and every study variant with a doubler. The steady bench prints VB's lowest value at every corner (0.745 V, 0.726 V and 0.721 V at tt, ss and ff), and ``tests/test_benches.py::test_vb_lowest_in_the_settled_window_in_either_order`` checks that figure on a stand-in. The clock path's power against the model is under R16.
    * - R18
      - VB is 0 V when the clock starts.
      - high
-     - The CLK inverter, the taper and the doubler's own drivers stay on VIN, and VB is precharged from VIN through the doubler. The startup bench prints VB's highest value, when VB first reaches 1.8 x VIN and its lowest value after that. For g7 VB reaches 1.8 x VIN after 1.53 us at tt and 1.12 us at ff. At ss it peaks at 0.784 V and never reaches 1.8 x VIN, and at ss and -20 °C the pump does not start.
+     - The CLK inverter, the taper and the doubler's own drivers stay on VIN, and VB is precharged from VIN through the doubler. The startup bench prints VB's highest value, when VB first reaches 1.8 x VIN and its lowest value after that. For g7 VB reaches 1.8 x VIN after 1.53 us at tt and 1.12 us at ff. At ss it peaks at 0.784 V and never reaches 1.8 x VIN, and at ss and -20 °C the pump does not hold its output.
      - ``tests/test_design.py::test_r18_clock_path_stays_on_vin``, and ``tests/test_benches.py::test_vb_time_to_18_vin_against_hand_calculation``, with ramps just short of and just past 1.8 x VIN. VB at ss stays in ``signoff/pending`` (``study:vb-at-ss``), and so does the start at ss and -20 °C (``crossing:ss-cold``).
    * - R19
      - No fixed trip point of a start-up mode works at every corner and input.
      - high
-     - The study's start-up mode (variants h1 to h3) trips on VOUT / 3, from a divider of three equal PMOS, against the switching points of a Schmitt trigger on VIN, so its trip follows VIN. From all nodes at 0 V its control starts on, with no ``.ic`` on it, and the steady bench fails a window in which it is on. With VIN at 0.45 V, the trigger's switching points at tt, ss and ff and at -20 °C, 27 °C and 85 °C put the trip between 0.80 V and 0.98 V of VOUT and the return between 0.58 V and 0.85 V. The mode made start-up at ss slower in both variants that carry it (45.3 us against 41.6 us for d15, 34.2 us against 26.6 us for g2) and cost 0.2 and 1.3 points of efficiency at tt, so it was not chosen, and its trip was not run over mismatch.
+     - The study's start-up mode (variants h1 to h3) trips on VOUT / 3, from a divider of three equal PMOS, against the switching points of a Schmitt trigger on VIN, so its trip follows VIN. From all nodes at 0 V its control starts on, with no ``.ic`` on it, and the steady bench fails a window in which it is on. With VIN at 0.45 V, the trigger's switching points at tt, ss and ff and at -20 °C, 27 °C and 85 °C put the trip between 0.80 V and 0.98 V of VOUT and the return between 0.58 V and 0.85 V. The mode made start-up at ss slower in the two variants that have a counterpart without it (45.3 us against 41.6 us for d15, 34.2 us against 26.6 us for g2) and cost 0.2 and 1.3 points of efficiency at tt, so it was not chosen, and its trip was not run over mismatch.
      - ``doc/runs/startup_trigger.sp`` for the switching points. ``tests/test_benches.py::test_steady_window_with_the_start_up_mode_on_does_not_count``, with SU just below and just above VIN / 2, and ``tests/test_design.py::test_startup_mode_divider_and_drivers``.
    * - R20
      - Points without a figure break the accuracy check and the closest sizing.

@@ -33,7 +33,7 @@ R = (1 − ab) / (2 f C (1 − a)(1 − b)),
 
 which is 1/(2fC) when the switches are fast and (Rn + Rp)/(2 f t) when they are slow. Rn and Rp each hold the plate driver's own resistance too, times the two flying capacitors that each last inverter drives at once, because the same charge flows through it. Because the switches work near threshold, each conductance is averaged over the drive the gate sees during a transfer. A boosted gate also follows its booster clock, whose rise time comes from the boost inverter's PMOS current less its NMOS current.
 
-The doubler is solved the same way, against the charge the booster clocks and the pre-drivers on VB take from VB and the current through the boost inverter whose input is low. Each coulomb drawn from VB costs VIN (1 + K) at VIN, so a gate swung to VB costs about 3.5 times one swung to VIN at tt. That input is a doubler node, kicked down from VB and charging back to VIN, so the current is averaged over its low half period. The high level of a booster clock is where the boost inverter's PMOS and NMOS carry equal current.
+The doubler is solved the same way, against the charge the booster clocks and the pre-drivers on VB take from VB and the current through the boost inverter whose input is low. Each coulomb drawn from VB costs VIN (1 + K) at VIN, so a gate swung to VB costs about 3.7 times one swung to VIN at tt. That input is a doubler node, kicked down from VB and charging back to VIN, so the current is averaged over its low half period. The high level of a booster clock is where the boost inverter's PMOS and NMOS carry equal current.
 
 The buffers set the conduction time. Each inverter's rise is the charge on its output over its PMOS's drive current, and its fall the same charge over its NMOS's, the last inverters carrying the plate charge of the flying capacitors. A plate driver whose NMOS gate is on a pre-driver on VB pulls down with VB's level as its gate drive, never less than VIN, from which VB is precharged. A CLK edge reaches PHA and PHB through chains of different length, and its arrival at each is the sum of half of every edge on the way. The slower phase edge and the mean skew of the two CLK transitions are taken off the conduction time. The input and output capacitances of the body-tied-to-gate inverters come from `doc/runs/inverter_charge.sp`, and the gate capacitances of the switches from `doc/runs/gate_charge.sp`.
 

@@ -85,7 +85,7 @@ Every row below was made by `make study-NAME` on the tree of commit c6544a7, wit
 
 | variant | change | t90 tt / ss / ff (us) | VOUT tt / ss / ff (V) | efficiency tt (%) | ripple, worst (mV) | reverse current, worst (nA) | VB lowest (V) | VB to 1.8 x VIN, tt / ss / ff (us) | stage area (um2) | doubler MIM (um2) | clock path / stages at tt (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| d15_doubler_taper_ratioed | first round's choice, for reference (commit a92ad69, older benches) | 17.6 / 41.6 / 12.9 | 1.225 / 1.145 / 1.211 | 49.3 | 2.3 | 0.013 | not printed | not printed | 7,585 | 900 | no figure (the power deck found no initial point) |
+| d15_doubler_taper_ratioed | first round's choice, for reference (commit a92ad69, older benches) | 17.6 / 41.6 / 12.9 | 1.225 / 1.145 / 1.211 | 49.3 | 2.3 | 0.013 | not printed | not printed | 7,585 | 900 | no figure (the power deck did not converge) |
 | f1_vb_plate_gates | d15 with the plate drivers' NMOS gates on pre-drivers on VB, 8 um NMOS fingers, doubler NMOS bodies on their sources | 21.1 / 129.1 / 15.7 | 1.172 / 0.888 / 1.198 | 47.5 | 2.4 | 0.013 | 0.485 | never | 7,585 | 900 | not run |
 | f2_vb_split | f1 with every inverter on VB as a two-input level shifter | none (no settled window) / none / 7.7 | none / none / 0.776 | none | 2.7 | 0.013 | 0.464 | never | 7,585 | 900 | not run |
 | f3_vb_early | f2 with the doubler driven one inverter earlier | 20.5 / none (no settled window) / 15.8 | 1.044 / none / 1.100 | 30.7 | 5.8 | 0.013 | 0.445 | never | 7,585 | 900 | not run |
@@ -106,7 +106,7 @@ Every row below was made by `make study-NAME` on the tree of commit c6544a7, wit
 
 ### Plate drivers' NMOS on VB
 
-Driving the plate drivers' NMOS from VB works only when three things hold together, and the f attempts found them one at a time. The pre-drivers load VB, so with d15's doubler VB collapsed to 0.49 V and start-up at ss took 129 us (f1). A two-input level shifter, PMOS gate on a doubler node and NMOS gate on the plate under it, draws no current from VB at rest, but its NMOS pulls down with VIN of drive only, too weakly for the booster capacitors, and the pump found no steady state at tt and ss (f2, and f3 with the doubler driven earlier). Narrow plate-driver NMOS and a larger doubler gave back the efficiency but not the start-up (f4), because a pre-driver's input, a doubler node, follows its plate, which switches one inverter after the middle inverter's input, so the plate driver's PMOS can turn on before its NMOS has turned off. Feeding the middle inverters from the doubler plates puts both gates of each plate driver on one timing, so the NMOS turns off first and turns on last. That step alone raised the efficiency at tt from 48.4 % to 53.9 % and shortened t90 at ss from 40.9 us to 34.5 us (f5).
+Driving the plate drivers' NMOS from VB works only when three things hold together, and the f attempts found them one at a time. The pre-drivers load VB, so with d15's doubler VB collapsed to 0.48 V and start-up at ss took 129 us (f1). A two-input level shifter, PMOS gate on a doubler node and NMOS gate on the plate under it, draws no current from VB at rest, but its NMOS pulls down with VIN of drive only, too weakly for the booster capacitors. The pump found no steady state at tt and ss (f2), and none at ss with the doubler driven earlier (f3). Narrow plate-driver NMOS and a larger doubler gave back the efficiency but not the start-up (f4), because a pre-driver's input, a doubler node, follows its plate, which switches one inverter after the middle inverter's input, so the plate driver's PMOS can turn on before its NMOS has turned off. Feeding the middle inverters from the doubler plates puts both gates of each plate driver on one timing, so the NMOS turns off first and turns on last. That step alone raised the efficiency at tt from 48.4 % to 53.9 % and shortened t90 at ss from 40.9 us to 34.5 us (f5).
 
 From there the limit was VB itself. The booster-clock inverters and the pre-drivers take a doubler node as input, which rests near VIN while their PMOS pull up, so their NMOS leak from VB for half of each period. Narrowing those NMOS (g5) and using 25 um doubler units (g6) raised VB's lowest value from 0.676 V to 0.721 V, and VB now reaches 1.8 x VIN within 1.5 us at tt and 1.1 us at ff. At ss it peaks at about 0.78 V, just under 1.8 x VIN. A doubler whose NMOS gates are boosted as the switches' are (g4) drew more than it gave and lost 12 points at tt.
 
@@ -141,10 +141,13 @@ None of them holds the output, so the crossing stays in `signoff/pending` with i
 
 ## The choice, with the extracted stage
 
-Candidates were judged with the stage's RC extraction in the `pump2` schematic and by the worst of the 20 mismatch runs at tt, because extraction costs several points of efficiency at tt and the mismatch runs spread more than a point. `doc/startup_study/extracted.sh NAME` draws the variant's stage, extracts it with `signoff extract`, puts it in place of the schematic stage in the `pump2` netlist and runs the steady, startup and leak benches at tt, ss and ff, then the steady bench's 20 mismatch runs at tt. These are study runs, not sign-off runs, on the tree of commit c6544a7.
+The candidates nearest the aims (g3, g7 and g8) were judged with the stage's RC extraction in the `pump2` schematic and by the worst of the 20 mismatch runs at tt, because extraction costs several points of efficiency at tt and the mismatch runs spread more than a point. `doc/startup_study/extracted.sh NAME` draws the variant's stage, extracts it with `signoff extract`, puts it in place of the schematic stage in the `pump2` netlist and runs the steady, startup and leak benches at tt, ss and ff, then the steady bench's 20 mismatch runs at tt. These are study runs, not sign-off runs, on the tree of commit c6544a7.
 
 | variant | corner | VOUT (V) | efficiency (%) | t90 (us) | ripple (mV) | VB lowest (V) | VB to 1.8 x VIN (us) |
 |---|---|---|---|---|---|---|---|
+| g3_vb_flying_small_doubler | tt | 1.236 | 48.4 | 14.2 | 3.0 | 0.683 | never (peak 0.759 V) |
+| g3_vb_flying_small_doubler | ss | 1.138 | 48.3 | 38.6 | 2.2 | 0.637 | never (peak 0.707 V) |
+| g3_vb_flying_small_doubler | ff | 1.225 | 40.7 | 10.0 | 4.2 | 0.665 | never (peak 0.755 V) |
 | g7_vb_flying_28 (chosen) | tt | 1.231 | 48.7 | 14.1 | 3.2 | 0.728 | 1.93 |
 | g7_vb_flying_28 (chosen) | ss | 1.179 | 50.3 | 33.2 | 2.0 | 0.683 | never (peak 0.748 V) |
 | g7_vb_flying_28 (chosen) | ff | 1.210 | 39.8 | 10.2 | 4.2 | 0.709 | 1.24 |
@@ -154,12 +157,13 @@ Candidates were judged with the stage's RC extraction in the `pump2` schematic a
 
 | variant | worst of 20 mismatch runs at tt (%) | range of the 20 runs (%) |
 |---|---|---|
+| g3_vb_flying_small_doubler | 46.33 | 46.33 to 49.55 |
 | g7_vb_flying_28 (chosen) | 46.35 | 46.35 to 49.67 |
 | g8_vb_flying_30 | 46.43 | 46.43 to 49.59 |
 
-The study's aims, tighter than the specification to leave room for the rest of the layout, are t90 of at most 18 us at tt, ss and ff, VOUT of at least 0.95 V at ss, and an efficiency of at least 46.5 % at tt and 45.5 % in the worst mismatch run. g7 meets every aim but t90 at ss, where it takes 33.2 us with the extracted stage. No variant of either round meets t90 at ss, so no variant is the least area that meets every aim. g7 was chosen as the smallest stage within 1 us of the best t90 at ss of the g family with the efficiency aims met. g8, with 12 % more stage area, starts 0.4 us sooner at ss with the extracted stage and is otherwise within 0.2 points of it. The choice keeps room, because the whole layout still has to fit the buffers, the doubler and the wiring within 25,000 um2. Its two stages take 18,286 um2, and the doubler and reservoir hold 2,600 um2 of MIM, so 4,114 um2 are left for the clock path's transistors and the wiring.
+The study's aims, tighter than the specification to leave room for the rest of the layout, are t90 of at most 18 us at tt, ss and ff, VOUT of at least 0.95 V at ss, and an efficiency of at least 46.5 % at tt and 45.5 % in the worst mismatch run. g7 meets every aim but t90 at ss, where it takes 33.2 us with the extracted stage. No variant of either round meets t90 at ss, so no variant is the least area that meets every aim. g7 was chosen as the smallest stage within about 1 us of the best t90 at ss of the g family with the efficiency aims met. g8, with 12 % more stage area, starts 0.4 us sooner at ss with the extracted stage and is otherwise within 0.2 points of it. The choice keeps room, because the whole layout still has to fit the buffers, the doubler and the wiring within 25,000 um2. Its two stages take 18,285 um2, and the doubler and reservoir hold 2,600 um2 of MIM, so 4,115 um2 are left for the clock path's transistors and the wiring.
 
-The pump must also hold its output at ss with a 10 MHz clock and with a 5 uA load. With a 5 uA load at ss (the accuracy case heavy_load) VOUT holds at 0.886 V, where d15 collapsed to 0.497 V. The 5 uA figure lies below 0.9 V, which the specification asks at 2 uA only. With a 10 MHz clock at ss (fast_clock) the pump collapses, as d15 did. The steady bench's rule passed a window at 0.879 V, but over the accuracy deck's further 200 windows VOUT fell in every window, to 0.161 V, and the model finds the pump collapsed there too (`doc/accuracy.md`). That aim is not met and stands in `signoff/pending`, and so does the steady rule's pass of a window that was still falling.
+The pump must also hold its output at ss with a 10 MHz clock and with a 5 uA load. With a 5 uA load at ss (the accuracy case heavy_load) VOUT holds at 0.886 V, where d15 held only 0.497 V. The 5 uA figure lies below 0.9 V, which the specification asks at 2 uA only. With a 10 MHz clock at ss (fast_clock) the pump collapses, as d15 did. The steady bench's rule passed a window at 0.879 V, but VOUT fell in every one of the accuracy deck's 196 further windows, to 0.160 V, and the model finds the pump collapsed there too (`doc/accuracy.md`). That aim is not met and stands in `signoff/pending`, and so does the steady rule's pass of a window that was still falling.
 
 ### Clock path power against the model
 
@@ -190,4 +194,4 @@ The steady and startup benches were run once on g7 at the crossings of the speci
 | ss, -20 °C | none | none | none | none | the pump does not hold its output, VOUT falls from every start |
 | ff, 85 °C, VIN 0.40 V | 0.817 | 21.4 | 39.9 | 4.0 | VOUT and startup missed |
 
-The start at ss and -20 °C is treated above, with its four attempts. At ff, 85 °C and a VIN of 0.40 V, g7 holds less than d15 did (0.817 V against 0.888 V). VB's lowest value there is 0.429 V, 1.15 x VIN, so the plate drivers' NMOS see little more than VIN of gate drive. Pulling every inverter on VB down through two NMOS in series (`doc/startup_study/g9_vb_stacked.toml`, run with the same crossing command) left VB at 0.443 V and VOUT at 0.811 V, so the leak of those inverters is not what holds VB down there. Both crossings, and the passives at ss, stand in `signoff/pending` with their figures.
+The start at ss and -20 °C is treated above, with its four attempts. At ff, 85 °C and a VIN of 0.40 V, g7 holds less than d15 did (0.817 V against 0.888 V). VB's lowest value there is 0.429 V, 1.15 x the lowest VIN, so the plate drivers' NMOS see little more than VIN of gate drive. Pulling every inverter on VB down through two NMOS in series (`doc/startup_study/g9_vb_stacked.toml`, run with the same crossing command) left VB at 0.443 V and VOUT at 0.811 V, so the leak of those inverters is not what holds VB down there. Both crossings, and the passives at ss, stand in `signoff/pending` with their figures.
