@@ -72,7 +72,7 @@ def compare(case, corner, measured, figures, reason):
         elif verify.COLLAPSED in measured.figures:
             # Match a collapse only where the model collapses too
             fell = f"ngspice collapses to {measured.figures[verify.COLLAPSED]:.3g} V"
-            if figures is None and reason.startswith("Collapsed"):
+            if figures is None and reason.startswith(f"{model.Collapsed.__name__}:"):
                 rows.append(Comparison(case, corner, figure, None, None, COLLAPSED, f"{fell}; the model: {reason}"))
             else:
                 rows.append(Comparison(case, corner, figure, predicted, None, MISS,

@@ -373,7 +373,7 @@ def _doubler(sizing):
     level-shift its flying nodes into the booster clocks QA and QB (0 V to VB)."""
     doubler, boost = sizing["doubler"], sizing["buffer"]["boost"]
     flying, reservoir = doubler["flying"], doubler["reservoir"]
-    plates = ("PHA", "PHB") if doubler.get("drive", "phases") == "phases" else ("DB", "DA")
+    plates = _doubler_plates(doubler)
     devices = []
     boosted = doubler.get("gate", "cross") == "boosted"
     for (node, other), phase in zip((("DN1", "DN2"), ("DN2", "DN1")), plates):
@@ -414,8 +414,14 @@ def _split(sizing, source):
     None where VB inverters take one input."""
     if sizing.get("vb_input", "node") != "split" or source not in ("DN1", "DN2"):
         return None
-    plates = {"phases": ("PHB", "PHA"), "own": ("DB", "DA"), "early": ("A0", "B0")}[sizing["doubler"].get("drive", "phases")]
+    doubler = sizing["doubler"]
+    plates = ("A0", "B0") if doubler.get("drive", "phases") == "early" else _doubler_plates(doubler)
     return dict(zip(("DN1", "DN2"), plates))[source]
+
+
+def _doubler_plates(doubler):
+    """The bottom plates under the doubler nodes DN1 and DN2."""
+    return ("PHA", "PHB") if doubler.get("drive", "phases") == "phases" else ("DB", "DA")
 
 
 def _fet_pair(name, nmos, pmos, size):

@@ -379,3 +379,13 @@ def test_stacked_pull_downs_on_vb():
     assert found["MSQA"].pins == (("d", "QAS"), ("g", "DN2"), ("s", "VSS"), ("b", "VSS"))
     assert found["MSAN"].net("g") == found["MNAN"].net("g") == "DN1"
     assert "MSQA" not in parts(COMMITTED)
+
+
+def test_split_input_with_the_phases_on_the_doubler_takes_the_plate_under_each_node():
+    data = design._read(STUDY / "f2_vb_split.toml")
+    data["sizing"]["doubler"]["drive"] = "phases"
+    found = {device.name: device for device in design.describe("split_phases", data).cell("pump2").devices}
+    plates = {found["CD1"].net("top"): found["CD1"].net("bottom"), found["CD2"].net("top"): found["CD2"].net("bottom")}
+    print(plates, found["MNQB"].net("g"), found["MNQA"].net("g"))
+    assert found["MNQB"].net("g") == plates[found["MPQB"].net("g")] == "PHA"
+    assert found["MNQA"].net("g") == plates[found["MPQA"].net("g")] == "PHB"
