@@ -33,7 +33,7 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - ngspice ignores an ``.ic`` on a missing net, and a layout fault reaches only labelled nets.
      - high
      - Each inner net that a bench names is a probe of the description, and each port and probe is labelled on metal in the top cell. ``signoff`` voids a run that warns of an IC on a missing node.
-     - ``tests/test_netlist.py::test_benches_probe_only_described_nets`` and ``tests/test_layout.py::test_every_port_and_probe_is_labelled_on_metal``, for ``stage``. The ``pump2`` layout is not covered yet (``build:pump2-layout``).
+     - ``tests/test_netlist.py::test_benches_probe_only_described_nets`` and ``tests/test_layout.py::test_every_port_and_probe_is_labelled_on_metal`` for ``stage``, and ``tests/test_pump_layout.py::test_every_port_and_probed_net_is_labelled_on_metal_in_the_top_cell`` and ``test_the_benches_probe_only_labelled_nets`` for ``pump2``. ``test_magic_draws_the_planned_block`` finds every label in the GDS that Magic writes.
    * - R5
      - The netlist and the layout were two descriptions.
      - high
@@ -72,8 +72,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R12
      - The CI budget assumed schematic-level speed.
      - medium
-     - The s/us of the extracted stage is given in the closing note of the first layout.
-     - ``.ci/run`` prints the time of each stage. The ``pump2`` layout is not covered yet (``build:pump2-layout``).
+     - The s/us of the extracted stage is given in the closing note of the first layout, and that of the extracted ``pump2`` in ``doc/layout.md``: 3.4 s/us, over the plan's 1.5 s/us (``budget:extracted-speed``).
+     - ``.ci/run`` prints the time of each stage, and ``doc/layout.md`` gives them for a run on two cores. The speed is measured by ``doc/runs/speed/run.sh``, not by a test.
    * - R13
      - VIN sags during start-up.
      - medium
@@ -112,12 +112,12 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R20
      - Points without a figure break the accuracy check and the closest sizing.
      - high
-     - The accuracy deck calls a VOUT that falls through each of its last 10 windows to below VIN collapsed, and prints that in place of a figure. The accuracy check matches it where the model finds the pump collapsed too (collapsed in both, with no error), counts it as a miss where the model does not, and the sizing takes no margin from it. The chosen design's 10 MHz case at ss is collapsed in both. The not-reached outcome and the ranking of the closest sizing by the fewest unmet rows wait for the sizing tool's issue.
-     - ``tests/test_accuracy.py::test_collapse_in_both_is_a_match``, ``test_collapse_in_ngspice_alone_is_a_miss`` and ``test_collapse_in_the_model_alone_is_a_miss``. ``tests/test_verify.py::test_deck_calls_a_fall_below_vin_a_collapse``, with VOUT falling through VIN and still just above it at the window limit, and ``test_collapsed_log_gives_its_last_vout_alone``. ``tests/test_sizing.py::test_report_skips_a_collapse_in_both``. The rest is not covered yet (``review:collapsed-outcomes``).
+     - The accuracy deck calls a VOUT that falls through each of its last 10 windows to below VIN, or that settles below VIN, collapsed, and prints that in place of a figure. The accuracy check matches it where the model finds the pump collapsed too (collapsed in both, with no error), counts it as a miss where the model does not, and the sizing takes no margin from it. The chosen design's 10 MHz case at ss is collapsed in both. The not-reached outcome and the ranking of the closest sizing by the fewest unmet rows wait for the sizing tool's issue.
+     - ``tests/test_accuracy.py::test_collapse_in_both_is_a_match``, ``test_collapse_in_ngspice_alone_is_a_miss`` and ``test_collapse_in_the_model_alone_is_a_miss``. ``tests/test_verify.py::test_deck_calls_a_fall_below_vin_a_collapse``, with VOUT falling through VIN and still just above it at the window limit, ``test_deck_calls_a_vout_settled_below_vin_a_collapse``, with VOUT settled just under and just over VIN, and ``test_collapsed_log_gives_its_last_vout_alone``. ``tests/test_sizing.py::test_report_skips_a_collapse_in_both``. The rest is not covered yet (``review:collapsed-outcomes``).
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium
-     - The deep n-well of each switch is tied to its stage output, that of each buffer NMOS to VIN and that of the doubler's NMOS to VB. The boosted NMOS switches of the chosen stage have their p-wells on the stage input, so the p-well to deep n-well junction sees the stage input less the stage output. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
+     - The deep n-well of each switch is tied to its stage output, and one deep n-well on VIN holds the clock path's NMOS with a body of their own, the doubler's among them, in each group of its rows (``doc/layout.md``). The boosted NMOS switches of the chosen stage have their p-wells on the stage input, so the p-well to deep n-well junction sees the stage input less the stage output. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
      - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic of the chosen design. The junction is forward-biased at start-up, by up to 0.66 V in stage 2 at 0.65 us and 0.51 V in stage 1, above 0.3 V until 2.6 us and 0.8 us, and above 0 V until 8.2 us and 4.4 us. From 50 us to 60 us it is reverse-biased by at least 0.30 V and 0.40 V. With the kit's p-well to deep n-well diode (js 1.47e-17 A/um2, n 1.08) a p-well of about 200 um2 carries about 50 uA at 0.66 V, so the junctions and their vertical PNP matter during start-up and not in steady state. The junctions are not covered yet (``review:well-junctions``).
    * - S2
      - The plan allows a start-up bank turned off by a VOUT threshold, so a preset start could reach another operating point than a start from 0 V.

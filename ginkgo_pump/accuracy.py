@@ -127,17 +127,18 @@ def run(cases, corners, jobs, folder, fits, report=print, area=True, scheduler=N
 
 
 def _drawn_area(path, folder, report):
-    """(planned, drawn) area of the stage in um^2: the generator's plan and the GDS box Magic wrote."""
+    """(planned, drawn) area of the whole block in um^2: the generator's plan and the GDS box Magic wrote."""
     import klayout.db as db
-    from ginkgo_pump import layout
+    from ginkgo_pump import layout, pump_layout
 
     block = design.load(path)
-    gds_path = next(item for item in layout.build(block, folder, report=report) if item.suffix == ".gds")
+    layout.build(block, folder, "stage", report=report)
+    gds_path = next(item for item in pump_layout.build(block, folder, report=report) if item.suffix == ".gds")
     gds = db.Layout()
     gds.read(str(gds_path))
-    box = gds.cell("stage").bbox()
+    box = gds.cell("pump2").bbox()
     drawn = box.width() * box.height() * gds.dbu * gds.dbu
-    return model.stage_area(block), drawn
+    return model.block_area(block), drawn
 
 
 def summary(comparisons, figure):
@@ -240,7 +241,7 @@ def write_report(result, path, command):
         "",
         "VOUT is the lowest VOUT over the last window, and t90 is the time from clock start to 90 % of the final mean VOUT. "
         "A model point with no result (unconverged, collapsed or not started) counts as a miss. "
-        f"A pump whose VOUT falls through each of its last {verify.COLLAPSE_WINDOWS} windows to below VIN has collapsed in ngspice. "
+        f"A pump whose VOUT falls through each of its last {verify.COLLAPSE_WINDOWS} windows to below VIN, or settles below VIN, has collapsed in ngspice. "
         "Where the model finds it collapsed too, the point is collapsed in both, a match with no error; where the model does not, it is a miss.",
         "",
         "## Summary",
@@ -283,9 +284,9 @@ def write_report(result, path, command):
     if result.area:
         planned, drawn = result.area
         lines += ["## Area", "",
-                  f"The model takes the stage's area from the layout generator's plan: {planned:,.1f} um2 for the `{AREA_CASE}` case. "
-                  f"Magic drew the same stage in this run into a GDS whose bounding box is {drawn:,.1f} um2 "
-                  f"({(planned - drawn) / drawn * 100:+.2f} %). The model counts two stage cells; the buffers and the doubler are not drawn yet, so they are not in the area.", ""]
+                  f"The model takes the block's area from the layout generator's plan of every cell: {planned:,.1f} um2 for the "
+                  f"`{AREA_CASE}` case. Magic drew the same block in this run into a GDS whose bounding box is {drawn:,.1f} um2 "
+                  f"({(planned - drawn) / drawn * 100:+.2f} %).", ""]
 
     # Bench window against the final value
     lines += ["## Steady bench window against the final value", "",

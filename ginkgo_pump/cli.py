@@ -74,9 +74,11 @@ def main(argv=None):
             for path in netlist.write(block, arguments.build, str(arguments.design), arguments.benches_at):
                 print(f"wrote {path}")
         elif arguments.command == "layout":
-            from ginkgo_pump import layout
+            from ginkgo_pump import layout, pump_layout
 
-            for path in layout.build(block, arguments.build, source=str(arguments.design)):
+            # The stage first, because pump2 places the stage cell that it leaves
+            for path in [*layout.build(block, arguments.build, source=str(arguments.design)),
+                         *pump_layout.build(block, arguments.build, source=str(arguments.design))]:
                 print(f"wrote {path}")
         else:
             for cell in block.cells:
@@ -118,8 +120,7 @@ def _solve(arguments):
     try:
         block = design.load(arguments.design)
         fits = devices.load_table(arguments.fits or devices.DEFAULT_TABLE)
-        stage = model.stage_area(block)
-        area = 2 * stage if stage is not None else None
+        area = model.block_area(block)
     except (design.DesignError, devices.FitError) as error:
         print(f"ginkgo-pump: {error}", file=sys.stderr)
         return 2
@@ -152,8 +153,8 @@ def _solve(arguments):
         print(f"| {result.corner} | {steady.vout:.4f} | {steady.vout_mean:.4f} | {steady.efficiency:.1f} | "
               f"{steady.ripple * 1e3:.2f} | {result.t90_us:.1f} | {steady.state['VIN']:.4f} | "
               + (f"{result.area_um2:,.0f} |" if result.area_um2 is not None else "none |"))
-    print("area: two stage cells by the layout generator's plan; the buffers and the doubler are not drawn yet"
-          + ("" if area is not None else "; the generator cannot draw this stage, so it has no area"))
+    print("area: the whole block by the layout generator's plan"
+          + ("" if area is not None else "; the generator cannot draw this block, so it has no area"))
     if rows:
         lowest = model.worst(rows, lambda result: -result.steady.vout)
         slowest = model.worst(rows, lambda result: result.t90_us)
@@ -302,8 +303,7 @@ def _clock(clock):
 
 def _print_point(request, point, errors, simulated=None, schematic=None):
     """Per-corner figures of the model and of ngspice, the margins and the binding rows."""
-    print(f"area {point.area:,.0f} um2 (two stage cells by the layout generator's plan, the buffers and the doubler "
-          f"estimated), fclk {point.fclk / 1e6:g} MHz")
+    print(f"area {point.area:,.0f} um2 (the whole block by the layout generator's plan), fclk {point.fclk / 1e6:g} MHz")
     if not point.converged:
         print(f"  the model has no result: {point.failure}")
         return

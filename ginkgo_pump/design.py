@@ -384,7 +384,7 @@ def _doubler(sizing):
         gate = f"GD{side}" if boosted else other
         devices.append(_capacitor(f"CD{side}", node, phase, flying))
         devices.append(Device(f"MND{side}", NMOS, (("d", node), ("g", gate), ("s", "VIN"), ("b", body)),
-                              doubler["nmos_width"], doubler["length"], doubler["fingers"], "VB"))
+                              doubler["nmos_width"], doubler["length"], doubler["fingers"], "VIN"))
         devices.append(Device(f"MPD{side}", PMOS, (("d", node), ("g", other), ("s", "VB"), ("b", "VB")),
                               doubler["pmos_width"], doubler["length"], doubler["fingers"]))
     devices.append(_capacitor("CVB", "VB", "VSS", reservoir))

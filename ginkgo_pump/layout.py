@@ -60,6 +60,18 @@ METAL1_PAD = 360
 METAL2_SPACE = 140  # met2.2
 METAL3_PAD = 600
 LABEL = 200
+VIA4 = 1180  # Magic's via4 tile, its metal4 included (via4.1 + 2 x via4.4)
+METAL4_PAD = 1400
+METAL5_PAD = 2000  # met5.4: at least 4 um2
+METAL5_SPACE = 1600  # met5.2
+# Pad side of each metal in a stack of vias: under or over a via1, a via2, a via3 and a via4
+PADS = {"metal1": METAL1_PAD, "metal2": 500, "metal3": METAL3_PAD, "metal4": 600, "metal5": METAL5_PAD}
+VIAS = {("metal1", "metal2"): ("via1", VIA1), ("metal2", "metal3"): ("via2", VIA2),
+        ("metal3", "metal4"): ("via3", VIA3), ("metal4", "metal5"): ("via4", VIA4)}
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+# Room that a port pad keeps from the flying capacitor beside it, and between two pads on metal5
+PAD_INSET = 1600
+PAD_PITCH = 4000
 
 # The narrowest NMOS finger whose source via2 on the middle clears the metal2 of its gate vias
 LEAST_NMOS = 2 * (VIA2 // 2 + ENCLOSURE + METAL2_SPACE - GATE_TO_POLYCONT["nmos"] + VIA1 // 2 + ENCLOSURE)
@@ -178,12 +190,36 @@ class Placement:
     shape: object
 
 
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    """A cell drawn by this generator, placed with its origin at (x, y), mirrored left to right where flip is set."""
+
+    name: str
+    cell: str
+    x: int
+    y: int
+    flip: bool
+    box: tuple  # its own box, in its own coordinates
+
+    def to_parent(self, x, y):
+        return (self.x - x if self.flip else self.x + x), self.y + y
+
+    @property
+    def outline(self):
+        x0, y0, x1, y1 = self.box
+        xa, ya = self.to_parent(x0, y0)
+        xb, yb = self.to_parent(x1, y1)
+        return Rect("", min(xa, xb), ya, max(xa, xb), yb)
+
+
 @dataclasses.dataclass
 class Plan:
     cell: str
     placements: list
     rects: list
     labels: list
+    instances: list = dataclasses.field(default_factory=list)
+    pads: dict = dataclasses.field(default_factory=dict)  # net: (x, y) of its port pad on metal5
 
     def __post_init__(self):
         # Refuse an empty or inverted shape, because Magic paints nothing for an empty one and nothing notices it missing
@@ -200,6 +236,7 @@ class Plan:
         for placement in self.placements:
             half = placement.shape.half if placement.kind == "mim" else placement.shape.outer
             shapes.append(Rect("", placement.x - half[0], placement.y - half[1], placement.x + half[0], placement.y + half[1]))
+        shapes += [instance.outline for instance in self.instances]
         return (min(rect.x0 for rect in shapes), min(rect.y0 for rect in shapes),
                 max(rect.x1 for rect in shapes), max(rect.y1 for rect in shapes))
 
@@ -407,6 +444,23 @@ def _drop(x, y):
             Rect("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)]
 
 
+def stack(x, y, low, high):
+    """Vias from the metal low up to the metal high at (x, y), with a pad of each metal."""
+    layers = METALS[METALS.index(low):METALS.index(high) + 1]
+    rects = []
+    for below, above in zip(layers, layers[1:]):
+        cut, side = VIAS[(below, above)]
+        rects.append(Rect(cut, x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    for index, layer in enumerate(layers):
+        side = PADS[layer]
+        if layer == "metal4" and layer != layers[-1]:
+            side = METAL4_PAD
+        if layer == "metal2" and "metal3" not in layers:
+            side = METAL1_PAD
+        rects.append(Rect(layer, x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+    return rects
+
+
 def _upright(layer, x, width, y0, y1):
     """A vertical wire of the given width between two heights in either order, or nothing where they are equal."""
     if y0 == y1:
@@ -564,16 +618,41 @@ def plan(block, name="stage", settings=None):
         rects += plates
         spans[node] += [drop_x - VIA2 // 2, drop_x + VIA2 // 2]
         labels.append(Label(node, "metal4", (bus.x0 + bus.x1) // 2, (bus.y0 + bus.y1) // 2))
-        labels.append(Label(capacitor.net("bottom"), "metal3", x - array.half[0] + CAP_BOTTOM_SURROUND // 2, y))
+        if (capacitor, array, x, y, sign, drop_x) in hung:
+            labels.append(Label(capacitor.net("bottom"), "metal3", x - array.half[0] + CAP_BOTTOM_SURROUND // 2, y))
+
+    # Port pads on metal5, which the block above reaches over the capacitors: each booster clock beside its
+    # capacitor on the side away from the row, the output on a source column of the left PMOS, and the input on
+    # its track, far enough from the booster pads that straps between the pads of two stages keep apart
+    pads = {}
+    reach = min(right_edge, -left_edge) - PAD_INSET
+    for capacitor, array, x, y, sign, _ in boosted:
+        outward = 1 if x > 0 else -1
+        edge = x + outward * array.half[0]
+        pads[capacitor.net("bottom")] = (outward * reach, y)
+        rects.append(Rect("metal3", min(edge, outward * reach), y - METAL3_PAD // 2, max(edge, outward * reach), y + METAL3_PAD // 2))
+        rects += stack(outward * reach, y, "metal3", "metal5")
+    inlet = min(reach - PAD_PITCH, max(spans[low]) - METAL3_PAD // 2)
+    inlet -= inlet % GRID
+    if inlet < max(min(spans[low]) + METAL3_PAD // 2, PAD_PITCH - reach):
+        raise LayoutError(f"{name}: the {low} track leaves no room for the input pad a pad pitch from each booster clock's pad")
+    pads[low] = (inlet, 0)
+    rects += stack(inlet, 0, "metal3", "metal5")
+    left = placements[half - 1]
+    source = min(left.x + offset for offset, role in left.shape.contacts if role == "s")
+    rise = min(4000, left.shape.width // 2 - VIA1)
+    if rise < widths[low] // 2 + METAL2_SPACE + METAL3_PAD:
+        raise LayoutError(f"{left.name}: finger width {um(left.shape.width)} um leaves no room for the output pad above the {low} track")
+    pads[high] = (source, rise)
+    rects += _via1(source, rise - VIA1 // 2, rise + VIA1 // 2) + stack(source, rise, "metal2", "metal5")
 
     # Tracks, each as long as the wires that reach it
     for net, y in heights.items():
         rects.append(Rect(layers[net], min(spans[net]), y - widths[net] // 2, max(spans[net]), y + widths[net] // 2))
-    for net in (low, high):
-        labels.append(Label(net, layers[net], min(spans[net]) + METAL1_PAD, heights[net]))
+    labels += [Label(net, "metal5", *at) for net, at in pads.items()]
     order = [*cell.ports, *cell.probes]
     labels.sort(key=lambda label: order.index(label.text) if label.text in order else len(order))
-    return Plan(name, placements, rects, labels)
+    return Plan(name, placements, rects, labels, pads=pads)
 
 
 def environment():
@@ -591,8 +670,9 @@ def script(block, name="stage", source="designs/pump2.toml", gds=None, lef=None,
     return render(plan(block, name, settings), source, gds, lef)
 
 
-def build(block, folder="build", name="stage", source="designs/pump2.toml", report=print):
-    """Draw the cell with Magic and return the script, GDS and LEF written.
+def build(block, folder="build", name="stage", source="designs/pump2.toml", report=print, drawing=None):
+    """Draw the cell with Magic, from its plan (by default this module's plan of the cell), and return the script,
+    GDS and LEF written.
 
     folder/layout holds the script, Magic's log and the .mag files; folder/gds and folder/lef hold the views.
     """
@@ -600,7 +680,7 @@ def build(block, folder="build", name="stage", source="designs/pump2.toml", repo
     run, gds, lef = folder / "layout", folder / "gds" / f"{name}.gds", folder / "lef" / f"{name}.lef"
     for path in (run, gds.parent, lef.parent):
         path.mkdir(parents=True, exist_ok=True)
-    drawing = plan(block, name)
+    drawing = drawing or plan(block, name)
     text = render(drawing, source, os.path.relpath(gds, run), os.path.relpath(lef, run))
     deck, log = run / f"{name}.tcl", run / f"{name}.log"
     deck.write_text(text)

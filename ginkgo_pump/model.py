@@ -810,6 +810,17 @@ def worst(items, key):
     return chosen
 
 
+def block_area(block):
+    """Area of the whole pump2 block by the layout generator's own plan, um^2, or None where it cannot draw the block."""
+    from ginkgo_pump import layout, pump_layout
+
+    try:
+        x0, y0, x1, y1 = pump_layout.plan(block).box
+    except layout.LayoutError:
+        return None
+    return (x1 - x0) * (y1 - y0) / 1e6
+
+
 def stage_area(block):
     """Area of one stage cell by the layout generator's own plan, um^2, or None where it cannot draw the stage."""
     from ginkgo_pump import layout
@@ -838,7 +849,7 @@ class Figures:
 
 
 def figures(block, fits, corner="tt", celsius=27.0, parasitics="schematic", area=None):
-    """Steady state, start-up to 90 % of the steady mean VOUT, and the area of two stage cells.
+    """Steady state, start-up to 90 % of the steady mean VOUT, and the area of the whole block by its layout plan.
 
     Raises solver.Unconverged, Collapsed or NoStart where the point has no result."""
     pump = Pump(block, fits, Conditions.of(block, corner, celsius, parasitics))
@@ -846,6 +857,5 @@ def figures(block, fits, corner="tt", celsius=27.0, parasitics="schematic", area
     half = 0.5 / pump.conditions.fclk
     t90 = pump.startup(0.9 * steady.vout_mean, on_time=half - steady.edge - steady.skew)
     if area is None:
-        stage = stage_area(block)
-        area = 2 * stage if stage is not None else None
+        area = block_area(block)
     return Figures(corner, celsius, steady, t90 * 1e6, area)

@@ -358,21 +358,9 @@ class Space:
 
 # Area
 
-def footprint(device):
-    """Rough device area, um2: a MIM unit with its spacing, or a finger with its diffusion contacts."""
-    if device.kind == "mim":
-        return device.count * (device.width + 1.2) * (device.length + 1.2)
-    return device.count * (device.width + 1.0) * (device.length + 1.0)
-
-
 def block_area(block):
-    """Two stage cells by the layout generator's plan, and the undrawn buffers and doubler at the stage's ratio of
-    drawn area to device footprint; None where the generator cannot draw the stage."""
-    stage = model.stage_area(block)
-    if stage is None:
-        return None
-    ratio = stage / sum(footprint(device) for device in block.cell("stage").devices)
-    return 2 * stage + ratio * sum(footprint(device) for device in block.cell("pump2").devices)
+    """The whole block's area by the layout generator's plan of every cell, um2; None where it cannot draw the block."""
+    return model.block_area(block)
 
 
 # Model figures of one point
@@ -444,7 +432,7 @@ class Evaluator:
         block = design.describe("pump2", data)
         area = block_area(block)
         if area is None:
-            point = Point(sizing, fclk, math.inf, {}, "the layout generator cannot draw this stage")
+            point = Point(sizing, fclk, math.inf, {}, "the layout generator cannot draw this block")
         else:
             values, failure = {("area_um2", LAYOUT): area}, ""
             if self.pool is None:

@@ -145,7 +145,7 @@ def test_doubler_stage_reaches_description():
     parts = {device.name: device for device in pump.devices}
     assert parts["MPQB"].pins == (("d", "QB"), ("g", "DN1"), ("s", "VB"), ("b", "VB"))
     assert parts["MNQB"].net("b") == "VSS"
-    assert parts["MND1"].well == "VB"
+    assert parts["MND1"].well == "VIN"  # the clock path's one deep n-well, with the other NMOS on VIN
     assert {"VB", "QA", "QB"} <= set(pump.probes)
 
 

@@ -402,17 +402,6 @@ def test_seed_decodes_to_itself():
     assert table == topology["sizing"] and fclk == 5e6
 
 
-def test_area_of_the_undrawn_devices_by_hand():
-    block = design.load(ROOT / "designs" / "pump2.toml")
-    stage = model.stage_area(block)
-    by_hand = {"mim": lambda d: d.count * (d.width + 1.2) * (d.length + 1.2),
-               "fet": lambda d: d.count * (d.width + 1.0) * (d.length + 1.0)}
-    stage_devices = sum(by_hand["mim" if d.kind == "mim" else "fet"](d) for d in block.cell("stage").devices)
-    top_devices = sum(by_hand["mim" if d.kind == "mim" else "fet"](d) for d in block.cell("pump2").devices)
-    print(stage, stage_devices, top_devices)
-    assert sizing.block_area(block) == pytest.approx(2 * stage + stage / stage_devices * top_devices, rel=1e-9)
-
-
 def test_written_design_reads_back(tmp_path):
     topology = sizing.load_topology()
     asked = sizing.load_request(REQUESTS / "pump2.toml")

@@ -107,6 +107,21 @@ def test_deck_calls_a_fall_below_vin_a_collapse(tmp_path, rate, collapsed):
             verify.parse(log)
 
 
+@pytest.mark.parametrize("gain, collapsed", [(0.98, True), (1.02, False)])
+def test_deck_calls_a_vout_settled_below_vin_a_collapse(tmp_path, gain, collapsed):
+    """VOUT settled at gain x VIN less 2 mV across 1 kOhm: just under VIN, or just over it."""
+    block = design.load(ROOT / "designs" / "pump2.toml")
+    deck = verify.deck(block, "tt", "stand-in", str(STANDIN), windows=60, startup_periods=10)
+    deck = deck.replace(".control", f".param standin_gain={gain} standin_r=1k\n.control", 1)
+    print(f"VOUT settles at {gain} x VIN less 2 mV")
+    figures = verify.parse(runner.run(deck, tmp_path, "accuracy.sp").log)
+    print(figures)
+    if collapsed:
+        assert list(figures) == [verify.COLLAPSED] and 0.43 < figures[verify.COLLAPSED] < 0.45
+    else:
+        assert verify.COLLAPSED not in figures and 0.45 < figures["vout_v"] < 0.47
+
+
 # ngspice failures
 
 def test_missing_ngspice(tmp_path):

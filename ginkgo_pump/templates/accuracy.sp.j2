@@ -7,6 +7,9 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {{ corner }}
 .temp 27
 .include {{ netlist }}
+* Half of ngspice's relative tolerance: at its own 1e-3 the 1 MHz case at ss stopped at a clock edge
+* with "timestep too small" once the chosen design's fingers were split for the layout
+.options reltol=5e-4
 
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive() }}
@@ -77,10 +80,19 @@ if 1
     let m2 = m3
   end
 
+  meas tran vinlast avg v(vin) from=$&ta to=$&tk
+  if $converged = 1
+    * A VOUT that settles below VIN has collapsed too: the pump holds its output under its own input
+    if final < vinlast
+      echo Note: accuracy bench VOUT settled at $&final V, below VIN: collapsed
+      let collapsed_vout_v = m3
+      print collapsed_vout_v
+      set converged = 2
+    end
+  end
   if $converged = 0
     * A VOUT that fell through each of its last {{ collapse_windows }} windows to below VIN has collapsed,
     * an outcome of its own; any other unsettled VOUT gives no figure
-    meas tran vinlast avg v(vin) from=$&ta to=$&tk
     if falls >= {{ collapse_windows }} & m3 < vinlast
       echo Note: accuracy bench VOUT fell through its last $&falls windows to $&m3 V, below VIN: collapsed
       let collapsed_vout_v = m3
@@ -88,7 +100,8 @@ if 1
     else
       echo Error: accuracy bench VOUT did not settle to within {{ tolerance_mv }} mV in $&wlimit windows
     end
-  else
+  end
+  if $converged = 1
     * figures over the last window
     let pvin = v(vin) * i(vsvin)
     let pclk = -v(clk) * i(vclk)

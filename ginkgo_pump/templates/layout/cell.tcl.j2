@@ -49,6 +49,12 @@ proc ginkgo::draw_cell {name devices} {
         getcell [dict get $device cell] child 0 0
         identify [dict get $device name]
     }
+{% for instance in plan.instances %}
+    box values {{ um(instance.x) }}um {{ um(instance.y) }}um {{ um(instance.x) }}um {{ um(instance.y) }}um
+    getcell {{ instance.cell }} child 0 0{% if instance.flip %} h{% endif %}
+
+    identify {{ instance.name }}
+{% endfor %}
 {% for rect in plan.rects %}
     ginkgo::rect {{ rect.layer }} {{ um(rect.x0) }} {{ um(rect.y0) }} {{ um(rect.x1) }} {{ um(rect.y1) }}
 {% endfor %}

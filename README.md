@@ -2,7 +2,7 @@
 
 ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node.
 
-You get one description of the block, its schematic netlists, the layout of one pump stage, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice, and a least-area optimiser that sizes the pump for a request and checks the result in ngspice. The full `pump2` layout and the hand-over views are not built yet. Each of them stands as a row in `signoff/pending`.
+You get one description of the block, its schematic netlists, the layout of the whole block, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice, and a least-area optimiser that sizes the pump for a request and checks the result in ngspice. The hand-over views are not built yet, and each stands as a row in `signoff/pending`, as does every row of the specification that the extracted block misses.
 
 ## Set-up on a fresh machine
 
@@ -15,7 +15,7 @@ make test
 
 The first target that needs Python makes the project's own virtual environment in `.venv` with `python3 -m venv` and installs the pinned packages and the project into it, so a system Python that refuses installs is never touched. Every target runs that environment's Python, and so do the builds that `signoff` starts for its planted faults. Run `. .venv/bin/activate` to put the `ginkgo-pump` command on your PATH.
 
-`make pump2` writes the netlists and benches of the committed sizing in `designs/pump2.toml`, draws the layout of the stage and runs `signoff run signoff/pump2.toml`, whose last line is the verdict. No sizing meets every row of `pump2`'s request yet, because start-up at ss is out of reach, so the committed sizing is the start-up study's chosen variant and the verdict is SIGNOFF OPEN. `make size` runs the least-area sizing on that request, and it exits with status 1 and names t90 at ss with its best figure. `make test` runs the unit tests.
+`make pump2` writes the netlists and benches of the committed sizing in `designs/pump2.toml`, draws the layout of the stage and of the whole block and runs `signoff run signoff/pump2.toml`, whose last line is the verdict. No sizing meets every row of `pump2`'s request yet, because start-up at ss is out of reach, so the committed sizing is the start-up study's chosen variant and the verdict is SIGNOFF OPEN. `make size` runs the least-area sizing on that request, and it exits with status 1 and names t90 at ss with its best figure. `make test` runs the unit tests.
 
 ## The block
 
@@ -30,17 +30,21 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 
 `designs/pump2.toml` holds the request and the sizing. Its sizing is the start-up study's chosen variant, the starting sizes in `ginkgo_pump/data/topology.toml`, because `ginkgo-pump size` finds no sizing that meets every row of the request. Change the request or the topology rather than editing it. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
+## Layout
+
+`ginkgo_pump.layout` draws the stage cell and `ginkgo_pump.pump_layout` draws `pump2` from the same description, through Magic and the kit's own device generators. Stage 2 stands on stage 1, mirrored, so that each phase drives the plates on one side of both; the doubler's capacitors and its reservoir lie in a band below stage 1, and the clock path lies under that band in two rows with a channel of tracks between them. VIN, the booster clocks and the wires between the stages run on metal5. Each generator refuses a size or a wiring it cannot draw, with one error line, before anything is drawn. `doc/layout.md` gives the floorplan, the area, the extracted block's figures and what its wiring costs.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make pump2` | netlists and benches of the committed sizing, layout of the stage and `signoff run signoff/pump2.toml` |
+| `make pump2` | netlists and benches of the committed sizing, layout of the stage and of `pump2`, and `signoff run signoff/pump2.toml` |
 | `make venv` | makes `.venv` and installs the pinned packages and the project into it; every other target does this first when needed |
 | `make size` | the least-area sizing of `REQUEST` (default `tests/cases/requests/pump2.toml`) into `DESIGN`, with `SCHEDULER=ADDRESS` to run its ngspice checks on a Dask cluster |
 | `make check` | the steady bench on the `pump2` schematic at `CORNER` (default tt) |
 | `make netlist` | writes `build/netlist/*.spice` and `build/benches/*.sp` |
 | `make benches` | copies the freshly written benches over the committed ones in `benches/` |
-| `make layout` | writes the Magic script and draws `build/gds/stage.gds` |
+| `make layout` | writes the Magic scripts and draws `build/gds/stage.gds`, then `build/gds/pump2.gds`, which places two stage cells |
 | `make test` | the unit tests, with one accuracy point (`pump2` at tt) in ngspice and in the model |
 | `make solve` | the model's figures and loss budget of `pump2` at tt, ss and ff (`ginkgo-pump solve designs/pump2.toml`) |
 | `make accuracy` | every accuracy case in ngspice and in the model, into `doc/accuracy.md`, the model misses of `signoff/pending` and `build/accuracy/accuracy.png` |

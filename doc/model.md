@@ -60,7 +60,7 @@ The ripple is the peak-to-peak VOUT while one side delivers iload/2f with the PM
 
 Start-up is integrated period by period from 0 V on every node but VIN. Within each half period the conduction time is cut into eight steps, and each switch carries the saturating start-up current toward equal voltages, in series with its plate driver's resistance and never above that driver's saturated current. The booster clock ramps up to its level over its rise time. V1 is the node between stage 1's delivering side and stage 2's charging side, and at each step it is solved where their currents are equal. At the end of each period VIN moves by the source current less the charge the pump drew, over the photodiode's capacitance. t90 is the time at which VOUT first reaches 90 % of the steady mean. A pump that does not get there within 4,000 periods is reported as not started.
 
-The area is that of two stage cells by the layout generator's own plan. The buffers, the pre-drivers and the doubler are not drawn yet, so the area leaves them out.
+The area is that of the whole `pump2` block by the layout generator's own plan of every cell (`ginkgo_pump.pump_layout.plan`): the two stage cells, the doubler's band and the clock path under it. A test draws the block with Magic at two sizings and finds the GDS's bounding box equal to the plan's.
 
 ## Temperature
 

@@ -54,7 +54,7 @@ Each size is searched as the natural log of its total, so every step is relative
 
 The search holds every channel length at 0.35 um, the only length in the fit table. The first inverter, which loads the CLK pin, and the taper inverter keep their starting sizes. Both stages are instances of one `stage` cell, so they share one flying capacitance.
 
-The area is that of two stage cells by the layout generator's plan, with the clock buffers and the doubler added at the stage cell's own ratio of drawn area to device footprint, because the generator does not draw them yet. A device's footprint is its MIM units, each with 1.2 um of spacing, or its fingers, each with 1 um of diffusion and spacing.
+The area is that of the whole block by the layout generator's plan of every cell: the two stage cells, the doubler's band and the clock path under it (`doc/layout.md`). A point that the generator cannot draw, such as a doubler capacitor too wide for its place in the band, has no area, and the search counts it as failed.
 
 ## Margins
 
@@ -160,5 +160,4 @@ ginkgo-pump: tests/cases/requests/above_ideal_1v40.toml: vout_min 1.4 V is at or
 
 - The model's start-up at ss and its VOUT near the collapse at ss are the weakest parts of the search, as the `pump2` rounds show. The check in ngspice catches them, but three rounds may end where the search began.
 - Mismatch is not modelled or simulated by the search. The efficiency row of the 20-run Monte Carlo is judged by `signoff` only.
-- The clock buffers and the doubler are not drawn yet, so their area is an estimate.
 - The ngspice check runs the schematic. Extraction reaches the search only through the model's wiring ratios of the extracted stage.

@@ -1,0 +1,96 @@
+# pump2 layout
+
+`make layout` draws the stage cell (`ginkgo_pump.layout`) and then `pump2` (`ginkgo_pump.pump_layout`) from the one description in `designs/pump2.toml`. Each generator writes a Magic script, and Magic draws every device with the kit's own generator (`sky130::*_draw`) and writes `build/gds/stage.gds` and `build/gds/pump2.gds`. Both generators follow the kit's habit: their settings sit in one `DEFAULTS` table, a check refuses what they cannot draw with one error line before anything is drawn, and the plan only places.
+
+![pump2](pump2.png)
+
+The picture is KLayout's view of `build/gds/pump2.gds` as `make layout` drew it for this report (`doc/runs/wiring/picture.py`).
+
+## Floorplan
+
+- **Stages.** XS1 lies at the bottom of the two, as the stage generator draws it; XS2 stands 0.3 um above it, mirrored left to right (`getcell stage h`). Each phase then drives the flying capacitors on one side of both stages, PHA on the left and PHB on the right, and a metal3 bridge joins the two plates of each side across the gap.
+- **Ports of the stage on metal5.** The stage cell carries its IN, OUT, BA and BB on metal5 pads: BA and BB beside their booster capacitors, 1.6 um inside the flying capacitors, IN on its metal3 track 4 um from BA, and OUT on a source column of the left PMOS. The booster clock pads of the two stages then lie one above the other, so QA and QB run straight up the middle on metal5 from the clock path to both stages. VIN runs up to stage 1's input, V1 from stage 1's output to stage 2's input, and VOUT from stage 2's output to the top edge, all on metal5 over the capacitors.
+- **The doubler's band.** Below stage 1, at the unrelated-metal3 rule's distance (capm.11, 1.34 um) from its plates, lie CD1, the reservoir CVB and CD2. Two gaps are left in the band: QB's at the left of the reservoir and VIN's and QA's at its right. Each gap holds the stacks from metal5 down to the channel and the drop of a top-plate bus (DN1 in the left gap, DN2 and VB in the right one). Each capacitor's bottom plate is reached from its track at its edge beside a gap, where no transistor's wire runs. The phases come down the block's two sides on metal3 stubs to their tracks.
+- **The clock path.** The clock path lies under the band in two groups of columns, left of QB's gap and right of QA's. Each column holds an inverter: its NMOS above a channel of metal1 tracks and its PMOS below it. The NMOS whose bodies are on their gates sit, each in a p-well of its own, in one deep n-well on VIN per group, with 1 um of n-well between the p-wells and a tap of the ring on VIN. The NMOS of the inverters on VB sit in the substrate. Each PMOS whose body is on its gate has an n-well of its own, 1.3 um from the next (nwell.2a), and the PMOS on VB share one n-well. The inverters on VB and the doubler's switches stand nearest the gaps, where DN1, DN2, QA and QB come down, the A phase's chain and the clock input to the left, the B phase's to the right.
+- **Wiring in the channel.** Every transistor has its poly contacts on the channel's side only. A metal1 bar joins its gates to a via left of its first contact, and a via sits at the channel's end of each contact column; the tap ring of a gate-tied body meets the gate's metal there, and any other body has a via on the ring's right. Each terminal's metal2 wire runs straight to the metal1 track of its net. The tracks are ordered so that a wire from above ends above every wire from below that it meets. Where that leaves a choice, the two nets of a pair that swing against each other (PHA and PHB, DA and DB, DN1 and DN2, QA and QB, AN and BN) are not made neighbours. A crossing that no order can avoid is refused.
+- **Labels.** Every port and probed net is labelled on metal in the top cell. A stage's inner nets get a patch of the top cell over the stage's own labelled metal, named as the extracted netlist names them (`XS1_N1`), because Magic takes no `/` in a label.
+
+### Changes to the description for the rows
+
+The clock path's rows fit under the band only with fingers of at most 10 um. The middle inverters are two fingers of 8 um and 4 um, the plate drivers six of 1 um and 10 um, and the doubler's switches two of 8 um. The total widths are the start-up study's, and the change is in `ginkgo_pump/data/topology.toml`, so the netlist and the layout draw the same fingers. The doubler's NMOS now lie in the clock path's deep n-well on VIN, and their `well` says so.
+
+On the schematic the change moved t90 at ss from 28.6 us to 29.4 us and at tt from 14.1 us to 14.2 us. The runs were `signoff sim signoff/pump2.toml startup --schematic --corner ss` and `--corner tt` on this tree.
+
+## Area
+
+`signoff run signoff/pump2.toml` measured `pump2.area_um2` = 23,169 um2 (148.18 um by 156.36 um) against the specification's 25,000 um2, so the area row is met. The stage cell is 9,142.7 um2 (148.18 um by 61.70 um). The two stages take 123.70 um of the height with their 0.3 um gap, and the band and rows reach 32.66 um below stage 1. The clock path's rows reach 14.6 um up under stage 1's capacitors, their deep n-wells 6.3 um below stage 1's (dnwell.3).
+
+The sizing's area model is the plan's bounding box (`ginkgo_pump.model.block_area`), so `make size` and `ginkgo-pump solve` now count the whole block. `tests/test_pump_layout.py::test_magic_draws_the_planned_block` draws the block at two sizings and finds each GDS's box equal to the plan's to the nanometre.
+
+## The extracted block
+
+Every figure below comes from one `signoff run signoff/pump2.toml` on the tree of this report, with the layout drawn by `make layout` and the benches on the RC extraction of the whole block. The run took 35.5 min on the machine's 8 cores. It passed drc, lvs and pex for `stage` and `pump2`, and the fault `open_top_plate_via` failed lvs as it must. The verdict was SIGNOFF OPEN.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| vout (V) | 1.174 | no settled window | 1.204 | at least 0.9 |
+| efficiency (%) | 41.4 | | | at least 45 |
+| efficiency, 20 mismatch runs (%) | 39.9 to 41.6 | | | at least 45 |
+| t90 (us) | 26.7 | no settled window | 13.3 | at most 20 |
+| ripple (mV) | 2.2 | no settled window | 3.8 | at most 20 |
+| VB's lowest value in steady state (V) | 0.566 | | 0.608 | |
+| area (um2) | 23,169 | | | at most 25,000 |
+
+At ss the steady bench finds no settled window: VOUT falls from every start, from 0.903 V to 0.618 V over its first windows. At tt, 85 °C the block gives 1.185 V, 33.1 % and t90 of 20.7 us. At tt, -20 °C the steady bench settled at 0.688 V with 26.0 %, a pump whose VB had sagged to 0.486 V. The startup bench there settled at 0.69 V and did not finish its start-up within signoff's 30 minutes. The reverse leakage is 0.013 nA at worst (ff). Every miss stands in `signoff/pending` with its figure.
+
+On the schematic the same sizing gives 53.4 % at tt and t90 of 14.2 us at tt and 29.4 us at ss, and its VB never falls below 0.745 V at tt. The extraction of the clock path's wiring, not the stage alone, takes the block below the rows. With the stage's extraction alone in the schematic, the start-up study measured 48.7 % and 14.1 us at tt.
+
+## What the wiring costs
+
+`python3 doc/runs/wiring/caps.py build/extracted/pump2.spice` sums Magic's wiring capacitors of each net of the extraction (`signoff extract signoff/pump2.toml pump2`, the netlist that `signoff run` simulates). These are the largest, in fF:
+
+| net | wiring | of which |
+|---|---|---|
+| PHA, PHB | 738, 742 | 571 to the stages' flying nodes, in parallel with the flying capacitors; 118 to VSS |
+| DB, DA | 256, 233 | 125 and 121 to DN1 and DN2, in parallel with the doubler's capacitors; 43 and 40 to VSS |
+| DN1, DN2 | 180, 177 | 125 and 121 to DB and DA; 7 between DN1 and DN2 |
+| VB | 115 | 79 to VSS, in parallel with the reservoir |
+| A1, B1 | 53, 56 | |
+| QA, QB | 42, 38 | 13 and 12 to VSS; 8 to the booster nodes of the stages |
+
+QA and QB carry the booster capacitors of both stages in series with their booster nodes, about 36 fF each on the schematic, so their wiring about doubles the charge that VB pays each period.
+
+To see what each group of wiring capacitors costs, `doc/runs/wiring/without.py` wrote copies of that netlist without them, and `doc/runs/clock_nodes/run.sh` ran each copy at tt and 27 °C from 70 % of the ideal node voltages, with an ideal 0.45 V at VIN, for 40 us. The figures are the means and extremes of the last 4 us. The efficiency is 2 uA x VOUT over the input power.
+
+| netlist | VOUT (V) | input power (uW) | efficiency (%) | VB (V) |
+|---|---|---|---|---|
+| extracted | 1.242 | 6.12 | 40.6 | 0.614 to 0.735 |
+| without any wiring capacitor | 1.268 | 4.69 | 54.0 | 0.761 to 0.859 |
+| without those of QA and QB | 1.259 | 5.90 | 42.7 | 0.688 to 0.803 |
+| without those of DN1 and DN2 | 1.247 | 6.22 | 40.1 | 0.662 to 0.780 |
+| without those of DA and DB | 1.252 | 5.74 | 43.6 | 0.642 to 0.762 |
+| without those of PHA and PHB | 1.246 | 5.64 | 44.2 | 0.630 to 0.752 |
+| without those of the stages | 1.261 | 5.90 | 42.8 | 0.645 to 0.765 |
+| schematic | 1.264 | 4.97 | 50.9 | 0.762 to 0.859 |
+
+No group alone brings the block back, and the costs do not add: the doubler's NMOS take their gate drive from VB's own level, so every load on VB lowers the drive that refills it. The doubler, not the layout's area, is what the extracted block lacks. A re-sizing with the extracted wiring in the model is the way on, and the layout here gives it the wiring to size against.
+
+Two layout choices came from these runs. In an earlier draw of this floorplan, which was not committed, the inverters on VB and the doubler's switches stood at the far end of the right group. Moving them next to the gaps shortened QA's and QB's tracks, and their wiring fell from 51 fF to 42 fF and 38 fF. Keeping partners apart in the channel then took DN1 to DN2 from 10.6 fF to 7.0 fF and DA to DB from 10.2 fF to 5.6 fF. Neither moved VB by more than 0.03 V.
+
+## Simulation speed and CI time
+
+RESULTS_SPEED
+
+## Tests
+
+`tests/test_pump_layout.py` covers the following:
+
+- Every port and probed net of `pump2` is labelled on metal in the top cell, on a shape of its own layer, and every net the benches probe has a label.
+- No shape of the plan has zero width or height, and every device is placed once with its size.
+- The row transistors take poly contacts on the channel's side only.
+- The area of the sizing model is the plan's box.
+- A transistor just below each limit is refused before any script is written, and one at the limit is planned. The limits are a finger of 0.42 um, a length of 0.35 um, a count of 1 and the 10 nm grid.
+- A doubler capacitor of 26.43 um units just fits its place in the band, and 26.44 um units are refused.
+- Four topologies the floorplan does not draw are refused, as are an NMOS in a deep n-well on another net and unknown or bad settings.
+- The channel's order is tested on its own: a cycle of crossing wires is refused, a wire from above ends above the one from below in both orders, and a net keeps off its partner of the other phase in both orders where it is free to.
+- Magic draws `pump2` at two sizings, the committed one and one with 20 um doubler units and seven 8 um fingers in the plate drivers. Each GDS's bounding box equals the plan's, its cells are the stage and every device, and its labels hold every port and probed net.
