@@ -63,7 +63,6 @@ LABEL = 200
 VIA4 = 1180  # Magic's via4 tile, its metal4 included (via4.1 + 2 x via4.4)
 METAL4_PAD = 1400
 METAL5_PAD = 2000  # met5.4: at least 4 um2
-METAL5_SPACE = 1600  # met5.2
 # Pad side of each metal in a stack of vias: under or over a via1, a via2, a via3 and a via4
 PADS = {"metal1": METAL1_PAD, "metal2": 500, "metal3": METAL3_PAD, "metal4": 600, "metal5": METAL5_PAD}
 VIAS = {("metal1", "metal2"): ("via1", VIA1), ("metal2", "metal3"): ("via2", VIA2),
@@ -451,7 +450,7 @@ def stack(x, y, low, high):
     for below, above in zip(layers, layers[1:]):
         cut, side = VIAS[(below, above)]
         rects.append(Rect(cut, x - side // 2, y - side // 2, x + side // 2, y + side // 2))
-    for index, layer in enumerate(layers):
+    for layer in layers:
         side = PADS[layer]
         if layer == "metal4" and layer != layers[-1]:
             side = METAL4_PAD
@@ -618,11 +617,11 @@ def plan(block, name="stage", settings=None):
         rects += plates
         spans[node] += [drop_x - VIA2 // 2, drop_x + VIA2 // 2]
         labels.append(Label(node, "metal4", (bus.x0 + bus.x1) // 2, (bus.y0 + bus.y1) // 2))
-        if (capacitor, array, x, y, sign, drop_x) in hung:
+        if capacitor in [flying for flying, *_ in hung]:
             labels.append(Label(capacitor.net("bottom"), "metal3", x - array.half[0] + CAP_BOTTOM_SURROUND // 2, y))
 
     # Port pads on metal5, which the block above reaches over the capacitors: each booster clock beside its
-    # capacitor on the side away from the row, the output on a source column of the left PMOS, and the input on
+    # capacitor on the side away from the middle, the output on a source column of the left PMOS, and the input on
     # its track, far enough from the booster pads that straps between the pads of two stages keep apart
     pads = {}
     reach = min(right_edge, -left_edge) - PAD_INSET

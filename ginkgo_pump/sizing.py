@@ -356,13 +356,6 @@ class Space:
         return sizing, fclk
 
 
-# Area
-
-def block_area(block):
-    """The whole block's area by the layout generator's plan of every cell, um2; None where it cannot draw the block."""
-    return model.block_area(block)
-
-
 # Model figures of one point
 
 @dataclasses.dataclass
@@ -430,7 +423,7 @@ class Evaluator:
             return self.cache[key]
         data = design_data(self.request, self.topology, sizing, fclk)
         block = design.describe("pump2", data)
-        area = block_area(block)
+        area = model.block_area(block)
         if area is None:
             point = Point(sizing, fclk, math.inf, {}, "the layout generator cannot draw this block")
         else:

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from ginkgo_pump import design, layout, model, pump_layout, sizing
+from ginkgo_pump import design, layout, model, pump_layout
 
 METALS = {"metal1", "metal2", "metal3", "metal4", "metal5"}
 PUMP2 = ROOT / "designs" / "pump2.toml"
@@ -97,7 +97,6 @@ def test_area_is_the_plan_of_the_whole_block(block):
     by_hand = (x1 - x0) / 1000 * (y1 - y0) / 1000
     print(f"plan box {x1 - x0} nm by {y1 - y0} nm: {by_hand:,.1f} um2")
     assert model.block_area(block) == pytest.approx(by_hand, rel=1e-12)
-    assert sizing.block_area(block) == model.block_area(block)
     # Two stage cells alone are smaller than the block, which holds the doubler's band and the clock path too
     assert model.block_area(block) > 2 * model.stage_area(block)
 

@@ -12,29 +12,14 @@ set -euo pipefail
 netlist=$(realpath "$1")
 corner=${2:-tt}
 root=$(cd "$(dirname "$0")/../../.." && pwd)
-kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+. "$root/doc/runs/kit_models.sh"
 run="$root/build/clock_nodes/$(basename "$(dirname "$netlist")")_$(basename "$netlist" .spice)_$corner"
 mkdir -p "$run"
 # Inner nets as each netlist names them: XS1_N1 in the extracted one, xdut.xs1.n1 in the schematic
 if grep -qi "^\.subckt stage" "$netlist"; then sep=.; else sep=_; fi
 cat > "$run/nodes.sp" <<DECK
 * pump2 clock-path levels: $netlist at $corner
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $kit/continuous/parameters_fet_$corner.spice
-.include $kit/continuous/parameters_res_nom.spice
-.include $kit/continuous/parameters_cap_nom.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$corner.spice
-.include $kit/corners/$corner/specialized_cells.spice
-.include $kit/rescap/res_typical__cap_typical.spice
-.include $kit/rescap/res_typical__cap_typical__lin.spice
+$(kit_models "$corner")
 .include $netlist
 .temp 27
 Vin src 0 0.45
@@ -42,7 +27,7 @@ Vsvin src vin 0
 Vclk clk 0 pulse(0 0.45 0 5n 5n 95n 200n)
 xdut vin clk vout 0 pump2
 Cload vout 0 100p
-Iload vout 0 2u
+Bload vout 0 I = 2u * tanh(max(v(vout), 0) / 0.01)
 .ic v(vout)=0.945 v(xdut.v1)=0.63 v(xdut.xs1${sep}n1)=0.315 v(xdut.xs1${sep}n2)=0.63 v(xdut.xs2${sep}n1)=0.945 v(xdut.xs2${sep}n2)=0.63 v(xdut.vb)=0.63
 .control
 set num_threads=1

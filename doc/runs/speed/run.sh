@@ -14,34 +14,19 @@ span=${2:-20}
 corner=${3:-tt}
 celsius=${4:-27}
 root=$(cd "$(dirname "$0")/../../.." && pwd)
-kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+. "$root/doc/runs/kit_models.sh"
 run="$root/build/speed/$(basename "$(dirname "$netlist")")_$(basename "$netlist" .spice)_${corner}_$celsius"
 mkdir -p "$run"
 cat > "$run/speed.sp" <<DECK
 * pump2 simulation speed: $netlist at $corner and $celsius C, ${span} us from 0 V
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $kit/continuous/parameters_fet_$corner.spice
-.include $kit/continuous/parameters_res_nom.spice
-.include $kit/continuous/parameters_cap_nom.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$corner.spice
-.include $kit/corners/$corner/specialized_cells.spice
-.include $kit/rescap/res_typical__cap_typical.spice
-.include $kit/rescap/res_typical__cap_typical__lin.spice
+$(kit_models "$corner")
 .include $netlist
 .temp $celsius
 Vin vin 0 0.45
 Vclk clk 0 pulse(0 0.45 0 5n 5n 95n 200n)
 xdut vin clk vout 0 pump2
 Cload vout 0 100p
-Iload vout 0 2u
+Bload vout 0 I = 2u * tanh(max(v(vout), 0) / 0.01)
 .control
 set num_threads=1
 tran 1n ${span}u

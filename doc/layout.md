@@ -60,7 +60,7 @@ On the schematic the same sizing gives 53.4 % at tt and t90 of 14.2 us at tt and
 
 QA and QB carry the booster capacitors of both stages in series with their booster nodes, about 36 fF each on the schematic, so their wiring about doubles the charge that VB pays each period.
 
-To see what each group of wiring capacitors costs, `doc/runs/wiring/without.py` wrote copies of that netlist without them, and `doc/runs/clock_nodes/run.sh` ran each copy at tt and 27 °C from 70 % of the ideal node voltages, with an ideal 0.45 V at VIN, for 40 us. The figures are the means and extremes of the last 4 us. The efficiency is 2 uA x VOUT over the input power.
+To see what each group of wiring capacitors costs, `doc/runs/wiring/without.py` wrote copies of that netlist without them (for example `python3 doc/runs/wiring/without.py build/extracted/pump2.spice build/wiring/qa_qb/pump2.spice qa qb`, with `all` for every wiring capacitor and `stage` for the stages' nets). `doc/runs/clock_nodes/run.sh` then ran each copy, and the schematic, at tt and 27 °C for 40 us from 70 % of the ideal node voltages, with an ideal 0.45 V at VIN and the 2 uA load. The figures are the means and extremes of the last 4 us. The efficiency is 2 uA x VOUT over the input power.
 
 | netlist | VOUT (V) | input power (uW) | efficiency (%) | VB (V) |
 |---|---|---|---|---|
@@ -79,7 +79,19 @@ Two layout choices came from these runs. In an earlier draw of this floorplan, w
 
 ## Simulation speed and CI time
 
-RESULTS_SPEED
+`doc/runs/speed/run.sh` runs 20 us of transient from 0 V on one thread, with an ideal 0.45 V at VIN, and prints ngspice's own time for the transient, so the model load is left out. Run alone on this machine at tt and 27 °C, it took 3.7 s per simulated us on the extracted `pump2` that `signoff run` simulates and 0.36 s/us on the schematic. Runs beside three others gave 3.4 s/us to 4.0 s/us on the extracted block, at ss and at -20 °C too. The plan's budget is 1.5 s/us, so the extracted block is 2.5 times over it (`budget:extracted-speed`). Without Magic's 928 wiring capacitors (`build/wiring/all/pump2.spice` above) the same netlist ran at 1.2 s/us, with its 1,208 wiring resistors kept, so the wiring capacitors set the speed.
+
+A clean clone of a2027f4 ran `bash .ci/run` with an empty HOME, held to two cores by `taskset -c 0,1`. It passed (exit 0, SIGNOFF OPEN, open_top_plate_via failing lvs) in 3,358 s against the plan's 60 minutes:
+
+| stage | time | plan's budget |
+|---|---|---|
+| install | 29 s | 5 min |
+| build | 5 s | 3 min |
+| test (455 passed) | 341 s | 10 min |
+| signoff | 2,983 s | 35 min |
+| total | 3,358 s | 60 min |
+
+The signoff stage is 15 minutes over its budget (`budget:signoff-time`). Its longest run is the startup bench at tt and -20 °C, which runs until signoff's 30-minute time-out.
 
 ## Tests
 

@@ -101,7 +101,7 @@ Each figure below comes from the run named above it. VOUT is the lowest VOUT ove
 
 ### pump2
 
-The run was `make size CORES=4` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 4`) on the tree of commit 110d201, with the start-up study's second choice (variant g7) as the starting sizing. It took 102 s of search, 402 model points and one search round after round 0. The request holds every row at the specification's limit, t90 at 20 us at every corner among them. The command exited with status 1 and wrote nothing, so `designs/pump2.toml` holds the starting sizing at 22,615 um2 by the area model.
+The run was `make size CORES=4` (`ginkgo-pump size tests/cases/requests/pump2.toml --design designs/pump2.toml --jobs 4`) on the tree of commit 110d201, with the start-up study's second choice (variant g7) as the starting sizing. It took 102 s of search, 402 model points and one search round after round 0. The request holds every row at the specification's limit, t90 at 20 us at every corner among them. The command exited with status 1 and wrote nothing, so `designs/pump2.toml` holds the starting sizing at 22,615 um2 by the area model. That area model added the undrawn clock path to two stage cells at the stage's ratio. The model now takes the plan of the whole block, and by it and by `signoff run` the committed sizing, with the fingers split for the layout, is 23,169 um2 (`doc/layout.md`); this run was not made again with it.
 
 Round 0 checked the starting sizing in ngspice and found it short only of start-up at ss:
 
