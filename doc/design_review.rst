@@ -72,7 +72,7 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R12
      - The CI budget assumed schematic-level speed.
      - medium
-     - The s/us of the extracted stage is given in the closing note of the first layout, and that of the extracted ``pump2`` in ``doc/layout.md``: 3.4 s/us, over the plan's 1.5 s/us (``budget:extracted-speed``).
+     - The s/us of the extracted stage is given in the closing note of the first layout, and that of the extracted ``pump2`` in ``doc/layout.md``: 3.5 s/us, over the plan's 1.5 s/us (``budget:extracted-speed``).
      - ``.ci/run`` prints the time of each stage, and ``doc/layout.md`` gives them for a run on two cores. The speed is measured by ``doc/runs/speed/run.sh``, not by a test.
    * - R13
      - VIN sags during start-up.

@@ -79,7 +79,7 @@ Two layout choices came from these runs. In an earlier draw of this floorplan, w
 
 ## Simulation speed and CI time
 
-`doc/runs/speed/run.sh` runs 20 us of transient from 0 V on one thread, with an ideal 0.45 V at VIN, and prints ngspice's own time for the transient, so the model load is left out. Run alone on this machine at tt and 27 °C, it took 3.7 s per simulated us on the extracted `pump2` that `signoff run` simulates and 0.36 s/us on the schematic. Runs beside three others gave 3.4 s/us to 4.0 s/us on the extracted block, at ss and at -20 °C too. The plan's budget is 1.5 s/us, so the extracted block is 2.5 times over it (`budget:extracted-speed`). Without Magic's 928 wiring capacitors (`build/wiring/all/pump2.spice` above) the same netlist ran at 1.2 s/us, with its 1,208 wiring resistors kept, so the wiring capacitors set the speed.
+`doc/runs/speed/run.sh` runs 20 us of transient from 0 V on one thread, with an ideal 0.45 V at VIN, and prints ngspice's own time for the transient, so the model load is left out. Run on this machine at tt and 27 °C, the extracted `pump2` that `signoff run` simulates and its schematic side by side, it took 3.5 s per simulated us on the extracted block and 0.26 s/us on the schematic. The plan's budget is 1.5 s/us, so the extracted block is 2.3 times over it (`budget:extracted-speed`). Without Magic's 928 wiring capacitors (`build/wiring/all/pump2.spice` above) the same netlist ran at 1.2 s/us, with its 1,208 wiring resistors kept, so the wiring capacitors set the speed.
 
 A clean clone of a2027f4 ran `bash .ci/run` with an empty HOME, held to two cores by `taskset -c 0,1`. It passed (exit 0, SIGNOFF OPEN, open_top_plate_via failing lvs) in 3,358 s against the plan's 60 minutes:
 
