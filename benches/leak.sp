@@ -27,6 +27,43 @@ Vsvin src vin 0
 xdut vin clk vout 0 pump2
 Vhold vout 0 {3*vdd}
 
+* well junctions of the drawn wells, which Magic's extraction leaves out: each p-well to its deep n-well,
+* each deep n-well with its ring to the substrate, and each n-well of its own to the substrate, sized from
+* the layout generator's plan; the kit models no vertical PNP of an isolated p-well
+xwell_deep1 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=644.877 perim=118.24
+xwell_pwell1_1 clk vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_2 xdut.ck0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_3 xdut.cks vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_4 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_5 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_6 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_7 xdut.db vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell1_8 xdut.a1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=64.1445 perim=33.16
+xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=416.883 perim=86.64
+xwell_pwell2_2 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=81.4583 perim=36.48
+xwell_pwell2_3 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell2_4 xdut.b0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell2_5 xdut.cki vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_nwell1 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell2 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
+xwell_nwell3 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell4 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=546.907 perim=130.84
+xwell_nwell5 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
+xwell_nwell6 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell7 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell8 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell9 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell10 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=5.6364 perim=9.5
+xwell_nwell11 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell12 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell13 0 clk sky130_fd_pr__model__parasitic__diode_pd2nw area=5.2206 perim=9.14
+xwell_xs1_deep1 0 xdut.v1 sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
+xwell_xs1_pwell1_1 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs1_pwell1_2 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs2_deep1 0 vout sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
+xwell_xs2_pwell1_1 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs2_pwell1_2 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+
 .control
 set num_threads=1
 * size photodiode area
@@ -45,6 +82,39 @@ while source_step < 4
   altermod @xphotodiode_size:pdiode[ns] = $&source_emission
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+  altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_pwell1_3:diodeint[rs] = 0
+  altermod @xwell_pwell1_4:diodeint[rs] = 0
+  altermod @xwell_pwell1_5:diodeint[rs] = 0
+  altermod @xwell_pwell1_6:diodeint[rs] = 0
+  altermod @xwell_pwell1_7:diodeint[rs] = 0
+  altermod @xwell_pwell1_8:diodeint[rs] = 0
+  altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell2_2:diodeint[rs] = 0
+  altermod @xwell_pwell2_3:diodeint[rs] = 0
+  altermod @xwell_pwell2_4:diodeint[rs] = 0
+  altermod @xwell_pwell2_5:diodeint[rs] = 0
+  altermod @xwell_nwell1:diodeint[rs] = 0
+  altermod @xwell_nwell2:diodeint[rs] = 0
+  altermod @xwell_nwell3:diodeint[rs] = 0
+  altermod @xwell_nwell4:diodeint[rs] = 0
+  altermod @xwell_nwell5:diodeint[rs] = 0
+  altermod @xwell_nwell6:diodeint[rs] = 0
+  altermod @xwell_nwell7:diodeint[rs] = 0
+  altermod @xwell_nwell8:diodeint[rs] = 0
+  altermod @xwell_nwell9:diodeint[rs] = 0
+  altermod @xwell_nwell10:diodeint[rs] = 0
+  altermod @xwell_nwell11:diodeint[rs] = 0
+  altermod @xwell_nwell12:diodeint[rs] = 0
+  altermod @xwell_nwell13:diodeint[rs] = 0
+  altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
   op
   let source_area_um2 = source_area_um2 * source_lit / (-i(vphotodiode_size))
   let source_step = source_step + 1
@@ -57,6 +127,39 @@ let source_emission = @xphotodiode_size:pdiode[n]
 altermod @xphotodiode_size:pdiode[ns] = $&source_emission
 let source_emission = @xphotodiode_open:pdiode[n]
 altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_pwell1_1:diodeint[rs] = 0
+altermod @xwell_pwell1_2:diodeint[rs] = 0
+altermod @xwell_pwell1_3:diodeint[rs] = 0
+altermod @xwell_pwell1_4:diodeint[rs] = 0
+altermod @xwell_pwell1_5:diodeint[rs] = 0
+altermod @xwell_pwell1_6:diodeint[rs] = 0
+altermod @xwell_pwell1_7:diodeint[rs] = 0
+altermod @xwell_pwell1_8:diodeint[rs] = 0
+altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_pwell2_2:diodeint[rs] = 0
+altermod @xwell_pwell2_3:diodeint[rs] = 0
+altermod @xwell_pwell2_4:diodeint[rs] = 0
+altermod @xwell_pwell2_5:diodeint[rs] = 0
+altermod @xwell_nwell1:diodeint[rs] = 0
+altermod @xwell_nwell2:diodeint[rs] = 0
+altermod @xwell_nwell3:diodeint[rs] = 0
+altermod @xwell_nwell4:diodeint[rs] = 0
+altermod @xwell_nwell5:diodeint[rs] = 0
+altermod @xwell_nwell6:diodeint[rs] = 0
+altermod @xwell_nwell7:diodeint[rs] = 0
+altermod @xwell_nwell8:diodeint[rs] = 0
+altermod @xwell_nwell9:diodeint[rs] = 0
+altermod @xwell_nwell10:diodeint[rs] = 0
+altermod @xwell_nwell11:diodeint[rs] = 0
+altermod @xwell_nwell12:diodeint[rs] = 0
+altermod @xwell_nwell13:diodeint[rs] = 0
+altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
 op
 * check open-circuit voltage
 let voc_v = v(photodiode_open)
@@ -85,6 +188,39 @@ foreach light 1 0
     altermod @xphotodiode_size:pdiode[ns] = $&source_emission
     let source_emission = @xphotodiode_open:pdiode[n]
     altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+    altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+    altermod @xwell_pwell1_1:diodeint[rs] = 0
+    altermod @xwell_pwell1_2:diodeint[rs] = 0
+    altermod @xwell_pwell1_3:diodeint[rs] = 0
+    altermod @xwell_pwell1_4:diodeint[rs] = 0
+    altermod @xwell_pwell1_5:diodeint[rs] = 0
+    altermod @xwell_pwell1_6:diodeint[rs] = 0
+    altermod @xwell_pwell1_7:diodeint[rs] = 0
+    altermod @xwell_pwell1_8:diodeint[rs] = 0
+    altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+    altermod @xwell_pwell2_2:diodeint[rs] = 0
+    altermod @xwell_pwell2_3:diodeint[rs] = 0
+    altermod @xwell_pwell2_4:diodeint[rs] = 0
+    altermod @xwell_pwell2_5:diodeint[rs] = 0
+    altermod @xwell_nwell1:diodeint[rs] = 0
+    altermod @xwell_nwell2:diodeint[rs] = 0
+    altermod @xwell_nwell3:diodeint[rs] = 0
+    altermod @xwell_nwell4:diodeint[rs] = 0
+    altermod @xwell_nwell5:diodeint[rs] = 0
+    altermod @xwell_nwell6:diodeint[rs] = 0
+    altermod @xwell_nwell7:diodeint[rs] = 0
+    altermod @xwell_nwell8:diodeint[rs] = 0
+    altermod @xwell_nwell9:diodeint[rs] = 0
+    altermod @xwell_nwell10:diodeint[rs] = 0
+    altermod @xwell_nwell11:diodeint[rs] = 0
+    altermod @xwell_nwell12:diodeint[rs] = 0
+    altermod @xwell_nwell13:diodeint[rs] = 0
+    altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+    altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+    altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+    altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+    altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+    altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
     op
     let into = -i(vhold) * 1e9
     echo leak with photocurrent $photocurrent A and CLK at $level x Vin: $&into nA

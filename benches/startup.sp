@@ -28,6 +28,43 @@ Vsvin src vin 0
 xdut vin clk vout 0 pump2
 Vsout vout load 0
 
+* well junctions of the drawn wells, which Magic's extraction leaves out: each p-well to its deep n-well,
+* each deep n-well with its ring to the substrate, and each n-well of its own to the substrate, sized from
+* the layout generator's plan; the kit models no vertical PNP of an isolated p-well
+xwell_deep1 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=644.877 perim=118.24
+xwell_pwell1_1 clk vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_2 xdut.ck0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_3 xdut.cks vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_4 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_5 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_6 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell1_7 xdut.db vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell1_8 xdut.a1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=64.1445 perim=33.16
+xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=416.883 perim=86.64
+xwell_pwell2_2 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=81.4583 perim=36.48
+xwell_pwell2_3 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell2_4 xdut.b0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_pwell2_5 xdut.cki vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
+xwell_nwell1 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell2 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
+xwell_nwell3 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell4 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=546.907 perim=130.84
+xwell_nwell5 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
+xwell_nwell6 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell7 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell8 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell9 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell10 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=5.6364 perim=9.5
+xwell_nwell11 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell12 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell13 0 clk sky130_fd_pr__model__parasitic__diode_pd2nw area=5.2206 perim=9.14
+xwell_xs1_deep1 0 xdut.v1 sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
+xwell_xs1_pwell1_1 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs1_pwell1_2 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs2_deep1 0 vout sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
+xwell_xs2_pwell1_1 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+xwell_xs2_pwell1_2 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
+
 * load: 2 uA sink that falls to zero below about 50 mV, and 100 pF
 Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
@@ -37,10 +74,13 @@ Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 .ic v(src)={vdd} v(vin)={vdd} v(vout)={start*1.35} v(load)={start*1.35}
 + v(xdut.v1)={start*0.9} v(xdut.xs1.n1)={start*0.45} v(xdut.xs1.n2)={start*0.9} v(xdut.xs2.n1)={start*1.35} v(xdut.xs2.n2)={start*0.9} v(xdut.vb)={start*0.9} 
 .csparam window = {20/fclk}
-.csparam wmax = 40
-.csparam tend = {40*20/fclk}
+.csparam wmax = 25
+.csparam tend = {25*20/fclk}
 
 .csparam tlimit = {750/fclk}
+.csparam tcheck = {25/fclk}
+.csparam tstall = {100/fclk}
+.csparam period = {1/fclk}
 .control
 set num_threads=1
 * size photodiode area
@@ -59,6 +99,39 @@ while source_step < 4
   altermod @xphotodiode_size:pdiode[ns] = $&source_emission
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+  altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_pwell1_3:diodeint[rs] = 0
+  altermod @xwell_pwell1_4:diodeint[rs] = 0
+  altermod @xwell_pwell1_5:diodeint[rs] = 0
+  altermod @xwell_pwell1_6:diodeint[rs] = 0
+  altermod @xwell_pwell1_7:diodeint[rs] = 0
+  altermod @xwell_pwell1_8:diodeint[rs] = 0
+  altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell2_2:diodeint[rs] = 0
+  altermod @xwell_pwell2_3:diodeint[rs] = 0
+  altermod @xwell_pwell2_4:diodeint[rs] = 0
+  altermod @xwell_pwell2_5:diodeint[rs] = 0
+  altermod @xwell_nwell1:diodeint[rs] = 0
+  altermod @xwell_nwell2:diodeint[rs] = 0
+  altermod @xwell_nwell3:diodeint[rs] = 0
+  altermod @xwell_nwell4:diodeint[rs] = 0
+  altermod @xwell_nwell5:diodeint[rs] = 0
+  altermod @xwell_nwell6:diodeint[rs] = 0
+  altermod @xwell_nwell7:diodeint[rs] = 0
+  altermod @xwell_nwell8:diodeint[rs] = 0
+  altermod @xwell_nwell9:diodeint[rs] = 0
+  altermod @xwell_nwell10:diodeint[rs] = 0
+  altermod @xwell_nwell11:diodeint[rs] = 0
+  altermod @xwell_nwell12:diodeint[rs] = 0
+  altermod @xwell_nwell13:diodeint[rs] = 0
+  altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
   op
   let source_area_um2 = source_area_um2 * source_lit / (-i(vphotodiode_size))
   let source_step = source_step + 1
@@ -71,6 +144,39 @@ let source_emission = @xphotodiode_size:pdiode[n]
 altermod @xphotodiode_size:pdiode[ns] = $&source_emission
 let source_emission = @xphotodiode_open:pdiode[n]
 altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_pwell1_1:diodeint[rs] = 0
+altermod @xwell_pwell1_2:diodeint[rs] = 0
+altermod @xwell_pwell1_3:diodeint[rs] = 0
+altermod @xwell_pwell1_4:diodeint[rs] = 0
+altermod @xwell_pwell1_5:diodeint[rs] = 0
+altermod @xwell_pwell1_6:diodeint[rs] = 0
+altermod @xwell_pwell1_7:diodeint[rs] = 0
+altermod @xwell_pwell1_8:diodeint[rs] = 0
+altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_pwell2_2:diodeint[rs] = 0
+altermod @xwell_pwell2_3:diodeint[rs] = 0
+altermod @xwell_pwell2_4:diodeint[rs] = 0
+altermod @xwell_pwell2_5:diodeint[rs] = 0
+altermod @xwell_nwell1:diodeint[rs] = 0
+altermod @xwell_nwell2:diodeint[rs] = 0
+altermod @xwell_nwell3:diodeint[rs] = 0
+altermod @xwell_nwell4:diodeint[rs] = 0
+altermod @xwell_nwell5:diodeint[rs] = 0
+altermod @xwell_nwell6:diodeint[rs] = 0
+altermod @xwell_nwell7:diodeint[rs] = 0
+altermod @xwell_nwell8:diodeint[rs] = 0
+altermod @xwell_nwell9:diodeint[rs] = 0
+altermod @xwell_nwell10:diodeint[rs] = 0
+altermod @xwell_nwell11:diodeint[rs] = 0
+altermod @xwell_nwell12:diodeint[rs] = 0
+altermod @xwell_nwell13:diodeint[rs] = 0
+altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
 op
 * check open-circuit voltage
 let voc_v = v(photodiode_open)
@@ -82,17 +188,21 @@ if abs(voc_v - vdd_v) > 0.002
   echo Error: photodiode voc_v = $&voc_v V is more than 2 mV from vdd = $&vdd_v V
 end
 * settled VOUT of this corner, from a preset start
-* settle window by window: up to 40 windows of 20 clock periods and 4
-* starts, each 10 % lower than the last. A window counts only when its mean VOUT
-* has not fallen below the first window's and moved less than 0.5 mV/us since the
-* window before. Shell variables carry
-* the state, because each tran makes a new plot.
+* settle window by window: up to 25 windows of 20 clock periods in each of 4 starts,
+* and 50 windows in all, each start 10 % lower than the last. A window passes when its mean VOUT
+* moved less than 0.5 mV/us since the window before and VB rose above 1.4 x VIN in it. VOUT is settled at the end of 5 windows in a
+* row that pass, over which its mean fell by less than 0.1 mV, so a VOUT at the top of a slow fall does
+* not count. A start ends falling when its mean VOUT falls below its first window's or falls in
+* 10 windows in a row, or when VB stays below 1.4 x VIN through 3 windows in a row. A pump
+* that ends every start so has collapsed. Shell variables carry the state, because each tran makes a
+* new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
+set spent = 0
 set from = 0.7
 repeat 4
-  if $settled = 0 & $falling = 1
+  if $settled = 0 & $falling = 1 & $spent < 50
     let number = $attempt + 1
     set attempt = "$&number"
     if $attempt > 1
@@ -106,6 +216,39 @@ repeat 4
       altermod @xphotodiode_size:pdiode[ns] = $&source_emission
       let source_emission = @xphotodiode_open:pdiode[n]
       altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+      altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      altermod @xwell_pwell1_1:diodeint[rs] = 0
+      altermod @xwell_pwell1_2:diodeint[rs] = 0
+      altermod @xwell_pwell1_3:diodeint[rs] = 0
+      altermod @xwell_pwell1_4:diodeint[rs] = 0
+      altermod @xwell_pwell1_5:diodeint[rs] = 0
+      altermod @xwell_pwell1_6:diodeint[rs] = 0
+      altermod @xwell_pwell1_7:diodeint[rs] = 0
+      altermod @xwell_pwell1_8:diodeint[rs] = 0
+      altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      altermod @xwell_pwell2_2:diodeint[rs] = 0
+      altermod @xwell_pwell2_3:diodeint[rs] = 0
+      altermod @xwell_pwell2_4:diodeint[rs] = 0
+      altermod @xwell_pwell2_5:diodeint[rs] = 0
+      altermod @xwell_nwell1:diodeint[rs] = 0
+      altermod @xwell_nwell2:diodeint[rs] = 0
+      altermod @xwell_nwell3:diodeint[rs] = 0
+      altermod @xwell_nwell4:diodeint[rs] = 0
+      altermod @xwell_nwell5:diodeint[rs] = 0
+      altermod @xwell_nwell6:diodeint[rs] = 0
+      altermod @xwell_nwell7:diodeint[rs] = 0
+      altermod @xwell_nwell8:diodeint[rs] = 0
+      altermod @xwell_nwell9:diodeint[rs] = 0
+      altermod @xwell_nwell10:diodeint[rs] = 0
+      altermod @xwell_nwell11:diodeint[rs] = 0
+      altermod @xwell_nwell12:diodeint[rs] = 0
+      altermod @xwell_nwell13:diodeint[rs] = 0
+      altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+      altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+      altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+      altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
     end
     delete all
     stop when time > $&window
@@ -115,36 +258,88 @@ repeat 4
     let tk = window
     meas tran first avg v(vout) from=0 to=$&tk
     let previous = first
-    while k < wmax
+    let back1 = first
+    let back2 = first
+    let back3 = first
+    let back4 = first
+    let fallen = 0
+    let passed = 0
+    let low = 0
+    let used = $spent + 1
+    set spent = "$&used"
+    while k < wmax & $spent < 50
       let k = k + 1
       let ta = tk
       let tk = k * window
       delete all
       stop when time > $&tk
       resume
+      let used = $spent + 1
+      set spent = "$&used"
       meas tran wmean avg v(vout) from=$&ta to=$&tk
       let drift = (wmean - previous) / (window * 1e6) * 1e3
+      if wmean < previous
+        let fallen = fallen + 1
+      else
+        let fallen = 0
+      end
       let previous = wmean
-      if wmean < first - 1e-4
+      let spanfall = back4 - wmean
+      let back4 = back3
+      let back3 = back2
+      let back2 = back1
+      let back1 = wmean
+      if wmean < first - 1e-4 | fallen >= 10
         set falling = 1
         break
       end
-      if abs(drift) < 0.5
+      meas tran vbhigh max v(xdut.vb) from=$&ta to=$&tk
+      meas tran vinwindow avg v(vin) from=$&ta to=$&tk
+      let vbfloor = 1.4 * vinwindow
+      if vbhigh < vbfloor
+        let low = low + 1
+      else
+        let low = 0
+      end
+      if low >= 3
+        set falling = 1
+        break
+      end
+      if abs(drift) < 0.5 & low = 0
+        let passed = passed + 1
+      else
+        let passed = 0
+      end
+      if passed > 4 & spanfall < 1e-4
         set settled = 1
         break
       end
     end
   end
 end
+* collapsed: every start ended falling
+set collapsed = 0
+if $settled = 0 & $falling = 1
+  set collapsed = 1
+end
 
-if $settled = 0
+if $collapsed = 1
+  * an outcome of its own: with no settled VOUT there is no target to start up to
+  let vout_collapsed_v = wmean
+  echo Collapsed: in the settling run VOUT fell from every one of $attempt starts, to $&wmean V in the last window
+  print vout_collapsed_v
+end
+if $settled = 0 & $collapsed = 0
   echo Error: startup bench found no settled window in $attempt starts of up to $&wmax windows
-else
+end
+if $settled = 1
   meas tran settledmean avg v(vout) from=$&ta to=$&tk
   let target = 0.9 * settledmean
+  let least = 0.02 * target
   * stop a little past the target, so that the run's highest VOUT is above the target as printed
   let stopat = 1.002 * target
   set target = "$&target"
+  set least = "$&least"
   set stopat = "$&stopat"
   set settledmean = "$&settledmean"
   * start-up: VIN at its open-circuit voltage, every other node at 0 V
@@ -156,15 +351,79 @@ else
   altermod @xphotodiode_size:pdiode[ns] = $&source_emission
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+  altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_pwell1_3:diodeint[rs] = 0
+  altermod @xwell_pwell1_4:diodeint[rs] = 0
+  altermod @xwell_pwell1_5:diodeint[rs] = 0
+  altermod @xwell_pwell1_6:diodeint[rs] = 0
+  altermod @xwell_pwell1_7:diodeint[rs] = 0
+  altermod @xwell_pwell1_8:diodeint[rs] = 0
+  altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_pwell2_2:diodeint[rs] = 0
+  altermod @xwell_pwell2_3:diodeint[rs] = 0
+  altermod @xwell_pwell2_4:diodeint[rs] = 0
+  altermod @xwell_pwell2_5:diodeint[rs] = 0
+  altermod @xwell_nwell1:diodeint[rs] = 0
+  altermod @xwell_nwell2:diodeint[rs] = 0
+  altermod @xwell_nwell3:diodeint[rs] = 0
+  altermod @xwell_nwell4:diodeint[rs] = 0
+  altermod @xwell_nwell5:diodeint[rs] = 0
+  altermod @xwell_nwell6:diodeint[rs] = 0
+  altermod @xwell_nwell7:diodeint[rs] = 0
+  altermod @xwell_nwell8:diodeint[rs] = 0
+  altermod @xwell_nwell9:diodeint[rs] = 0
+  altermod @xwell_nwell10:diodeint[rs] = 0
+  altermod @xwell_nwell11:diodeint[rs] = 0
+  altermod @xwell_nwell12:diodeint[rs] = 0
+  altermod @xwell_nwell13:diodeint[rs] = 0
+  altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+  altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+  altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
+  * run 25 periods at a time, up to 750; stop at the target, or when VOUT
+  * rose by less than 0.02 of the target over the last 100 periods (not reached)
+  set reached = 0
+  set stalled = 0
   delete all
   stop when v(vout) > $stopat
+  stop when time > $&tcheck
   tran 2n $&tlimit uic
+  let tc = tcheck
+  while tc < tlimit
+    let highest = vecmax(v(vout))
+    if highest > $target
+      set reached = 1
+      break
+    end
+    if tc > tstall - period / 2
+      let recent = tc - period
+      let earlier = tc - tstall
+      let before = earlier - period
+      meas tran vnow avg v(vout) from=$&recent to=$&tc
+      meas tran vthen avg v(vout) from=$&before to=$&earlier
+      let rise = vnow - vthen
+      if rise < $least
+        set stalled = 1
+        break
+      end
+    end
+    let tc = tc + tcheck
+    delete all
+    stop when v(vout) > $stopat
+    stop when time > $&tc
+    resume
+  end
   meas tran lowest min v(vin)
   meas tran reached max v(vout)
   let vin_min_v = lowest
   let vout_settled_v = $settledmean
   let vout_reached_v = reached
-  print vout_settled_v vin_min_v vout_reached_v
+  let startup_stop_us = tc * 1e6
+  print vout_settled_v vin_min_v vout_reached_v startup_stop_us
   * VB from 0 V: its highest value, when it first reaches 1.8 x VIN, and its lowest value after that
   meas tran vbpeak max v(xdut.vb)
   let vb_peak_v = vbpeak
@@ -185,7 +444,14 @@ else
     echo VB stayed below 1.8 x VIN through the start-up
   end
   if reached < $target
-    echo Error: start-up reached $&reached V, short of the $target V target, within $&tlimit s
+    * not reached: an outcome of its own, with no t90
+    if $stalled = 1
+      echo Not reached: VOUT rose by $&rise V over the last 100 periods, under 0.02 of the $target V target, at $&reached V
+    else
+      echo Not reached: VOUT reached $&reached V, short of the $target V target, within 750 periods
+    end
+    let vout_stalled_v = reached
+    print vout_stalled_v
   else
     meas tran crossing when v(vout)=$target cross=1
     let t90_us = crossing * 1e6

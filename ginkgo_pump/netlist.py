@@ -6,11 +6,19 @@ from pathlib import Path
 import jinja2
 
 from ginkgo_pump import design as designs
+from ginkgo_pump import layout
 from ginkgo_pump import source as photodiode
+from ginkgo_pump import wells
 
 TEMPLATES = Path(__file__).parent / "templates"
 BENCHES = ("steady", "startup", "leak")
 STARTUP_PERIODS = 750
+CHECK_PERIODS = 25
+STALL_PERIODS = 100
+STALL_FRACTION = 0.02
+VB_FLOOR = 1.4
+SETTLE_WINDOWS = 25
+SETTLE_BUDGET = 50
 MPP_VOLTS = [f"{millivolts / 1000:.3f}" for millivolts in range(300, 441, 2)]
 
 
@@ -45,15 +53,32 @@ def cell_netlist(block, name, source="designs/pump2.toml"):
                            nets=lambda instance: connections(block, instance))
 
 
-def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, netlist="../build/netlist/pump2.spice"):
+def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, netlist="../build/netlist/pump2.spice",
+               junctions=None):
     """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power,
-    and netlist is the pump2 netlist as seen from the folder the deck runs in."""
+    netlist is the pump2 netlist as seen from the folder the deck runs in, and junctions, where given, are
+    (the well junctions, the reason where there are none) in place of the plan's."""
     state = designs.ideal_state(block)
     probes = block.cell("pump2").probes
+    junctions, reason = well_junctions(block) if junctions is None else junctions
     template = environment().get_template(f"{bench}.sp.j2")
     return template.render(source=source, request=block.request, bench=block.bench, state=state,
-                           photodiode=photodiode, startup_periods=STARTUP_PERIODS,
-                           mpp_volts=mpp_volts, netlist=netlist, vb="VB" in probes, mode="SU" in probes)
+                           photodiode=photodiode, startup_periods=STARTUP_PERIODS, check_periods=CHECK_PERIODS,
+                           stall_periods=STALL_PERIODS, stall_fraction=STALL_FRACTION, vb_floor=VB_FLOOR,
+                           settle_windows=SETTLE_WINDOWS, settle_budget=SETTLE_BUDGET,
+                           mpp_volts=mpp_volts, netlist=netlist, vb="VB" in probes, mode="SU" in probes,
+                           wells=wells.deck_lines(junctions), rearm=wells.rearm_lines(junctions), unwelled=reason)
+
+
+def well_junctions(block):
+    """The drawn wells' junctions, or none and the reason where the floorplan does not draw the design,
+    as for the start-up study's earlier topologies, whose benches run on the schematic alone."""
+    try:
+        return wells.junctions(block), ""
+    except wells.WellError:
+        raise
+    except layout.LayoutError as error:
+        return [], str(error)
 
 
 def write(block, folder, source="designs/pump2.toml", benches_at="benches"):

@@ -518,8 +518,10 @@ def plan(block, settings=None):
     labels.append(Label("V1", "metal5", out1[0], (out1[1] + in2[1]) // 2))
     for phase, stub in stubs.items():
         labels.append(Label(phase, "metal3", (stub.x0 + stub.x1) // 2, (stub.y0 + stub.y1) // 2))
-    for net in ("CLK", "VSS", "VB", "QA", "QB", "DN1", "DN2", "AN", "BN"):
-        labels.append(Label(net, "metal1", min(spans[net]) + METAL1_PAD, tracks[net]))
+    # Label every other track too, because the benches tie each well's junction to the net of its tap
+    for net in order:
+        if net not in {label.text for label in labels}:
+            labels.append(Label(net, "metal1", min(spans[net]) + METAL1_PAD, tracks[net]))
     # A stage's inner nets on a patch of the top cell over the stage's own labelled metal, named as the
     # extracted netlist names them (XS1/N1 becomes XS1_N1), because Magic takes no / in a label
     for probe in (probe for probe in cell.probes if "." in probe):

@@ -75,8 +75,9 @@ def _emission_lines(name, indent=""):
     return lines
 
 
-def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, name="photodiode"):
-    """.control lines that size the area, print voc_v and flag a miss; run the bench after them without a reset."""
+def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, name="photodiode", after_reset=()):
+    """.control lines that size the area, print voc_v and flag a miss; run the bench after them without a reset.
+    after_reset are the bench's own lines that every reset undoes."""
     n = _names(name)
     return [
         "* size photodiode area",
@@ -90,6 +91,7 @@ def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, na
         f"  alterparam {n['area']} = $&source_area_um2",
         "  reset",
         *_emission_lines(name, "  "),
+        *(f"  {line}" for line in after_reset),
         "  op",
         f"  let source_area_um2 = source_area_um2 * source_lit / (-i({n['size_source']}))",
         "  let source_step = source_step + 1",
@@ -97,6 +99,7 @@ def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, na
         f"alterparam {n['area']} = $&source_area_um2",
         "reset",
         *_emission_lines(name),
+        *after_reset,
         "op",
         "* check open-circuit voltage",
         f"let voc_v = v({n['open_node']})",
@@ -110,9 +113,9 @@ def control_lines(steps=SIZING_STEPS, trial_area=TRIAL_AREA, limit=VOC_LIMIT, na
     ]
 
 
-def reset_lines(name="photodiode"):
-    """A reset for benches after the sizing lines; a bare reset drops the ns = n fix."""
-    return ["reset", *_emission_lines(name)]
+def reset_lines(name="photodiode", after_reset=()):
+    """A reset for benches after the sizing lines; a bare reset drops the ns = n fix, and the bench's after_reset."""
+    return ["reset", *_emission_lines(name), *after_reset]
 
 
 def shockley(card, celsius, area, perimeter, volts):

@@ -17,17 +17,27 @@ RESISTANCE = 228e3
 
 def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, source=ROOT / "designs" / "pump2.toml", **standin):
     """Run one bench, written for the design file source, on the stand-in; return its printed values and its error lines."""
+    values, errors, _ = run_outcome(tmp_path, bench, fraction, mpp_volts, source, **standin)
+    return values, errors
+
+
+def run_outcome(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, source=ROOT / "designs" / "pump2.toml",
+                standin_file=STANDIN, **standin):
+    """As run_bench, with the outcome lines too (Collapsed, Not reached)."""
     block = design.load(source)
     if fraction is not None:
         block = dataclasses.replace(block, bench={"start_fraction": fraction})
-    deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts).replace("../build/netlist/pump2.spice", str(STANDIN))
+    deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts, junctions=([], "the stand-in has no wells"))
+    deck = deck.replace("../build/netlist/pump2.spice", str(standin_file))
     settings = " ".join(f"standin_{key}={value:g}" for key, value in standin.items())
     deck = deck.replace(".control", f".param {settings}\n.control", 1) if settings else deck
     print(f"running {bench} with {settings or 'default stand-in'}")
     text = ngspice.run(deck, tmp_path, "bench.sp").log
     values = {name: float(number) for name, number in re.findall(r"(?m)^(?:\w+\.)?(\w+) = (\S+)$", text)}
     errors = re.findall(r"(?m)^Error: .*", text)
-    return values, errors
+    outcomes = re.findall(r"(?m)^(?:Collapsed|Not reached): .*", text)
+    print("\n".join(errors + outcomes))
+    return values, errors, outcomes
 
 
 def test_settles_from_below_after_a_start_above(tmp_path):
@@ -86,11 +96,56 @@ def test_source_power_at_the_end_of_its_range_fails(tmp_path):
     assert any("end of the searched range" in line for line in errors)
 
 
-def test_always_falling_gives_no_figure(tmp_path):
+def test_always_falling_is_collapsed_with_no_figure(tmp_path):
     push = ILOAD - CLOAD * 1.0 * 1e-3 / 1e-6
-    values, errors = run_bench(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=push)
-    assert any("no settled window in 4 starts" in line for line in errors)
-    assert "vout_v" not in values
+    values, errors, outcomes = run_outcome(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=push)
+    assert not errors, errors
+    assert any("fell from every one of 4 starts" in line for line in outcomes)
+    assert "vout_v" not in values and "efficiency_pct" not in values
+    assert values["vout_collapsed_v"] < 0.7 * 1.35
+
+
+@pytest.mark.parametrize("ratio, collapsed", [(1.39, True), (1.41, False)])
+def test_vb_floor_either_side(tmp_path, ratio, collapsed):
+    """A VB held just under the floor of 1.4 x VIN is a collapsed pump; just over it the pump settles."""
+    values, errors, outcomes = run_outcome(tmp_path, "steady", fraction=0.6, vb0=ratio)
+    assert not errors, errors
+    if collapsed:
+        assert any("fell from every one of 4 starts" in line for line in outcomes)
+        assert "vout_v" not in values
+        assert values["vb_collapsed_v"] == pytest.approx(ratio * 0.45, rel=0.02)
+    else:
+        assert not outcomes
+        assert values["starts"] == 1 and "vout_v" in values
+
+
+@pytest.mark.parametrize("fall, settles", [(0.005, True), (0.0075, False)])
+def test_slow_fall_after_a_rise_either_side_of_the_span_limit(tmp_path, fall, settles):
+    """VOUT rises 2 mV/us for 20 us, then falls at fall mV/us, well inside the 0.5 mV/us drift limit. Over the
+    5 windows that pass (16 us) it falls fall x 16 mV, which counts only under 0.1 mV."""
+    slope = CLOAD * 1e3
+    values, errors, outcomes = run_outcome(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=ILOAD,
+                                           rise=2 * slope, turn=20e-6, fall=-fall * slope)
+    if settles:
+        assert not errors and not outcomes, errors + outcomes
+        assert values["starts"] == 1 and values["settled_us"] == pytest.approx(44, abs=0.01)
+        assert values["drift_mv_per_us"] == pytest.approx(-fall, rel=0.05)
+    else:
+        assert "vout_v" not in values and "efficiency_pct" not in values
+
+
+@pytest.mark.parametrize("stop, settles", [(56e-6, True), (60e-6, False)])
+def test_falls_in_a_row_either_side(tmp_path, stop, settles):
+    """After a rise VOUT falls at 0.02 mV/us in 9 windows in a row, or 10, then creeps up: the tenth ends the start."""
+    slope = CLOAD * 1e3
+    values, errors, outcomes = run_outcome(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=ILOAD,
+                                           rise=2 * slope, turn=20e-6, fall=-0.02 * slope, stop=stop, after=0.001 * slope)
+    if settles:
+        assert not errors and not outcomes, errors + outcomes
+        assert values["starts"] == 1
+    else:
+        assert "vout_v" not in values
+        assert "starts" not in values
 
 
 def test_startup_against_hand_calculation(tmp_path):
@@ -104,11 +159,71 @@ def test_startup_against_hand_calculation(tmp_path):
     assert 0.85 * RESISTANCE * CLOAD * math.log(10) * 1e6 < values["t90_us"] <= RESISTANCE * CLOAD * math.log(10) * 1e6 * 1.01
 
 
-def test_startup_short_of_target_gives_no_figure(tmp_path):
-    """A block that settles but then cannot start from 0 V within the limit."""
-    values, errors = run_bench(tmp_path, "startup", r=2e6, ratio=0)
-    assert any("short of the" in line for line in errors) or any("no settled window" in line for line in errors)
+def test_startup_of_a_collapsed_pump_gives_no_figure(tmp_path):
+    """A block whose settling run falls from every start has no target, so no start-up is run."""
+    values, errors, outcomes = run_outcome(tmp_path, "startup", r=2e6, ratio=0)
+    assert not errors, errors
+    assert any(line.startswith("Collapsed: in the settling run") for line in outcomes)
+    assert "t90_us" not in values and "startup_stop_us" not in values
+
+
+def _target(values):
+    return 0.9 * values["vout_settled_v"]
+
+
+def test_startup_ramp_against_hand_calculation(tmp_path):
+    """From 0 V a ramp of 20 mV/us reaches 90 % of the settled VOUT after target / slope."""
+    values, errors, outcomes = run_outcome(tmp_path, "startup", ratio=0, r=1, slope=20e3)
+    assert not errors and not outcomes, errors + outcomes
+    print(f"target {_target(values)} V")
+    assert values["t90_us"] == pytest.approx(_target(values) / 20e3 * 1e6, rel=0.005)
+
+
+@pytest.mark.parametrize("slope, stop_us", [(1200, 20), (1260, 150)])
+def test_not_reached_either_side_of_the_rise_limit(tmp_path, slope, stop_us):
+    """The rule stops a start-up whose VOUT rose by less than 2 % of the target over 100 periods; the
+    limit for a ramp is 0.02 x target / 99 periods. Just under it the run stops at the first check after
+    100 periods (20 us); just over it the run goes on to 750 periods (150 us) and falls short there."""
+    values, errors, outcomes = run_outcome(tmp_path, "startup", ratio=0, r=1, slope=slope)
+    assert not errors, errors
+    limit = 0.02 * _target(values) / (99 * 0.2e-6)
+    print(f"ramp {slope} V/s against a limit of {limit:.1f} V/s")
+    assert (slope < limit) == (stop_us == 20)
+    assert len(outcomes) == 1 and outcomes[0].startswith("Not reached:")
     assert "t90_us" not in values
+    assert values["startup_stop_us"] == pytest.approx(stop_us, abs=0.01)
+    assert values["vout_stalled_v"] == pytest.approx(slope * stop_us * 1e-6, rel=0.01)
+
+
+def test_start_up_that_stalls_under_its_target_is_not_reached(tmp_path):
+    """A ramp that stops at 0.5 V, under the target, ends at the check 100 periods after it stopped rising."""
+    values, errors, outcomes = run_outcome(tmp_path, "startup", ratio=0, r=1, slope=0.1e6, plateau=0.5)
+    assert not errors, errors
+    assert any("over the last 100 periods" in line for line in outcomes)
+    assert "t90_us" not in values
+    assert values["vout_stalled_v"] == pytest.approx(0.5, rel=0.01)
+    assert 25 <= values["startup_stop_us"] <= 30
+
+
+def test_a_missing_vb_waveform_fails(tmp_path):
+    """A block with no VB node under a design that has one stops ngspice at the starting state."""
+    folder = tmp_path / "standin"
+    folder.mkdir()
+    lost = folder / "standin.spice"
+    lost.write_text(STANDIN.read_text().replace("Bvb VB VSS", "Bvb VBLOST VSS"))
+    with pytest.raises(ngspice.RunError, match="exited with 1"):
+        run_outcome(tmp_path, "steady", fraction=0.6, standin_file=lost)
+
+
+def test_a_garbled_vout_waveform_fails(tmp_path):
+    """A VOUT that is not a number gives an error and no figure."""
+    folder = tmp_path / "standin"
+    folder.mkdir()
+    garbled = folder / "standin.spice"
+    garbled.write_text(STANDIN.read_text().replace("Bth th VSS V = ", "Bth th VSS V = sqrt(-1 - time) + "))
+    values, errors, outcomes = run_outcome(tmp_path, "steady", fraction=0.6, standin_file=garbled)
+    assert errors
+    assert "vout_v" not in values and not outcomes
 
 
 @pytest.mark.parametrize("standin, worst", [
@@ -126,7 +241,7 @@ def test_leak_picks_the_worst_in_either_order(tmp_path, standin, worst):
 @pytest.mark.parametrize("ratio, reaches", [(1.79, False), (1.81, True), (2.0, True)])
 def test_vb_time_to_18_vin_against_hand_calculation(tmp_path, ratio, reaches):
     """VB ramping to ratio x VIN over 4 us reaches 1.8 x VIN after 4 us x 1.8 / ratio, or never."""
-    values, errors = run_bench(tmp_path, "startup", ratio=0, vb=ratio, vbrise=4e-6)
+    values, errors = run_bench(tmp_path, "startup", ratio=0, vb0=0, vb=ratio, vbrise=4e-6)
     assert not errors, errors
     assert values["vb_peak_v"] == pytest.approx(ratio * values["vin_min_v"], rel=0.05)
     if reaches:
@@ -139,7 +254,7 @@ def test_vb_time_to_18_vin_against_hand_calculation(tmp_path, ratio, reaches):
 @pytest.mark.parametrize("wave", [0.05, -0.05])
 def test_vb_lowest_in_the_settled_window_in_either_order(tmp_path, wave):
     """A VB of 2 x VIN with a 5 % ripple reads 1.9 x VIN at its lowest, whether the ripple rises or dips first."""
-    values, errors = run_bench(tmp_path, "steady", fraction=0.6, vb=2.0, vbrise=1e-9, vbwave=wave)
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, vb0=0, vb=2.0, vbrise=1e-9, vbwave=wave)
     assert not errors, errors
     vin = values["vin_min_v"]
     assert values["vb_min_v"] == pytest.approx(2.0 * 0.95 * vin, rel=0.01)

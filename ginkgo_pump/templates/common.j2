@@ -11,7 +11,7 @@
 .include {{ netlist }}
 {% endmacro %}
 
-{% macro drive() %}
+{% macro drive(junction_block='') %}
 * clock at the CLK pin, 0 V to Vin, 50 % duty
 Vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
 
@@ -19,7 +19,7 @@ Vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
 Vsvin src vin 0
 xdut vin clk vout 0 pump2
 Vsout vout load 0
-
+{{ junction_block }}
 * load: 2 uA sink that falls to zero below about 50 mV, and 100 pF
 Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
@@ -36,18 +36,24 @@ Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 .csparam tend = {{ '{' }}{{ windows }}*20/fclk{{ '}' }}
 {% endmacro %}
 
-{% macro settle(fraction, windows, reset, starts=4, mode=False) %}
-* settle window by window: up to {{ windows }} windows of 20 clock periods and {{ starts }}
-* starts, each 10 % lower than the last. A window counts only when its mean VOUT
-* has not fallen below the first window's and moved less than 0.5 mV/us since the
-* window before{% if mode %}, and the start-up mode (SU) stayed off through it{% endif %}. Shell variables carry
-* the state, because each tran makes a new plot.
+{% macro settle(fraction, windows, reset, starts=4, mode=False, vb_floor=None, span=4, falls=10, dead=3, budget=None) %}
+* settle window by window: up to {{ windows }} windows of 20 clock periods in each of {{ starts }} starts{% if budget %},
+* and {{ budget }} windows in all{% endif %}, each start 10 % lower than the last. A window passes when its mean VOUT
+* moved less than 0.5 mV/us since the window before{% if vb_floor %} and VB rose above {{ vb_floor }} x VIN in it{% endif %}{% if mode %}
+* and the start-up mode (SU) stayed off through it{% endif %}. VOUT is settled at the end of {{ span + 1 }} windows in a
+* row that pass, over which its mean fell by less than 0.1 mV, so a VOUT at the top of a slow fall does
+* not count. A start ends falling when its mean VOUT falls below its first window's or falls in
+* {{ falls }} windows in a row{% if vb_floor %}, or when VB stays below {{ vb_floor }} x VIN through {{ dead }} windows in a row{% endif %}. A pump
+* that ends every start so has collapsed. Shell variables carry the state, because each tran makes a
+* new plot.
 set settled = 0
 set falling = 1
 set attempt = 0
+set spent = 0
 set from = {{ '%.4g' % fraction }}
 repeat {{ starts }}
-  if $settled = 0 & $falling = 1
+  if $settled = 0 & $falling = 1{% if budget %} & $spent < {{ budget }}{% endif %}
+
     let number = $attempt + 1
     set attempt = "$&number"
     if $attempt > 1
@@ -64,32 +70,78 @@ repeat {{ starts }}
     let tk = window
     meas tran first avg v(vout) from=0 to=$&tk
     let previous = first
-    while k < wmax
+{% for back in range(span) %}
+    let back{{ back + 1 }} = first
+{% endfor %}
+    let fallen = 0
+    let passed = 0
+{% if vb_floor %}
+    let low = 0
+{% endif %}
+    let used = $spent + 1
+    set spent = "$&used"
+    while k < wmax{% if budget %} & $spent < {{ budget }}{% endif %}
+
       let k = k + 1
       let ta = tk
       let tk = k * window
       delete all
       stop when time > $&tk
       resume
+      let used = $spent + 1
+      set spent = "$&used"
       meas tran wmean avg v(vout) from=$&ta to=$&tk
       let drift = (wmean - previous) / (window * 1e6) * 1e3
+      if wmean < previous
+        let fallen = fallen + 1
+      else
+        let fallen = 0
+      end
       let previous = wmean
-      if wmean < first - 1e-4
+      let spanfall = back{{ span }} - wmean
+{% for back in range(span, 1, -1) %}
+      let back{{ back }} = back{{ back - 1 }}
+{% endfor %}
+      let back1 = wmean
+      if wmean < first - 1e-4 | fallen >= {{ falls }}
         set falling = 1
         break
       end
+{% if vb_floor %}
+      meas tran vbhigh max v(xdut.vb) from=$&ta to=$&tk
+      meas tran vinwindow avg v(vin) from=$&ta to=$&tk
+      let vbfloor = {{ vb_floor }} * vinwindow
+      if vbhigh < vbfloor
+        let low = low + 1
+      else
+        let low = 0
+      end
+      if low >= {{ dead }}
+        set falling = 1
+        break
+      end
+{% endif %}
 {% if mode %}
       meas tran modemax max v(xdut.su) from=$&ta to=$&tk
       meas tran vinmean avg v(vin) from=$&ta to=$&tk
-      if abs(drift) < 0.5 & modemax < 0.5 * vinmean
-{% else %}
-      if abs(drift) < 0.5
 {% endif %}
+      if abs(drift) < 0.5{% if vb_floor %} & low = 0{% endif %}{% if mode %} & modemax < 0.5 * vinmean{% endif %}
+
+        let passed = passed + 1
+      else
+        let passed = 0
+      end
+      if passed > {{ span }} & spanfall < 1e-4
         set settled = 1
         break
       end
     end
   end
+end
+* collapsed: every start ended falling
+set collapsed = 0
+if $settled = 0 & $falling = 1
+  set collapsed = 1
 end
 {% endmacro %}
 
@@ -112,4 +164,17 @@ if $bestvolts < {{ mpp_volts[1] }} | $bestvolts > {{ mpp_volts[-2] }}
   echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
 end
 let source_mpp_uw = $sourcemax * 1e6
+{% endmacro %}
+
+{% macro junctions(wells, unwelled) %}
+{% if wells %}
+
+* well junctions of the drawn wells, which Magic's extraction leaves out: each p-well to its deep n-well,
+* each deep n-well with its ring to the substrate, and each n-well of its own to the substrate, sized from
+* the layout generator's plan; the kit models no vertical PNP of an isolated p-well
+{{ wells | join('\n') }}
+{% else %}
+
+* no well junctions: the floorplan does not draw this design ({{ unwelled }})
+{% endif %}
 {% endmacro %}

@@ -8,10 +8,10 @@ Vclk clk 0 {clocklevel*vdd}
 Vsvin src vin 0
 xdut vin clk vout 0 pump2
 Vhold vout 0 {3*vdd}
-
+{{ common.junctions(wells, unwelled) }}
 .control
 set num_threads=1
-{{ photodiode.control_lines() | join('\n') }}
+{{ photodiode.control_lines(after_reset=rearm) | join('\n') }}
 * CLK low and high, source lit and dark (the lit area kept)
 set lit = "$&source_lit"
 set worst = -1e30
@@ -25,7 +25,7 @@ foreach light 1 0
   alterparam photodiode_iph = $photocurrent
   foreach level 0 1
     alterparam clocklevel = $level
-{{ photodiode.reset_lines() | join('\n') | indent(4, first=true) }}
+{{ photodiode.reset_lines(after_reset=rearm) | join('\n') | indent(4, first=true) }}
     op
     let into = -i(vhold) * 1e9
     echo leak with photocurrent $photocurrent A and CLK at $level x Vin: $&into nA

@@ -2,36 +2,79 @@
 {{ common.header('startup', 'time from clock start to 90 % of the settled VOUT', source) }}
 {{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
-{{ common.drive() }}
-{{ common.initial(state, bench.start_fraction, 40) }}
+{{ common.drive(common.junctions(wells, unwelled)) }}
+{{ common.initial(state, bench.start_fraction, settle_windows) }}
 .csparam tlimit = {{ '{' }}{{ startup_periods }}/fclk{{ '}' }}
+.csparam tcheck = {{ '{' }}{{ check_periods }}/fclk{{ '}' }}
+.csparam tstall = {{ '{' }}{{ stall_periods }}/fclk{{ '}' }}
+.csparam period = {1/fclk}
 .control
 set num_threads=1
-{{ photodiode.control_lines() | join('\n') }}
+{{ photodiode.control_lines(after_reset=rearm) | join('\n') }}
 * settled VOUT of this corner, from a preset start
-{{ common.settle(bench.start_fraction, 40, photodiode.reset_lines() | join('\n'), mode=mode) }}
-if $settled = 0
+{{ common.settle(bench.start_fraction, settle_windows, photodiode.reset_lines(after_reset=rearm) | join('\n'), mode=mode, vb_floor=vb_floor if vb else None, budget=settle_budget) }}
+if $collapsed = 1
+  * an outcome of its own: with no settled VOUT there is no target to start up to
+  let vout_collapsed_v = wmean
+  echo Collapsed: in the settling run VOUT fell from every one of $attempt starts, to $&wmean V in the last window
+  print vout_collapsed_v
+end
+if $settled = 0 & $collapsed = 0
   echo Error: startup bench found no settled window in $attempt starts of up to $&wmax windows
-else
+end
+if $settled = 1
   meas tran settledmean avg v(vout) from=$&ta to=$&tk
   let target = 0.9 * settledmean
+  let least = {{ stall_fraction }} * target
   * stop a little past the target, so that the run's highest VOUT is above the target as printed
   let stopat = 1.002 * target
   set target = "$&target"
+  set least = "$&least"
   set stopat = "$&stopat"
   set settledmean = "$&settledmean"
   * start-up: VIN at its open-circuit voltage, every other node at 0 V
   alterparam start = 0
-{{ photodiode.reset_lines() | join('\n') | indent(2, first=true) }}
+{{ photodiode.reset_lines(after_reset=rearm) | join('\n') | indent(2, first=true) }}
+  * run {{ check_periods }} periods at a time, up to {{ startup_periods }}; stop at the target, or when VOUT
+  * rose by less than {{ stall_fraction }} of the target over the last {{ stall_periods }} periods (not reached)
+  set reached = 0
+  set stalled = 0
   delete all
   stop when v(vout) > $stopat
+  stop when time > $&tcheck
   tran 2n $&tlimit uic
+  let tc = tcheck
+  while tc < tlimit
+    let highest = vecmax(v(vout))
+    if highest > $target
+      set reached = 1
+      break
+    end
+    if tc > tstall - period / 2
+      let recent = tc - period
+      let earlier = tc - tstall
+      let before = earlier - period
+      meas tran vnow avg v(vout) from=$&recent to=$&tc
+      meas tran vthen avg v(vout) from=$&before to=$&earlier
+      let rise = vnow - vthen
+      if rise < $least
+        set stalled = 1
+        break
+      end
+    end
+    let tc = tc + tcheck
+    delete all
+    stop when v(vout) > $stopat
+    stop when time > $&tc
+    resume
+  end
   meas tran lowest min v(vin)
   meas tran reached max v(vout)
   let vin_min_v = lowest
   let vout_settled_v = $settledmean
   let vout_reached_v = reached
-  print vout_settled_v vin_min_v vout_reached_v
+  let startup_stop_us = tc * 1e6
+  print vout_settled_v vin_min_v vout_reached_v startup_stop_us
 {% if vb %}
   * VB from 0 V: its highest value, when it first reaches 1.8 x VIN, and its lowest value after that
   meas tran vbpeak max v(xdut.vb)
@@ -63,7 +106,14 @@ else
   print mode_start_v mode_off_us
 {% endif %}
   if reached < $target
-    echo Error: start-up reached $&reached V, short of the $target V target, within $&tlimit s
+    * not reached: an outcome of its own, with no t90
+    if $stalled = 1
+      echo Not reached: VOUT rose by $&rise V over the last {{ stall_periods }} periods, under {{ stall_fraction }} of the $target V target, at $&reached V
+    else
+      echo Not reached: VOUT reached $&reached V, short of the $target V target, within {{ startup_periods }} periods
+    end
+    let vout_stalled_v = reached
+    print vout_stalled_v
   else
     meas tran crossing when v(vout)=$target cross=1
     let t90_us = crossing * 1e6

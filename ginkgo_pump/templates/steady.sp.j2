@@ -2,15 +2,27 @@
 {{ common.header('steady', 'steady-state VOUT, efficiency, ripple and drift', source) }}
 {{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
-{{ common.drive() }}
-{{ common.initial(state, bench.start_fraction, 40) }}
+{{ common.drive(common.junctions(wells, unwelled)) }}
+{{ common.initial(state, bench.start_fraction, settle_windows) }}
 .control
 set num_threads=1
-{{ photodiode.control_lines() | join('\n') }}
-{{ common.settle(bench.start_fraction, 40, photodiode.reset_lines() | join('\n'), mode=mode) }}
-if $settled = 0
+{{ photodiode.control_lines(after_reset=rearm) | join('\n') }}
+{{ common.settle(bench.start_fraction, settle_windows, photodiode.reset_lines(after_reset=rearm) | join('\n'), mode=mode, vb_floor=vb_floor if vb else None, budget=settle_budget) }}
+if $collapsed = 1
+  * an outcome of its own, with no settled figure: the last window's mean VOUT
+  let vout_collapsed_v = wmean
+  echo Collapsed: VOUT fell from every one of $attempt starts, to $&wmean V in the last window
+  print vout_collapsed_v
+{% if vb %}
+  meas tran vbend max v(xdut.vb) from=$&ta to=$&tk
+  let vb_collapsed_v = vbend
+  print vb_collapsed_v
+{% endif %}
+end
+if $settled = 0 & $collapsed = 0
   echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
-else
+end
+if $settled = 1
   * figures over the settled window
   let pvin = v(vin) * i(vsvin)
   let pclk = -v(clk) * i(vclk)
