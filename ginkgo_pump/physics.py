@@ -5,6 +5,7 @@ import math
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+VACUUM_PERMITTIVITY = 8.8541878128e-12
 
 
 class ModelDomainError(ArithmeticError):
