@@ -11,7 +11,7 @@ DESIGN ?= designs/pump2.toml
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: pump2 venv size netlist layout benches check test signoff study fits solve accuracy clean
+.PHONY: pump2 venv size netlist layout benches check test signoff study fits solve accuracy wiring clean
 
 REQUEST ?= tests/cases/requests/pump2.toml
 SCHEDULER ?=
@@ -65,6 +65,12 @@ accuracy: $(INSTALLED)
 
 signoff: layout
 	signoff run signoff/pump2.toml
+
+# each net's wiring, device load, supply and C·V²·f, from the extraction of the drawn
+# block and a run of it of 20 us (about 100 s on one thread)
+wiring: layout
+	signoff extract -j $(CORES) signoff/pump2.toml pump2
+	$(PYTHON) -m ginkgo_pump wiring $(DESIGN)
 
 # every variant of the start-up study through the benches, at schematic level;
 # make -j4 study runs four at once

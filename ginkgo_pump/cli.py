@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from ginkgo_pump import design, executor, netlist, physics, sizing
+from ginkgo_pump import design, executor, netlist, ngspice, physics, sizing, wiring
 
 
 def main(argv=None):
@@ -57,6 +57,16 @@ def main(argv=None):
     size.add_argument("--topology", type=Path, default=sizing.TOPOLOGY, help="connections and starting sizes")
     size.add_argument("--fits", type=Path, default=None)
     size.add_argument("--build", type=Path, default=Path("build"))
+    wires = commands.add_parser("wiring", help="each net's wiring capacitance, device load, supply and C·V²·f from the extraction")
+    wires.add_argument("design", type=Path, help="design file, such as designs/pump2.toml")
+    wires.add_argument("--extracted", type=Path, default=None,
+                       help="extracted netlist (default: BUILD/extracted/pump2.spice from signoff extract)")
+    wires.add_argument("--swings", type=Path, default=None, help="saved swing table to read instead of running ngspice")
+    wires.add_argument("--threshold", type=float, default=wiring.THRESHOLD * 1e15, help="smallest coupling listed, fF")
+    wires.add_argument("--clock", type=float, default=wiring.CLOCK, help="clock of the swing run and of C·V²·f, Hz")
+    wires.add_argument("--periods", type=int, default=wiring.PERIODS, help="clock periods the swing run lasts")
+    wires.add_argument("--window", type=int, default=wiring.WINDOW, help="last periods the swing is measured over")
+    wires.add_argument("--build", type=Path, default=Path("build"), help="folder for the run folder and the swing table")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "size":
@@ -67,6 +77,8 @@ def main(argv=None):
         return _fit(arguments, argv)
     if arguments.command == "solve":
         return _solve(arguments)
+    if arguments.command == "wiring":
+        return _wiring(arguments, argv)
 
     try:
         block = design.load(arguments.design)
@@ -205,6 +217,53 @@ def _accuracy(arguments, argv):
     if failed:
         print(f"ginkgo-pump: {len(failed)} comparisons were not measured", file=sys.stderr)
         return 1
+    return 0
+
+
+def _wiring(arguments, argv):
+    from ginkgo_pump import accuracy
+
+    command = "ginkgo-pump " + " ".join(argv if argv is not None else sys.argv[1:])
+    extracted = arguments.extracted or arguments.build / "extracted" / f"{wiring.TOP}.spice"
+    try:
+        block = design.load(arguments.design)
+        extraction = wiring.read_extraction(extracted)
+        library = ngspice.library()
+        kit = wiring.read_kit(library.parent)
+        plan = wiring.schematic(block, kit)
+
+        # Swings from a saved table, or from a run of the extracted block
+        if arguments.swings:
+            swings = wiring.read_swings(arguments.swings)
+            where = f"read from {arguments.swings}"
+        else:
+            folder = arguments.build / "wiring" / "swing"
+            stop = arguments.periods / arguments.clock
+            print(f"running {stop * 1e6:g} us of the extracted {wiring.TOP} in ngspice, one thread, in {folder} ...", flush=True)
+            swings, run = wiring.measure_swings(block, extraction, folder, library, arguments.clock, arguments.periods,
+                                                arguments.window)
+            where = (f"peak to peak over the last {arguments.window} of {arguments.periods} clock periods of the extracted "
+                     f"block at {wiring.CORNER}, {wiring.CELSIUS:g} C, with an ideal {block.request['vin']:g} V at VIN, "
+                     f"a 0 V to VIN clock at {arguments.clock / 1e6:g} MHz and the {block.request['iload'] * 1e6:g} uA "
+                     f"and {block.request['cload'] * 1e12:g} pF load, from {block.bench['start_fraction'] * 100:g} % "
+                     f"of the ideal node voltages")
+            saved = wiring.write_swings(swings, folder / "swings.csv",
+                                        [f"Swing of each net, {where}.", f"Written by `{command}` at {accuracy.commit()}."])
+            print(f"ran in {run.seconds:.0f} s; wrote {saved}")
+        rows = wiring.report(extraction, swings, plan, arguments.clock, arguments.threshold * 1e-15)
+    except (design.DesignError, wiring.WiringError, ngspice.KitError, ngspice.RunError) as error:
+        print(f"ginkgo-pump: {error}", file=sys.stderr)
+        return 2
+
+    # Table and what it counts
+    print()
+    for line in wiring.table(rows, arguments.threshold * 1e-15):
+        print(line)
+    print()
+    for line in wiring.notes(kit, arguments.clock):
+        print(line)
+    print(f"Swing is {where}.")
+    print(f"Extraction {extracted}, {len(rows)} nets with wiring, by `{command}` at {accuracy.commit()}.")
     return 0
 
 
