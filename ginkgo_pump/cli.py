@@ -235,7 +235,8 @@ def _wiring(arguments, argv):
         # Swings from a saved table, or from a run of the extracted block
         if arguments.swings:
             swings = wiring.read_swings(arguments.swings)
-            where = f"read from {arguments.swings}"
+            header = [line.lstrip("# ") for line in arguments.swings.read_text().splitlines() if line.startswith("#")]
+            where = f"read from {arguments.swings}" + (f" ({' '.join(header)})" if header else "")
         else:
             folder = arguments.build / "wiring" / "swing"
             stop = arguments.periods / arguments.clock

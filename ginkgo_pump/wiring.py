@@ -251,7 +251,7 @@ def schematic(block, kit, top=TOP):
     """
     cell = block.cell(top)
     devices = placed(block, top)
-    nets = {net.lower() for net in cell.ports} | {net for _, pins in devices for net in pins.values()}
+    nets = {net.lower() for net in cell.nets()} | {net for _, pins in devices for net in pins.values()}
 
     # Gate and plate capacitance per net
     load = collections.Counter()
