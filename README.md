@@ -51,6 +51,7 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 | `make fits` | the switch-law fits and the photodiode's figures by ngspice, into `ginkgo_pump/data/sky130_fits.toml` |
 | `make -j4 study` | runs every variant of the start-up study through the benches, four at a time (`doc/startup_study/run.sh`) |
 | `make signoff` | `signoff run signoff/pump2.toml` on what was just built |
+| `make wiring` | draws and extracts `pump2`, then prints each net's wiring, device load, supply domain, swing and C·V²·f (`ginkgo-pump wiring designs/pump2.toml`, `doc/layout.md`) |
 | `ginkgo-pump size REQUEST --design FILE` | sizes a pump for a request and writes the design file (`doc/sizing.md`) |
 | `ginkgo-pump describe designs/pump2.toml` | prints the description of every cell |
 
