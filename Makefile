@@ -67,7 +67,7 @@ signoff: layout
 	signoff run signoff/pump2.toml
 
 # each net's wiring, device load, supply and C·V²·f, from the extraction of the drawn
-# block and a run of it of 20 us (about 100 s on one thread)
+# block and a run of it of 20 us, about two minutes on one thread
 wiring: layout
 	signoff extract -j $(CORES) signoff/pump2.toml pump2
 	$(PYTHON) -m ginkgo_pump wiring $(DESIGN)
