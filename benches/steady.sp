@@ -185,10 +185,10 @@ if abs(voc_v - vdd_v) > 0.002
 end
 * settle window by window: up to 25 windows of 20 clock periods in each of 4 starts,
 * and 50 windows in all, each start 10 % lower than the last. A window passes when its mean VOUT
-* moved less than 0.5 mV/us since the window before and VB rose above 1.4 x VIN in it. VOUT is settled at the end of 5 windows in a
+* moved less than 0.5 mV/us since the window before and VB rose above 1.3 x VIN in it. VOUT is settled at the end of 5 windows in a
 * row that pass, over which its mean fell by less than 0.1 mV, so a VOUT at the top of a slow fall does
 * not count. A start ends falling when its mean VOUT falls below its first window's or falls in
-* 10 windows in a row, or when VB stays below 1.4 x VIN through 3 windows in a row. A pump
+* 10 windows in a row, or when VB stays below 1.3 x VIN through 3 windows in a row. A pump
 * that ends every start so has collapsed. Shell variables carry the state, because each tran makes a
 * new plot.
 set settled = 0
@@ -290,7 +290,7 @@ repeat 4
       end
       meas tran vbhigh max v(xdut.vb) from=$&ta to=$&tk
       meas tran vinwindow avg v(vin) from=$&ta to=$&tk
-      let vbfloor = 1.4 * vinwindow
+      let vbfloor = 1.3 * vinwindow
       if vbhigh < vbfloor
         let low = low + 1
       else

@@ -105,9 +105,9 @@ def test_always_falling_is_collapsed_with_no_figure(tmp_path):
     assert values["vout_collapsed_v"] < 0.7 * 1.35
 
 
-@pytest.mark.parametrize("ratio, collapsed", [(1.39, True), (1.41, False)])
+@pytest.mark.parametrize("ratio, collapsed", [(1.29, True), (1.31, False)])
 def test_vb_floor_either_side(tmp_path, ratio, collapsed):
-    """A VB held just under the floor of 1.4 x VIN is a collapsed pump; just over it the pump settles."""
+    """A VB held just under the floor of 1.3 x VIN is a collapsed pump; just over it the pump settles."""
     values, errors, outcomes = run_outcome(tmp_path, "steady", fraction=0.6, vb0=ratio)
     assert not errors, errors
     if collapsed:

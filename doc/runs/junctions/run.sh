@@ -11,7 +11,8 @@ cd "$(dirname "$0")/../../.."
 
 mkdir -p build/nojunctions
 for bench in benches/*.sp; do
-    grep -v -e '^xwell_' -e 'altermod @xwell_' "$bench" > "build/nojunctions/$(basename "$bench")"
+    grep -v -e '^xwell_' -e 'altermod @xwell_' "$bench" | sed 's#^\.include \.\./build/netlist/#.include ../netlist/#' \
+        > "build/nojunctions/$(basename "$bench")"
 done
 echo "benches without junctions in build/nojunctions: $(grep -c '^xwell_' benches/steady.sp) junction lines taken out of each"
 

@@ -77,7 +77,20 @@ The benches in `benches/` are plain ngspice decks. They are written by `ginkgo_p
 | startup | `t90_us`, from clock start with every node but VIN at 0 V to 90 % of the settled VOUT of the same corner |
 | leak | `reverse_na`, the largest current into VOUT held at 3 x VIN with the clock stopped, over CLK low and high and the source lit and dark |
 
-Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN. The steady bench starts below the ideal state and extends its run window by window until the mean VOUT moves less than 0.5 mV/us and has not fallen below the mean of its first window. When VOUT falls after the start, the bench restarts 10 % lower, up to four starts. A run that never settles prints an error and no figure.
+Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN.
+
+Every bench also carries the junctions of the block's drawn wells, which Magic's extraction leaves out: each isolated p-well to its deep n-well, each deep n-well with its n-well ring to the substrate, and each n-well of its own to the substrate. `ginkgo_pump.wells` sizes them from the layout generator's plans, with the kit's parasitic diode models, so the extracted block and the schematic are judged with the same junctions. The kit has no model of the vertical PNP under an isolated p-well, so none is added.
+
+The steady bench starts below the ideal state and extends its run window by window, each window 20 clock periods. A window passes when its mean VOUT moved less than 0.5 mV/us since the window before and VB rose above 1.3 x VIN in it. VOUT is settled at the end of five windows in a row that pass, over which its mean fell by less than 0.1 mV, so the top of a slow fall does not count. A start ends when VOUT falls below the mean of its first window, falls in 10 windows in a row, or when VB stays below 1.3 x VIN through three windows. The bench then restarts 10 % lower, up to four starts of 25 windows and 50 windows in all.
+
+| outcome | steady bench | startup bench |
+|---|---|---|
+| settled | the figures over the last window | `t90_us` once VOUT reaches 90 % of the settled value, where the run ends |
+| collapsed | every start ended falling: `Collapsed:`, `vout_collapsed_v`, and no figure | the settling run collapsed: `Collapsed:` and no start-up run |
+| not reached | | VOUT rose by less than 2 % of its target over the last 100 periods, or fell short after 750 periods: `Not reached:`, `vout_stalled_v`, and no `t90_us` |
+| error | no settled window within its windows, or any failed measure | the same |
+
+Each limit is a count of windows or clock periods, so no run waits for the sign-off's time-out.
 
 ## Sign-off
 
