@@ -119,6 +119,36 @@ def test_vb_floor_either_side(tmp_path, ratio, collapsed):
         assert values["starts"] == 1 and "vout_v" in values
 
 
+@pytest.mark.parametrize("windows, collapsed", [(2, False), (3, True)])
+def test_vb_dip_either_side_of_its_window_count(tmp_path, windows, collapsed):
+    """VB drops to 1.2 x VIN from 8 us for two windows of 4 us, or three, and 10 ns past the last window's end,
+    which each window's highest value takes in: the third ends the start."""
+    values, errors, outcomes = run_outcome(tmp_path, "steady", fraction=0.6, dip=1.2, dipfrom=8e-6, dipto=(2 + windows) * 4e-6 + 10e-9)
+    assert not errors, errors
+    if collapsed:
+        assert any("fell from every one of 4 starts" in line for line in outcomes)
+        assert "vout_v" not in values
+    else:
+        assert not outcomes
+        assert values["starts"] == 1 and "vout_v" in values
+
+
+@pytest.mark.parametrize("dip, settles", [(0.09, True), (0.11, False)])
+def test_fall_below_the_first_window_either_side(tmp_path, dip, settles):
+    """VOUT falls dip mV from the first window to the second, then rises and holds: a fall of 0.1 mV or
+    more below the first window ends the start, and every start falls the same way."""
+    slope = CLOAD * 1e3
+    values, errors, outcomes = run_outcome(tmp_path, "steady", gain=0, ratio=0, draw=1e-6, r=1e12, push=ILOAD,
+                                           rise=-dip / 4 * slope, turn=8e-6, fall=1 * slope, stop=20e-6)
+    assert not errors, errors
+    if settles:
+        assert not outcomes
+        assert values["starts"] == 1
+    else:
+        assert any("fell from every one of 4 starts" in line for line in outcomes)
+        assert "vout_v" not in values
+
+
 @pytest.mark.parametrize("fall, settles", [(0.005, True), (0.0075, False)])
 def test_slow_fall_after_a_rise_either_side_of_the_span_limit(tmp_path, fall, settles):
     """VOUT rises 2 mV/us for 20 us, then falls at fall mV/us, well inside the 0.5 mV/us drift limit. Over the

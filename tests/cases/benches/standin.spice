@@ -6,6 +6,7 @@
 * standin_leak + standin_clock x V(CLK) / 0.45 + standin_light x V(VIN) / 0.45.
 * VB ramps from standin_vb0 x VIN up by standin_vb x VIN over standin_vbrise, with a ripple of
 * standin_vbwave of its value at a period of 4 us (a negative wave dips first).
+* From standin_dipfrom to standin_dipto VB sits at standin_dip x VIN instead.
 * SU, the start-up mode's control, sits at standin_su x VIN.
 * standin_rise flows into VOUT until standin_turn, then standin_fall until standin_stop, then standin_after.
 * Where standin_slope is set, the start-up run (start = 0) sees in place of the pump a source
@@ -15,6 +16,7 @@
 * start is the bench's own starting fraction, which comes later in the deck and wins; the leak bench has none
 .param start=1
 .param standin_rise=0 standin_fall=0 standin_turn=1 standin_stop=1 standin_after=0 standin_slope=0 standin_plateau=2
+.param standin_dip=0 standin_dipfrom=1 standin_dipto=1
 .subckt standin_stage IN OUT CKA CKB
 R1 N1 IN 1meg
 R2 N2 IN 1meg
@@ -33,5 +35,5 @@ Rv1 V1 VSS 10meg
 Rpha PHA VSS 10meg
 Rphb PHB VSS 10meg
 Bsu SU VSS V = {standin_su} * V(VIN)
-Bvb VB VSS V = ({standin_vb0} + {standin_vb} * min(time / {standin_vbrise}, 1)) * V(VIN) * (1 + {standin_vbwave} * sin(2 * pi * time / 4u))
+Bvb VB VSS V = (time >= {standin_dipfrom} && time < {standin_dipto}) ? {standin_dip} * V(VIN) : ({standin_vb0} + {standin_vb} * min(time / {standin_vbrise}, 1)) * V(VIN) * (1 + {standin_vbwave} * sin(2 * pi * time / 4u))
 .ends pump2
