@@ -95,38 +95,137 @@ while source_step < 4
   altermod @xphotodiode_size:pdiode[ns] = $&source_emission
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+  let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+  altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+  altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_1:diodeint[cjsw] = 0
   altermod @xwell_pwell1_1:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_2:diodeint[cjsw] = 0
   altermod @xwell_pwell1_2:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_3:diodeint[cjsw] = 0
   altermod @xwell_pwell1_3:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_4:diodeint[cjsw] = 0
   altermod @xwell_pwell1_4:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_5:diodeint[cjsw] = 0
   altermod @xwell_pwell1_5:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_6:diodeint[cjsw] = 0
   altermod @xwell_pwell1_6:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+  altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_7:diodeint[cjsw] = 0
   altermod @xwell_pwell1_7:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+  altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_8:diodeint[cjsw] = 0
   altermod @xwell_pwell1_8:diodeint[rs] = 0
+  let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+  altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+  altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
+  altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_2:diodeint[cjsw] = 0
   altermod @xwell_pwell2_2:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+  altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_3:diodeint[cjsw] = 0
   altermod @xwell_pwell2_3:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_4:diodeint[cjsw] = 0
   altermod @xwell_pwell2_4:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
+  altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_5:diodeint[cjsw] = 0
   altermod @xwell_pwell2_5:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+  altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell1:diodeint[cjsw] = 0
   altermod @xwell_nwell1:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+  altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell2:diodeint[cjsw] = 0
   altermod @xwell_nwell2:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+  altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell3:diodeint[cjsw] = 0
   altermod @xwell_nwell3:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+  altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell4:diodeint[cjsw] = 0
   altermod @xwell_nwell4:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+  altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell5:diodeint[cjsw] = 0
   altermod @xwell_nwell5:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+  altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell6:diodeint[cjsw] = 0
   altermod @xwell_nwell6:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell7:diodeint[cj] + @xwell_nwell7:diodeint[cjsw] * 12.3 / 8.8704
+  altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell7:diodeint[cjsw] = 0
   altermod @xwell_nwell7:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+  altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell8:diodeint[cjsw] = 0
   altermod @xwell_nwell8:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+  altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell9:diodeint[cjsw] = 0
   altermod @xwell_nwell9:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+  altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell10:diodeint[cjsw] = 0
   altermod @xwell_nwell10:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+  altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell11:diodeint[cjsw] = 0
   altermod @xwell_nwell11:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+  altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell12:diodeint[cjsw] = 0
   altermod @xwell_nwell12:diodeint[rs] = 0
+  let junction_cj = @xwell_nwell13:diodeint[cj] + @xwell_nwell13:diodeint[cjsw] * 9.14 / 5.2206
+  altermod @xwell_nwell13:diodeint[cj] = $&junction_cj
+  altermod @xwell_nwell13:diodeint[cjsw] = 0
   altermod @xwell_nwell13:diodeint[rs] = 0
+  let junction_cj = @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+  altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+  altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  let junction_cj = @xwell_xs1_pwell1_1:diodeint[cj] + @xwell_xs1_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+  altermod @xwell_xs1_pwell1_1:diodeint[cj] = $&junction_cj
+  altermod @xwell_xs1_pwell1_1:diodeint[cjsw] = 0
   altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+  let junction_cj = @xwell_xs1_pwell1_2:diodeint[cj] + @xwell_xs1_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+  altermod @xwell_xs1_pwell1_2:diodeint[cj] = $&junction_cj
+  altermod @xwell_xs1_pwell1_2:diodeint[cjsw] = 0
   altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+  let junction_cj = @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+  altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+  altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+  let junction_cj = @xwell_xs2_pwell1_1:diodeint[cj] + @xwell_xs2_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+  altermod @xwell_xs2_pwell1_1:diodeint[cj] = $&junction_cj
+  altermod @xwell_xs2_pwell1_1:diodeint[cjsw] = 0
   altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+  let junction_cj = @xwell_xs2_pwell1_2:diodeint[cj] + @xwell_xs2_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+  altermod @xwell_xs2_pwell1_2:diodeint[cj] = $&junction_cj
+  altermod @xwell_xs2_pwell1_2:diodeint[cjsw] = 0
   altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
   op
   let source_area_um2 = source_area_um2 * source_lit / (-i(vphotodiode_size))
@@ -140,38 +239,137 @@ let source_emission = @xphotodiode_size:pdiode[n]
 altermod @xphotodiode_size:pdiode[ns] = $&source_emission
 let source_emission = @xphotodiode_open:pdiode[n]
 altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_1:diodeint[cjsw] = 0
 altermod @xwell_pwell1_1:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_2:diodeint[cjsw] = 0
 altermod @xwell_pwell1_2:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_3:diodeint[cjsw] = 0
 altermod @xwell_pwell1_3:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_4:diodeint[cjsw] = 0
 altermod @xwell_pwell1_4:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_5:diodeint[cjsw] = 0
 altermod @xwell_pwell1_5:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_6:diodeint[cjsw] = 0
 altermod @xwell_pwell1_6:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_7:diodeint[cjsw] = 0
 altermod @xwell_pwell1_7:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_8:diodeint[cjsw] = 0
 altermod @xwell_pwell1_8:diodeint[rs] = 0
+let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
+altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_2:diodeint[cjsw] = 0
 altermod @xwell_pwell2_2:diodeint[rs] = 0
+let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_3:diodeint[cjsw] = 0
 altermod @xwell_pwell2_3:diodeint[rs] = 0
+let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_4:diodeint[cjsw] = 0
 altermod @xwell_pwell2_4:diodeint[rs] = 0
+let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
+altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_5:diodeint[cjsw] = 0
 altermod @xwell_pwell2_5:diodeint[rs] = 0
+let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell1:diodeint[cjsw] = 0
 altermod @xwell_nwell1:diodeint[rs] = 0
+let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell2:diodeint[cjsw] = 0
 altermod @xwell_nwell2:diodeint[rs] = 0
+let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell3:diodeint[cjsw] = 0
 altermod @xwell_nwell3:diodeint[rs] = 0
+let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell4:diodeint[cjsw] = 0
 altermod @xwell_nwell4:diodeint[rs] = 0
+let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell5:diodeint[cjsw] = 0
 altermod @xwell_nwell5:diodeint[rs] = 0
+let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell6:diodeint[cjsw] = 0
 altermod @xwell_nwell6:diodeint[rs] = 0
+let junction_cj = @xwell_nwell7:diodeint[cj] + @xwell_nwell7:diodeint[cjsw] * 12.3 / 8.8704
+altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell7:diodeint[cjsw] = 0
 altermod @xwell_nwell7:diodeint[rs] = 0
+let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell8:diodeint[cjsw] = 0
 altermod @xwell_nwell8:diodeint[rs] = 0
+let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell9:diodeint[cjsw] = 0
 altermod @xwell_nwell9:diodeint[rs] = 0
+let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell10:diodeint[cjsw] = 0
 altermod @xwell_nwell10:diodeint[rs] = 0
+let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell11:diodeint[cjsw] = 0
 altermod @xwell_nwell11:diodeint[rs] = 0
+let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell12:diodeint[cjsw] = 0
 altermod @xwell_nwell12:diodeint[rs] = 0
+let junction_cj = @xwell_nwell13:diodeint[cj] + @xwell_nwell13:diodeint[cjsw] * 9.14 / 5.2206
+altermod @xwell_nwell13:diodeint[cj] = $&junction_cj
+altermod @xwell_nwell13:diodeint[cjsw] = 0
 altermod @xwell_nwell13:diodeint[rs] = 0
+let junction_cj = @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+let junction_cj = @xwell_xs1_pwell1_1:diodeint[cj] + @xwell_xs1_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+altermod @xwell_xs1_pwell1_1:diodeint[cj] = $&junction_cj
+altermod @xwell_xs1_pwell1_1:diodeint[cjsw] = 0
 altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+let junction_cj = @xwell_xs1_pwell1_2:diodeint[cj] + @xwell_xs1_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+altermod @xwell_xs1_pwell1_2:diodeint[cj] = $&junction_cj
+altermod @xwell_xs1_pwell1_2:diodeint[cjsw] = 0
 altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+let junction_cj = @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+let junction_cj = @xwell_xs2_pwell1_1:diodeint[cj] + @xwell_xs2_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+altermod @xwell_xs2_pwell1_1:diodeint[cj] = $&junction_cj
+altermod @xwell_xs2_pwell1_1:diodeint[cjsw] = 0
 altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+let junction_cj = @xwell_xs2_pwell1_2:diodeint[cj] + @xwell_xs2_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+altermod @xwell_xs2_pwell1_2:diodeint[cj] = $&junction_cj
+altermod @xwell_xs2_pwell1_2:diodeint[cjsw] = 0
 altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
 op
 * check open-circuit voltage
@@ -193,11 +391,12 @@ end
 * new plot.
 set settled = 0
 set falling = 1
+set broken = 0
 set attempt = 0
 set spent = 0
 set from = 0.7
 repeat 4
-  if $settled = 0 & $falling = 1 & $spent < 50
+  if $settled = 0 & $falling = 1 & $broken = 0 & $spent < 50
     let number = $attempt + 1
     set attempt = "$&number"
     if $attempt > 1
@@ -211,38 +410,137 @@ repeat 4
       altermod @xphotodiode_size:pdiode[ns] = $&source_emission
       let source_emission = @xphotodiode_open:pdiode[n]
       altermod @xphotodiode_open:pdiode[ns] = $&source_emission
+      let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+      altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+      altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_1:diodeint[cjsw] = 0
       altermod @xwell_pwell1_1:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_2:diodeint[cjsw] = 0
       altermod @xwell_pwell1_2:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_3:diodeint[cjsw] = 0
       altermod @xwell_pwell1_3:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_4:diodeint[cjsw] = 0
       altermod @xwell_pwell1_4:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_5:diodeint[cjsw] = 0
       altermod @xwell_pwell1_5:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_6:diodeint[cjsw] = 0
       altermod @xwell_pwell1_6:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+      altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_7:diodeint[cjsw] = 0
       altermod @xwell_pwell1_7:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+      altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_8:diodeint[cjsw] = 0
       altermod @xwell_pwell1_8:diodeint[rs] = 0
+      let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+      altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+      altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
+      altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_2:diodeint[cjsw] = 0
       altermod @xwell_pwell2_2:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+      altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_3:diodeint[cjsw] = 0
       altermod @xwell_pwell2_3:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_4:diodeint[cjsw] = 0
       altermod @xwell_pwell2_4:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
+      altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_5:diodeint[cjsw] = 0
       altermod @xwell_pwell2_5:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+      altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell1:diodeint[cjsw] = 0
       altermod @xwell_nwell1:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+      altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell2:diodeint[cjsw] = 0
       altermod @xwell_nwell2:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+      altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell3:diodeint[cjsw] = 0
       altermod @xwell_nwell3:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+      altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell4:diodeint[cjsw] = 0
       altermod @xwell_nwell4:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+      altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell5:diodeint[cjsw] = 0
       altermod @xwell_nwell5:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+      altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell6:diodeint[cjsw] = 0
       altermod @xwell_nwell6:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell7:diodeint[cj] + @xwell_nwell7:diodeint[cjsw] * 12.3 / 8.8704
+      altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell7:diodeint[cjsw] = 0
       altermod @xwell_nwell7:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+      altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell8:diodeint[cjsw] = 0
       altermod @xwell_nwell8:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+      altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell9:diodeint[cjsw] = 0
       altermod @xwell_nwell9:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+      altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell10:diodeint[cjsw] = 0
       altermod @xwell_nwell10:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+      altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell11:diodeint[cjsw] = 0
       altermod @xwell_nwell11:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+      altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell12:diodeint[cjsw] = 0
       altermod @xwell_nwell12:diodeint[rs] = 0
+      let junction_cj = @xwell_nwell13:diodeint[cj] + @xwell_nwell13:diodeint[cjsw] * 9.14 / 5.2206
+      altermod @xwell_nwell13:diodeint[cj] = $&junction_cj
+      altermod @xwell_nwell13:diodeint[cjsw] = 0
       altermod @xwell_nwell13:diodeint[rs] = 0
+      let junction_cj = @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+      altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+      altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_xs1_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      let junction_cj = @xwell_xs1_pwell1_1:diodeint[cj] + @xwell_xs1_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+      altermod @xwell_xs1_pwell1_1:diodeint[cj] = $&junction_cj
+      altermod @xwell_xs1_pwell1_1:diodeint[cjsw] = 0
       altermod @xwell_xs1_pwell1_1:diodeint[rs] = 0
+      let junction_cj = @xwell_xs1_pwell1_2:diodeint[cj] + @xwell_xs1_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+      altermod @xwell_xs1_pwell1_2:diodeint[cj] = $&junction_cj
+      altermod @xwell_xs1_pwell1_2:diodeint[cjsw] = 0
       altermod @xwell_xs1_pwell1_2:diodeint[rs] = 0
+      let junction_cj = @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 92.34 / 531.342
+      altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
+      altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_xs2_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
+      let junction_cj = @xwell_xs2_pwell1_1:diodeint[cj] + @xwell_xs2_pwell1_1:diodeint[cjsw] * 46.66 / 98.065
+      altermod @xwell_xs2_pwell1_1:diodeint[cj] = $&junction_cj
+      altermod @xwell_xs2_pwell1_1:diodeint[cjsw] = 0
       altermod @xwell_xs2_pwell1_1:diodeint[rs] = 0
+      let junction_cj = @xwell_xs2_pwell1_2:diodeint[cj] + @xwell_xs2_pwell1_2:diodeint[cjsw] * 46.66 / 98.065
+      altermod @xwell_xs2_pwell1_2:diodeint[cj] = $&junction_cj
+      altermod @xwell_xs2_pwell1_2:diodeint[cjsw] = 0
       altermod @xwell_xs2_pwell1_2:diodeint[rs] = 0
     end
     delete all
@@ -251,6 +549,11 @@ repeat 4
     set falling = 0
     let k = 1
     let tk = window
+    if vecmax(time) < tk - window / 100
+      let tnow = vecmax(time)
+      echo Error: the transient stopped at $&tnow s, short of the end of the first window
+      set broken = 1
+    end
     meas tran first avg v(vout) from=0 to=$&tk
     let previous = first
     let back1 = first
@@ -262,13 +565,21 @@ repeat 4
     let low = 0
     let used = $spent + 1
     set spent = "$&used"
-    while k < wmax & $spent < 50
+    while k < wmax & $broken = 0 & $spent < 50
       let k = k + 1
       let ta = tk
       let tk = k * window
       delete all
       stop when time > $&tk
       resume
+
+      * a transient that gave up short of the window's end leaves nothing to judge
+      if vecmax(time) < tk - window / 100
+        let tnow = vecmax(time)
+        echo Error: the transient stopped at $&tnow s, short of the end of its window at $&tk s
+        set broken = 1
+        break
+      end
       let used = $spent + 1
       set spent = "$&used"
       meas tran wmean avg v(vout) from=$&ta to=$&tk
@@ -314,7 +625,7 @@ repeat 4
 end
 * collapsed: every start ended falling
 set collapsed = 0
-if $settled = 0 & $falling = 1
+if $settled = 0 & $falling = 1 & $broken = 0
   set collapsed = 1
 end
 
@@ -327,7 +638,7 @@ if $collapsed = 1
   let vb_collapsed_v = vbend
   print vb_collapsed_v
 end
-if $settled = 0 & $collapsed = 0
+if $settled = 0 & $collapsed = 0 & $broken = 0
   echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
 end
 if $settled = 1

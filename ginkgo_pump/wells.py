@@ -6,9 +6,9 @@ import klayout.db as db
 
 from ginkgo_pump import layout, pump_layout
 
-# The kit's junction models, with the model card inside each subcircuit, whose series resistance the benches
-# clear after every reset: the card's rs is divided by an area given in um2, and the tiny resistance left
-# quantises the diode's current to multiples of 2^-17 A
+# The kit's junction models, with the model card inside each subcircuit. The benches clear the card's series
+# resistance, because it is divided by an area given in um2 and the tiny resistance left quantises the diode's
+# current to multiples of 2^-17 A
 MODELS = {
     "pwell": ("sky130_fd_pr__model__parasitic__diode_pw2dn", "diodeint"),
     "deep": ("sky130_fd_pr__model__parasitic__diode_ps2dn", "sky130_fd_pr__model__parasitic__diode_ps2dn_diode"),
@@ -139,5 +139,15 @@ def deck_lines(found):
 
 
 def rearm_lines(found):
-    """Control lines that clear the cards' series resistance; a reset restores it, so they follow every reset."""
-    return [f"altermod @xwell_{junction.name}:{MODELS[junction.kind][1]}[rs] = 0" for junction in found]
+    """Control lines that mend each junction's card after every reset, which restores the card. They clear its
+    series resistance, and fold its sidewall capacitance into its bottom one at zero bias, because ngspice-45's
+    sidewall charge jumps where the junction passes fc x php forward and the start-up transient then stops
+    with a timestep too small. The sidewall current is kept."""
+    lines = []
+    for junction in found:
+        card = f"@xwell_{junction.name}:{MODELS[junction.kind][1]}"
+        lines += [f"let junction_cj = {card}[cj] + {card}[cjsw] * {junction.perimeter_um:.6g} / {junction.area_um2:.6g}",
+                  f"altermod {card}[cj] = $&junction_cj",
+                  f"altermod {card}[cjsw] = 0",
+                  f"altermod {card}[rs] = 0"]
+    return lines

@@ -245,6 +245,23 @@ def test_a_missing_vb_waveform_fails(tmp_path):
         run_outcome(tmp_path, "steady", fraction=0.6, standin_file=lost)
 
 
+@pytest.mark.parametrize("bench, stops", [("startup", {"breakup": 3e-6}), ("steady", {"breaksettle": 6e-6})])
+def test_a_transient_that_gives_up_is_an_error(tmp_path, bench, stops):
+    """Found on the extracted block: a start-up transient that stopped at 87 ns with a timestep too small was
+    read as not reached. A source that turns into no number stops the transient the same way, and the bench
+    must give an error and no outcome."""
+    try:
+        values, errors, outcomes = run_outcome(tmp_path, bench, **stops)
+        text = "\n".join(errors + outcomes)
+    except ngspice.RunError as error:
+        print(f"ngspice failed: {error}")
+        text = error.log.read_text()
+        values = {name: number for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    assert re.search(r"(?m)^Error: the (start-up )?transient stopped at", text)
+    assert not re.search(r"(?m)^(Not reached|Collapsed):", text)
+    assert "t90_us" not in values and "vout_v" not in values
+
+
 def test_a_garbled_vout_waveform_fails(tmp_path):
     """A VOUT that is not a number gives an error and no figure."""
     folder = tmp_path / "standin"

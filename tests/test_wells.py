@@ -99,7 +99,10 @@ def test_bench_lines_name_the_benches_nodes():
     assert wells.deck_lines([junction, deep]) == [
         "xwell_xs2_pwell1_1 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66",
         "xwell_deep1 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=644.877 perim=118.24"]
-    assert wells.rearm_lines([deep]) == ["altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0"]
+    card = "@xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode"
+    assert wells.rearm_lines([deep]) == [f"let junction_cj = {card}[cj] + {card}[cjsw] * 118.24 / 644.877",
+                                         f"altermod {card}[cj] = $&junction_cj", f"altermod {card}[cjsw] = 0",
+                                         f"altermod {card}[rs] = 0"]
 
 
 def test_the_benches_carry_every_junction_and_rearm_it_after_every_reset(block):
@@ -111,9 +114,10 @@ def test_the_benches_carry_every_junction_and_rearm_it_after_every_reset(block):
         assert [line for line in lines if line.startswith("xwell_")] == wells.deck_lines(found)
         resets = [number for number, line in enumerate(lines) if line.strip() == "reset"]
         assert resets
+        rearm = wells.rearm_lines(found)
         for number in resets:
-            following = [line.strip() for line in lines[number + 1:number + 1 + 6 + len(found)] if "altermod @xwell_" in line]
-            assert following == wells.rearm_lines(found), f"{bench}: the reset at line {number + 1} is not followed by the junctions' lines"
+            following = [line.strip() for line in lines[number + 1:number + 1 + 6 + len(rearm)] if "@xwell_" in line]
+            assert following == rearm, f"{bench}: the reset at line {number + 1} is not followed by the junctions' lines"
 
 
 def test_a_design_the_floorplan_does_not_draw_says_so_in_its_benches():
@@ -157,3 +161,38 @@ def test_junction_follows_the_diode_law_of_its_card(kind, volts, tmp_path):
     expected = (js * junction.area_um2 + jsw * junction.perimeter_um) * math.expm1(volts / (emission * thermal))
     print(f"{kind}: {measured:.4g} A in ngspice, {expected:.4g} A by the law")
     assert measured == pytest.approx(expected, rel=0.02)
+
+
+def _sweep(tmp_path, junction, biases, mended):
+    """Capacitance and charge of one junction at each bias, with or without the benches' mending lines."""
+    device = f"@d.xwell_{junction.name}.d{junction.model}"
+    deck = [f"* {junction.kind} junction charge against bias",
+            ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+            "Vbias vin 0 0", *wells.deck_lines([junction]), ".control", "set num_threads=1", "reset",
+            *(wells.rearm_lines([junction]) if mended else []),
+            f"foreach bias {' '.join(f'{bias:g}' for bias in biases)}", "  alter vbias dc = $bias", "  op",
+            f"  let junction_cap = {device}[cd]", f"  let junction_charge = {device}[charge]",
+            "  echo point $bias $&junction_cap $&junction_charge", "end", ".endc", ".end", ""]
+    log = ngspice.run("\n".join(deck), tmp_path, "sweep.sp").log
+    points = [tuple(map(float, found)) for found in re.findall(r"(?m)^point (\S+) (\S+) (\S+)$", log)]
+    assert len(points) == len(biases), log[-2000:]
+    return points
+
+
+@pytest.mark.parametrize("kind", ["pwell", "deep", "nwell"])
+def test_mended_junction_keeps_its_zero_bias_capacitance_and_a_smooth_charge(kind, tmp_path):
+    """The mended card holds the kit's A x cj + P x cjsw at zero bias, and its charge rises with its capacitance
+    across fc x php, where ngspice-45's sidewall charge of the unmended card steps."""
+    junction = wells.Junction("probe", kind, "VIN", "VSS", 98.065, 46.66)
+    biases = [0.0] + [0.24 + 0.005 * step for step in range(13)]
+    kit = _sweep(tmp_path / "kit", junction, biases, mended=False)
+    mended = _sweep(tmp_path / "mended", junction, biases, mended=True)
+    print(f"zero bias: kit {kit[0][1]:.4g} F, mended {mended[0][1]:.4g} F")
+    assert mended[0][1] == pytest.approx(kit[0][1], rel=1e-6)
+
+    # Each step of charge lies within 2 % of the trapezoid of the capacitance either side of it
+    def steps(points):
+        return [(b[2] - a[2]) / ((a[1] + b[1]) / 2 * (b[0] - a[0])) for a, b in zip(points[1:], points[2:])]
+    print(f"charge steps over C dV: kit {[round(s, 3) for s in steps(kit)]}, mended {[round(s, 3) for s in steps(mended)]}")
+    assert all(abs(step - 1) < 0.02 for step in steps(mended))
+    assert any(abs(step - 1) > 0.5 for step in steps(kit)), "the unmended card no longer steps: ngspice may be mended"

@@ -48,11 +48,12 @@ Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 * new plot.
 set settled = 0
 set falling = 1
+set broken = 0
 set attempt = 0
 set spent = 0
 set from = {{ '%.4g' % fraction }}
 repeat {{ starts }}
-  if $settled = 0 & $falling = 1{% if budget %} & $spent < {{ budget }}{% endif %}
+  if $settled = 0 & $falling = 1 & $broken = 0{% if budget %} & $spent < {{ budget }}{% endif %}
 
     let number = $attempt + 1
     set attempt = "$&number"
@@ -68,6 +69,11 @@ repeat {{ starts }}
     set falling = 0
     let k = 1
     let tk = window
+    if vecmax(time) < tk - window / 100
+      let tnow = vecmax(time)
+      echo Error: the transient stopped at $&tnow s, short of the end of the first window
+      set broken = 1
+    end
     meas tran first avg v(vout) from=0 to=$&tk
     let previous = first
 {% for back in range(span) %}
@@ -80,7 +86,7 @@ repeat {{ starts }}
 {% endif %}
     let used = $spent + 1
     set spent = "$&used"
-    while k < wmax{% if budget %} & $spent < {{ budget }}{% endif %}
+    while k < wmax & $broken = 0{% if budget %} & $spent < {{ budget }}{% endif %}
 
       let k = k + 1
       let ta = tk
@@ -88,6 +94,14 @@ repeat {{ starts }}
       delete all
       stop when time > $&tk
       resume
+
+      * a transient that gave up short of the window's end leaves nothing to judge
+      if vecmax(time) < tk - window / 100
+        let tnow = vecmax(time)
+        echo Error: the transient stopped at $&tnow s, short of the end of its window at $&tk s
+        set broken = 1
+        break
+      end
       let used = $spent + 1
       set spent = "$&used"
       meas tran wmean avg v(vout) from=$&ta to=$&tk
@@ -140,7 +154,7 @@ repeat {{ starts }}
 end
 * collapsed: every start ended falling
 set collapsed = 0
-if $settled = 0 & $falling = 1
+if $settled = 0 & $falling = 1 & $broken = 0
   set collapsed = 1
 end
 {% endmacro %}

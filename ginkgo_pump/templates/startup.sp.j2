@@ -19,7 +19,7 @@ if $collapsed = 1
   echo Collapsed: in the settling run VOUT fell from every one of $attempt starts, to $&wmean V in the last window
   print vout_collapsed_v
 end
-if $settled = 0 & $collapsed = 0
+if $settled = 0 & $collapsed = 0 & $broken = 0
   echo Error: startup bench found no settled window in $attempt starts of up to $&wmax windows
 end
 if $settled = 1
@@ -39,6 +39,7 @@ if $settled = 1
   * rose by less than {{ stall_fraction }} of the target over the last {{ stall_periods }} periods (not reached)
   set reached = 0
   set stalled = 0
+  set aborted = 0
   delete all
   stop when v(vout) > $stopat
   stop when time > $&tcheck
@@ -48,6 +49,14 @@ if $settled = 1
     let highest = vecmax(v(vout))
     if highest > $target
       set reached = 1
+      break
+    end
+
+    * a transient that gave up short of the check leaves nothing to judge
+    if vecmax(time) < tc - period / 100
+      let tnow = vecmax(time)
+      echo Error: the start-up transient stopped at $&tnow s, short of $&tc s
+      set aborted = 1
       break
     end
     if tc > tstall - period / 2
@@ -105,7 +114,12 @@ if $settled = 1
   let mode_off_us = modeoff * 1e6
   print mode_start_v mode_off_us
 {% endif %}
-  if reached < $target
+  if vecmax(time) < tc - period / 100 & reached < $target & $aborted = 0
+    let tnow = vecmax(time)
+    echo Error: the start-up transient stopped at $&tnow s, short of $&tc s
+    set aborted = 1
+  end
+  if reached < $target & $aborted = 0
     * not reached: an outcome of its own, with no t90
     if $stalled = 1
       echo Not reached: VOUT rose by $&rise V over the last {{ stall_periods }} periods, under {{ stall_fraction }} of the $target V target, at $&reached V
@@ -114,7 +128,8 @@ if $settled = 1
     end
     let vout_stalled_v = reached
     print vout_stalled_v
-  else
+  end
+  if reached > $target
     meas tran crossing when v(vout)=$target cross=1
     let t90_us = crossing * 1e6
     print t90_us

@@ -19,7 +19,7 @@ if $collapsed = 1
   print vb_collapsed_v
 {% endif %}
 end
-if $settled = 0 & $collapsed = 0
+if $settled = 0 & $collapsed = 0 & $broken = 0
   echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
 end
 if $settled = 1

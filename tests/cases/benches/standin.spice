@@ -8,6 +8,8 @@
 * standin_vbwave of its value at a period of 4 us (a negative wave dips first).
 * From standin_dipfrom to standin_dipto VB sits at standin_dip x VIN instead.
 * SU, the start-up mode's control, sits at standin_su x VIN.
+* The source goes to no number after standin_breakup in the start-up run and after standin_breaksettle in
+* the settling runs, which stops a transient with a timestep too small.
 * standin_rise flows into VOUT until standin_turn, then standin_fall until standin_stop, then standin_after.
 * Where standin_slope is set, the start-up run (start = 0) sees in place of the pump a source
 * that ramps at standin_slope V/s up to standin_plateau.
@@ -16,13 +18,13 @@
 * start is the bench's own starting fraction, which comes later in the deck and wins; the leak bench has none
 .param start=1
 .param standin_rise=0 standin_fall=0 standin_turn=1 standin_stop=1 standin_after=0 standin_slope=0 standin_plateau=2
-.param standin_dip=0 standin_dipfrom=1 standin_dipto=1
+.param standin_dip=0 standin_dipfrom=1 standin_dipto=1 standin_breakup=1 standin_breaksettle=1
 .subckt standin_stage IN OUT CKA CKB
 R1 N1 IN 1meg
 R2 N2 IN 1meg
 .ends standin_stage
 .subckt pump2 VIN CLK VOUT VSS
-Bth th VSS V = ({standin_slope} > 0 && {start} == 0) ? min({standin_slope} * time, {standin_plateau}) : {standin_gain} * V(VIN)
+Bth th VSS V = (time < ({start} == 0 ? {standin_breakup} : {standin_breaksettle}) ? 0 : sqrt(-1 - time)) + (({standin_slope} > 0 && {start} == 0) ? min({standin_slope} * time, {standin_plateau}) : {standin_gain} * V(VIN))
 Rth th mid {standin_r}
 Vmeas mid VOUT 0
 Bin VIN VSS I = {standin_ratio} * I(Vmeas) + {standin_draw}
