@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in two reviews. Findings R1 to R20 come from the design review of the plan, where the full failing case and the change made to the plan are given for each. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
+The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in several reviews. Findings R1 to R25 come from the design review of the plan, where the full failing case and the change made to the plan are given for each: R16 to R20 from its reading after the start-up study, and R21 to R25 from its reading after the whole layout. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
 
 Severity is high when a binding row or the sign-off would be wrong or would fail, medium when a figure could be misread or a later part could be built wrongly, and low when the case is bookkeeping. A case that is not covered yet is held by the named row of ``signoff/pending``. Where a case waits for a part not built yet, its rule is given in the fix column, and you should build that part to it.
 
@@ -27,8 +27,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R3
      - The steady bench can read a falling VOUT as settled.
      - high
-     - ``benches/steady.sp`` starts below the ideal state and extends its run window by window, up to 40 windows. A window counts only when its mean VOUT has not fallen below the first window's and moved less than 0.5 mV/us. When VOUT falls, the bench restarts 10 % lower, up to four starts. An unsettled run prints an error and no figure.
-     - ``tests/test_benches.py::test_settles_from_below_after_a_start_above`` on a stand-in block that settles from above, and ``test_drift_limit_either_side`` on constant drifts just either side of 0.5 mV/us. The swapped_gate_phases fault that must prove it on the pump is not covered yet (``build:fault:swapped_gate_phases``).
+     - ``benches/steady.sp`` starts below the ideal state and extends its run window by window. A window passes when its mean VOUT moved less than 0.5 mV/us and VB rose above 1.3 x VIN in it, and VOUT is settled only at the end of five passing windows in a row over which its mean fell by less than 0.1 mV. A start ends when VOUT falls below its first window's mean, falls in 10 windows in a row, or VB stays under the floor for three windows, and the bench restarts 10 % lower, up to four starts of 25 windows and 50 windows in all. A pump that ends every start so is printed as collapsed, with no figure, and any other unsettled run prints an error and no figure (R23).
+     - ``tests/test_benches.py::test_settles_from_below_after_a_start_above`` on a stand-in block that settles from above, ``test_drift_limit_either_side`` on constant drifts just either side of 0.5 mV/us, ``test_fall_below_the_first_window_either_side`` (0.09 mV and 0.11 mV), ``test_slow_fall_after_a_rise_either_side_of_the_span_limit`` (a fall of 0.08 mV and 0.12 mV over the five windows) and ``test_falls_in_a_row_either_side`` (9 and 10 windows). The swapped_gate_phases fault that must prove it on the pump is not covered yet (``build:fault:swapped_gate_phases``).
    * - R4
      - ngspice ignores an ``.ic`` on a missing net, and a layout fault reaches only labelled nets.
      - high
@@ -112,13 +112,38 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - R20
      - Points without a figure break the accuracy check and the closest sizing.
      - high
-     - The accuracy deck calls a VOUT that falls through each of its last 10 windows to below VIN, or that settles below VIN, collapsed, and prints that in place of a figure. The accuracy check matches it where the model finds the pump collapsed too (collapsed in both, with no error), counts it as a miss where the model does not, and the sizing takes no margin from it. The chosen design's 10 MHz case at ss is collapsed in both. The not-reached outcome and the ranking of the closest sizing by the fewest unmet rows wait for the sizing tool's issue.
-     - ``tests/test_accuracy.py::test_collapse_in_both_is_a_match``, ``test_collapse_in_ngspice_alone_is_a_miss`` and ``test_collapse_in_the_model_alone_is_a_miss``. ``tests/test_verify.py::test_deck_calls_a_fall_below_vin_a_collapse``, with VOUT falling through VIN and still just above it at the window limit, ``test_deck_calls_a_vout_settled_below_vin_a_collapse``, with VOUT settled just under and just over VIN, and ``test_collapsed_log_gives_its_last_vout_alone``. ``tests/test_sizing.py::test_report_skips_a_collapse_in_both``. The rest is not covered yet (``review:collapsed-outcomes``).
+     - The accuracy deck calls a VOUT that falls through each of its last 10 windows to below VIN, or that settles below VIN, collapsed, and prints that in place of a figure. The accuracy check matches it where the model finds the pump collapsed too (collapsed in both, with no error), counts it as a miss where the model does not, and the sizing takes no margin from it. The chosen design's 10 MHz case at ss is collapsed in both. The sign-off benches print collapsed and not reached as outcomes of their own (R23). The accuracy check's not-reached outcome and the ranking of the closest sizing by the fewest unmet rows wait for the sizing tool's issue.
+     - ``tests/test_accuracy.py::test_collapse_in_both_is_a_match``, ``test_collapse_in_ngspice_alone_is_a_miss`` and ``test_collapse_in_the_model_alone_is_a_miss``. ``tests/test_verify.py::test_deck_calls_a_fall_below_vin_a_collapse``, with VOUT falling through VIN and still just above it at the window limit, ``test_deck_calls_a_vout_settled_below_vin_a_collapse``, with VOUT settled just under and just over VIN, and ``test_collapsed_log_gives_its_last_vout_alone``. ``tests/test_sizing.py::test_report_skips_a_collapse_in_both``. The benches' outcomes are tested under R23. The rest is not covered yet (``review:collapsed-outcomes``).
+   * - R21
+     - The well junctions entered the simulated netlists only after the redraw and the start-up levers had been judged.
+     - high
+     - Magic's extraction carries no junction between a well and what lies under it, so every bench adds them to the netlist it runs, extracted or schematic. ``ginkgo_pump.wells`` reads the wells from the layout generator's plans and ties each to the net of its tap: each isolated p-well to its deep n-well (the kit's ``diode_pw2dn``), each deep n-well with its n-well ring to the substrate (``diode_ps2dn``), and each n-well of its own to the substrate (``diode_pd2nw``). The kit models no vertical PNP of an isolated p-well, so none is added. After every reset the benches clear each card's series resistance, which the card gives per m2 where the area is in um2, and fold its sidewall capacitance into its bottom one at zero bias, because ngspice-45's sidewall charge steps where the junction passes fc x php forward. With the cards as the kit gives them, the start-up transient of the extracted block stopped at 87 ns with a timestep too small.
+     - ``tests/test_wells.py``: a p-well's and a deep n-well's area and perimeter against a hand reading of the stage's plan, a deep n-well or a PMOS n-well missing from the plan and a p-well holding two body nets, which must fail, each junction kind against its card's diode law at 30 °C, and the mended card's zero-bias capacitance and smooth charge beside the kit card's step. The figures with and without the junctions at tt, ss and ff are in ``doc/layout.md`` (``signoff run`` and ``doc/runs/junctions/run.sh``).
+   * - R22
+     - The optimiser accepted a sizing from schematic-level ngspice, which cannot show a collapse that only the wiring causes.
+     - high
+     - The accepted point is to be drawn, extracted and simulated in the benches on its extraction, with margins from the model against those figures.
+     - Not covered yet. The sizing tool's issue will run the sizing's closing round on an extracted netlist (``review:sizing-on-extraction``).
+   * - R23
+     - A collapse defined as VOUT below VIN misses every collapse seen on the extracted block.
+     - high
+     - The steady bench, and the settling run of the startup bench, print ``Collapsed:`` with the last window's VOUT and no figure when every start ends falling. A start ends falling when VOUT falls below its first window's mean by 0.1 mV, falls in 10 windows in a row, or when VB's highest value stays under 1.3 x VIN through three windows. The floor lies between the collapsed block's VB, about 1.0 x VIN at ss and 1.19 x VIN at tt and -20 °C, and the 1.44 x VIN of the weakest working mismatch run (``doc/layout.md``). The startup bench prints ``Not reached:`` with no t90 when VOUT rose by less than 2 % of its target over the last 100 periods, or fell short after 750. Every limit is a count of windows or periods.
+     - ``tests/test_benches.py``: ``test_vb_floor_either_side`` (1.29 x and 1.31 x VIN), ``test_vb_dip_either_side_of_its_window_count`` (two windows and three), ``test_fall_below_the_first_window_either_side``, ``test_falls_in_a_row_either_side``, ``test_always_falling_is_collapsed_with_no_figure``, ``test_not_reached_either_side_of_the_rise_limit``, ``test_start_up_that_stalls_under_its_target_is_not_reached``, ``test_startup_of_a_collapsed_pump_gives_no_figure``, and a missing VB, a garbled VOUT and a transient that gives up, which must fail. ``signoff run`` prints ``Collapsed:`` at ss and at tt and -20 °C (``doc/layout.md``).
+   * - R24
+     - The lever "a smaller doubler frees area for flying capacitance" works against the cause of the collapse.
+     - medium
+     - The lever is dropped. The doubler changes only while VB's lowest value at ss on the extracted block stays above a floor set by a sweep with an ideal VB.
+     - Not covered yet. The start-up issue's attempts table will give VB's lowest value per attempt (``review:doubler-floor``).
+   * - R25
+     - The start-up timeline's first event never happens at ss.
+     - medium
+     - The timeline prints when VB reaches 90 % of its own settled mean at that corner, with that mean, and when the pre-driver outputs first give the plate drivers a stated gate drive.
+     - Not covered yet. The start-up issue's timeline at ss on the extracted block will show it (``review:startup-timeline``).
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium
-     - The deep n-well of each switch is tied to its stage output, and one deep n-well on VIN holds the clock path's NMOS with a body of their own, the doubler's among them, in each group of its rows (``doc/layout.md``). The boosted NMOS switches of the chosen stage have their p-wells on the stage input, so the p-well to deep n-well junction sees the stage input less the stage output. The rule for the layout and benches is that the simulated netlist carries the p-well to deep n-well and deep n-well to substrate junctions of each isolated device.
-     - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic of the chosen design. The junction is forward-biased at start-up, by up to 0.66 V in stage 2 at 0.65 us and 0.51 V in stage 1, above 0.3 V until 2.6 us and 0.8 us, and above 0 V until 8.2 us and 4.4 us. From 50 us to 60 us it is reverse-biased by at least 0.30 V and 0.40 V. With the kit's p-well to deep n-well diode (js 1.47e-17 A/um2, n 1.08) a p-well of about 200 um2 carries about 50 uA at 0.66 V, so the junctions and their vertical PNP matter during start-up and not in steady state. The junctions are not covered yet (``review:well-junctions``).
+     - The deep n-well of each switch is tied to its stage output, and one deep n-well on VIN holds the clock path's NMOS with a body of their own, the doubler's among them, in each group of its rows (``doc/layout.md``). The boosted NMOS switches of the chosen stage have their p-wells on the stage input, so the p-well to deep n-well junction sees the stage input less the stage output. Every bench now carries the junctions of the drawn wells (R21). The vertical PNP is left out, because the kit has no model of it.
+     - ``doc/runs/well_bias.sp`` (ngspice 45, tt, 27 °C, ideal 0.45 V at VIN, all nodes at 0 V at the start) on the schematic of the chosen design. The junction is forward-biased at start-up, by up to 0.66 V in stage 2 at 0.65 us and 0.51 V in stage 1, above 0.3 V until 2.6 us and 0.8 us, and above 0 V until 8.2 us and 4.4 us. From 50 us to 60 us it is reverse-biased by at least 0.30 V and 0.40 V. The junctions' tests and runs are under R21.
    * - S2
      - The plan allows a start-up bank turned off by a VOUT threshold, so a preset start could reach another operating point than a start from 0 V.
      - medium

@@ -13,7 +13,7 @@ The picture is KLayout's view of `build/gds/pump2.gds` as `make layout` drew it 
 - **The doubler's band.** Below stage 1, at the unrelated-metal3 rule's distance (capm.11, 1.34 um) from its plates, lie CD1, the reservoir CVB and CD2. Two gaps are left in the band: QB's at the left of the reservoir and VIN's and QA's at its right. Each gap holds the stacks from metal5 down to the channel and the drop of a top-plate bus (DN1 in the left gap, DN2 and VB in the right one). Each capacitor's bottom plate is reached from its track at its edge beside a gap, where no transistor's wire runs. The phases come down the block's two sides on metal3 stubs to their tracks.
 - **The clock path.** The clock path lies under the band in two groups of columns, left of QB's gap and right of QA's. Each column holds an inverter: its NMOS above a channel of metal1 tracks and its PMOS below it. The NMOS whose bodies are on their gates sit, each in a p-well of its own, in one deep n-well on VIN per group, with 1 um of n-well between the p-wells and a tap of the ring on VIN. The NMOS of the inverters on VB sit in the substrate. Each PMOS whose body is on its gate has an n-well of its own, 1.3 um from the next (nwell.2a), and the PMOS on VB share one n-well. The inverters on VB and the doubler's switches stand nearest the gaps, where DN1, DN2, QA and QB come down, the A phase's chain and the clock input to the left, the B phase's to the right.
 - **Wiring in the channel.** Every transistor has its poly contacts on the channel's side only. A metal1 bar joins its gates to a via left of its first contact, and a via sits at the channel's end of each contact column; the tap ring of a gate-tied body meets the gate's metal there, and any other body has a via on the ring's right. Each terminal's metal2 wire runs straight to the metal1 track of its net. The tracks are ordered so that a wire from above ends above every wire from below that it meets. Where that leaves a choice, the two nets of a pair that swing against each other (PHA and PHB, DA and DB, DN1 and DN2, QA and QB, AN and BN) are not made neighbours. A crossing that no order can avoid is refused.
-- **Labels.** Every port and probed net is labelled on metal in the top cell. A stage's inner nets get a patch of the top cell over the stage's own labelled metal, named as the extracted netlist names them (`XS1_N1`), because Magic takes no `/` in a label.
+- **Labels.** Every port and probed net is labelled on metal in the top cell, and so is every net with a track in the channel, because the benches tie each well's junction to the net of its tap. A stage's inner nets get a patch of the top cell over the stage's own labelled metal, named as the extracted netlist names them (`XS1_N1`), because Magic takes no `/` in a label.
 
 ### Changes to the description for the rows
 
@@ -29,27 +29,77 @@ The sizing's area model is the plan's bounding box (`ginkgo_pump.model.block_are
 
 ## The extracted block
 
-Every figure below comes from one `signoff run signoff/pump2.toml` on the tree of this report, with the layout drawn by `make layout` and the benches on the RC extraction of the whole block. The run took 35.5 min on the machine's 8 cores. It passed drc, lvs and pex for `stage` and `pump2`, and the fault `open_top_plate_via` failed lvs as it must. The verdict was SIGNOFF OPEN.
+Every figure below comes from one `signoff run signoff/pump2.toml` on commit bc46088, with the layout drawn by `make layout` and the benches on the RC extraction of the whole block with its well junctions. The run took 17.5 min on six of the machine's cores (66 CPU-minutes). It passed drc, lvs and pex for `stage` and `pump2`, and the fault `open_top_plate_via` failed lvs as it must. The verdict was SIGNOFF OPEN.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vout (V) | 1.174 | no settled window | 1.204 | at least 0.9 |
-| efficiency (%) | 41.4 | | | at least 45 |
-| efficiency, 20 mismatch runs (%) | 39.9 to 41.6 | | | at least 45 |
-| t90 (us) | 26.7 | no settled window | 13.3 | at most 20 |
-| ripple (mV) | 2.2 | no settled window | 3.8 | at most 20 |
-| VB's lowest value in steady state (V) | 0.566 | | 0.608 | |
+| vout (V) | 1.152 | collapsed | 1.193 | at least 0.9 |
+| efficiency (%) | 37.8 | | | at least 45 |
+| efficiency, 20 mismatch runs (%) | 35.6 to 38.5 | | | at least 45 |
+| t90 (us) | 31.0 | collapsed | 13.6 | at most 20 |
+| ripple (mV) | 1.3 | collapsed | 3.7 | at most 20 |
+| VB's lowest value in steady state (V) | 0.551 | | 0.600 | |
 | area (um2) | 23,169 | | | at most 25,000 |
 
-At ss the steady bench finds no settled window: VOUT falls from every start, from 0.903 V to 0.618 V over its first windows. At tt, 85 °C the block gives 1.185 V, 33.1 % and t90 of 20.7 us. At tt, -20 °C the steady bench settled at 0.688 V with 26.0 %, a pump whose VB had sagged to 0.486 V. The startup bench there settled at 0.69 V and did not finish its start-up within signoff's 30 minutes. The reverse leakage is 0.013 nA at worst (ff). Every miss stands in `signoff/pending` with its figure.
+At ss the steady bench prints `Collapsed:`. VOUT falls from every one of its four starts, to 0.573 V in the last window, with VB's highest value at 0.456 V, about VIN. The startup bench's settling run collapses the same way, so it runs no start-up. At tt and -20 °C both benches print `Collapsed:` too, VOUT falling to 0.595 V with VB at 0.537 V (1.19 x VIN). Each of these runs ended by its own count of windows. At tt and 85 °C the block gives 1.171 V, 30.7 % and t90 of 22.2 us. The reverse leakage is 0.016 nA at worst (ff). Every miss stands in `signoff/pending` with its figure.
 
-On the schematic the same sizing gives 53.4 % at tt and t90 of 14.2 us at tt and 29.4 us at ss, and its VB never falls below 0.745 V at tt. The extraction of the clock path's wiring, not the stage alone, takes the block below the rows. With the stage's extraction alone in the schematic, the start-up study measured 48.7 % and 14.1 us at tt.
+On the schematic the same sizing gives 53.4 % at tt and t90 of 14.2 us at tt and 29.4 us at ss. The extraction of the clock path's wiring, not the stage alone, takes the block below the rows (see below). The weakest working mismatch run holds VB's highest value at 1.44 x VIN, which sets the benches' VB floor of 1.3 x VIN above the collapsed runs and below every working one.
+
+### Crossings
+
+`signoff/crossings.toml` judges the same extracted block with its junctions at the crossings of the specification's ranges, by hand and outside CI, with the three `signoff sim` commands in its header. Each of its corners was also taken to -20 °C and 85 °C by the temperature rows.
+
+| condition | VOUT (V) | efficiency (%) | t90 (us) |
+|---|---|---|---|
+| ss, passives low and high | collapsed (0.572, 0.573) | | collapsed |
+| ss, -20 °C | collapsed (0.570) | | collapsed |
+| ff, 85 °C, VIN 0.40 V | collapsed (0.632) | | collapsed |
+| ff, passives low and high | 1.178, 1.205 | 33.7, 33.9 | 14.9, 12.6 |
+| ff, -20 °C, passives low, typical and high | no settled window in 50 windows | | |
+| ss, 85 °C, passives low and high | 1.095, 1.143 | 34.1, 35.3 | 44.4, 43.1 |
+| ff, 85 °C, passives low and high | 0.995, 1.048 | 18.0, 18.6 | 28.9, 27.2 |
+
+Each miss stands in `signoff/pending` as a `crossing:` row.
+
+## Well junctions
+
+Magic's extraction of the sky130 kit carries no junction between a well and what lies under it: its device rules name the isolated p-well only as the substrate of the NMOS in it, and `build/signoff/pump2/netlists/pump2.spice` holds no diode. Every bench therefore adds the junctions of the drawn wells to the netlist it runs, extracted or schematic. `ginkgo_pump.wells` reads them from the layout generator's plans of the stage and of `pump2`, merges the wells of each layer, and ties each well to the net of the transistors in it:
+
+| junction | kit model | wells in pump2 | anode, cathode |
+|---|---|---|---|
+| isolated p-well to its deep n-well | `diode_pw2dn` | 4 in the stages, 13 in the clock path | stage input, stage output; gate or body net, VIN |
+| deep n-well with its n-well ring to the substrate | `diode_ps2dn` | 2 in the stages, 2 in the clock path | VSS, stage output or VIN |
+| n-well of its own to the substrate | `diode_pd2nw` (the kit's n-well diode) | 13 in the clock path | VSS, body net |
+
+A p-well whose two sides are one net (the doubler's switches on VIN in a deep n-well on VIN) carries nothing and is left out, so the benches hold 33 junctions. The stage's p-wells are 98.1 um2 each with 46.7 um of edge, and each clock-path p-well on a gate is 30.8 um2 to 81.5 um2. The kit has no model of the vertical PNP that an isolated p-well makes with its deep n-well and the substrate, so none is added.
+
+After every reset the benches mend each junction's card in two ways. The card gives its series resistance per m2 of area while the area is given in um2, and the tiny resistance left quantises the current to multiples of 2^-17 A, so the resistance is cleared. ngspice-45 also steps the sidewall charge of these cards where the junction passes fc x php forward (0.267 V for `diode_pw2dn`). With the cards as the kit gives them, the start-up transient of the extracted block stopped at 87 ns with a timestep too small, because the stage's p-wells pass that point as V1 and VOUT rise. So the sidewall capacitance is folded into the bottom capacitance at zero bias, which keeps the zero-bias capacitance and the sidewall's current exactly. The capacitance then follows the bottom junction's grading, 3 % above the kit's at 0.45 V forward and 3 % below it at 0.9 V reverse for a stage p-well. `tests/test_wells.py` checks each junction kind against its card's diode law and the mended charge against the kit card's step.
+
+`doc/runs/junctions/run.sh` ran the same benches with every junction taken out, on the extraction of the same commit, at tt, ss and ff.
+
+| corner | figure | with junctions | without |
+|---|---|---|---|
+| tt | VOUT (V) | 1.152 | 1.178 |
+| tt | efficiency (%) | 37.8 | 41.2 |
+| tt | t90 (us) | 31.0 | 27.0 |
+| ss | steady and start-up | collapsed, VOUT to 0.573 V | collapsed, VOUT to 0.618 V |
+| ff | VOUT (V) | 1.193 | 1.207 |
+| ff | efficiency (%) | 33.8 | 36.5 |
+| ff | t90 (us) | 13.6 | 13.4 |
+
+The junctions cost 3.4 points of efficiency and 4.0 us of start-up at tt, and 2.7 points at ff. At ss the block collapses with or without them. Most of it is the capacitance they put on the clock path: each gate-tied p-well adds 20 fF to 45 fF to its gate at zero bias, and the n-well of each gate-tied PMOS adds more. That is as much as the wiring of the chain's own nets (19 fF for CK0, 53 fF and 56 fF for A1 and B1 in the table below). The stages' p-wells stand forward of their deep n-wells only in the first microseconds of start-up.
+
+## Benches that stop on a dead pump
+
+The steady bench and the settling run of the startup bench judge VOUT window by window (README, "Benches"). The ss and -20 °C runs above end as collapsed after their four starts, and the startup bench then runs no start-up. Before this rule the steady bench read the pump at tt and -20 °C as settled at 0.688 V, and the startup bench ran its start-up there until signoff's 30-minute time-out.
+
+`doc/runs/collapse/trace.py` ran the committed steady bench's source and starting state as one long transient and printed each window's mean VOUT and VB's extremes. On the extracted block at ss (commit ff17cbb, no junctions) VOUT fell from 0.903 V to 0.004 V over 80 us at about 13 mV/us, with VB's highest value down to 0.547 V. On the schematic at ss with a 10 MHz clock VOUT rose to 0.948 V in 6 us, then fell to 0.016 V over 300 us. The drift between windows there is 2.8 mV/us one window after the top, so a rule of the drift alone can pass a window at the top of such a hump. The span rule counts a window only at the end of five passing windows over which VOUT fell by less than 0.1 mV.
 
 ## What the wiring costs
 
 `make wiring` extracts the drawn block with `signoff extract signoff/pump2.toml pump2`, the netlist that `signoff run` simulates, and runs `ginkgo-pump wiring designs/pump2.toml` on it. For each net with wiring, the tool sums Magic's capacitors on the net's pieces and lists its couplings of at least 5 fF (`--threshold`) to other nets. It gives the net's device load from the schematic, its supply domain, its swing and the C·V²·f of its wiring at 5 MHz (`--clock`).
 
-The swing is the peak-to-peak voltage over the last 10 of 100 clock periods (20 us) of an ngspice run of the extracted block at tt and 27 °C. The run has an ideal 0.45 V at VIN, a 0 V to VIN clock at 5 MHz, the 2 uA load and 100 pF, and starts from 70 % of the ideal node voltages. It took 114 s on one thread and left its swing table in `build/wiring/swing/swings.csv`, which `--swings` reads back instead of running again.
+The swing is the peak-to-peak voltage over the last 10 of 100 clock periods (20 us) of an ngspice run of the extracted block at tt and 27 °C. The run has an ideal 0.45 V at VIN, a 0 V to VIN clock at 5 MHz, the 2 uA load and 100 pF, and starts from 70 % of the ideal node voltages. It carries no well junctions. It took 114 s on one thread and left its swing table in `build/wiring/swing/swings.csv`, which `--swings` reads back instead of running again.
 
 The table below was printed by `make wiring` on commit 70aa75c.
 
@@ -116,17 +166,17 @@ Two layout choices came from these runs. In an earlier draw of this floorplan, w
 
 `doc/runs/speed/run.sh` runs 20 us of transient from 0 V on one thread, with an ideal 0.45 V at VIN, and prints ngspice's own time for the transient, so the model load is left out. Run on this machine at tt and 27 °C, the extracted `pump2` that `signoff run` simulates and its schematic side by side, it took 3.5 s per simulated us on the extracted block and 0.26 s/us on the schematic. The plan's budget is 1.5 s/us, so the extracted block is 2.3 times over it (`budget:extracted-speed`). Without Magic's 928 wiring capacitors (`build/wiring/all/pump2.spice` above) the same netlist ran at 1.2 s/us, with its 1,208 wiring resistors kept, so the wiring capacitors set the speed.
 
-A clean clone of a2027f4 ran `bash .ci/run` with an empty HOME, held to two cores by `taskset -c 0,1`. It passed (exit 0, SIGNOFF OPEN, open_top_plate_via failing lvs) in 3,358 s against the plan's 60 minutes:
+A clean clone of bc46088 ran `bash .ci/run` with an empty HOME and CI=true, held to two cores by `taskset -c 0,1` while other runs used the machine's other cores. It passed (exit 0, SIGNOFF OPEN, open_top_plate_via failing lvs) in 2,429 s against the plan's 60 minutes:
 
 | stage | time | plan's budget |
 |---|---|---|
-| install | 29 s | 5 min |
-| build | 5 s | 3 min |
-| test (455 passed) | 341 s | 10 min |
-| signoff | 2,983 s | 35 min |
-| total | 3,358 s | 60 min |
+| install | 23 s | 5 min |
+| build | 3 s | 3 min |
+| test (497 passed) | 496 s | 10 min |
+| signoff | 1,907 s | 35 min |
+| total | 2,429 s | 60 min |
 
-The signoff stage is 15 minutes over its budget (`budget:signoff-time`). Its longest run is the startup bench at tt and -20 °C, which runs until signoff's 30-minute time-out.
+The signoff stage fits its budget now that the benches end a collapsed run by their own count. The run at tt and -20 °C that waited for signoff's 30-minute time-out before prints `Collapsed:` after its four starts. The steady bench's span rule costs three windows at tt, where it now settles after 44 us in place of 32 us.
 
 ## Tests
 
