@@ -20,7 +20,7 @@ if $collapsed = 1
   print vout_collapsed_v
 end
 if $settled = 0 & $collapsed = 0 & $broken = 0
-  echo Error: startup bench found no settled window in $attempt starts of up to $&wmax windows
+  echo Error: startup bench found no settled window in $attempt starts of up to $&wmax windows and $spent windows in all
 end
 if $settled = 1
   meas tran settledmean avg v(vout) from=$&ta to=$&tk

@@ -20,7 +20,7 @@ if $collapsed = 1
 {% endif %}
 end
 if $settled = 0 & $collapsed = 0 & $broken = 0
-  echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows
+  echo Error: steady bench found no settled window in $attempt starts of up to $&wmax windows and $spent windows in all
 end
 if $settled = 1
   * figures over the settled window
