@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from ginkgo_pump import design as designs
-from ginkgo_pump import netlist, ngspice, physics
+from ginkgo_pump import netlist, ngspice, physics, wells
 
 TOP = "pump2"
 GROUNDS = ("0", "vss", "vsubs")
@@ -18,8 +18,8 @@ PERIODS = 100
 WINDOW = 10
 CORNER = "tt"
 CELSIUS = 27.0
-# Top-level nodes of the probe deck for the block's ports
-TERMINALS = {"vin": "vin", "clk": "clk", "vout": "vout", "vss": "0"}
+# Top-level nodes of the probe deck for the block's ports, as the benches name them
+TERMINALS = {port.lower(): node for port, node in wells.PORT_NODES.items()}
 FET_MODELS = "continuous/models_fet.spice"
 CAP_PARAMETERS = "continuous/parameters_cap_nom.spice"
 MIM_AREA = "sw_cap_mim_ca"
@@ -303,6 +303,7 @@ def swing_deck(block, extraction, library, clock=CLOCK, periods=PERIODS, window=
         return f"xdut.{net if net in extraction.nodes[net] else extraction.nodes[net][0]}"
 
     nets = sorted(net for net in extraction.nodes if net not in GROUNDS)
+    found = wells.junctions(block)
     probes = [(f"pp{index}", node(net)) for index, net in enumerate(nets)]
     fraction = block.bench["start_fraction"]
     start = [(node(key.replace(".", "_").lower()), fraction * volts) for key, volts in designs.ideal_state(block).items()]
@@ -312,7 +313,8 @@ def swing_deck(block, extraction, library, clock=CLOCK, periods=PERIODS, window=
         cell=cell, source=extraction.path, library=library, corner=corner, celsius=f"{celsius:g}",
         netlist=extraction.path.resolve(), vin=request["vin"], high=period / 2 - 5e-9, period=period,
         terminals=[TERMINALS[port] for port in extraction.ports], cload=request["cload"], iload=request["iload"],
-        fraction=fraction, start=start, probes=probes, stop=periods * period, begin=(periods - window) * period)
+        fraction=fraction, start=start, probes=probes, stop=periods * period, begin=(periods - window) * period,
+        junctions=wells.deck_lines(found), mend=wells.rearm_lines(found))
     return text, dict(zip((name for name, _ in probes), nets))
 
 

@@ -10,6 +10,9 @@ Vin vin 0 {{ vin }}
 Vclk clk 0 pulse(0 {{ vin }} 0 5n 5n {{ '%.6g' % high }} {{ '%.6g' % period }})
 xdut {{ terminals | join(' ') }} {{ cell }}
 
+* well junctions of the drawn wells, as in the benches
+{{ junctions | join('\n') }}
+
 * load: the benches' sink, which falls to zero below about 50 mV, and its capacitor
 Cload vout 0 {{ cload }}
 Bload vout 0 I = {{ iload }} * tanh(max(v(vout), 0) / 0.01)
@@ -28,6 +31,9 @@ Bload vout 0 I = {{ iload }} * tanh(max(v(vout), 0) / 0.01)
 
 .control
 set num_threads=1
+* mend the junctions' cards as the benches do
+reset
+{{ mend | join('\n') }}
 tran 1n {{ '%.6g' % stop }}
 {% for name, node in probes %}
 meas tran {{ name }} pp v({{ node }}) from={{ '%.6g' % begin }} to={{ '%.6g' % stop }}
