@@ -99,43 +99,43 @@ The steady bench and the settling run of the startup bench judge VOUT window by 
 
 `make wiring` extracts the drawn block with `signoff extract signoff/pump2.toml pump2`, the netlist that `signoff run` simulates, and runs `ginkgo-pump wiring designs/pump2.toml` on it. For each net with wiring, the tool sums Magic's capacitors on the net's pieces and lists its couplings of at least 5 fF (`--threshold`) to other nets. It gives the net's device load from the schematic, its supply domain, its swing and the C·V²·f of its wiring at 5 MHz (`--clock`).
 
-The swing is the peak-to-peak voltage over the last 10 of 100 clock periods (20 us) of an ngspice run of the extracted block at tt and 27 °C. The run has an ideal 0.45 V at VIN, a 0 V to VIN clock at 5 MHz, the 2 uA load and 100 pF, and starts from 70 % of the ideal node voltages. It carries no well junctions. It took 114 s on one thread and left its swing table in `build/wiring/swing/swings.csv`, which `--swings` reads back instead of running again.
+The swing is the peak-to-peak voltage over the last 10 of 100 clock periods (20 us) of an ngspice run of the extracted block at tt and 27 °C. The run has an ideal 0.45 V at VIN, a 0 V to VIN clock at 5 MHz, the 2 uA load and 100 pF, and starts from 70 % of the ideal node voltages. It carries the benches' well junctions, with their cards mended as in the benches. It took 84 s on one thread and left its swing table in `build/wiring/swing/swings.csv`, which `--swings` reads back instead of running again.
 
-The table below was printed by `make wiring` on commit 70aa75c.
+The table below was printed by `make wiring` on commit 938b2ca.
 
 | net | domain | swing (V) | to ground (fF) | couplings of at least 5 fF (fF) | wiring (fF) | device load (fF) | C·V²·f (uW) |
 |---|---|---|---|---|---|---|---|
-| PHB | VIN | 0.480 | 123.2 | XS2_N1 285.5, XS1_N2 285.4, VIN 12.9, DA 12.8, B1 9.6 | 742.4 | 12678.8 | 0.855 |
-| PHA | VIN | 0.503 | 118.9 | XS1_N1 285.7, XS2_N2 285.4, VIN 13.6, DB 10.5, A1 8.9 | 737.8 | 12678.8 | 0.932 |
+| PHB | VIN | 0.477 | 123.2 | XS2_N1 285.5, XS1_N2 285.4, VIN 12.9, DA 12.8, B1 9.6 | 742.4 | 12678.8 | 0.846 |
+| PHA | VIN | 0.488 | 118.9 | XS1_N1 285.7, XS2_N2 285.4, VIN 13.6, DB 10.5, A1 8.9 | 737.8 | 12678.8 | 0.879 |
 | VIN | stage | 0.000 | 148.9 | V1 26.1, DB 17.1, B1 14.9, DA 14.5, PHA 13.6, PHB 12.9, A1 12.7, DN1 11.8, DN2 11.0, CKT 9.6, CKI 5.6, A0 5.5, B0 5.5 | 344.6 | 0.0 | 0.000 |
-| XS1_N2 | stage | 0.470 | 5.8 | PHB 285.4, V1 14.1, XS2_N1 6.6 | 324.7 | 6510.8 | 0.358 |
-| XS1_N1 | stage | 0.466 | 6.4 | PHA 285.7, V1 13.6 | 323.4 | 6510.8 | 0.351 |
-| XS2_N1 | stage | 0.469 | 7.9 | PHB 285.5, VOUT 13.6, XS1_N2 6.6 | 322.9 | 6510.8 | 0.355 |
-| XS2_N2 | stage | 0.466 | 8.2 | PHA 285.4, VOUT 14.1 | 317.9 | 6510.8 | 0.345 |
-| DB | VIN | 0.501 | 43.8 | DN1 124.5, VIN 17.1, A1 11.5, PHA 10.5, DN2 6.3, DA 5.6, CKT 5.3 | 255.6 | 2599.6 | 0.320 |
-| DA | VIN | 0.465 | 40.7 | DN2 120.6, VIN 14.5, PHB 12.8, B1 11.6, DN1 5.8, DB 5.6 | 232.6 | 2599.6 | 0.251 |
-| DN1 | VB | 0.453 | 10.4 | DB 124.5, VIN 11.8, VB 7.8, DN2 7.0, DA 5.8 | 179.6 | 2666.6 | 0.184 |
-| DN2 | VB | 0.426 | 11.9 | DA 120.6, VIN 11.0, VB 7.8, DN1 7.0, DB 6.3 | 176.6 | 2666.6 | 0.160 |
-| V1 | stage | 0.175 | 64.8 | VOUT 26.3, VIN 26.1, XS1_N2 14.1, XS1_N1 13.6 | 162.4 | 0.0 | 0.025 |
-| VOUT | stage | 0.004 | 63.0 | V1 26.3, XS2_N2 14.1, XS2_N1 13.6 | 121.8 | 0.0 | 0.000 |
-| VB | VB | 0.121 | 78.8 | DN1 7.8, DN2 7.8 | 114.8 | 206.0 | 0.008 |
-| B1 | VIN | 0.503 | 16.6 | VIN 14.9, DA 11.6, PHB 9.6 | 55.7 | 171.4 | 0.070 |
-| A1 | VIN | 0.504 | 16.5 | VIN 12.7, DB 11.5, PHA 8.9 | 52.5 | 171.4 | 0.067 |
-| QA | VB | 0.726 | 12.9 | none | 41.8 | 151.3 | 0.110 |
-| CKI | VIN | 0.499 | 14.4 | VIN 5.6 | 38.8 | 17.4 | 0.048 |
-| QB | VB | 0.728 | 12.1 | none | 37.7 | 151.3 | 0.100 |
-| CKT | VIN | 0.486 | 9.0 | VIN 9.6, DB 5.3 | 36.1 | 34.7 | 0.043 |
-| B0 | VIN | 0.507 | 6.6 | VIN 5.5 | 25.1 | 34.7 | 0.032 |
-| A0 | VIN | 0.496 | 6.9 | VIN 5.5 | 24.6 | 34.7 | 0.030 |
-| CKS | VIN | 0.499 | 5.5 | none | 20.9 | 17.4 | 0.026 |
-| CK0 | VIN | 0.522 | 4.6 | none | 18.9 | 5.2 | 0.026 |
-| AN | VB | 0.726 | 3.8 | none | 14.6 | 17.5 | 0.039 |
-| BN | VB | 0.734 | 3.7 | none | 14.4 | 17.5 | 0.039 |
-| XS2_GA | stage | 0.598 | 1.5 | none | 11.9 | 90.2 | 0.021 |
+| XS1_N2 | stage | 0.467 | 5.8 | PHB 285.4, V1 14.1, XS2_N1 6.6 | 324.7 | 6510.8 | 0.355 |
+| XS1_N1 | stage | 0.452 | 6.4 | PHA 285.7, V1 13.6 | 323.4 | 6510.8 | 0.330 |
+| XS2_N1 | stage | 0.467 | 7.9 | PHB 285.5, VOUT 13.6, XS1_N2 6.6 | 322.9 | 6510.8 | 0.353 |
+| XS2_N2 | stage | 0.455 | 8.2 | PHA 285.4, VOUT 14.1 | 317.9 | 6510.8 | 0.329 |
+| DB | VIN | 0.494 | 43.8 | DN1 124.5, VIN 17.1, A1 11.5, PHA 10.5, DN2 6.3, DA 5.6, CKT 5.3 | 255.6 | 2599.6 | 0.312 |
+| DA | VIN | 0.461 | 40.7 | DN2 120.6, VIN 14.5, PHB 12.8, B1 11.6, DN1 5.8, DB 5.6 | 232.6 | 2599.6 | 0.247 |
+| DN1 | VB | 0.447 | 10.4 | DB 124.5, VIN 11.8, VB 7.8, DN2 7.0, DA 5.8 | 179.6 | 2666.6 | 0.179 |
+| DN2 | VB | 0.420 | 11.9 | DA 120.6, VIN 11.0, VB 7.8, DN1 7.0, DB 6.3 | 176.6 | 2666.6 | 0.156 |
+| V1 | stage | 0.156 | 64.8 | VOUT 26.3, VIN 26.1, XS1_N2 14.1, XS1_N1 13.6 | 162.4 | 0.0 | 0.020 |
+| VOUT | stage | 0.005 | 63.0 | V1 26.3, XS2_N2 14.1, XS2_N1 13.6 | 121.8 | 0.0 | 0.000 |
+| VB | VB | 0.114 | 78.8 | DN1 7.8, DN2 7.8 | 114.8 | 206.0 | 0.008 |
+| B1 | VIN | 0.491 | 16.6 | VIN 14.9, DA 11.6, PHB 9.6 | 55.7 | 171.4 | 0.067 |
+| A1 | VIN | 0.493 | 16.5 | VIN 12.7, DB 11.5, PHA 8.9 | 52.5 | 171.4 | 0.064 |
+| QA | VB | 0.711 | 12.9 | none | 41.8 | 151.3 | 0.106 |
+| CKI | VIN | 0.480 | 14.4 | VIN 5.6 | 38.8 | 17.4 | 0.045 |
+| QB | VB | 0.717 | 12.1 | none | 37.7 | 151.3 | 0.097 |
+| CKT | VIN | 0.467 | 9.0 | VIN 9.6, DB 5.3 | 36.1 | 34.7 | 0.039 |
+| B0 | VIN | 0.487 | 6.6 | VIN 5.5 | 25.1 | 34.7 | 0.030 |
+| A0 | VIN | 0.478 | 6.9 | VIN 5.5 | 24.6 | 34.7 | 0.028 |
+| CKS | VIN | 0.491 | 5.5 | none | 20.9 | 17.4 | 0.025 |
+| CK0 | VIN | 0.467 | 4.6 | none | 18.9 | 5.2 | 0.021 |
+| AN | VB | 0.715 | 3.8 | none | 14.6 | 17.5 | 0.037 |
+| BN | VB | 0.720 | 3.7 | none | 14.4 | 17.5 | 0.037 |
+| XS2_GA | stage | 0.588 | 1.5 | none | 11.9 | 90.2 | 0.021 |
 | CLK | VIN | 0.450 | 1.7 | none | 11.6 | 2.4 | 0.012 |
-| XS1_GA | stage | 0.594 | 1.5 | none | 11.4 | 90.2 | 0.020 |
-| XS1_GB | stage | 0.601 | 1.4 | none | 11.2 | 90.2 | 0.020 |
-| XS2_GB | stage | 0.598 | 1.4 | none | 11.1 | 90.2 | 0.020 |
+| XS1_GA | stage | 0.583 | 1.5 | none | 11.4 | 90.2 | 0.019 |
+| XS1_GB | stage | 0.592 | 1.4 | none | 11.2 | 90.2 | 0.020 |
+| XS2_GB | stage | 0.588 | 1.4 | none | 11.1 | 90.2 | 0.019 |
 
 The columns count the following:
 
@@ -143,7 +143,7 @@ The columns count the following:
 - **Device load** is the oxide capacitance W x L x fingers x Cox of every gate on the net in the schematic, with Cox from the toxe and epsrox of the kit's nfet_01v8_lvt and pfet_01v8_lvt models (8.32 fF/um2 and 8.16 fF/um2), and every MIM capacitor with a plate on the net, as the kit's cap_mim_m3_1 model takes it. Junction and overlap capacitance are not counted. The nets inside a stage (XS1_N1) take the stage cell's devices.
 - **Domain** follows one rule. A net is on the stage supply when it lies inside a stage or on a stage's IN or OUT port. Otherwise it is on VB when it is VB or a PMOS whose source is VB drives it, and on VIN when it is CLK or a PMOS whose source is VIN drives it.
 
-VIN is the ideal source of the run, so its swing and its C·V²·f are zero. Several clock nets swing by more than VIN (PHA by 0.503 V), because the peak-to-peak figure takes in the overshoot at each edge. PHA and PHB carry the most wiring, 738 fF and 742 fF. About 571 fF of each lies to the flying nodes of the two stages, in parallel with the flying capacitors that they drive. DB and DA couple 125 fF and 121 fF to DN1 and DN2, in parallel with the doubler's capacitors, and VB has 79 fF to VSS, in parallel with the reservoir. QA and QB carry the booster capacitors of both stages in series with their booster nodes, about 36 fF each on the schematic, so their 42 fF and 38 fF of wiring about double the charge that VB pays each period.
+VIN is the ideal source of the run, so its swing and its C·V²·f are zero. Several clock nets swing by more than VIN (PHA by 0.488 V), because the peak-to-peak figure takes in the overshoot at each edge. PHA and PHB carry the most wiring, 738 fF and 742 fF. About 571 fF of each lies to the flying nodes of the two stages, in parallel with the flying capacitors that they drive. DB and DA couple 125 fF and 121 fF to DN1 and DN2, in parallel with the doubler's capacitors, and VB has 79 fF to VSS, in parallel with the reservoir. QA and QB carry the booster capacitors of both stages in series with their booster nodes, about 36 fF each on the schematic, so their 42 fF and 38 fF of wiring about double the charge that VB pays each period.
 
 To see what each group of wiring capacitors costs, `doc/runs/wiring/without.py` wrote copies of the extraction without them (for example `python3 doc/runs/wiring/without.py build/extracted/pump2.spice build/wiring/qa_qb/pump2.spice qa qb`, with `all` for every wiring capacitor and `stage` for the stages' nets). `doc/runs/clock_nodes/run.sh` then ran each copy, and the schematic, at tt and 27 °C for 40 us from 70 % of the ideal node voltages, with an ideal 0.45 V at VIN and the 2 uA load. The figures are the means and extremes of the last 4 us. The efficiency is 2 uA x VOUT over the input power.
 
