@@ -31,32 +31,32 @@ Vsout vout load 0
 * well junctions of the drawn wells, which Magic's extraction leaves out: each p-well to its deep n-well,
 * each deep n-well with its ring to the substrate, and each n-well of its own to the substrate, sized from
 * the layout generator's plan; the kit models no vertical PNP of an isolated p-well
-xwell_deep1 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=644.877 perim=118.24
-xwell_pwell1_1 clk vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_2 xdut.ck0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_3 xdut.cks vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_4 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_5 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_6 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell1_7 xdut.db vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
-xwell_pwell1_8 xdut.a1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=64.1445 perim=33.16
-xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=416.883 perim=86.64
-xwell_pwell2_2 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=81.4583 perim=36.48
-xwell_pwell2_3 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
-xwell_pwell2_4 xdut.b0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_pwell2_5 xdut.cki vin sky130_fd_pr__model__parasitic__diode_pw2dn area=30.7685 perim=26.76
-xwell_nwell1 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell2 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
-xwell_nwell3 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
-xwell_nwell4 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=546.907 perim=130.84
-xwell_nwell5 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
-xwell_nwell6 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
-xwell_nwell7 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_deep1 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=729.581 perim=129.98
+xwell_pwell1_1 clk vin sky130_fd_pr__model__parasitic__diode_pw2dn area=8.4075 perim=11.6
+xwell_pwell1_2 xdut.a1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=21.0945 perim=19.16
+xwell_pwell1_3 xdut.ck0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=10.7085 perim=13.16
+xwell_pwell1_4 xdut.cks vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.9685 perim=18.76
+xwell_pwell1_5 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.9685 perim=18.76
+xwell_pwell1_6 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.9685 perim=18.76
+xwell_pwell1_7 xdut.cki vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.9685 perim=18.76
+xwell_pwell1_8 xdut.db vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell1_9 xdut.b0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=387.59 perim=82.58
+xwell_pwell2_1 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=21.0945 perim=19.16
+xwell_pwell2_3 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=54.7575 perim=31.36
+xwell_pwell2_4 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_nwell1 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell2 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell3 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell4 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=572.098 perim=135.96
+xwell_nwell5 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell6 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell7 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
 xwell_nwell8 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell9 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell10 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=5.6364 perim=9.5
-xwell_nwell11 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
-xwell_nwell12 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell9 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell10 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell11 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell12 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=5.6364 perim=9.5
 xwell_nwell13 0 clk sky130_fd_pr__model__parasitic__diode_pd2nw area=5.2206 perim=9.14
 xwell_xs1_deep1 0 xdut.v1 sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
 xwell_xs1_pwell1_1 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
@@ -95,79 +95,79 @@ while source_step < 4
   altermod @xphotodiode_size:pdiode[ns] = $&source_emission
   let source_emission = @xphotodiode_open:pdiode[n]
   altermod @xphotodiode_open:pdiode[ns] = $&source_emission
-  let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+  let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 129.98 / 729.581
   altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
   altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-  let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 11.6 / 8.4075
   altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_1:diodeint[cjsw] = 0
   altermod @xwell_pwell1_1:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 19.16 / 21.0945
   altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_2:diodeint[cjsw] = 0
   altermod @xwell_pwell1_2:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 13.16 / 10.7085
   altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_3:diodeint[cjsw] = 0
   altermod @xwell_pwell1_3:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 18.76 / 18.9685
   altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_4:diodeint[cjsw] = 0
   altermod @xwell_pwell1_4:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 18.76 / 18.9685
   altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_5:diodeint[cjsw] = 0
   altermod @xwell_pwell1_5:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 18.76 / 18.9685
   altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_6:diodeint[cjsw] = 0
   altermod @xwell_pwell1_6:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+  let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 18.76 / 18.9685
   altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_7:diodeint[cjsw] = 0
   altermod @xwell_pwell1_7:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+  let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 28.04 / 37.4437
   altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_8:diodeint[cjsw] = 0
   altermod @xwell_pwell1_8:diodeint[rs] = 0
-  let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+  let junction_cj = @xwell_pwell1_9:diodeint[cj] + @xwell_pwell1_9:diodeint[cjsw] * 28.04 / 37.4437
+  altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_9:diodeint[cjsw] = 0
+  altermod @xwell_pwell1_9:diodeint[rs] = 0
+  let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-  let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
-  altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
-  altermod @xwell_pwell2_2:diodeint[cjsw] = 0
-  altermod @xwell_pwell2_2:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+  let junction_cj = @xwell_pwell2_1:diodeint[cj] + @xwell_pwell2_1:diodeint[cjsw] * 19.16 / 21.0945
+  altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_1:diodeint[cjsw] = 0
+  altermod @xwell_pwell2_1:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
   altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell2_3:diodeint[cjsw] = 0
   altermod @xwell_pwell2_3:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+  let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 28.04 / 37.4437
   altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell2_4:diodeint[cjsw] = 0
   altermod @xwell_pwell2_4:diodeint[rs] = 0
-  let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
-  altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
-  altermod @xwell_pwell2_5:diodeint[cjsw] = 0
-  altermod @xwell_pwell2_5:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+  let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
   altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell1:diodeint[cjsw] = 0
   altermod @xwell_nwell1:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+  let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell2:diodeint[cjsw] = 0
   altermod @xwell_nwell2:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+  let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell3:diodeint[cjsw] = 0
   altermod @xwell_nwell3:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+  let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
   altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell4:diodeint[cjsw] = 0
   altermod @xwell_nwell4:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+  let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell5:diodeint[cjsw] = 0
   altermod @xwell_nwell5:diodeint[rs] = 0
@@ -187,7 +187,7 @@ while source_step < 4
   altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell9:diodeint[cjsw] = 0
   altermod @xwell_nwell9:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+  let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
   altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell10:diodeint[cjsw] = 0
   altermod @xwell_nwell10:diodeint[rs] = 0
@@ -195,7 +195,7 @@ while source_step < 4
   altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell11:diodeint[cjsw] = 0
   altermod @xwell_nwell11:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+  let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
   altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell12:diodeint[cjsw] = 0
   altermod @xwell_nwell12:diodeint[rs] = 0
@@ -239,79 +239,79 @@ let source_emission = @xphotodiode_size:pdiode[n]
 altermod @xphotodiode_size:pdiode[ns] = $&source_emission
 let source_emission = @xphotodiode_open:pdiode[n]
 altermod @xphotodiode_open:pdiode[ns] = $&source_emission
-let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 129.98 / 729.581
 altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
 altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 11.6 / 8.4075
 altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_1:diodeint[cjsw] = 0
 altermod @xwell_pwell1_1:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 19.16 / 21.0945
 altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_2:diodeint[cjsw] = 0
 altermod @xwell_pwell1_2:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 13.16 / 10.7085
 altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_3:diodeint[cjsw] = 0
 altermod @xwell_pwell1_3:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 18.76 / 18.9685
 altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_4:diodeint[cjsw] = 0
 altermod @xwell_pwell1_4:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 18.76 / 18.9685
 altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_5:diodeint[cjsw] = 0
 altermod @xwell_pwell1_5:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 18.76 / 18.9685
 altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_6:diodeint[cjsw] = 0
 altermod @xwell_pwell1_6:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 18.76 / 18.9685
 altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_7:diodeint[cjsw] = 0
 altermod @xwell_pwell1_7:diodeint[rs] = 0
-let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 28.04 / 37.4437
 altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_8:diodeint[cjsw] = 0
 altermod @xwell_pwell1_8:diodeint[rs] = 0
-let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+let junction_cj = @xwell_pwell1_9:diodeint[cj] + @xwell_pwell1_9:diodeint[cjsw] * 28.04 / 37.4437
+altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_9:diodeint[cjsw] = 0
+altermod @xwell_pwell1_9:diodeint[rs] = 0
+let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
-altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
-altermod @xwell_pwell2_2:diodeint[cjsw] = 0
-altermod @xwell_pwell2_2:diodeint[rs] = 0
-let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+let junction_cj = @xwell_pwell2_1:diodeint[cj] + @xwell_pwell2_1:diodeint[cjsw] * 19.16 / 21.0945
+altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_1:diodeint[cjsw] = 0
+altermod @xwell_pwell2_1:diodeint[rs] = 0
+let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
 altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell2_3:diodeint[cjsw] = 0
 altermod @xwell_pwell2_3:diodeint[rs] = 0
-let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 28.04 / 37.4437
 altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell2_4:diodeint[cjsw] = 0
 altermod @xwell_pwell2_4:diodeint[rs] = 0
-let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
-altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
-altermod @xwell_pwell2_5:diodeint[cjsw] = 0
-altermod @xwell_pwell2_5:diodeint[rs] = 0
-let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
 altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell1:diodeint[cjsw] = 0
 altermod @xwell_nwell1:diodeint[rs] = 0
-let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell2:diodeint[cjsw] = 0
 altermod @xwell_nwell2:diodeint[rs] = 0
-let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell3:diodeint[cjsw] = 0
 altermod @xwell_nwell3:diodeint[rs] = 0
-let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
 altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell4:diodeint[cjsw] = 0
 altermod @xwell_nwell4:diodeint[rs] = 0
-let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell5:diodeint[cjsw] = 0
 altermod @xwell_nwell5:diodeint[rs] = 0
@@ -331,7 +331,7 @@ let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12
 altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell9:diodeint[cjsw] = 0
 altermod @xwell_nwell9:diodeint[rs] = 0
-let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
 altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell10:diodeint[cjsw] = 0
 altermod @xwell_nwell10:diodeint[rs] = 0
@@ -339,7 +339,7 @@ let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 
 altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell11:diodeint[cjsw] = 0
 altermod @xwell_nwell11:diodeint[rs] = 0
-let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
 altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell12:diodeint[cjsw] = 0
 altermod @xwell_nwell12:diodeint[rs] = 0
@@ -410,79 +410,79 @@ repeat 4
       altermod @xphotodiode_size:pdiode[ns] = $&source_emission
       let source_emission = @xphotodiode_open:pdiode[n]
       altermod @xphotodiode_open:pdiode[ns] = $&source_emission
-      let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 118.24 / 644.877
+      let junction_cj = @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 129.98 / 729.581
       altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
       altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_deep1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-      let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_1:diodeint[cj] + @xwell_pwell1_1:diodeint[cjsw] * 11.6 / 8.4075
       altermod @xwell_pwell1_1:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_1:diodeint[cjsw] = 0
       altermod @xwell_pwell1_1:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_2:diodeint[cj] + @xwell_pwell1_2:diodeint[cjsw] * 19.16 / 21.0945
       altermod @xwell_pwell1_2:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_2:diodeint[cjsw] = 0
       altermod @xwell_pwell1_2:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_3:diodeint[cj] + @xwell_pwell1_3:diodeint[cjsw] * 13.16 / 10.7085
       altermod @xwell_pwell1_3:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_3:diodeint[cjsw] = 0
       altermod @xwell_pwell1_3:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_4:diodeint[cj] + @xwell_pwell1_4:diodeint[cjsw] * 18.76 / 18.9685
       altermod @xwell_pwell1_4:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_4:diodeint[cjsw] = 0
       altermod @xwell_pwell1_4:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_5:diodeint[cj] + @xwell_pwell1_5:diodeint[cjsw] * 18.76 / 18.9685
       altermod @xwell_pwell1_5:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_5:diodeint[cjsw] = 0
       altermod @xwell_pwell1_5:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell1_6:diodeint[cj] + @xwell_pwell1_6:diodeint[cjsw] * 18.76 / 18.9685
       altermod @xwell_pwell1_6:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_6:diodeint[cjsw] = 0
       altermod @xwell_pwell1_6:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 28.04 / 37.4437
+      let junction_cj = @xwell_pwell1_7:diodeint[cj] + @xwell_pwell1_7:diodeint[cjsw] * 18.76 / 18.9685
       altermod @xwell_pwell1_7:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_7:diodeint[cjsw] = 0
       altermod @xwell_pwell1_7:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 33.16 / 64.1445
+      let junction_cj = @xwell_pwell1_8:diodeint[cj] + @xwell_pwell1_8:diodeint[cjsw] * 28.04 / 37.4437
       altermod @xwell_pwell1_8:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_8:diodeint[cjsw] = 0
       altermod @xwell_pwell1_8:diodeint[rs] = 0
-      let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 86.64 / 416.883
+      let junction_cj = @xwell_pwell1_9:diodeint[cj] + @xwell_pwell1_9:diodeint[cjsw] * 28.04 / 37.4437
+      altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_9:diodeint[cjsw] = 0
+      altermod @xwell_pwell1_9:diodeint[rs] = 0
+      let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs] = 0
-      let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 36.48 / 81.4583
-      altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
-      altermod @xwell_pwell2_2:diodeint[cjsw] = 0
-      altermod @xwell_pwell2_2:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 28.04 / 37.4437
+      let junction_cj = @xwell_pwell2_1:diodeint[cj] + @xwell_pwell2_1:diodeint[cjsw] * 19.16 / 21.0945
+      altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_1:diodeint[cjsw] = 0
+      altermod @xwell_pwell2_1:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
       altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell2_3:diodeint[cjsw] = 0
       altermod @xwell_pwell2_3:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 26.76 / 30.7685
+      let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] * 28.04 / 37.4437
       altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell2_4:diodeint[cjsw] = 0
       altermod @xwell_pwell2_4:diodeint[rs] = 0
-      let junction_cj = @xwell_pwell2_5:diodeint[cj] + @xwell_pwell2_5:diodeint[cjsw] * 26.76 / 30.7685
-      altermod @xwell_pwell2_5:diodeint[cj] = $&junction_cj
-      altermod @xwell_pwell2_5:diodeint[cjsw] = 0
-      altermod @xwell_pwell2_5:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 12.3 / 8.8704
+      let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
       altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell1:diodeint[cjsw] = 0
       altermod @xwell_nwell1:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 16.3 / 13.4904
+      let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell2:diodeint[cjsw] = 0
       altermod @xwell_nwell2:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 34.7 / 65.2384
+      let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell3:diodeint[cjsw] = 0
       altermod @xwell_nwell3:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 130.84 / 546.907
+      let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
       altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell4:diodeint[cjsw] = 0
       altermod @xwell_nwell4:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 16.3 / 13.4904
+      let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell5:diodeint[cjsw] = 0
       altermod @xwell_nwell5:diodeint[rs] = 0
@@ -502,7 +502,7 @@ repeat 4
       altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell9:diodeint[cjsw] = 0
       altermod @xwell_nwell9:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 9.5 / 5.6364
+      let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
       altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell10:diodeint[cjsw] = 0
       altermod @xwell_nwell10:diodeint[rs] = 0
@@ -510,7 +510,7 @@ repeat 4
       altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell11:diodeint[cjsw] = 0
       altermod @xwell_nwell11:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
+      let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
       altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell12:diodeint[cjsw] = 0
       altermod @xwell_nwell12:diodeint[rs] = 0

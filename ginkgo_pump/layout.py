@@ -219,10 +219,12 @@ class Plan:
     labels: list
     instances: list = dataclasses.field(default_factory=list)
     pads: dict = dataclasses.field(default_factory=dict)  # net: (x, y) of its port pad on metal5
+    # Shapes that the kit's device generators draw themselves, held for reading the wells and the box, never painted
+    kit_rects: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         # Refuse an empty or inverted shape, because Magic paints nothing for an empty one and nothing notices it missing
-        for rect in self.rects:
+        for rect in (*self.rects, *self.kit_rects):
             where = f"{self.cell}: {rect.layer} from ({um(rect.x0)}, {um(rect.y0)}) to ({um(rect.x1)}, {um(rect.y1)}) um"
             if rect.x1 < rect.x0 or rect.y1 < rect.y0:
                 raise LayoutError(f"{where} is inverted")
@@ -231,7 +233,7 @@ class Plan:
 
     @property
     def box(self):
-        shapes = list(self.rects)
+        shapes = [*self.rects, *self.kit_rects]
         for placement in self.placements:
             half = placement.shape.half if placement.kind == "mim" else placement.shape.outer
             shapes.append(Rect("", placement.x - half[0], placement.y - half[1], placement.x + half[0], placement.y + half[1]))

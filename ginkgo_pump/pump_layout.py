@@ -52,14 +52,16 @@ PATCH = 400               # metal of the top cell under the label of a stage's i
 # columns left to right, the left group left of QB's gap and the right group right of QA's. The inverters on
 # VB and the doubler's switches stand nearest the gaps, where their nodes come down from the capacitors and go
 # up to the stages; the A phase's chain and the clock input to the left, the B phase's to the right
-LEFT = ("X0", "T1", "T2", "X1", "A0", "DA", "A1", "A2", "D1", "AN", "QB")
-RIGHT = ("QA", "BN", "D2", "B2", "B1", "DB", "B0")
+LEFT = ("X0", "T1", "T2", "X1", "A0", "B0", "A2", "A1", "DB", "D1", "AN", "QB")
+RIGHT = ("QA", "BN", "D2", "DA", "B1", "B2")
 # Nets whose tracks are wide: the supplies and the phases
 WIDE = ("VIN", "VSS", "VB", "PHA", "PHB")
-# Nets of the two phases that swing against each other
-PARTNERS = {}
-for _pair in (("PHA", "PHB"), ("DA", "DB"), ("DN1", "DN2"), ("QA", "QB"), ("AN", "BN"), ("A0", "B0"), ("A1", "B1")):
-    PARTNERS.update({_pair[0]: _pair[1], _pair[1]: _pair[0]})
+# Orders of the channel's tracks that the search may try before it gives up
+ORDER_BUDGET = 20000
+# Nets that hold one level and have no phase
+SUPPLIES = ("VIN", "VSS", "VB")
+# Nets with a track in the channel whether or not a transistor's wire reaches it
+CHANNEL_NETS = {"PHA", "PHB", "QA", "QB", "VIN", "DN1", "DN2", "VB", "DA", "DB", "VSS", "CLK"}
 # What the layout draws of the description, in the keys of its [sizing] table
 TOPOLOGY = {"gate_drive": "doubler", "plate_gate": "vb", "middle_input": "plate", "buffer_nmos_body": "gate",
             "buffer_pmos_body": "gate", "vb_input": "node", "boost_chain": 1, "vb_nmos_stack": 1, "assist": "none"}
@@ -254,24 +256,90 @@ def _columns(pairs, start, names, direction, size):
     return columns
 
 
-def _order(pins, nets):
-    """Tracks from the top of the channel down: a wire from above must end above any wire from below that it meets.
-    Where that leaves a choice, a net does not lie next to its partner of the other phase, so that the two
-    couple less; then the first in name order."""
+def phases(cell):
+    """The phase, 0 or 1, of every clock net of a cell: CLK is 0, an inverter's output is the opposite of its
+    gates, and a capacitor's plates share one. The supplies have none."""
+    links = [(device.net("g"), device.net("d"), 1) for device in cell.devices if device.kind != "mim"]
+    links += [(device.net("top"), device.net("bottom"), 0) for device in cell.devices if device.kind == "mim"]
+    found = {"CLK": 0}
+    while True:
+        grown = False
+        for a, b, flip in links:
+            if a in SUPPLIES or b in SUPPLIES:
+                continue
+            for one, other in ((a, b), (b, a)):
+                if one in found:
+                    if other not in found:
+                        found[other] = found[one] ^ flip
+                        grown = True
+                    elif found[other] != found[one] ^ flip:
+                        raise LayoutError(f"pump2: {one} and {other} are given both the same and opposite phases")
+        if not grown:
+            return found
+
+
+def clock_nets(cell):
+    """The clock nets that swing between VSS and VIN: CLK and the output of each PMOS whose source is VIN."""
+    return {"CLK"} | {device.net("d") for device in cell.devices if device.kind == "pmos" and device.net("s") == "VIN"}
+
+
+def clashes(order, spans, phase, clocks):
+    """Pairs of neighbouring tracks that overlap and swing against each other, where either is a clock net on VIN."""
+    found = []
+    for upper, lower in zip(order, order[1:]):
+        (a0, a1), (b0, b1) = spans[upper], spans[lower]
+        if a1 <= b0 or b1 <= a0:
+            continue
+        if (upper in clocks or lower in clocks) and upper in phase and lower in phase and phase[upper] != phase[lower]:
+            found.append((upper, lower))
+    return found
+
+
+def _order(pins, nets, spans=None, phase=None, clocks=(), budget=ORDER_BUDGET):
+    """Tracks from the top of the channel down: a wire from above must end above any wire from below that it meets,
+    and no net of clocks lies next to a net that overlaps it and swings against it. Where that leaves a choice, the
+    net with the most wires from above comes first, then the first in name order."""
     above = {net: set() for net in nets}
     for upper in (pin for pin in pins if pin.side < 0):
         for lower in (pin for pin in pins if pin.side > 0):
             if upper.net != lower.net and abs(upper.x - lower.x) < WIRE_PITCH:
                 above[lower.net].add(upper.net)
-    order = []
-    while len(order) < len(nets):
-        ready = sorted(net for net in nets if net not in order and above[net] <= set(order))
+    weight = {net: sum(pin.side for pin in pins if pin.net == net) for net in nets}
+    spans = spans or {net: (0, 1) for net in nets}
+    phase = phase or {}
+
+    # Refuse wires that cross in a cycle, which no order can mend
+    placed = set()
+    while len(placed) < len(nets):
+        ready = [net for net in nets if net not in placed and above[net] <= placed]
         if not ready:
-            left = sorted(net for net in nets if net not in order)
+            left = sorted(net for net in nets if net not in placed)
             raise LayoutError(f"pump2: the channel's wires cross in a cycle among the nets {', '.join(left)}")
-        last = order[-1] if order else None
-        apart = [net for net in ready if PARTNERS.get(net) != last]
-        order.append((apart or ready)[0])
+        placed.update(ready)
+
+    # Search depth first, the preferred net first, so that a clash can be undone by an earlier choice
+    tried = 0
+
+    def extend(order):
+        nonlocal tried
+        if len(order) == len(nets):
+            return order
+        ready = sorted((net for net in nets if net not in order and above[net] <= set(order)), key=lambda net: (weight[net], net))
+        for net in ready:
+            if order and clashes([order[-1], net], spans, phase, clocks):
+                continue
+            tried += 1
+            if tried > budget:
+                raise LayoutError(f"pump2: no order of the channel's tracks found in {budget} tries")
+            found = extend(order + [net])
+            if found:
+                return found
+        return None
+
+    order = extend([])
+    if order is None:
+        raise LayoutError("pump2: no order of the channel's tracks keeps the wires from crossing and each clock net "
+                          "off the nets that overlap it and swing against it")
     return order
 
 
@@ -289,60 +357,102 @@ def _clear(spans, x, half):
     return all(x + half + METAL2_SPACE <= x0 or x1 + METAL2_SPACE <= x - half for x0, x1 in spans)
 
 
+@dataclasses.dataclass
+class _Floor:
+    """What the parts of the floorplan hand on to one another while pump2 is planned."""
+
+    block: object
+    size: dict
+    pairs: dict
+    capacitors: dict
+    stage: Plan
+    stage_size: dict
+    cell: object
+    rects: list = dataclasses.field(default_factory=list)
+    kit_rects: list = dataclasses.field(default_factory=list)
+    labels: list = dataclasses.field(default_factory=list)
+    placements: list = dataclasses.field(default_factory=list)
+    pins: list = dataclasses.field(default_factory=list)
+    spans: dict = dataclasses.field(default_factory=dict)
+
+
 def plan(block, settings=None):
     """Where every cell, device, wire and label of pump2 goes, in nm."""
     size, pairs, capacitors = check(block, settings)
-    stage = layout.plan(block, "stage")
-    stage_size = {key: nm(value) for key, value in layout.DEFAULTS.items()}
-    cell = block.cell("pump2")
-    rects, labels, placements = [], [], []
+    floor = _Floor(block, size, pairs, capacitors, layout.plan(block, "stage"),
+                   {key: nm(value) for key, value in layout.DEFAULTS.items()}, block.cell("pump2"))
+    _stages(floor)
+    _band(floor)
+    _rows(floor)
+    _deep_wells(floor)
+    _channel(floor)
+    _pmos_wells(floor)
+    _wires(floor)
+    _band_links(floor)
+    _phase_stubs(floor)
+    _straps(floor)
+    _tracks(floor)
+    _labels(floor)
+    return Plan("pump2", floor.placements, floor.rects, floor.labels, floor.instances, kit_rects=floor.kit_rects)
 
-    # Stages: XS1 as drawn, XS2 above it mirrored, their facing metal4 buses size["stage_gap"] apart
+
+def _stages(floor):
+    """XS1 as drawn, XS2 above it mirrored with their facing metal4 buses apart, the bridges of the phases' plates,
+    and where the clock path feeds stage 1 and the band's top plates drop to the channel."""
+    stage, size, cell = floor.stage, floor.size, floor.cell
     x0, y0, x1, y1 = stage.box
-    lift = (y1 - y0) + size["stage_gap"]
-    pins_of = {instance.name: dict(instance.pins) for instance in cell.instances}
-    first = Instance("XS1", "stage", 0, 0, False, stage.box)
-    second = Instance("XS2", "stage", 0, lift, True, stage.box)
-    instances = [first, second]
+    floor.box = stage.box
+    floor.lift = (y1 - y0) + size["stage_gap"]
+    floor.pins_of = {instance.name: dict(instance.pins) for instance in cell.instances}
+    floor.first = Instance("XS1", "stage", 0, 0, False, stage.box)
+    floor.second = Instance("XS2", "stage", 0, floor.lift, True, stage.box)
+    floor.instances = [floor.first, floor.second]
 
-    def pad(instance, net):
-        port = next(port for port, other in pins_of[instance.name].items() if other == net and port in stage.pads)
-        return instance.to_parent(*stage.pads[port])
-
-    # Each phase's plates are on one side of both stages; join them across the gap between the stages
-    sheets = _stage_sheets(stage, instances, pins_of)
+    # Join each phase's plates on one side of both stages across the gap between them
+    floor.sheets = _stage_sheets(stage, floor.instances, floor.pins_of)
     for phase in ("PHA", "PHB"):
-        low, high = sheets[("XS1", phase)], sheets[("XS2", phase)]
+        low, high = floor.sheets[("XS1", phase)], floor.sheets[("XS2", phase)]
         if (low.x0 < 0) != (high.x0 < 0):
             raise LayoutError(f"pump2: {phase} drives plates on both sides of the stages, which the mirrored upper stage cannot join")
         x_lo, x_hi = max(low.x0, high.x0), min(low.x1, high.x1)
         span = 4 * size["stub"]
-        rects.append(Rect("metal3", x_lo if low.x0 < 0 else x_hi - span, low.y1 - CAP_BOTTOM_SURROUND,
-                          x_lo + span if low.x0 < 0 else x_hi, high.y0 + CAP_BOTTOM_SURROUND))
+        floor.rects.append(Rect("metal3", x_lo if low.x0 < 0 else x_hi - span, low.y1 - CAP_BOTTOM_SURROUND,
+                                x_lo + span if low.x0 < 0 else x_hi, high.y0 + CAP_BOTTOM_SURROUND))
 
     # Pads of stage 1 that the clock path feeds from below: QB, VIN and QA, left to right
-    feeds = {net: pad(first, net) for net in ("QB", "VIN", "QA")}
+    floor.feeds = {net: _pad(floor, floor.first, net) for net in ("QB", "VIN", "QA")}
     for net in ("QA", "QB"):
-        if feeds[net][0] != pad(second, net)[0]:
+        if floor.feeds[net][0] != _pad(floor, floor.second, net)[0]:
             raise LayoutError(f"pump2: the {net} pads of the two stages are not one above the other")
-    if not feeds["QB"][0] < feeds["VIN"][0] < feeds["QA"][0]:
+    if not floor.feeds["QB"][0] < floor.feeds["VIN"][0] < floor.feeds["QA"][0]:
         raise LayoutError("pump2: the stage's pads of QB, VIN and QA are not in that order from left to right")
     half_pad = layout.METAL4_PAD // 2
-    drop = stage_size["drop"]
-    drops = {"DN1": feeds["QB"][0] + half_pad + size["pad_gap"] + drop // 2,
-             "DN2": feeds["QA"][0] + half_pad + size["pad_gap"] + drop // 2,
-             "VB": feeds["VIN"][0] - half_pad - size["pad_gap"] - drop // 2}
+    drop = floor.stage_size["drop"]
+    floor.drops = {"DN1": floor.feeds["QB"][0] + half_pad + size["pad_gap"] + drop // 2,
+                   "DN2": floor.feeds["QA"][0] + half_pad + size["pad_gap"] + drop // 2,
+                   "VB": floor.feeds["VIN"][0] - half_pad - size["pad_gap"] - drop // 2}
 
-    # The doubler's band below stage 1: its top plates keep the unrelated-metal3 rule from the stage's plates.
-    # CD1 left of QB's gap, the reservoir between the gaps, CD2 right of QA's; a capacitor's right edge holds
-    # its bottom plate's contacts, so only its left edge needs the rule's room from a pad
+
+def _pad(floor, instance, net):
+    port = next(port for port, other in floor.pins_of[instance.name].items() if other == net and port in floor.stage.pads)
+    return instance.to_parent(*floor.stage.pads[port])
+
+
+def _band(floor):
+    """The doubler's capacitors below stage 1, their top plates the unrelated-metal3 rule from the stage's plates:
+    CD1 left of QB's gap, the reservoir between the gaps, CD2 right of QA's. A capacitor's right edge holds its
+    bottom plate's contacts, so only its left edge needs the rule's room from a pad."""
+    stage, size, feeds, drops = floor.stage, floor.size, floor.feeds, floor.drops
+    x0, _, x1, _ = floor.box
+    half_pad = layout.METAL4_PAD // 2
+    drop = floor.stage_size["drop"]
     lowest = min(rect.y0 for rect in stage.rects if rect.layer == "metal3" and rect.x1 - rect.x0 > 20000)
     band_top = lowest - CAPM_TO_METAL3 + CAP_BOTTOM_SURROUND
     band_top -= band_top % layout.GRID
-    tables = {"CD1": block.sizing["doubler"]["flying"], "CD2": block.sizing["doubler"]["flying"],
-              "CVB": block.sizing["doubler"]["reservoir"]}
+    doubler = floor.block.sizing["doubler"]
+    tables = {"CD1": doubler["flying"], "CD2": doubler["flying"], "CVB": doubler["reservoir"]}
     arrays = {}
-    for name, device in capacitors.items():
+    for name, device in floor.capacitors.items():
         columns, rows = layout.arrangement(tables[name], device)
         arrays[name] = Array(nm(device.width), nm(device.length), columns, rows)
     clear_left = CAPM_TO_METAL3 - CAP_BOTTOM_SURROUND + layout.METAL3_PAD // 2
@@ -350,7 +460,7 @@ def plan(block, settings=None):
     room = {"CD1": (x0 + size["stub"] + CAPM_TO_METAL3, min(feeds["QB"][0], drops["DN1"] - drop // 2 + half_pad) - clear_right),
             "CVB": (drops["DN1"] + clear_left, drops["VB"] - drop // 2 - size["pad_gap"]),
             "CD2": (drops["DN2"] + clear_left, x1 - size["stub"] - size["pad_gap"])}
-    band = {}
+    floor.band = {}
     for name, (left, right) in room.items():
         array = arrays[name]
         half_x, half_y = array.half
@@ -358,187 +468,247 @@ def plan(block, settings=None):
             raise LayoutError(f"{name}: {um(2 * half_x)} um of capacitor does not fit the {um(right - left)} um "
                               f"that the pads and the phase stubs beside it leave")
         x = {"CD1": right - half_x, "CD2": left + half_x, "CVB": (left + right) // 2}[name]
-        band[name] = (array, x - x % layout.GRID, band_top - half_y)
+        floor.band[name] = (array, x - x % layout.GRID, band_top - half_y)
 
-    # Rows of the clock path: the left group left of QB's gap, the right group right of QA's
-    columns = {**_columns(pairs, feeds["QB"][0] - size["group_gap"], LEFT, -1, size),
-               **_columns(pairs, drops["DN2"] + size["group_gap"], RIGHT, 1, size)}
-    for name, (contact, left, width) in columns.items():
+
+def _rows(floor):
+    """The clock path's columns, the left group left of QB's gap and the right group right of QA's, with the NMOS
+    of each above the channel and its PMOS below it, placed with its ring's edge at 0 until the channel is known."""
+    size, pairs, feeds, drops = floor.size, floor.pairs, floor.feeds, floor.drops
+    x0, _, x1, _ = floor.box
+    floor.columns = {**_columns(pairs, feeds["QB"][0] - size["group_gap"], LEFT, -1, size),
+                     **_columns(pairs, drops["DN2"] + size["group_gap"], RIGHT, 1, size)}
+    for name, (contact, left, width) in floor.columns.items():
         if left < x0 + size["stub"] + size["pad_gap"] or left + width > x1 - size["stub"] - size["pad_gap"]:
             raise LayoutError(f"pump2: the clock path's row reaches past the phase stubs at {name}")
 
     # Heights: the deep n-wells DNW_SPACE below stage 1's, the NMOS above the channel, the PMOS below it
-    stage_dnw = next(rect for rect in stage.rects if rect.layer == "dnwell")
-    shape_of = {device.name: RowFet(device.kind, nm(device.width), nm(device.length), device.count)
-                for pair in pairs.values() for device in pair}
-    tallest = max(2 * shape_of[nmos.name].outer[1] for nmos, _ in pairs.values())
+    stage_dnw = next(rect for rect in floor.stage.rects if rect.layer == "dnwell")
+    floor.shapes = {device.name: RowFet(device.kind, nm(device.width), nm(device.length), device.count)
+                    for pair in pairs.values() for device in pair}
+    tallest = max(2 * floor.shapes[nmos.name].outer[1] for nmos, _ in pairs.values())
     margin = size["cell_gap"] + size["ring_inside"]
-    dnw_top = min(stage_dnw.y0 - DNW_SPACE, stage_dnw.y0 - DNW_TO_NWELL - size["ring_outside"])
-    n_edge = dnw_top - margin - tallest
-    dnw_bottom = n_edge - margin
-    channel_top = min(dnw_bottom - size["ring_outside"] - size["channel_margin"],
-                      y0 - size["pad_gap"] - half_pad - size["power"] // 2)
+    floor.dnw_top = min(stage_dnw.y0 - DNW_SPACE, stage_dnw.y0 - DNW_TO_NWELL - size["ring_outside"])
+    floor.n_edge = floor.dnw_top - margin - tallest
+    floor.dnw_bottom = floor.n_edge - margin
 
-    # Transistors: the NMOS now, the PMOS with their ring edges at 0 until the channel's height is known
-    pins, lower_rects, lower_pins, lower_places = [], [], [], []
-    for name, (contact, left, width) in columns.items():
+    floor.lower_rects, floor.lower_pins, floor.lower_places = [], [], []
+    for name, (contact, left, width) in floor.columns.items():
         nmos, pmos = pairs[name]
-        for device, side, edge, into, pinned, placed in ((nmos, -1, n_edge, rects, pins, placements),
-                                                         (pmos, 1, 0, lower_rects, lower_pins, lower_places)):
-            shape = shape_of[device.name]
+        for device, side, edge, into, pinned, placed in ((nmos, -1, floor.n_edge, floor.rects, floor.pins, floor.placements),
+                                                         (pmos, 1, 0, floor.lower_rects, floor.lower_pins, floor.lower_places)):
+            shape = floor.shapes[device.name]
             centre, metal, found = _device_pins(device, shape, contact, edge, side)
             into += metal
             pinned += found
             placed.append(Placement(device.name, f"pump2_{device.name}", device.model, device.kind,
                                     _parameters(device, side), centre[0], centre[1], shape))
 
-    # Deep n-wells of the two groups with their rings, the n-wells between their p-wells, and a tap of each on VIN
+
+def _deep_wells(floor):
+    """The deep n-well of each group with its ring, the n-wells between its p-wells, and a tap of the ring on VIN."""
+    size, pairs, columns = floor.size, floor.pairs, floor.columns
     outside, inner = size["ring_outside"], size["ring_inside"]
     for names in (LEFT, RIGHT):
         inside = sorted((name for name in names if pairs[name][0].well), key=lambda name: columns[name][1])
-        deep = Rect("dnwell", columns[inside[0]][1] + size["separator"] // 2 - inner, dnw_bottom,
-                    columns[inside[-1]][1] + columns[inside[-1]][2] - size["separator"] // 2 + inner, dnw_top)
-        rects += [deep,
-                  Rect("nwell", deep.x0 - outside, deep.y0 - outside, deep.x0 + inner, deep.y1 + outside),
-                  Rect("nwell", deep.x1 - inner, deep.y0 - outside, deep.x1 + outside, deep.y1 + outside),
-                  Rect("nwell", deep.x0 - outside, deep.y0 - outside, deep.x1 + outside, deep.y0 + inner),
-                  Rect("nwell", deep.x0 - outside, deep.y1 - inner, deep.x1 + outside, deep.y1 + outside)]
+        deep = Rect("dnwell", columns[inside[0]][1] + size["separator"] // 2 - inner, floor.dnw_bottom,
+                    columns[inside[-1]][1] + columns[inside[-1]][2] - size["separator"] // 2 + inner, floor.dnw_top)
+        floor.rects += [deep,
+                        Rect("nwell", deep.x0 - outside, deep.y0 - outside, deep.x0 + inner, deep.y1 + outside),
+                        Rect("nwell", deep.x1 - inner, deep.y0 - outside, deep.x1 + outside, deep.y1 + outside),
+                        Rect("nwell", deep.x0 - outside, deep.y0 - outside, deep.x1 + outside, deep.y0 + inner),
+                        Rect("nwell", deep.x0 - outside, deep.y1 - inner, deep.x1 + outside, deep.y1 + outside)]
         for name in inside[:-1]:
             split = columns[name][1] + columns[name][2]
-            rects.append(Rect("nwell", split - size["separator"] // 2, deep.y0, split + size["separator"] // 2, deep.y1))
+            floor.rects.append(Rect("nwell", split - size["separator"] // 2, deep.y0, split + size["separator"] // 2, deep.y1))
+        # Close each p-well down onto its transistor from above, because a body on the gate puts the well's
+        # junction on the gate's net
+        for name in inside:
+            ring_top = floor.n_edge + 2 * floor.shapes[pairs[name][0].name].outer[1]
+            if ring_top + size["cell_gap"] < deep.y1 - inner:
+                left, width = columns[name][1], columns[name][2]
+                floor.rects.append(Rect("nwell", left + size["separator"] // 2, ring_top + size["cell_gap"],
+                                        left + width - size["separator"] // 2, deep.y1 - inner))
         tap = (deep.x0 + (inner - outside) // 2, deep.y0 + (inner - outside) // 2)
-        rects += _ntap(*tap)
-        pins.append(Pin("VIN", tap[0], tap[1], -1))
+        floor.rects += _ntap(*tap)
+        floor.pins.append(Pin("VIN", tap[0], tap[1], -1))
 
-    # The channel: a track for each net, ordered so that no wire from above meets one from below
-    pins += lower_pins
-    extras = {"PHA", "PHB", "QA", "QB", "VIN", "DN1", "DN2", "VB", "DA", "DB", "VSS", "CLK"}
-    nets = sorted({pin.net for pin in pins} | extras)
-    order = _order(pins, nets)
-    tracks, cursor = {}, channel_top
-    for net in order:
-        width = size["power"] if net in WIDE else size["track"]
-        tracks[net] = cursor - width // 2
-        cursor -= width + size["track_gap"]
-    widths = {net: size["power"] if net in WIDE else size["track"] for net in order}
+
+def _channel(floor):
+    """A track for each net under the NMOS, in an order where no wire from above meets one from below, and the PMOS
+    moved down below the last track."""
+    size, x0, y0 = floor.size, floor.box[0], floor.box[1]
+    half_pad = layout.METAL4_PAD // 2
+    floor.channel_top = min(floor.dnw_bottom - size["ring_outside"] - size["channel_margin"],
+                            y0 - size["pad_gap"] - half_pad - size["power"] // 2)
+    pins = floor.pins + floor.lower_pins
+    nets = sorted({pin.net for pin in pins} | CHANNEL_NETS)
+    # Reach of each track: its pins, and the drops, feeds and stubs that the later parts put on it
+    reach = {net: [pin.x for pin in pins if pin.net == net] for net in nets}
+    for net, x in floor.drops.items():
+        reach[net].append(x)
+    for net, (x, _) in floor.feeds.items():
+        reach[net].append(x)
+    for phase in ("PHA", "PHB"):
+        sheet = floor.sheets[("XS1", phase)]
+        reach[phase].append(sheet.x0 if sheet.x0 < 0 else sheet.x1)
+    for name, (array, x, _) in floor.band.items():
+        reach[floor.capacitors[name].net("bottom")].append(x)
+    spans = {net: (min(xs), max(xs)) for net, xs in reach.items() if xs}
+    spans.update({net: (x0, -x0) for net in nets if net not in spans})
+    # Keep the nets on VB off their partners too, where an order allows it
+    phase = phases(floor.cell)
+    try:
+        floor.order = _order(pins, nets, spans, phase, set(phase))
+    except LayoutError:
+        floor.order = _order(pins, nets, spans, phase, clock_nets(floor.cell))
+    floor.tracks, floor.widths, cursor = {}, {}, floor.channel_top
+    for net in floor.order:
+        floor.widths[net] = size["power"] if net in WIDE else size["track"]
+        floor.tracks[net] = cursor - floor.widths[net] // 2
+        cursor -= floor.widths[net] + size["track_gap"]
     channel_bottom = cursor + size["track_gap"] - size["channel_margin"]
-    p_edge = min(channel_bottom, dnw_bottom - DNW_TO_NWELL - NWELL_OVER_RING)
-    p_edge -= p_edge % layout.GRID
-    rects += [dataclasses.replace(rect, y0=rect.y0 + p_edge, y1=rect.y1 + p_edge) for rect in lower_rects]
-    placements += [dataclasses.replace(place, y=place.y + p_edge) for place in lower_places]
-    pins = [dataclasses.replace(pin, y=pin.y + p_edge) if pin.side > 0 else pin for pin in pins]
+    p_edge = min(channel_bottom, floor.dnw_bottom - DNW_TO_NWELL - NWELL_OVER_RING)
+    floor.p_edge = p_edge - p_edge % layout.GRID
+    floor.rects += [dataclasses.replace(rect, y0=rect.y0 + floor.p_edge, y1=rect.y1 + floor.p_edge) for rect in floor.lower_rects]
+    floor.placements += [dataclasses.replace(place, y=place.y + floor.p_edge) for place in floor.lower_places]
+    floor.pins = [*floor.pins, *(dataclasses.replace(pin, y=pin.y + floor.p_edge) for pin in floor.lower_pins)]
+    floor.spans = {net: [] for net in floor.order}
 
-    # The n-well that the kit's generator draws around each PMOS of its own, so that the plan holds it too
-    for place in placements:
+
+def _pmos_wells(floor):
+    """The n-well of each PMOS of its own, which the kit's generator draws, and the one n-well under the PMOS on VB."""
+    pairs = floor.pairs
+    for place in floor.placements:
         if place.kind == "pmos" and pairs[_pair_name(place.name)][1].net("b") != "VB":
             half_x, half_y = place.shape.outer
-            rects.append(Rect("nwell", place.x - half_x - NWELL_OVER_RING, place.y - half_y - NWELL_OVER_RING,
-                              place.x + half_x + NWELL_OVER_RING, place.y + half_y + NWELL_OVER_RING))
-
-    # The VB n-well under the PMOS on VB, one well for all of them
-    vb = [place for place in placements if place.kind == "pmos" and pairs[_pair_name(place.name)][1].net("b") == "VB"]
+            floor.kit_rects.append(Rect("nwell", place.x - half_x - NWELL_OVER_RING, place.y - half_y - NWELL_OVER_RING,
+                                        place.x + half_x + NWELL_OVER_RING, place.y + half_y + NWELL_OVER_RING))
+    vb = [place for place in floor.placements if place.kind == "pmos" and pairs[_pair_name(place.name)][1].net("b") == "VB"]
     if vb:
-        rects.append(Rect("nwell", min(place.x - place.shape.outer[0] for place in vb) - NWELL_OVER_RING,
-                          min(place.y - place.shape.outer[1] for place in vb) - NWELL_OVER_RING,
-                          max(place.x + place.shape.outer[0] for place in vb) + NWELL_OVER_RING, p_edge + NWELL_OVER_RING))
+        floor.rects.append(Rect("nwell", min(place.x - place.shape.outer[0] for place in vb) - NWELL_OVER_RING,
+                                min(place.y - place.shape.outer[1] for place in vb) - NWELL_OVER_RING,
+                                max(place.x + place.shape.outer[0] for place in vb) + NWELL_OVER_RING,
+                                floor.p_edge + NWELL_OVER_RING))
 
-    # Wires from the transistors to their tracks, with a via onto each track
-    spans = {net: [] for net in order}
-    for pin in pins:
-        y = tracks[pin.net]
-        rects += layout._upright("metal2", pin.x, VIA1, pin.y, y + (-1 if pin.y > y else 1) * (VIA1 // 2 + ENCLOSURE))
-        rects.append(Rect("via1", pin.x - VIA1 // 2, y - VIA1 // 2, pin.x + VIA1 // 2, y + VIA1 // 2))
-        spans[pin.net] += [pin.x - METAL1_PAD // 2, pin.x + METAL1_PAD // 2]
 
-    def reach(net, x, y, top):
-        """From net's track at x up to the metal top at (x, y), by a metal2 wire where y is off the track."""
-        if not _clear(_wires_at(pins, tracks, tracks[net]), x, 250) or (y != tracks[net] and not _clear(
-                [span for level in range(min(y, tracks[net]), max(y, tracks[net]) + 1, 200) for span in _wires_at(pins, tracks, level)], x, 250)):
-            raise LayoutError(f"pump2: the {net} connection at x = {um(x)} um meets a transistor's wire in the channel")
-        spans[net] += [x - 250, x + 250]
-        found = layout.stack(x, tracks[net], "metal1", "metal2")
-        if y != tracks[net]:
-            found += layout._upright("metal2", x, VIA1, tracks[net], y)
-        if top != "metal2":
-            found += layout.stack(x, y, "metal2", top)
-        return found
+def _wires(floor):
+    """From each transistor's pin to its net's track, with one via onto the track where two pins meet it at one x."""
+    seen = set()
+    for pin in floor.pins:
+        y = floor.tracks[pin.net]
+        floor.rects += layout._upright("metal2", pin.x, VIA1, pin.y, y + (-1 if pin.y > y else 1) * (VIA1 // 2 + ENCLOSURE))
+        if (pin.net, pin.x) not in seen:
+            seen.add((pin.net, pin.x))
+            floor.rects.append(Rect("via1", pin.x - VIA1 // 2, y - VIA1 // 2, pin.x + VIA1 // 2, y + VIA1 // 2))
+        floor.spans[pin.net] += [pin.x - METAL1_PAD // 2, pin.x + METAL1_PAD // 2]
 
-    # Capacitors of the band with their top-plate buses below them, each dropped to its track in a gap
-    for name, (array, x, y) in band.items():
-        device = capacitors[name]
+
+def _reach(floor, net, x, y, top):
+    """From net's track at x up to the metal top at (x, y), by a metal2 wire where y is off the track."""
+    pins, tracks = floor.pins, floor.tracks
+    if not _clear(_wires_at(pins, tracks, tracks[net]), x, 250) or (y != tracks[net] and not _clear(
+            [span for level in range(min(y, tracks[net]), max(y, tracks[net]) + 1, 200) for span in _wires_at(pins, tracks, level)], x, 250)):
+        raise LayoutError(f"pump2: the {net} connection at x = {um(x)} um meets a transistor's wire in the channel")
+    floor.spans[net] += [x - 250, x + 250]
+    found = layout.stack(x, tracks[net], "metal1", "metal2")
+    if y != tracks[net]:
+        found += layout._upright("metal2", x, VIA1, tracks[net], y)
+    if top != "metal2":
+        found += layout.stack(x, y, "metal2", top)
+    return found
+
+
+def _band_links(floor):
+    """The band's capacitors with their top-plate buses below them, each dropped to its track in a gap, and each
+    bottom plate reached from its track at the capacitor's edge beside a gap, where no transistor's wire runs: in its
+    contacts' margin on the right, or just out of its left edge, clear of its top plate."""
+    for name, (array, x, y) in floor.band.items():
+        device = floor.capacitors[name]
         parameters = (("w", f"{device.width:g}"), ("l", f"{device.length:g}"), ("nx", array.columns), ("ny", array.rows))
-        placements.append(Placement(name, f"pump2_{name}", device.model, "mim", parameters, x, y, array))
+        floor.placements.append(Placement(name, f"pump2_{name}", device.model, "mim", parameters, x, y, array))
         top = device.net("top")
-        plates, _ = layout._plates(array, x, y, -1, drops[top], tracks[top], stage_size)
-        rects += plates
-        rects += reach(top, drops[top], tracks[top], "metal2")
-        # The bottom plate from its track, at the capacitor's edge beside a gap, where no transistor's wire runs:
-        # in its contacts' margin on the right, or just out of its left edge, clear of its top plate
+        plates, _ = layout._plates(array, x, y, -1, floor.drops[top], floor.tracks[top], floor.stage_size)
+        floor.rects += plates
+        floor.rects += _reach(floor, top, floor.drops[top], floor.tracks[top], "metal2")
         bottom = device.net("bottom")
         half_x, half_y = array.half
         lo, hi = y - half_y + CAP_BOTTOM_SURROUND + VIA2, y + half_y - CAP_BOTTOM_SURROUND - VIA2
-        at = min(max(tracks[bottom], lo), hi)
+        at = min(max(floor.tracks[bottom], lo), hi)
         edge = x + half_x - layout.METAL3_PAD // 2 if name != "CD2" else x - half_x - CAP_BOTTOM_SURROUND
-        rects += reach(bottom, edge, at, "metal3")
+        floor.rects += _reach(floor, bottom, edge, at, "metal3")
 
-    # Phase stubs at the block's sides, from their tracks up to stage 1's plates
-    stubs = {}
+
+def _phase_stubs(floor):
+    """Metal3 stubs at the block's sides, from the phases' tracks up to stage 1's plates."""
+    size = floor.size
+    floor.stubs = {}
     for phase in ("PHA", "PHB"):
-        sheet = sheets[("XS1", phase)]
+        sheet = floor.sheets[("XS1", phase)]
         x = sheet.x0 + size["stub"] // 2 if sheet.x0 < 0 else sheet.x1 - size["stub"] // 2
-        rects += reach(phase, x, tracks[phase], "metal3")
-        stubs[phase] = Rect("metal3", x - size["stub"] // 2, tracks[phase] - layout.METAL3_PAD // 2,
-                            x + size["stub"] // 2, sheet.y0 + CAP_BOTTOM_SURROUND)
-        rects.append(stubs[phase])
+        floor.rects += _reach(floor, phase, x, floor.tracks[phase], "metal3")
+        floor.stubs[phase] = Rect("metal3", x - size["stub"] // 2, floor.tracks[phase] - layout.METAL3_PAD // 2,
+                                  x + size["stub"] // 2, sheet.y0 + CAP_BOTTOM_SURROUND)
+        floor.rects.append(floor.stubs[phase])
 
-    # Metal5: stacks from the channel up to the straps, the straps to the stage pads, and the wires between the stages
-    strap = size["strap"]
+
+def _straps(floor):
+    """Stacks from the channel up to metal5, the straps to the stage pads, and the wires between the stages."""
+    strap = floor.size["strap"]
     straps = {}
-    for net, (x, y) in feeds.items():
-        rects += reach(net, x, tracks[net], "metal5")
-        top = pad(second, net)[1] if net != "VIN" else y
-        straps[net] = Rect("metal5", x - strap // 2, tracks[net], x + strap // 2, top)
-    out1, in2, out2 = pad(first, "V1"), pad(second, "V1"), pad(second, "VOUT")
+    for net, (x, y) in floor.feeds.items():
+        floor.rects += _reach(floor, net, x, floor.tracks[net], "metal5")
+        top = _pad(floor, floor.second, net)[1] if net != "VIN" else y
+        straps[net] = Rect("metal5", x - strap // 2, floor.tracks[net], x + strap // 2, top)
+    floor.out1, in2, floor.out2 = _pad(floor, floor.first, "V1"), _pad(floor, floor.second, "V1"), _pad(floor, floor.second, "VOUT")
+    out1 = floor.out1
     straps["V1"] = Rect("metal5", out1[0] - strap // 2, out1[1], out1[0] + strap // 2, in2[1] + strap // 2)
-    rects.append(Rect("metal5", min(in2[0], out1[0]) - strap // 2, in2[1] - strap // 2, max(in2[0], out1[0]) + strap // 2, in2[1] + strap // 2))
-    top_edge = lift + y1
-    straps["VOUT"] = Rect("metal5", out2[0] - strap // 2, out2[1], out2[0] + strap // 2, top_edge)
-    rects += straps.values()
+    floor.rects.append(Rect("metal5", min(in2[0], out1[0]) - strap // 2, in2[1] - strap // 2,
+                            max(in2[0], out1[0]) + strap // 2, in2[1] + strap // 2))
+    floor.in2 = in2
+    floor.top_edge = floor.lift + floor.box[3]
+    straps["VOUT"] = Rect("metal5", floor.out2[0] - strap // 2, floor.out2[1], floor.out2[0] + strap // 2, floor.top_edge)
+    floor.rects += straps.values()
 
-    # Tracks, each as long as the wires that reach it
-    for net in order:
-        if not spans[net]:
+
+def _tracks(floor):
+    """Each track as long as the wires that reach it."""
+    for net in floor.order:
+        if not floor.spans[net]:
             raise LayoutError(f"pump2: nothing reaches the {net} track")
-        rects.append(Rect("metal1", min(spans[net]), tracks[net] - widths[net] // 2, max(spans[net]), tracks[net] + widths[net] // 2))
+        half = floor.widths[net] // 2
+        floor.rects.append(Rect("metal1", min(floor.spans[net]), floor.tracks[net] - half, max(floor.spans[net]), floor.tracks[net] + half))
 
-    # Labels: the ports and every probed net of the block on metal in the top cell
-    below = (tracks["VIN"] + y0) // 2
-    labels.append(Label("VIN", "metal5", feeds["VIN"][0], max(below, tracks["VIN"] + METAL5_PAD)))
-    labels.append(Label("VOUT", "metal5", out2[0], top_edge - METAL5_PAD))
-    labels.append(Label("V1", "metal5", out1[0], (out1[1] + in2[1]) // 2))
-    for phase, stub in stubs.items():
+
+def _labels(floor):
+    """The ports and every probed net of the block, labelled on metal in the top cell."""
+    labels, tracks, spans, cell = floor.labels, floor.tracks, floor.spans, floor.cell
+    below = (tracks["VIN"] + floor.box[1]) // 2
+    labels.append(Label("VIN", "metal5", floor.feeds["VIN"][0], max(below, tracks["VIN"] + METAL5_PAD)))
+    labels.append(Label("VOUT", "metal5", floor.out2[0], floor.top_edge - METAL5_PAD))
+    labels.append(Label("V1", "metal5", floor.out1[0], (floor.out1[1] + floor.in2[1]) // 2))
+    for phase, stub in floor.stubs.items():
         labels.append(Label(phase, "metal3", (stub.x0 + stub.x1) // 2, (stub.y0 + stub.y1) // 2))
     # Label every other track too, because the benches tie each well's junction to the net of its tap
-    for net in order:
+    for net in floor.order:
         if net not in {label.text for label in labels}:
             labels.append(Label(net, "metal1", min(spans[net]) + METAL1_PAD, tracks[net]))
     # A stage's inner nets on a patch of the top cell over the stage's own labelled metal, named as the
     # extracted netlist names them (XS1/N1 becomes XS1_N1), because Magic takes no / in a label
     for probe in (probe for probe in cell.probes if "." in probe):
         name, net = probe.split(".")
-        instance = next(instance for instance in instances if instance.name == name)
-        inner = next(label for label in stage.labels if label.text == net)
+        instance = next(instance for instance in floor.instances if instance.name == name)
+        inner = next(label for label in floor.stage.labels if label.text == net)
         x, y = instance.to_parent(inner.x, inner.y)
         half = PATCH // 2
-        rects.append(Rect(inner.layer, x - half, y - half, x + half, y + half))
+        floor.rects.append(Rect(inner.layer, x - half, y - half, x + half, y + half))
         labels.append(Label(probe_label(probe), inner.layer, x, y))
     texts = {label.text for label in labels}
     missing = [net for net in (*cell.ports, *cell.probes) if probe_label(net) not in texts]
     if missing:
         raise LayoutError(f"pump2: {', '.join(missing)} would have no label in the top cell")
-    order_labels = [*cell.ports, *cell.probes]
-    labels.sort(key=lambda label: order_labels.index(label.text) if label.text in order_labels else len(order_labels))
-    return Plan("pump2", placements, rects, labels, instances)
+    order = [*cell.ports, *cell.probes]
+    labels.sort(key=lambda label: order.index(label.text) if label.text in order else len(order))
 
 
 def probe_label(net):

@@ -39,7 +39,7 @@ class Junction:
 
 def _region(plan, layer):
     found = db.Region()
-    for rect in plan.rects:
+    for rect in (*plan.rects, *plan.kit_rects):
         if rect.layer == layer:
             found.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
     return found.merged()

@@ -229,16 +229,98 @@ def test_magic_draws_the_planned_block(block, name, tmp_path):
     assert {pump_layout.probe_label(net) for net in (*cell.ports, *cell.probes)} <= texts
 
 
-@pytest.mark.parametrize("nets", [["DN1", "DN2", "VIN"], ["DN2", "VIN", "DN1"]])
-def test_free_tracks_keep_a_net_off_its_partner_of_the_other_phase(nets):
-    order = pump_layout._order([], nets)
+def _channel(block):
+    drawing = pump_layout.plan(block)
+    labels = {label.text for label in drawing.labels}
+    tracks = {}
+    for rect in drawing.rects:
+        if rect.layer != "metal1" or rect.y1 - rect.y0 > nm_of(0.8) or rect.x1 - rect.x0 < nm_of(3):
+            continue
+        names = [label.text for label in drawing.labels if rect.x0 <= label.x <= rect.x1 and rect.y0 <= label.y <= rect.y1]
+        names = [name for name in names if name in labels and len(names) == 1]
+        if names:
+            tracks[names[0]] = ((rect.y0 + rect.y1) // 2, (rect.x0, rect.x1))
+    return tracks
+
+
+def nm_of(microns):
+    return layout.nm(microns)
+
+
+def test_the_channel_keeps_each_clock_net_on_vin_off_its_inverter_output_and_its_other_phase(block):
+    cell = block.cell("pump2")
+    phase, clocks = pump_layout.phases(cell), pump_layout.clock_nets(cell)
+    tracks = _channel(block)
+    order = sorted(tracks, key=lambda net: -tracks[net][0])
+    spans = {net: span for net, (_, span) in tracks.items()}
+    print(f"tracks from the top: {order}")
+    assert {"A1", "DB", "B1", "DA", "A0", "CKT"} <= set(order)
+    assert pump_layout.clashes(order, spans, phase, clocks) == []
+
+    # Planted: A1 moved next to DB, its own inverter's input, with their spans overlapping
+    planted = [net for net in order if net != "A1"]
+    planted.insert(planted.index("DB") + 1, "A1")
+    spans = {**spans, "A1": spans["DB"]}
+    print(f"planted order: {planted}")
+    assert ("DB", "A1") in pump_layout.clashes(planted, spans, phase, clocks)
+
+
+def test_phases_follow_the_inverters_and_the_capacitors(block):
+    phase = pump_layout.phases(block.cell("pump2"))
+    print(phase)
+    # An inverter's input and output differ, a capacitor's plates agree, and the two plate drivers' outputs differ
+    assert phase["A1"] != phase["DB"] and phase["B1"] != phase["DA"]
+    assert phase["DN1"] == phase["DB"] and phase["DN2"] == phase["DA"]
+    assert phase["PHA"] != phase["PHB"] and phase["DA"] != phase["DB"]
+    assert not set(pump_layout.SUPPLIES) & set(phase)
+
+
+@pytest.mark.parametrize("nets", [["A", "B", "VIN"], ["B", "VIN", "A"]])
+def test_free_tracks_keep_a_clock_net_off_one_of_the_other_phase(nets):
+    order = pump_layout._order([], nets, phase={"A": 0, "B": 1}, clocks={"A"})
     print(f"free nets {nets}: tracks {order}")
-    assert abs(order.index("DN1") - order.index("DN2")) > 1
+    assert abs(order.index("A") - order.index("B")) > 1
 
 
-def test_partners_lie_together_only_when_the_wires_ask_it():
-    # DN2 must lie below DN1, and nothing else is free to go between them
-    pins = [pump_layout.Pin("DN1", 0, 100, -1), pump_layout.Pin("DN2", 100, -100, 1)]
-    order = pump_layout._order(pins, ["DN2", "DN1"])
+@pytest.mark.parametrize("gap, clash", [(0, True), (10, False)])
+def test_tracks_that_do_not_overlap_may_lie_together(gap, clash):
+    """A lies above B by its wires; they clash only where their spans overlap, here by 10 nm or not at all."""
+    pins = [pump_layout.Pin("A", 0, 100, -1), pump_layout.Pin("B", 100, -100, 1)]
+    spans = {"A": (0, 1000), "B": (990 + gap, 3000)}
+    print(f"spans {spans}")
+    if clash:
+        with pytest.raises(layout.LayoutError, match="no order"):
+            pump_layout._order(pins, ["A", "B"], spans, {"A": 0, "B": 1}, {"A"})
+    else:
+        assert pump_layout._order(pins, ["A", "B"], spans, {"A": 0, "B": 1}, {"A"}) == ["A", "B"]
+
+
+def test_a_clash_is_undone_by_an_earlier_choice():
+    """Preferred first, A then B would clash; the search puts the supply between them."""
+    pins = [pump_layout.Pin("A", 0, 100, -1), pump_layout.Pin("A", 0, 100, -1), pump_layout.Pin("VSS", 5000, 100, -1)]
+    order = pump_layout._order(pins, ["A", "B", "VSS"], None, {"A": 0, "B": 1}, {"A", "B"})
     print(f"tracks {order}")
-    assert order == ["DN1", "DN2"]
+    assert order in (["A", "VSS", "B"], ["B", "VSS", "A"])
+
+
+def test_every_shape_is_written_once(block):
+    for drawing in (pump_layout.plan(block), layout.plan(block, "stage")):
+        seen = set()
+        twice = [rect for rect in drawing.rects if rect in seen or seen.add(rect)]
+        print(f"{drawing.cell}: {len(drawing.rects)} shapes, {len(twice)} written twice")
+        assert twice == []
+
+
+def test_the_kit_drawn_nwells_are_held_but_not_painted(block):
+    drawing = pump_layout.plan(block)
+    script = layout.render(drawing)
+    held = [rect for rect in drawing.kit_rects if rect.layer == "nwell"]
+    pmos = [device for device in block.cell("pump2").devices if device.kind == "pmos" and device.net("b") != "VB"]
+    print(f"{len(held)} n-wells held for {len(pmos)} PMOS in n-wells of their own")
+    assert len(held) == len(pmos)
+    painted = script.count("ginkgo::rect nwell ")
+    assert painted == sum(rect.layer == "nwell" for rect in drawing.rects)
+    for rect in held:
+        assert f"ginkgo::rect nwell {layout.um(rect.x0)} {layout.um(rect.y0)} " not in script
+    # Each held n-well still bounds the block and seats its PMOS for the junctions
+    assert drawing.box[1] <= min(rect.y0 for rect in held)

@@ -71,10 +71,10 @@ def test_a_deep_nwell_missing_from_the_plan_fails(block):
 
 def test_a_pmos_nwell_missing_from_the_plan_fails(block):
     plan = pump_layout.plan(block)
-    own = [rect for rect in plan.rects if rect.layer == "nwell"]
+    own = [rect for rect in plan.kit_rects if rect.layer == "nwell"]
     clock = next(place for place in plan.placements if place.name == "MPX0")
     lost = next(rect for rect in own if rect.x0 < clock.x < rect.x1 and rect.y0 < clock.y < rect.y1)
-    plan = dataclasses.replace(plan, rects=[rect for rect in plan.rects if rect != lost])
+    plan = dataclasses.replace(plan, kit_rects=[rect for rect in plan.kit_rects if rect != lost])
     with pytest.raises(wells.WellError, match="MPX0"):
         wells.cell_wells(plan, block.cell("pump2"))
 

@@ -1,0 +1,59 @@
+"""Levels of the clock chain's nodes over one microsecond of the steady bench's start"""
+
+# python3 doc/runs/chain/swings.py NETLIST CORNER FCLK FOLDER
+# Takes the committed steady bench (its photodiode source, clock, load, well junctions and starting state at
+# start=1), runs 4 us and prints the lowest and highest level of each clock-path node from 3 us to 4 us.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+NODES = ("clk", "xdut.ck0", "xdut.cks", "xdut.ckt", "xdut.cki", "xdut.a0", "xdut.b0", "xdut.da", "xdut.db",
+         "xdut.dn1", "xdut.dn2", "xdut.a1", "xdut.an", "xdut.pha", "xdut.phb", "xdut.qa", "xdut.vb", "vin", "vout")
+
+
+def deck(netlist, corner, fclk):
+    text = (ROOT / "benches" / "steady.sp").read_text()
+    head, _, _ = text.partition("* settle window by window")
+    head = head.replace(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+                        f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
+    head = head.replace(".include ../build/netlist/pump2.spice", f".include {netlist}")
+    head = re.sub(r"fclk=\S+", f"fclk={fclk}", head, count=1)
+    head = re.sub(r"\.param start=\S+", ".param start=1", head, count=1)
+    if "extracted by" in Path(netlist).read_text()[:200]:
+        head = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", head)
+    return head + f"""* 4 us, then each node's levels over the last microsecond
+tran 2n 4u
+foreach node {' '.join(NODES)}
+  meas tran lo min v($node) from=3u to=4u
+  meas tran hi max v($node) from=3u to=4u
+  echo node $node $&lo $&hi
+end
+.endc
+.end
+"""
+
+
+def main(netlist, corner, fclk, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "swings.sp").write_text(deck(os.path.abspath(netlist), corner, fclk))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    print(f"running {folder}/swings.sp", flush=True)
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    with open(folder / "swings.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "swings.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
+    found = [line.split() for line in (folder / "swings.log").read_text().splitlines() if line.startswith("node ")]
+    if len(found) != len(NODES):
+        sys.exit(f"{folder}/swings.log: {len(found)} of {len(NODES)} nodes measured")
+    for _, node, low, high in found:
+        print(f"{node:10s} {float(low):7.3f} V to {float(high):7.3f} V")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: swings.py NETLIST CORNER FCLK FOLDER")
+    main(*sys.argv[1:])
