@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in several reviews. Findings R1 to R25 come from the design review of the plan, where the full failing case and the change made to the plan are given for each: R16 to R20 from its reading after the start-up study, and R21 to R25 from its reading after the whole layout. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below.
+The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in several reviews. Findings R1 to R25 come from the design review of the plan, where the full failing case and the change made to the plan are given for each: R16 to R20 from its reading after the start-up study, and R21 to R25 from its reading after the whole layout. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below. E1 and E2 were found while the clock path was redrawn on the extracted block (``doc/extracted_study.md``).
 
 Severity is high when a binding row or the sign-off would be wrong or would fail, medium when a figure could be misread or a later part could be built wrongly, and low when the case is bookkeeping. A case that is not covered yet is held by the named row of ``signoff/pending``. Where a case waits for a part not built yet, its rule is given in the fix column, and you should build that part to it.
 
@@ -164,3 +164,13 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - medium
      - The switch law takes its overdrive as 2 n VT ln(1 + exp((VGS - VTH)/(2 n VT))), fitted from 0.25 V to 0.9 V for each body connection. A VGS below VTH is a valid point.
      - ``tests/test_devices.py::test_strong_inversion``, ``test_weak_inversion`` and ``test_threshold_continuous``.
+   * - E1
+     - Half of the clock path's wires swing against the doubler plate above them, because the channel and the PMOS row lie under CD1's and CD2's bottom plates (DB and DA on metal3). After the redraw A1 still couples 12 fF to DB and B1 12 fF to DA.
+     - medium
+     - Not fixed. Every inverter has an input and an output of opposite phase, so no order of columns or tracks puts only one phase under a plate, and no layer under the plate is free for a shield, which would add about 120 fF to ground on each plate. A later floorplan that moves the channel out from under the plates is the fix.
+     - ``make wiring`` on the redrawn block (``doc/extracted_study.md``). Not covered yet (``review:clock-under-plates``).
+   * - E2
+     - At ss and 5 MHz the clock chain stalls on the extracted block with its well junctions, so the phases stop and VOUT falls: A0 rises only to 0.30 V and DA's driver never switches. Each gate-tied inverter's input carries the junctions of its p-well and n-well, several times its gate's capacitance in the chain's small inverters.
+     - high
+     - Not fixed. A chain whose first inverter is three times the minimum swings in a what-if run, but the specification's CLK pin drives one minimum inverter, and wider later stages behind it do not help. The chain's junction load is the next lever, with the start-up at ss.
+     - ``doc/runs/chain/swings.py`` and ``doc/runs/chain/scale.py`` on the chosen block's extraction (``doc/extracted_study.md``). ``signoff run`` prints ``Collapsed:`` at ss (``pump2:spec:vout``, ``review:chain-at-ss``).

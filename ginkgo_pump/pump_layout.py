@@ -553,7 +553,8 @@ def _channel(floor):
         sheet = floor.sheets[("XS1", phase)]
         reach[phase].append(sheet.x0 if sheet.x0 < 0 else sheet.x1)
     for name, (array, x, _) in floor.band.items():
-        reach[floor.capacitors[name].net("bottom")].append(x)
+        reach[floor.capacitors[name].net("bottom")].append(_bottom_edge(name, array, x))
+        reach[floor.capacitors[name].net("top")].append(floor.drops[floor.capacitors[name].net("top")])
     spans = {net: (min(xs), max(xs)) for net, xs in reach.items() if xs}
     spans.update({net: (x0, -x0) for net in nets if net not in spans})
     # Keep the nets on VB off their partners too, where an order allows it
@@ -635,8 +636,14 @@ def _band_links(floor):
         half_x, half_y = array.half
         lo, hi = y - half_y + CAP_BOTTOM_SURROUND + VIA2, y + half_y - CAP_BOTTOM_SURROUND - VIA2
         at = min(max(floor.tracks[bottom], lo), hi)
-        edge = x + half_x - layout.METAL3_PAD // 2 if name != "CD2" else x - half_x - CAP_BOTTOM_SURROUND
-        floor.rects += _reach(floor, bottom, edge, at, "metal3")
+        floor.rects += _reach(floor, bottom, _bottom_edge(name, array, x), at, "metal3")
+
+
+def _bottom_edge(name, array, x):
+    """Where a band capacitor's bottom plate meets its track: in its contacts' margin on the right, or for CD2 just
+    out of its left edge."""
+    half_x = array.half[0]
+    return x + half_x - layout.METAL3_PAD // 2 if name != "CD2" else x - half_x - CAP_BOTTOM_SURROUND
 
 
 def _phase_stubs(floor):

@@ -324,3 +324,21 @@ def test_the_kit_drawn_nwells_are_held_but_not_painted(block):
         assert f"ginkgo::rect nwell {layout.um(rect.x0)} {layout.um(rect.y0)} " not in script
     # Each held n-well still bounds the block and seats its PMOS for the junctions
     assert drawing.box[1] <= min(rect.y0 for rect in held)
+
+
+def test_each_pwell_is_closed_down_onto_its_transistor(block):
+    """The n-well above each gate-tied NMOS in a deep n-well starts cell_gap above its tap ring, or the ring
+    of the deep n-well does where that is nearer."""
+    drawing = pump_layout.plan(block)
+    gap = layout.nm(pump_layout.DEFAULTS["cell_gap"])
+    wells = [rect for rect in drawing.rects if rect.layer == "nwell"]
+    deep = {device.name for device in block.cell("pump2").devices if device.kind == "nmos" and device.well}
+    deep_nmos = [place for place in drawing.placements if place.name in deep]
+    assert deep_nmos
+    for place in deep_nmos:
+        ring_top = place.y + place.shape.outer[1]
+        above = [rect.y0 for rect in wells if rect.x0 <= place.x <= rect.x1 and rect.y0 >= ring_top]
+        print(f"{place.name}: ring top {ring_top} nm, nearest n-well above at {min(above)} nm")
+        assert min(above) - ring_top <= gap
+        # No n-well reaches into the gap around the ring
+        assert not [rect for rect in wells if rect.x0 < place.x < rect.x1 and ring_top < rect.y0 < ring_top + gap]

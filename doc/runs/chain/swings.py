@@ -4,27 +4,23 @@
 # Takes the committed steady bench (its photodiode source, clock, load, well junctions and starting state at
 # start=1), runs 4 us and prints the lowest and highest level of each clock-path node from 3 us to 4 us.
 
+import importlib.util
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+# Take the bench's head from the collapse probe, so that both build it alike
+_spec = importlib.util.spec_from_file_location("collapse_trace", ROOT / "doc" / "runs" / "collapse" / "trace.py")
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
 NODES = ("clk", "xdut.ck0", "xdut.cks", "xdut.ckt", "xdut.cki", "xdut.a0", "xdut.b0", "xdut.da", "xdut.db",
          "xdut.dn1", "xdut.dn2", "xdut.a1", "xdut.an", "xdut.pha", "xdut.phb", "xdut.qa", "xdut.vb", "vin", "vout")
 
 
 def deck(netlist, corner, fclk):
-    text = (ROOT / "benches" / "steady.sp").read_text()
-    head, _, _ = text.partition("* settle window by window")
-    head = head.replace(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-                        f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
-    head = head.replace(".include ../build/netlist/pump2.spice", f".include {netlist}")
-    head = re.sub(r"fclk=\S+", f"fclk={fclk}", head, count=1)
-    head = re.sub(r"\.param start=\S+", ".param start=1", head, count=1)
-    if "extracted by" in Path(netlist).read_text()[:200]:
-        head = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", head)
+    head = trace.bench_head(netlist, corner, 27, fclk, 1)
     return head + f"""* 4 us, then each node's levels over the last microsecond
 tran 2n 4u
 foreach node {' '.join(NODES)}

@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 
 
-def deck(netlist, corner, temp, fclk, microseconds, start):
+def bench_head(netlist, corner, temp, fclk, start):
+    """The committed steady bench up to its settling loop, on NETLIST at a corner, temperature, clock and start."""
     text = (ROOT / "benches" / "steady.sp").read_text()
     head, _, _ = text.partition("* settle window by window")
     head = head.replace(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -25,6 +26,11 @@ def deck(netlist, corner, temp, fclk, microseconds, start):
     # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there), as signoff does for its benches
     if "extracted by" in Path(netlist).read_text()[:200]:
         head = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", head)
+    return head
+
+
+def deck(netlist, corner, temp, fclk, microseconds, start):
+    head = bench_head(netlist, corner, temp, fclk, start)
     windows = int(float(microseconds) * 1e-6 * float(fclk) / 20)
     return head + f"""* one long run, then each window's figures
 tran 2n {microseconds}u

@@ -11,8 +11,8 @@ The picture is KLayout's view of `build/gds/pump2.gds` as `make layout` drew it 
 - **Stages.** XS1 lies at the bottom of the two, as the stage generator draws it; XS2 stands 0.3 um above it, mirrored left to right (`getcell stage h`). Each phase then drives the flying capacitors on one side of both stages, PHA on the left and PHB on the right, and a metal3 bridge joins the two plates of each side across the gap.
 - **Ports of the stage on metal5.** The stage cell carries its IN, OUT, BA and BB on metal5 pads: BA and BB beside their booster capacitors, 1.6 um inside the flying capacitors, IN on its metal3 track 4 um from BA, and OUT on a source column of the left PMOS. The booster clock pads of the two stages then lie one above the other, so QA and QB run straight up the middle on metal5 from the clock path to both stages. VIN runs up to stage 1's input, V1 from stage 1's output to stage 2's input, and VOUT from stage 2's output to the top edge, all on metal5 over the capacitors.
 - **The doubler's band.** Below stage 1, at the unrelated-metal3 rule's distance (capm.11, 1.34 um) from its plates, lie CD1, the reservoir CVB and CD2. Two gaps are left in the band: QB's at the left of the reservoir and VIN's and QA's at its right. Each gap holds the stacks from metal5 down to the channel and the drop of a top-plate bus (DN1 in the left gap, DN2 and VB in the right one). Each capacitor's bottom plate is reached from its track at its edge beside a gap, where no transistor's wire runs. The phases come down the block's two sides on metal3 stubs to their tracks.
-- **The clock path.** The clock path lies under the band in two groups of columns, left of QB's gap and right of QA's. Each column holds an inverter: its NMOS above a channel of metal1 tracks and its PMOS below it. The NMOS whose bodies are on their gates sit, each in a p-well of its own, in one deep n-well on VIN per group, with 1 um of n-well between the p-wells and a tap of the ring on VIN. The NMOS of the inverters on VB sit in the substrate. Each PMOS whose body is on its gate has an n-well of its own, 1.3 um from the next (nwell.2a), and the PMOS on VB share one n-well. The inverters on VB and the doubler's switches stand nearest the gaps, where DN1, DN2, QA and QB come down, the A phase's chain and the clock input to the left, the B phase's to the right.
-- **Wiring in the channel.** Every transistor has its poly contacts on the channel's side only. A metal1 bar joins its gates to a via left of its first contact, and a via sits at the channel's end of each contact column; the tap ring of a gate-tied body meets the gate's metal there, and any other body has a via on the ring's right. Each terminal's metal2 wire runs straight to the metal1 track of its net. The tracks are ordered so that a wire from above ends above every wire from below that it meets. Where that leaves a choice, the two nets of a pair that swing against each other (PHA and PHB, DA and DB, DN1 and DN2, QA and QB, AN and BN) are not made neighbours. A crossing that no order can avoid is refused.
+- **The clock path.** The clock path lies under the band in two groups of columns, left of QB's gap and right of QA's. Each column holds an inverter: its NMOS above a channel of metal1 tracks and its PMOS below it. From the block's left edge the left group holds X0, T1, T2, X1, A0, B0, A2, A1, DB, D1, AN and QB, and from QA's gap the right group holds QA, BN, D2, DA, B1 and B2. Each doubler plate's driver stands on the side of its capacitor, beside the middle inverter that its plate feeds, and the inverters on VB and the doubler's switches stand nearest the gaps, where DN1, DN2, QA and QB come down. The NMOS whose bodies are on their gates sit, each in a p-well of its own, in one deep n-well on VIN per group, with 1 um of n-well between the p-wells and a tap of the ring on VIN. An n-well closes each p-well down to 0.5 um beyond its own transistor's tap ring, because the well's junction lies on the gate's net. The NMOS of the inverters on VB sit in the substrate. Each PMOS whose body is on its gate has an n-well of its own, drawn by the kit's generator and held in the plan only for the junctions and the box, 1.3 um from the next (nwell.2a), and the PMOS on VB share one n-well.
+- **Wiring in the channel.** Every transistor has its poly contacts on the channel's side only. A metal1 bar joins its gates to a via left of its first contact, and a via sits at the channel's end of each contact column; the tap ring of a gate-tied body meets the gate's metal there, and any other body has a via on the ring's right. Each terminal's metal2 wire runs straight to the metal1 track of its net. The tracks are ordered so that a wire from above ends above every wire from below that it meets. Each clock net on VIN (CLK and every output of a PMOS whose source is VIN) is kept off a neighbouring track that overlaps it and carries the other phase, its own inverter's output among them; the phases follow from the inverters and the capacitors (`ginkgo_pump.pump_layout.phases`). Where an order allows it, the nets on VB are kept off their partners too. Among the orders left, a track with more wires from above lies higher. A crossing or a clash that no order can avoid is refused.
 - **Labels.** Every port and probed net is labelled on metal in the top cell, and so is every net with a track in the channel, because the benches tie each well's junction to the net of its tap. A stage's inner nets get a patch of the top cell over the stage's own labelled metal, named as the extracted netlist names them (`XS1_N1`), because Magic takes no `/` in a label.
 
 ### Changes to the description for the rows
@@ -28,6 +28,8 @@ On the schematic the change moved t90 at ss from 28.6 us to 29.4 us and at tt fr
 The sizing's area model is the plan's bounding box (`ginkgo_pump.model.block_area`), so `make size` and `ginkgo-pump solve` now count the whole block. `tests/test_pump_layout.py::test_magic_draws_the_planned_block` draws the block at two sizings and finds each GDS's box equal to the plan's to the nanometre.
 
 ## The extracted block
+
+This section and the next two give the block before its clock path was redrawn. The redrawn block and its figures from `signoff run` on commit bbd4dc2 are in `doc/extracted_study.md`: 38.1 % at tt (mismatch runs 36.2 % to 39.0 %), t90 of 18.9 us at tt and 11.5 us at ff, and a collapse at ss that comes from the clock chain.
 
 Every figure below comes from one `signoff run signoff/pump2.toml` on commit bc46088, with the layout drawn by `make layout` and the benches on the RC extraction of the whole block with its well junctions. The run took 17.5 min on six of the machine's cores (66 CPU-minutes). It passed drc, lvs and pex for `stage` and `pump2`, and the fault `open_top_plate_via` failed lvs as it must. The verdict was SIGNOFF OPEN.
 
