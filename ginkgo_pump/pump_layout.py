@@ -284,7 +284,7 @@ def clock_nets(cell):
 
 
 def clashes(order, spans, phase, clocks):
-    """Pairs of neighbouring tracks that overlap and swing against each other, where either is a clock net on VIN."""
+    """Pairs of neighbouring tracks that overlap and swing against each other, where either is one of clocks."""
     found = []
     for upper, lower in zip(order, order[1:]):
         (a0, a1), (b0, b1) = spans[upper], spans[lower]

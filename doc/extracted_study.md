@@ -1,6 +1,6 @@
 # pump2 after extraction: the clock path redrawn
 
-This report follows the clock path of `pump2` through its redraw, judged every time on the RC extraction of the whole block with its well junctions (`doc/layout.md`, "Well junctions"). The figures of each attempt come from `signoff sim signoff/pump2.toml steady startup --samples 0 --corner X` on that attempt's extraction, and those of the chosen block from the whole `signoff run` that CI made on commit bbd4dc2. Attempts 1 to 3 and 5 were run on the working tree and were not committed one by one; each is the chosen commit with the changes named in its row taken back or, for attempt 5, made.
+This report follows the clock path of `pump2` through its redraw, judged every time on the RC extraction of the whole block with its well junctions (`doc/layout.md`, "Well junctions"). The figures of each attempt come from `signoff sim signoff/pump2.toml steady startup --samples 0 --corner X` on that attempt's extraction, and those of the chosen block from the whole `signoff run` that CI made on commit bbd4dc2. Attempts 1 to 3, 5 and 6 were run on the working tree and were not committed one by one; each is the chosen commit with the changes named in its row taken back or, for attempts 5 and 6, made.
 
 ## What was redrawn
 
@@ -23,8 +23,9 @@ VB's lowest value is the steady bench's `vb_min_v`, and its ratio is to the lowe
 | 3 | 2, with the p-wells closed | 1.215, 37.9, 18.7, 0.675 | collapsed, 0.572 V, VB 0.558 V | 1.205, 32.8, 11.4, 0.690 |
 | 4, chosen | 3, with 26 um square units for the doubler's capacitors and the reservoir back at 10 um by 10 um, because the sizing tool's search takes a capacitor as square units and must read the committed sizing back exactly | 1.213, 38.1, 18.9, 0.648 | collapsed, 0.572 V, VB 0.534 V | 1.203, 33.0, 11.5, 0.665 |
 | 5 | 4, with the plate drivers back at one finger, to lighten A0's and B0's load at ss | 1.194, 39.4, 26.0, 0.613 | collapsed, 0.572 V, VB 0.524 V | 1.212, 35.3, 12.9, 0.654 |
+| 6 | 4, with the p-wells closed to 0.2 um of their tap rings (`cell_gap` 0.2 um, clean in DRC), 20 % less p-well on the chain's nets | 1.214, 38.3, 18.8, 0.649 | collapsed, 0.572 V, VB 0.611 V | 1.201, 32.7, 11.4, 0.664 |
 
-The redraw gained 1.0 point of efficiency at tt and 3.2 us of t90. The doubler's sizes raised VB's lowest value at tt from 1.29 x VIN (attempt 1) to 1.53 x VIN (attempt 2) and brought t90 at tt under 20 us, at 1.9 points of efficiency. The closed p-wells gave 1.0 point back. Attempt 5 gave 1.3 points more at tt but 26.0 us of t90 there, so attempt 4 was kept. The block still collapses at ss in every attempt, for a reason that a later section shows.
+The redraw gained 1.0 point of efficiency at tt and 3.2 us of t90. The doubler's sizes raised VB's lowest value at tt from 1.29 x VIN (attempt 1) to 1.53 x VIN (attempt 2) and brought t90 at tt under 20 us, at 1.9 points of efficiency. The closed p-wells gave 1.0 point back. Attempt 5 gave 1.3 points more at tt but 26.0 us of t90 there, so attempt 4 was kept. Attempt 6 gave 0.2 points, too little to draw the block again for, and its chain still stalled at ss (DA swung only from 0.17 V to 0.45 V in `doc/runs/chain/swings.py`). The block still collapses at ss in every attempt, for a reason that a later section shows.
 
 ## What the wiring costs now
 
