@@ -378,6 +378,17 @@ class _Floor:
 
 def plan(block, settings=None):
     """Where every cell, device, wire and label of pump2 goes, in nm."""
+    floor = _floor(block, settings)
+    return Plan("pump2", floor.placements, floor.rects, floor.labels, floor.instances, kit_rects=floor.kit_rects)
+
+
+def tracks(block, settings=None):
+    """Each channel track as drawn, from the top down: its net, its height and its x span, in nm."""
+    floor = _floor(block, settings)
+    return [(net, floor.tracks[net], (min(floor.spans[net]), max(floor.spans[net]))) for net in floor.order]
+
+
+def _floor(block, settings):
     size, pairs, capacitors = check(block, settings)
     floor = _Floor(block, size, pairs, capacitors, layout.plan(block, "stage"),
                    {key: nm(value) for key, value in layout.DEFAULTS.items()}, block.cell("pump2"))
@@ -393,7 +404,7 @@ def plan(block, settings=None):
     _straps(floor)
     _tracks(floor)
     _labels(floor)
-    return Plan("pump2", floor.placements, floor.rects, floor.labels, floor.instances, kit_rects=floor.kit_rects)
+    return floor
 
 
 def _stages(floor):
@@ -685,6 +696,13 @@ def _tracks(floor):
             raise LayoutError(f"pump2: nothing reaches the {net} track")
         half = floor.widths[net] // 2
         floor.rects.append(Rect("metal1", min(floor.spans[net]), floor.tracks[net] - half, max(floor.spans[net]), floor.tracks[net] + half))
+
+    # Check the order again on the tracks as drawn, because it was chosen from the reaches that the later parts
+    # were expected to add
+    drawn = {net: (min(xs), max(xs)) for net, xs in floor.spans.items()}
+    if found := clashes(floor.order, drawn, phases(floor.cell), clock_nets(floor.cell)):
+        pairs = ", ".join(f"{upper} and {lower}" for upper, lower in found)
+        raise LayoutError(f"pump2: the drawn tracks of {pairs} lie together and swing against each other")
 
 
 def _labels(floor):

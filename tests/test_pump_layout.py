@@ -229,32 +229,15 @@ def test_magic_draws_the_planned_block(block, name, tmp_path):
     assert {pump_layout.probe_label(net) for net in (*cell.ports, *cell.probes)} <= texts
 
 
-def _channel(block):
-    drawing = pump_layout.plan(block)
-    labels = {label.text for label in drawing.labels}
-    tracks = {}
-    for rect in drawing.rects:
-        if rect.layer != "metal1" or rect.y1 - rect.y0 > nm_of(0.8) or rect.x1 - rect.x0 < nm_of(3):
-            continue
-        names = [label.text for label in drawing.labels if rect.x0 <= label.x <= rect.x1 and rect.y0 <= label.y <= rect.y1]
-        names = [name for name in names if name in labels and len(names) == 1]
-        if names:
-            tracks[names[0]] = ((rect.y0 + rect.y1) // 2, (rect.x0, rect.x1))
-    return tracks
-
-
-def nm_of(microns):
-    return layout.nm(microns)
-
-
 def test_the_channel_keeps_each_clock_net_on_vin_off_its_inverter_output_and_its_other_phase(block):
     cell = block.cell("pump2")
     phase, clocks = pump_layout.phases(cell), pump_layout.clock_nets(cell)
-    tracks = _channel(block)
-    order = sorted(tracks, key=lambda net: -tracks[net][0])
-    spans = {net: span for net, (_, span) in tracks.items()}
+    drawn = pump_layout.tracks(block)
+    order = [net for net, _, _ in drawn]
+    spans = {net: span for net, _, span in drawn}
     print(f"tracks from the top: {order}")
-    assert {"A1", "DB", "B1", "DA", "A0", "CKT"} <= set(order)
+    assert {"PHA", "PHB", "A1", "DB", "B1", "DA", "A0", "CKT"} <= set(order)
+    assert [height for _, height, _ in drawn] == sorted((height for _, height, _ in drawn), reverse=True)
     assert pump_layout.clashes(order, spans, phase, clocks) == []
 
     # Planted: A1 moved next to DB, its own inverter's input, with their spans overlapping
@@ -342,3 +325,17 @@ def test_each_pwell_is_closed_down_onto_its_transistor(block):
         assert min(above) - ring_top <= gap
         # No n-well reaches into the gap around the ring
         assert not [rect for rect in wells if rect.x0 < place.x < rect.x1 and ring_top < rect.y0 < ring_top + gap]
+
+
+def test_drawn_tracks_that_clash_are_refused(block, monkeypatch):
+    """Planted: the order is moved after its search, putting A1 under DB, so only the check on the drawn tracks sees it."""
+    chosen = pump_layout._order
+
+    def moved(*arguments, **keywords):
+        order = [net for net in chosen(*arguments, **keywords) if net != "A1"]
+        order.insert(order.index("DB") + 1, "A1")
+        return order
+
+    monkeypatch.setattr(pump_layout, "_order", moved)
+    with pytest.raises(layout.LayoutError, match="DB and A1 lie together"):
+        pump_layout.plan(block)

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# The doubler's what-if runs at ss on the extraction of the redrawn clock path (doc/extracted_study.md).
+# The doubler's what-if runs at ss on an extraction of pump2. The figures in doc/extracted_study.md came from
+# attempt 1's extraction there (the redraw with the doubler of 09efe36).
 #
 #   bash doc/runs/doubler/run.sh build/extracted/pump2.spice
 #

@@ -5,7 +5,7 @@ This report follows the clock path of `pump2` through its redraw, judged every t
 ## What was redrawn
 
 - **Drivers beside their loads.** Each doubler plate's driver now stands on the side of its capacitor: DB's driver (with B0 before it) in the left group under CD1, DA's driver in the right group under CD2, next to the middle inverter that it feeds (A1 and B1). The left group reads, from the block's edge inwards, X0, T1, T2, X1, A0, B0, A2, A1, DB, D1, AN, QB, and the right group QA, BN, D2, DA, B1, B2. One clock net crosses the block, A0, which feeds DA's driver. It lies on the A phase, which has one inverter fewer than the B phase, so its longer wire slows the faster path.
-- **Track order by phase.** `ginkgo_pump.pump_layout.phases` gives every clock net its phase: CLK is 0, an inverter's output is the opposite of its input, and a capacitor's plates share one. The channel's order keeps each clock net on VIN (CLK and every output of a PMOS whose source is VIN) off any neighbouring track that overlaps it and carries the other phase, which takes in an inverter's own output. The search also keeps the nets on VB apart where an order allows it, and it refuses the layout where no order does. Among the orders left, tracks with more wires from the NMOS above come higher.
+- **Track order by phase.** `ginkgo_pump.pump_layout.phases` gives every clock net its phase: CLK is 0, an inverter's output is the opposite of its input, and a capacitor's plates share one. The channel's order keeps each clock net on VIN (CLK and every output of a PMOS whose source is VIN) off any neighbouring track that overlaps it and carries the other phase, which takes in an inverter's own output. The search also keeps the nets on VB apart where an order allows it, and it refuses the layout where no order does. The order is chosen before the later parts draw their reaches onto the tracks, so it is checked again on the tracks as drawn, and a clash there refuses the layout too. Among the orders left, tracks with more wires from the NMOS above come higher.
 - **The VB nets together.** The doubler's switches D1 and D2, the pre-drivers AN and BN and the booster-clock inverters QB and QA stand at the inner ends of the two groups, beside the gaps where DN1, DN2, VB, QA and QB come down from the band and go up to the stages. Their PMOS share one n-well on VB.
 - **P-wells closed onto their transistors.** Each p-well of the clock path's deep n-wells was as tall as the tallest NMOS of the row. An n-well now closes each one down to its own transistor's tap ring plus 0.5 um (`cell_gap`). A gate-tied body puts its well's junction on the gate's net, so CLK's p-well went from 30.8 um2 to 8.4 um2 and the p-well of each plate driver's NMOS (on A1 and B1) from 64.1 um2 to 21.1 um2.
 - **Each shape once.** A via where two pins of one net meet a track at one x is written once (44 via1 had been written twice). The 12 n-wells that the kit's PMOS generator draws around each PMOS of its own are held in the plan's `kit_rects`, for the junctions and the box, and are no longer painted.
