@@ -45,18 +45,18 @@ xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=387.59 perim=
 xwell_pwell2_1 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=21.0945 perim=19.16
 xwell_pwell2_3 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=54.7575 perim=31.36
 xwell_pwell2_4 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
-xwell_nwell1 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
-xwell_nwell2 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
-xwell_nwell3 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
-xwell_nwell4 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=572.098 perim=135.96
-xwell_nwell5 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
-xwell_nwell6 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
-xwell_nwell7 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell8 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell9 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell10 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
-xwell_nwell11 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
-xwell_nwell12 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=5.6364 perim=9.5
+xwell_nwell1 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell2 0 xdut.vb sky130_fd_pr__model__parasitic__diode_pd2nw area=572.098 perim=135.96
+xwell_nwell3 0 xdut.db sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell4 0 xdut.a1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell5 0 xdut.cki sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell6 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell7 0 xdut.ckt sky130_fd_pr__model__parasitic__diode_pd2nw area=8.8704 perim=12.3
+xwell_nwell8 0 xdut.b1 sky130_fd_pr__model__parasitic__diode_pd2nw area=65.2384 perim=34.7
+xwell_nwell9 0 xdut.cks sky130_fd_pr__model__parasitic__diode_pd2nw area=13.4904 perim=16.3
+xwell_nwell10 0 xdut.a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
+xwell_nwell11 0 xdut.ck0 sky130_fd_pr__model__parasitic__diode_pd2nw area=7.0224 perim=10.7
+xwell_nwell12 0 xdut.b0 sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
 xwell_nwell13 0 clk sky130_fd_pr__model__parasitic__diode_pd2nw area=5.2206 perim=9.14
 xwell_xs1_deep1 0 xdut.v1 sky130_fd_pr__model__parasitic__diode_ps2dn area=531.342 perim=92.34
 xwell_xs1_pwell1_1 vin xdut.v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=98.065 perim=46.66
@@ -151,11 +151,11 @@ while source_step < 4
   altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell2_4:diodeint[cjsw] = 0
   altermod @xwell_pwell2_4:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
+  let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell1:diodeint[cjsw] = 0
   altermod @xwell_nwell1:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
+  let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 135.96 / 572.098
   altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell2:diodeint[cjsw] = 0
   altermod @xwell_nwell2:diodeint[rs] = 0
@@ -163,15 +163,15 @@ while source_step < 4
   altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell3:diodeint[cjsw] = 0
   altermod @xwell_nwell3:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
+  let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 34.7 / 65.2384
   altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell4:diodeint[cjsw] = 0
   altermod @xwell_nwell4:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
+  let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 12.3 / 8.8704
   altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell5:diodeint[cjsw] = 0
   altermod @xwell_nwell5:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+  let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 12.3 / 8.8704
   altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell6:diodeint[cjsw] = 0
   altermod @xwell_nwell6:diodeint[rs] = 0
@@ -179,23 +179,23 @@ while source_step < 4
   altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell7:diodeint[cjsw] = 0
   altermod @xwell_nwell7:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+  let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 34.7 / 65.2384
   altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell8:diodeint[cjsw] = 0
   altermod @xwell_nwell8:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+  let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 16.3 / 13.4904
   altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell9:diodeint[cjsw] = 0
   altermod @xwell_nwell9:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
+  let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell10:diodeint[cjsw] = 0
   altermod @xwell_nwell10:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+  let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 10.7 / 7.0224
   altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell11:diodeint[cjsw] = 0
   altermod @xwell_nwell11:diodeint[rs] = 0
-  let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
+  let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
   altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
   altermod @xwell_nwell12:diodeint[cjsw] = 0
   altermod @xwell_nwell12:diodeint[rs] = 0
@@ -295,11 +295,11 @@ let junction_cj = @xwell_pwell2_4:diodeint[cj] + @xwell_pwell2_4:diodeint[cjsw] 
 altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell2_4:diodeint[cjsw] = 0
 altermod @xwell_pwell2_4:diodeint[rs] = 0
-let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
+let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell1:diodeint[cjsw] = 0
 altermod @xwell_nwell1:diodeint[rs] = 0
-let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
+let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 135.96 / 572.098
 altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell2:diodeint[cjsw] = 0
 altermod @xwell_nwell2:diodeint[rs] = 0
@@ -307,15 +307,15 @@ let junction_cj = @xwell_nwell3:diodeint[cj] + @xwell_nwell3:diodeint[cjsw] * 17
 altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell3:diodeint[cjsw] = 0
 altermod @xwell_nwell3:diodeint[rs] = 0
-let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
+let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 34.7 / 65.2384
 altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell4:diodeint[cjsw] = 0
 altermod @xwell_nwell4:diodeint[rs] = 0
-let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
+let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 12.3 / 8.8704
 altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell5:diodeint[cjsw] = 0
 altermod @xwell_nwell5:diodeint[rs] = 0
-let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 12.3 / 8.8704
 altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell6:diodeint[cjsw] = 0
 altermod @xwell_nwell6:diodeint[rs] = 0
@@ -323,23 +323,23 @@ let junction_cj = @xwell_nwell7:diodeint[cj] + @xwell_nwell7:diodeint[cjsw] * 12
 altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell7:diodeint[cjsw] = 0
 altermod @xwell_nwell7:diodeint[rs] = 0
-let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 34.7 / 65.2384
 altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell8:diodeint[cjsw] = 0
 altermod @xwell_nwell8:diodeint[rs] = 0
-let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 16.3 / 13.4904
 altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell9:diodeint[cjsw] = 0
 altermod @xwell_nwell9:diodeint[rs] = 0
-let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
+let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell10:diodeint[cjsw] = 0
 altermod @xwell_nwell10:diodeint[rs] = 0
-let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 10.7 / 7.0224
 altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell11:diodeint[cjsw] = 0
 altermod @xwell_nwell11:diodeint[rs] = 0
-let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
+let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
 altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
 altermod @xwell_nwell12:diodeint[cjsw] = 0
 altermod @xwell_nwell12:diodeint[rs] = 0
@@ -466,11 +466,11 @@ repeat 4
       altermod @xwell_pwell2_4:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell2_4:diodeint[cjsw] = 0
       altermod @xwell_pwell2_4:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 34.7 / 65.2384
+      let junction_cj = @xwell_nwell1:diodeint[cj] + @xwell_nwell1:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell1:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell1:diodeint[cjsw] = 0
       altermod @xwell_nwell1:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 17.58 / 17.228
+      let junction_cj = @xwell_nwell2:diodeint[cj] + @xwell_nwell2:diodeint[cjsw] * 135.96 / 572.098
       altermod @xwell_nwell2:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell2:diodeint[cjsw] = 0
       altermod @xwell_nwell2:diodeint[rs] = 0
@@ -478,15 +478,15 @@ repeat 4
       altermod @xwell_nwell3:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell3:diodeint[cjsw] = 0
       altermod @xwell_nwell3:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 135.96 / 572.098
+      let junction_cj = @xwell_nwell4:diodeint[cj] + @xwell_nwell4:diodeint[cjsw] * 34.7 / 65.2384
       altermod @xwell_nwell4:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell4:diodeint[cjsw] = 0
       altermod @xwell_nwell4:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 17.58 / 17.228
+      let junction_cj = @xwell_nwell5:diodeint[cj] + @xwell_nwell5:diodeint[cjsw] * 12.3 / 8.8704
       altermod @xwell_nwell5:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell5:diodeint[cjsw] = 0
       altermod @xwell_nwell5:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 34.7 / 65.2384
+      let junction_cj = @xwell_nwell6:diodeint[cj] + @xwell_nwell6:diodeint[cjsw] * 12.3 / 8.8704
       altermod @xwell_nwell6:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell6:diodeint[cjsw] = 0
       altermod @xwell_nwell6:diodeint[rs] = 0
@@ -494,23 +494,23 @@ repeat 4
       altermod @xwell_nwell7:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell7:diodeint[cjsw] = 0
       altermod @xwell_nwell7:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 12.3 / 8.8704
+      let junction_cj = @xwell_nwell8:diodeint[cj] + @xwell_nwell8:diodeint[cjsw] * 34.7 / 65.2384
       altermod @xwell_nwell8:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell8:diodeint[cjsw] = 0
       altermod @xwell_nwell8:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 12.3 / 8.8704
+      let junction_cj = @xwell_nwell9:diodeint[cj] + @xwell_nwell9:diodeint[cjsw] * 16.3 / 13.4904
       altermod @xwell_nwell9:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell9:diodeint[cjsw] = 0
       altermod @xwell_nwell9:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 12.3 / 8.8704
+      let junction_cj = @xwell_nwell10:diodeint[cj] + @xwell_nwell10:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell10:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell10:diodeint[cjsw] = 0
       altermod @xwell_nwell10:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 17.58 / 17.228
+      let junction_cj = @xwell_nwell11:diodeint[cj] + @xwell_nwell11:diodeint[cjsw] * 10.7 / 7.0224
       altermod @xwell_nwell11:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell11:diodeint[cjsw] = 0
       altermod @xwell_nwell11:diodeint[rs] = 0
-      let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 9.5 / 5.6364
+      let junction_cj = @xwell_nwell12:diodeint[cj] + @xwell_nwell12:diodeint[cjsw] * 17.58 / 17.228
       altermod @xwell_nwell12:diodeint[cj] = $&junction_cj
       altermod @xwell_nwell12:diodeint[cjsw] = 0
       altermod @xwell_nwell12:diodeint[rs] = 0

@@ -137,7 +137,7 @@ def describe(name, data, where="design"):
     _check_fet(sizing, "nmos_switch", MIN_NMOS_WIDTH, where, "width")
     _check_fet(sizing, "pmos_switch", MIN_PMOS_WIDTH, where, "width")
     buffer = _table(sizing, "buffer", where)
-    for stage in BUFFER_STAGES + (("taper",) if "taper" in buffer else ()):
+    for stage in BUFFER_STAGES + tuple(stage for stage in ("taper", "branch") if stage in buffer):
         _check_fet(buffer, stage, MIN_NMOS_WIDTH, where, "nmos_width", f"sizing.buffer.{stage}")
         _check_fet(buffer, stage, MIN_PMOS_WIDTH, where, "pmos_width", f"sizing.buffer.{stage}")
     _check_array(_table(sizing, "flying", where), where, "sizing.flying")
@@ -319,8 +319,10 @@ def _pump(sizing):
              ("B0", "second", "CKI", "B0"), ("B1", "middle", "B0", "B1"), ("B2", "last", "B1", "PHB"))
     if "taper" in buffer:
         # Put two inverters between the minimum inverter and the chains, so it
-        # drives one small gate rather than both second-size inverters
-        chain = (("X0", "first", "CLK", "CK0"), ("T1", "taper", "CK0", "CKS"), ("T2", "second", "CKS", "CKT"),
+        # drives one small gate rather than both second-size inverters; the
+        # second of them, which feeds both chains, may have a size of its own
+        branch = "branch" if "branch" in buffer else "second"
+        chain = (("X0", "first", "CLK", "CK0"), ("T1", "taper", "CK0", "CKS"), ("T2", branch, "CKS", "CKT"),
                  *((name, size, "CKT" if source == "CK0" else source, target) for name, size, source, target in chain[1:]))
     bodies = sizing["buffer_nmos_body"], sizing["buffer_pmos_body"]
     plate_gate = sizing.get("plate_gate", "vin")

@@ -71,6 +71,9 @@ def test_unknown_kit_fails():
     (("sizing", "doubler", "drive"), "clock", "own"),
     (("sizing", "buffer", "taper", "nmos_width"), 0.419, 0.42),
     (("sizing", "buffer", "taper", "pmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "branch", "nmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "branch", "pmos_width"), 0.419, 0.42),
+    (("sizing", "buffer", "branch", "length"), 0.349, 0.35),
     (("sizing", "buffer", "doubler", "length"), 0.349, 0.35),
     (("sizing", "buffer", "doubler", "fingers"), 0, 1),
 ])
@@ -175,7 +178,15 @@ def test_own_doubler_drive_and_taper_reach_description():
     assert parts["MNT1"].net("g") == "CK0" and parts["MNT2"].net("g") == "CKS"
     assert parts["MNX1"].net("g") == parts["MNA0"].net("g") == "CKT"
     assert parts["MNX0"].width == design.MIN_NMOS_WIDTH
-    assert parts["MPT1"].width < parts["MNT1"].width
+    assert parts["MPT1"].width == parts["MNT1"].width
+
+    # The branch inverter T2 has a size of its own; without its table it takes the second size
+    assert (parts["MNT2"].width, parts["MPT2"].width) == (4.0, 4.0)
+    assert (parts["MNX1"].width, parts["MPX1"].width) == (4.0, 2.0)
+    data = committed()
+    del data["sizing"]["buffer"]["branch"]
+    plain = {device.name: device for device in design.describe("pump2", data).cell("pump2").devices}
+    assert (plain["MNT2"].width, plain["MPT2"].width) == (4.0, 2.0)
 
     phases = design.load(STUDY / "d6_doubler_narrow_strong.toml").cell("pump2")
     earlier = {device.name: device for device in phases.devices}
