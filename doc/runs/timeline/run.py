@@ -1,0 +1,106 @@
+"""Start-up timeline of pump2's extracted block at one corner"""
+
+# .venv/bin/python doc/runs/timeline/run.py NETLIST CORNER FOLDER
+# Takes the committed startup bench (source, drive, well junctions, its settling run and its start-up from
+# 0 V that stops a little past 90 %), points it at the extracted NETLIST at CORNER and 27 C, measures VB's
+# settled mean in the settling run, saves the device currents out of VIN, writes the start-up transient with
+# wrdata and prints the timeline through ginkgo_pump.timeline.
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from ginkgo_pump import ngspice, timeline  # noqa: E402
+
+TABLE = "timeline.txt"
+SETTLED_MEAN = "  meas tran settledmean avg v(vout) from=$&ta to=$&tk\n"
+START_UP = "  tran 2n $&tlimit uic\n"
+TAIL = "end\n.endc\n.end\n"
+NODES = {"vin_v": "v(vin)", "i_vin": "i(vsvin)", "vout_v": "v(vout)", "vb_v": "v(xdut.vb)", "an_v": "v(xdut.an)",
+         "bn_v": "v(xdut.bn)", "xs1_ga_v": "v(xdut.xs1_ga)", "xs1_gb_v": "v(xdut.xs1_gb)",
+         "xs2_ga_v": "v(xdut.xs2_ga)", "xs2_gb_v": "v(xdut.xs2_gb)"}
+
+
+def _replace(text, old, new):
+    if text.count(old) != 1:
+        sys.exit(f"benches/startup.sp holds {text.count(old)} copies of {old.strip()!r}, not one; the probe cannot build its deck")
+    return text.replace(old, new)
+
+
+def deck(netlist, corner):
+    """The committed startup bench on the extracted NETLIST at CORNER and 27 C, with the timeline's additions."""
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    if "extracted by" not in Path(netlist).read_text()[:200]:
+        sys.exit(f"{netlist} is not an extracted netlist; the probe addresses the extraction's devices")
+    devices = timeline.vin_devices(Path(netlist).read_text())
+
+    text = _replace(text, ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n",
+                    f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n.temp 27\n.option seed=1\n")
+    text = _replace(text, ".include ../build/netlist/pump2.spice\n", f".include {netlist}\n")
+    # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there), as signoff does
+    text = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", text)
+
+    # Save what the start-up's checks and the timeline read, after the bench's last reset and delete all, which
+    # drop a save list; without it a device's parameter in a let is its value at the end, not a waveform
+    saves = " ".join(list(NODES.values()) + [name for device in devices for name in timeline.saved(device)])
+    text = _replace(text, START_UP, f"  save {saves}\n" + START_UP)
+    text = _replace(text, SETTLED_MEAN, SETTLED_MEAN + "  * VB's settled mean over the same window, for the timeline\n"
+                    "  meas tran vbsettled avg v(xdut.vb) from=$&ta to=$&tk\n  let vb_settled_v = vbsettled\n"
+                    "  print vb_settled_v\n")
+
+    lines = ["  * the device parameters must be waveforms of the start-up, not values at its end"]
+    for device in devices:
+        element = timeline.element(device)
+        lines += [f"  if length({element}[id]) < length(time)",
+                  f"    echo Error: {element}[id] was not saved through the start-up", "  end"]
+    lines += ["  * the timeline's table: the currents out of VIN by part, and the nodes it reads"]
+    for part in ("clock", "plate", "stages"):
+        lines.append(f"  let i_{part} = 0 * v(vin)")
+        # The plate drivers count in the clock path too
+        members = [d for d in devices if d.part == part or (part == "clock" and d.part == "plate")]
+        lines += [f"  let i_{part} = i_{part} + {timeline.vin_current(d)}" for d in members]
+    lines += [f"  let {name} = {vector}" for name, vector in NODES.items()]
+    lines += ["  set wr_vecnames", f"  wrdata {TABLE} {' '.join(timeline.VECTORS)}"]
+    if not text.endswith(TAIL):
+        sys.exit("benches/startup.sp does not end as the probe expects; it cannot build its deck")
+    return text[:-len(TAIL)] + "\n".join(lines) + "\n" + TAIL
+
+
+def main(netlist, corner, folder):
+    folder = Path(folder)
+    (folder / TABLE).unlink(missing_ok=True)
+    print(f"running {folder}/timeline.sp", flush=True)
+    try:
+        run = ngspice.run(deck(os.path.abspath(netlist), corner), folder, "timeline.sp")
+    except ngspice.RunError as error:
+        sys.exit(str(error))
+    # The bench prints collapsed, not reached and its own errors as outcomes, and ngspice still exits with 0
+    for line in run.log.splitlines():
+        if line.startswith(("Collapsed:", "Not reached:")):
+            sys.exit(f"{run.deck}: {line} (after {run.seconds:.0f} s, log {run.log_path})")
+    if run.errors:
+        sys.exit(f"{run.deck}: {run.errors[0]} (after {run.seconds:.0f} s, log {run.log_path})")
+
+    try:
+        figures = [run.value(name) for name in ("vb_settled_v", "vout_settled_v", "t90_us")]
+    except ngspice.RunError as error:
+        sys.exit(str(error))
+    clock = re.search(r"^\.param vdd=\S+ iph=\S+ fclk=(\S+)", run.deck.read_text(), re.MULTILINE)
+    if not clock:
+        sys.exit(f"{run.deck} sets no fclk in its .param line")
+    try:
+        line = timeline.timeline(timeline.read_table(folder / TABLE), figures[0], figures[1], float(clock.group(1)))
+    except timeline.TimelineError as error:
+        sys.exit(f"{run.deck}: {error}")
+    print(f"{netlist} at {corner}, 27 C: ngspice took {run.seconds:.0f} s; the bench's t90 {figures[2]:.3f} us")
+    for text in timeline.report(line):
+        print(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: run.py NETLIST CORNER FOLDER")
+    main(*sys.argv[1:])
