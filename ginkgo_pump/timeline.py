@@ -224,7 +224,8 @@ def timeline(table, vb_settled, vout_settled, fclk):
     bn = first_rise(time, table["bn_v"], GATE_DRIVE, "BN")
     vout = {f: first_rise(time, table["vout_v"], f * vout_settled, f"VOUT ({f:.0%} of its settled value)") for f in VOUT_FRACTIONS}
 
-    events = [("clock start", 0.0), ("VIN lowest", vin_low_time)]
+    # The start-up's steps; VIN's lowest point is a state along the way, not a step, so it splits no interval
+    events = [("clock start", 0.0)]
     events += [(f"VB {f:.0%}", crossing.time) for f, crossing in vb.items()]
     events += [("AN drive", an.time), ("BN drive", bn.time)]
     events += [(f"VOUT {f:.0%}", crossing.time) for f, crossing in vout.items()]
@@ -251,7 +252,7 @@ def report(line):
     out += [f"AN to {GATE_DRIVE:.2f} V".ljust(22) + _when(line.an), f"BN to {GATE_DRIVE:.2f} V".ljust(22) + _when(line.bn)]
     out += [f"VOUT settled          {line.vout_settled:.4f} V (settling run)"]
     out += [f"VOUT {f:.0%} ({f * line.vout_settled:.4f} V)".ljust(22) + _when(c) for f, c in line.vout.items()]
-    out += ["events in time order: " + ", ".join(f"{name} {time * 1e6:.3f}" for name, time in line.events)]
+    out += ["steps in time order: " + ", ".join(f"{name} {time * 1e6:.3f}" for name, time in line.events)]
     name0, name1, span = line.longest
     total = line.events[-1][1] - line.events[0][1]
     out += [f"longest interval: {name0} to {name1}, {span * 1e6:.3f} us of {total * 1e6:.3f} us"]

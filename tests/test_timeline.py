@@ -173,6 +173,19 @@ def test_hand_reading_of_a_crossing(tmp_path):
     assert crossing.time * 1e6 == pytest.approx(2.0333, abs=1e-4)
 
 
+def test_hand_reading_of_the_tt_run():
+    # Four samples of VOUT from the start-up table of the tt run (commit e608e08,
+    # run.py build/extracted/pump2.spice tt build/timeline/tt), whose settled VOUT is 1.21324 V. Its 50 %,
+    # 0.60662 V, lies between (5.852 us, 0.60649133038 V) and (5.854 us, 0.60680855945 V). By hand:
+    # (0.60662 - 0.60649133038) / (0.60680855945 - 0.60649133038) = 0.00012866962 / 0.00031722907 = 0.40560,
+    # t = 5.852 us + 0.40560 x 0.002 us = 5.85281 us; from the later sample's edge it would be 5.85319 us.
+    time = numpy.array([5.850e-6, 5.852e-6, 5.854e-6, 5.856e-6])
+    vout = numpy.array([0.60614163235, 0.60649133038, 0.60680855945, 0.60709772062])
+    crossing = timeline.first_rise(time, vout, 0.5 * 1.21324, "VOUT")
+    print(f"{crossing.time * 1e6:.6f} us")
+    assert crossing.time * 1e6 == pytest.approx(5.85281, abs=1e-5)
+
+
 # Each time the timeline prints, through timeline()
 
 def levels():
@@ -230,7 +243,18 @@ def test_timeline_of_plain_shapes(tmp_path):
     assert line.vin_low == pytest.approx(0.40) and line.vin_low_time == pytest.approx(5e-6)
     # VOUT's last step, from 75 % (13.86 us) to 90 % (23.03 us), is the longest
     assert line.longest[:2] == ("VOUT 75%", "VOUT 90%")
+    assert "VIN lowest" not in events(line)
     assert len(line.boosters) == len(line.power) == 10
+
+
+def test_vin_lowest_splits_no_interval(tmp_path):
+    # VIN's dip at 18 us lies inside VOUT's last step, from 13.86 us to 23.03 us, which stays the longest
+    columns = waveforms(TIME)
+    columns["vin_v"] = 0.45 - 0.05 * numpy.exp(-((TIME - 18e-6) / 2e-6) ** 2)
+    line = timeline.timeline(read(tmp_path, columns), VB_SETTLED, VOUT_SETTLED, FCLK)
+    print(line.longest)
+    assert line.vin_low_time == pytest.approx(18e-6)
+    assert line.longest[:2] == ("VOUT 75%", "VOUT 90%")
 
 
 @pytest.mark.parametrize("name, value", [("vb", 0.0), ("vout", -1.2), ("vout", math.nan), ("fclk", math.inf)])
