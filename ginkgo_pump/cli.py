@@ -88,8 +88,9 @@ def main(argv=None):
         elif arguments.command == "layout":
             from ginkgo_pump import layout, pump_layout
 
-            # The stage first, because pump2 places the stage cell that it leaves
-            for path in [*layout.build(block, arguments.build, source=str(arguments.design)),
+            # The stage cells first, because pump2 places the cells that they leave
+            stages = dict.fromkeys(instance.cell for instance in block.cell("pump2").instances)
+            for path in [*(path for name in stages for path in layout.build(block, arguments.build, name, str(arguments.design))),
                          *pump_layout.build(block, arguments.build, source=str(arguments.design))]:
                 print(f"wrote {path}")
         else:

@@ -12,6 +12,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIN_LENGTH = 0.35
 MIN_NMOS_WIDTH = 0.42
 MIN_PMOS_WIDTH = 0.42
+# The longest nfet_01v8_lvt that the kit's combined models bin; ngspice finds no model for a longer one
+MAX_NMOS_LENGTH = 20.2
 MIM_SIDE = (2.0, 30.0)
 BODIES = ("gate", "source")
 DEEP_NWELLS = ("output",)
@@ -204,7 +206,13 @@ def describe(name, data, where="design"):
     if not isinstance(fraction, (int, float)) or not 0 < fraction < 1:
         raise DesignError(f"{where}: [bench] start_fraction must lie between 0 and 1")
     stage = _stage(sizing)
-    return Design(name, request, sizing, bench, (stage, _pump(sizing)))
+    if "moscap" not in sizing:
+        return Design(name, request, sizing, bench, (stage, _pump(sizing)))
+    _check_fet(sizing, "moscap", MIN_NMOS_WIDTH, where, "width")
+    if sizing["moscap"]["length"] > MAX_NMOS_LENGTH:
+        raise DesignError(f"{where}: [moscap] length {sizing['moscap']['length']} um is above {MAX_NMOS_LENGTH} um, where the kit has no model")
+    second = _moscap_stage(stage, sizing["moscap"])
+    return Design(name, request, sizing, bench, (stage, second, _pump(sizing, second.name)))
 
 
 def _table(parent, key, where, name=None):
@@ -299,6 +307,28 @@ def _stage(sizing):
     return Cell("stage", ports, tuple(devices), probes=probes)
 
 
+def moscap(capacitor, unit, table):
+    """The MOS capacitor under one unit of a flying capacitor: an NMOS with its gate on the top plate's node and
+    its drain, source and body on the bottom plate's net, in an isolated p-well."""
+    top, bottom = capacitor.net("top"), capacitor.net("bottom")
+    # Put the deep n-well on the bottom plate too. Its p-well then has no junction across it, and only the deep
+    # n-well's junction to the substrate is switched by the phase, as one more load on the plate's driver.
+    return Device(moscap_name(capacitor, unit), NMOS, (("d", bottom), ("g", top), ("s", bottom), ("b", bottom)),
+                  table["width"], table["length"], table["fingers"], bottom)
+
+
+def moscap_name(capacitor, unit):
+    return f"M{capacitor.name}_{unit}"
+
+
+def _moscap_stage(stage, table):
+    """Stage 2's own cell: the stage with a MOS capacitor under each unit of its flying capacitors, whose bias
+    stays near 2 x VIN, where stage 1's sees VIN alone."""
+    flying = [device for device in stage.devices if device.kind == "mim" and device.net("top") in ("N1", "N2")]
+    added = tuple(moscap(capacitor, unit, table) for capacitor in flying for unit in range(capacitor.count))
+    return dataclasses.replace(stage, name="stage2", devices=stage.devices + added)
+
+
 def _inverter(name, size, source, target, body, pmos_body):
     well = "VIN" if body == "gate" else ""
     return (Device(f"MN{name}", NMOS, (("d", target), ("g", source), ("s", "VSS"), ("b", source if body == "gate" else "VSS")),
@@ -307,8 +337,9 @@ def _inverter(name, size, source, target, body, pmos_body):
                    size["pmos_width"], size["length"], size["fingers"]))
 
 
-def _pump(sizing):
-    """Two stages and their clock buffers, powered from VIN, with the booster clocks where the stage has them."""
+def _pump(sizing, second="stage"):
+    """Two stages and their clock buffers, powered from VIN, with the booster clocks where the stage has them;
+    second names the cell of stage 2."""
     buffer = sizing["buffer"]
     drive = sizing.get("gate_drive", "cross")
     # Give both phase chains three inverters, so PHA and PHB are skewed by the
@@ -366,7 +397,7 @@ def _pump(sizing):
         # Precharge V1 from VIN while VOUT is low; VOUT on the gate turns it off once pumped
         devices.append(Device("MPE", PMOS, (("d", "V1"), ("g", "VOUT"), ("s", "VIN"), ("b", "V1")),
                               bypass["width"], bypass["length"], bypass["fingers"]))
-    stages = (Instance("XS1", "stage", tuple(stage1)), Instance("XS2", "stage", tuple(stage2)))
+    stages = (Instance("XS1", "stage", tuple(stage1)), Instance("XS2", second, tuple(stage2)))
     return Cell("pump2", ("VIN", "CLK", "VOUT", "VSS"), tuple(devices), stages, tuple(probes))
 
 

@@ -308,6 +308,12 @@ def check(cell, settings=None):
         raise LayoutError(f"unknown layout settings: {', '.join(unknown)}")
     if odd := sorted(key for key, value in settings.items() if not isinstance(value, (int, float)) or value <= 0):
         raise LayoutError(f"layout settings must be positive numbers of um: {', '.join(odd)}")
+
+    # Set the MOS capacitors aside, and check them after the stage
+    from ginkgo_pump import moscap_layout
+
+    devices, under = moscap_layout.units(cell)
+    full, cell = cell, dataclasses.replace(cell, devices=devices)
     counts = [sum(device.kind == kind for device in cell.devices) for kind in ("mim", "nmos", "pmos")]
     if counts not in ([2, 2, 2], [4, 4, 2]):
         raise LayoutError(f"{cell.name}: the stage layout draws two flying capacitors with an NMOS and a PMOS each, and maybe "
@@ -387,6 +393,7 @@ def check(cell, settings=None):
     drawn = {*tracks, *bottoms}
     if missing := [net for net in (*cell.ports, *cell.probes) if net not in drawn]:
         raise LayoutError(f"{cell.name}: {', '.join(missing)} would have no metal to label")
+    moscap_layout.check(full, under, roles)
     return settings
 
 
@@ -611,11 +618,13 @@ def plan(block, name="stage", settings=None):
         hung.append((capacitor, array, x, -sign * lift, sign, 0))
 
     # Capacitors with their plates, buses and drops, the flying ones first
+    buses = {}
     for capacitor, array, x, y, sign, drop_x in (*hung, *boosted):
         parameters = (("w", f"{capacitor.width:g}"), ("l", f"{capacitor.length:g}"), ("nx", array.columns), ("ny", array.rows))
         placements.append(Placement(capacitor.name, f"{name}_{capacitor.name}", capacitor.model, "mim", parameters, x, y, array))
         node = capacitor.net("top")
         plates, bus = _plates(array, x, y, sign, drop_x, heights[node], size)
+        buses[capacitor.name] = bus
         rects += plates
         spans[node] += [drop_x - VIA2 // 2, drop_x + VIA2 // 2]
         labels.append(Label(node, "metal4", (bus.x0 + bus.x1) // 2, (bus.y0 + bus.y1) // 2))
@@ -653,7 +662,13 @@ def plan(block, name="stage", settings=None):
     labels += [Label(net, "metal5", *at) for net, at in pads.items()]
     order = [*cell.ports, *cell.probes]
     labels.sort(key=lambda label: order.index(label.text) if label.text in order else len(order))
-    return Plan(name, placements, rects, labels, pads=pads)
+    drawing = Plan(name, placements, rects, labels, pads=pads)
+
+    # MOS capacitors, where the cell has them
+    from ginkgo_pump import moscap_layout
+
+    under = moscap_layout.units(cell)[1]
+    return moscap_layout.add(drawing, under, hung, buses, deep, size) if under else drawing
 
 
 def environment():

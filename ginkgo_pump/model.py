@@ -225,7 +225,8 @@ class Pump:
 
         top = {device.name: device for device in self.top_cell.devices}
 
-        # Stage, one side of it
+        # Stage, one side of it. Both stages are taken as the stage cell, so the MOS capacitors of stage 2's own
+        # cell ([sizing.moscap]) and the junctions of their deep n-wells are left out of the flying capacitance.
         parts = {device.name: device for device in self.stage_cell.devices}
         flying = mim(parts["C1"])
         booster_cap = mim(parts["CGA"]) if drive == "doubler" else 0.0

@@ -416,7 +416,7 @@ def _stages(floor):
     floor.lift = (y1 - y0) + size["stage_gap"]
     floor.pins_of = {instance.name: dict(instance.pins) for instance in cell.instances}
     floor.first = Instance("XS1", "stage", 0, 0, False, stage.box)
-    floor.second = Instance("XS2", "stage", 0, floor.lift, True, stage.box)
+    floor.second = Instance("XS2", _second_cell(floor), 0, floor.lift, True, stage.box)
     floor.instances = [floor.first, floor.second]
 
     # Join each phase's plates on one side of both stages across the gap between them
@@ -442,6 +442,16 @@ def _stages(floor):
     floor.drops = {"DN1": floor.feeds["QB"][0] + half_pad + size["pad_gap"] + drop // 2,
                    "DN2": floor.feeds["QA"][0] + half_pad + size["pad_gap"] + drop // 2,
                    "VB": floor.feeds["VIN"][0] - half_pad - size["pad_gap"] - drop // 2}
+
+
+def _second_cell(floor):
+    """Stage 2's cell, which may be a cell of its own in the stage's box, with the stage's pads and labels."""
+    name = next(instance.cell for instance in floor.cell.instances if instance.name == "XS2")
+    if name != "stage":
+        own = layout.plan(floor.block, name)
+        if (own.box, own.pads, own.labels) != (floor.stage.box, floor.stage.pads, floor.stage.labels):
+            raise LayoutError(f"pump2: XS2's cell {name} must keep the stage's box, pads and labels")
+    return name
 
 
 def _pad(floor, instance, net):

@@ -113,11 +113,13 @@ def cell_wells(plan, cell, prefix=""):
 
 def junctions(block):
     """Every well junction of pump2, on pump2's nets, from the layout generator's plans."""
-    top, stage = pump_layout.plan(block), layout.plan(block, "stage")
     cell = block.cell("pump2")
-    found = cell_wells(top, cell)
-    inner = cell_wells(stage, block.cell("stage"))
+    found = cell_wells(pump_layout.plan(block), cell)
+    stages = {}
     for instance in cell.instances:
+        if instance.cell not in stages:
+            stages[instance.cell] = cell_wells(layout.plan(block, instance.cell), block.cell(instance.cell))
+        inner = stages[instance.cell]
         pins = dict(instance.pins)
         found += [dataclasses.replace(junction, name=f"{instance.name.lower()}_{junction.name}",
                                       anode=pins.get(junction.anode, junction.anode),

@@ -180,6 +180,59 @@ A clean clone of bc46088 ran `bash .ci/run` with an empty HOME and CI=true, held
 
 The signoff stage fits its budget now that the benches end a collapsed run by their own count. The run at tt and -20 °C that waited for signoff's 30-minute time-out before prints `Collapsed:` after its four starts. The steady bench's span rule costs three windows at tt, where it now settles after 44 us in place of 32 us.
 
+## MOS capacitors under stage 2's flying capacitors
+
+Stage 2's flying capacitors C1 and C2 hold about 2 x VIN across them in steady state, which keeps an `nfet_01v8_lvt` under them in inversion. Stage 1's see VIN alone and get none. You can add a `[sizing.moscap]` table to a design file to put one NMOS capacitor under each MIM unit of stage 2's flying capacitors:
+
+```toml
+[sizing.moscap]
+width = 25.3    # um, each finger
+length = 11.8   # um
+fingers = 2
+```
+
+With the table, stage 2 is a cell of its own, `stage2`, which XS2 places. It holds the stage's devices and, under unit k of C1 and C2, the NMOS `MC1_k` and `MC2_k`, with the gate on the flying node (N1 or N2) and the drain, source and body on the capacitor's bottom plate (CKA or CKB). Its box, ports, pads and labels are those of `stage`. `ginkgo_pump.design.moscap` names and wires each of them, and both the netlist and the layout take them from it. Without the table the description, the netlists, the layout scripts and the benches are exactly as before. `designs/pump2.toml` does not carry the table, and `tests/cases/designs/pump2_moscap.toml` is that design with it.
+
+### Drawing
+
+- **Wells.** The MOS capacitors of one flying capacitor share an isolated p-well in one deep n-well, and the deep n-well and its n-well ring are on the bottom plate's net too. The p-well's junction is then shorted, and only the deep n-well's junction to the substrate is switched by the phase. The deep n-well keeps 6.3 um from the stage's own (dnwell.3), and its ring stays inside the stage's box.
+- **Drains, sources and bodies.** A via2 cannot lie under capm (capm.8), so the plate is reached in the gap between the two rows of units. The units of a column face that gap with their tap rings. A metal1 bar over both rings joins the rings, every drain and source column and a tap of the n-well ring at each end, and via stacks in the gap take it up to the metal3 plate.
+- **Gates.** The metal3 plate covers the whole array, so the gate reaches the flying node only at the top plate's metal4 bus. Each column's gate wire runs on metal2 beside the last contact on the stage's inner side, from the far unit's gate bar past the near unit's to a via stack under the bus, 2 um from the plates (capm.11).
+
+The description refuses a size for which the kit has no model, and the layout refuses one that the floorplan cannot fit, both before anything is drawn:
+
+| limit | taken | refused |
+|---|---|---|
+| finger width (model, and room along a row) | 0.42 um to 25.37 um | 0.419 um, 25.38 um |
+| length (model) | 0.35 um to 20.2 um | 0.349 um, 20.21 um |
+| fingers x length + (fingers - 1) x 0.29 um + 1.6 um (room across a column) | up to 25.51 um, so 11.81 um for two fingers | 11.82 um for two fingers |
+| rows of units under the capacitor | 2 | any other count |
+
+### Results
+
+The figures below are for `tests/cases/designs/pump2_moscap.toml`, built with `make netlist layout DESIGN=tests/cases/designs/pump2_moscap.toml`, against the committed design. `signoff run --only drc,lvs,pex` ran on a copy of `signoff/pump2.toml` that lists `stage2` as a cell. It passed drc for `stage`, `stage2` and `pump2`, and lvs matched 18 devices in `stage2` and 67 in `pump2`. Units of one finger of 0.42 um by 0.35 um, and of two fingers of 25.37 um by 11.81 um, passed the same checks.
+
+| figure | committed | with the table |
+|---|---|---|
+| MOS capacitance of one flying capacitor at tt, 0.9 V (0.45 V) | none | 17.9 pF (14.7 pF) |
+| MIM capacitance of one flying capacitor | 6.36 pF | 6.36 pF |
+| gate area added | | 4,777 um2 (16 fingers of 25.3 um by 11.8 um) |
+| deep n-well junction on each phase | | 3,343 um2 with 231 um of edge, about 0.45 pF at 0 V |
+| NMOS fingers in the extracted `pump2` | 100 | 116 |
+| wiring of the extracted `pump2` | 2,803 fF, 1,339 resistors | 3,745 fF, 1,702 resistors |
+| transient speed of the extracted `pump2` (`doc/runs/speed/run.sh`) | 3.57 s/us | 5.11 s/us |
+| VOUT at tt, schematic (V) | 1.224 | 1.237 |
+| efficiency at tt, schematic (%) | 44.4 | 38.7 |
+| t90 at ss, schematic (us) | 32.6 | 40.1 |
+
+The MOS capacitance is from an AC analysis of one unit as the netlist gives it. The schematic figures are from `signoff sim` of the steady bench at tt and the startup bench at ss. The input power rose from 5.54 uW to 6.42 uW, about the C x V^2 x f of the two deep n-well junctions that the phases switch at 5 MHz. At this load the extra flying capacitance raises VOUT by 13 mV, while the table costs 5.7 points of efficiency at tt and 7.5 us of start-up at ss. With four fingers of 5.75 um the extraction held 3,322 resistors and ran at 6.21 s/us, which is why the variant takes two.
+
+Note that Magic's extraction carries each deep n-well's area capacitance to the substrate (120 aF/um2 in the kit's Magic rules), 388 fF on each phase here, while the benches add the same well's junction as well. The extracted benches therefore count the deep n-wells twice.
+
+The model (`ginkgo_pump.model`) takes both stages as the `stage` cell, so it leaves the MOS capacitors and their junctions out. The sizing search keeps the table as it finds it.
+
+To sign off a design with the table, `signoff/pump2.toml` needs `stage2` in `[library] cells` and a `[[cell]]` of its own, as for `stage`, with `layout = "$build/gds/stage2.gds"`. `tests/test_moscap.py` covers the limits above, a missing or garbled table, a capacitor with MOS capacitors under some units only, a miswired one, the wells in the benches, the model and the sizing on the variant, and an unchanged design without the table. Its Magic test draws `stage2`, extracts it cell by cell and finds each MOS capacitor of the netlist with its name, nets, W, L and fingers.
+
 ## Tests
 
 `tests/test_pump_layout.py` covers the following:
