@@ -1,4 +1,4 @@
-"""Start-up timeline of pump2: events and window figures from a wrdata table of the start-up transient"""
+"""Start-up timeline of pump2"""
 
 import dataclasses
 import math
@@ -189,6 +189,58 @@ def power_split(table, window):
         figures = [window_mean(time, vin * table[name], start, stop) for name in ("i_vin", "i_clock", "i_plate", "i_stages")]
         rows.append(Power(start, stop, *figures))
     return rows
+
+
+# Energy
+
+def load_current(vout, iload):
+    """The benches' load sink: iload that falls to zero below about 50 mV, so it never pulls VOUT below 0 V."""
+    return iload * numpy.tanh(numpy.maximum(vout, 0.0) / 0.01)
+
+
+def startup_efficiency(table, cload, iload, stop=None):
+    """Energy delivered at VOUT up to stop (into cload and the load) over the energy drawn from VIN.
+
+    The table's VOUT starts at 0 V, as in the startup bench; stop defaults to the table's last time."""
+    for what, value in (("cload", cload), ("iload", iload)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise TimelineError(f"{what} {value!r} is not a number of at least 0")
+    missing = [name for name in ("time", "vin_v", "i_vin", "vout_v") if name not in table]
+    if missing:
+        raise TimelineError(f"the start-up table holds no {', '.join(missing)}")
+    time, vout = table["time"], table["vout_v"]
+    stop = time[-1] if stop is None else stop
+    if not time[0] < stop <= time[-1]:
+        raise TimelineError(f"the start-up table runs from {time[0]!r} s to {time[-1]!r} s, not to {stop!r} s")
+    drawn = window_mean(time, table["vin_v"] * table["i_vin"], time[0], stop) * (stop - time[0])
+    if not drawn > 0:
+        raise TimelineError(f"VIN gave {drawn!r} J over the start-up, so no efficiency follows")
+    stored = 0.5 * cload * (float(numpy.interp(stop, time, vout)) ** 2 - float(vout[0]) ** 2)
+    loaded = window_mean(time, vout * load_current(vout, iload), time[0], stop) * (stop - time[0])
+    return (stored + loaded) / drawn
+
+
+def shortest_rise(power, efficiency, cload, iload, target):
+    """Shortest time in s for VOUT to rise from 0 V to target when efficiency x power reaches VOUT, into cload
+    and a load of iload.
+
+    cload V dV/dt = a - iload V with a = efficiency x power, so t = cload (-V/iload - (a/iload^2) ln(1 - iload V/a)),
+    and cload V^2 / (2 a) without a load."""
+    for what, value in (("power", power), ("cload", cload), ("target", target)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise TimelineError(f"{what} {value!r} is not a positive number")
+    if not (isinstance(iload, (int, float)) and math.isfinite(iload) and iload >= 0):
+        raise TimelineError(f"iload {iload!r} is not a number of at least 0")
+    if not (isinstance(efficiency, (int, float)) and 0 < efficiency <= 1):
+        raise TimelineError(f"efficiency {efficiency!r} is not a fraction above 0 and at most 1")
+    delivered = efficiency * power
+    if iload == 0:
+        return cload * target ** 2 / (2 * delivered)
+    share = iload * target / delivered
+    if share >= 1:
+        raise TimelineError(f"{delivered * 1e6:.4g} uW at VOUT cannot hold {iload * 1e6:.4g} uA at {target:.4g} V, "
+                            f"so VOUT never reaches it")
+    return cload * (-target / iload - delivered / iload ** 2 * math.log1p(-share))
 
 
 # Timeline

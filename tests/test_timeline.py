@@ -490,3 +490,76 @@ def test_report_refuses_a_share_of_no_power(tmp_path, current, fails):
             timeline.report(line)
     else:
         assert len(timeline.report(line)) > 20
+
+
+# Energy of the start-up and the shortest rise it allows
+
+def ramp_table(current=40e-6, points=2001):
+    time = numpy.linspace(0.0, 10e-6, points)
+    return {"time": time, "vin_v": numpy.full(points, 0.45), "i_vin": numpy.full(points, current),
+            "vout_v": time / 10e-6}
+
+
+def test_startup_efficiency_by_hand():
+    # VIN gives 0.45 V x 40 uA for 10 us, 180 pJ. VOUT ramps to 1 V: 100 pF stores 50 pJ and a 2 uA load takes
+    # 2 uA x 0.5 V x 10 us, 10 pJ (its tanh below 50 mV takes about 1e-3 pJ less), so 60 pJ of 180 pJ
+    print("start-up efficiency of a 10 us ramp")
+    assert timeline.startup_efficiency(ramp_table(), 100e-12, 2e-6) == pytest.approx(1 / 3, rel=1e-3)
+    assert timeline.startup_efficiency(ramp_table(), 100e-12, 0.0) == pytest.approx(50 / 180, rel=1e-6)
+    assert timeline.startup_efficiency(ramp_table(), 100e-12, 2e-6, stop=5e-6) == pytest.approx((12.5 + 2.5) / 90, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"i_vin": 0.0}, "no efficiency"),
+    ({"i_vin": -40e-6}, "no efficiency"),
+    ({"stop": 11e-6}, "not to"),
+    ({"cload": -1e-12}, "cload"),
+    ({"iload": float("nan")}, "iload"),
+    ({"drop": "vout_v"}, "no vout_v"),
+])
+def test_startup_efficiency_refuses(change, message):
+    table = ramp_table(current=change.get("i_vin", 40e-6))
+    if "drop" in change:
+        del table[change["drop"]]
+    with pytest.raises(timeline.TimelineError, match=message):
+        timeline.startup_efficiency(table, change.get("cload", 100e-12), change.get("iload", 2e-6), change.get("stop"))
+
+
+def test_shortest_rise_by_hand():
+    # 10 uW at 50 % puts 5 uW at VOUT. Into 100 pF alone, 1 V takes 100 pF x 1 V^2 / (2 x 5 uW) = 10 us.
+    # With 2 uA: share = 2 uA x 1 V / 5 uW = 0.4 and t = 100 pF x (-1 V / 2 uA - (5 uW / (2 uA)^2) ln 0.6)
+    # = 100 pF x (-500,000 + 1.25e6 x 0.510826) = 100 pF x 138,532 = 13.853 us
+    print("shortest rise against a hand calculation")
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 0.0, 1.0) == pytest.approx(10e-6, rel=1e-12)
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 2e-6, 1.0) == pytest.approx(13.853e-6, rel=1e-4)
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 1e-12, 1.0) == pytest.approx(10e-6, rel=1e-5)
+
+
+def test_shortest_rise_falls_as_efficiency_rises():
+    times = [timeline.shortest_rise(16.6e-6, efficiency, 100e-12, 2e-6, 1.09) for efficiency in (0.25, 0.31, 1.0)]
+    assert times[0] > times[1] > times[2]
+
+
+@pytest.mark.parametrize("iload, reached", [(4.99e-6, True), (5.0e-6, False), (5.01e-6, False)])
+def test_shortest_rise_at_the_load_the_source_can_hold(iload, reached):
+    # 5 uW at VOUT holds 5 uA at 1 V exactly, and no more
+    if reached:
+        assert math.isfinite(timeline.shortest_rise(10e-6, 0.5, 100e-12, iload, 1.0))
+    else:
+        with pytest.raises(timeline.TimelineError, match="never reaches"):
+            timeline.shortest_rise(10e-6, 0.5, 100e-12, iload, 1.0)
+
+
+@pytest.mark.parametrize("efficiency, fails", [(1.0, False), (1.0001, True), (0.0, True), (-0.3, True), (float("nan"), True)])
+def test_shortest_rise_efficiency_limits(efficiency, fails):
+    if fails:
+        with pytest.raises(timeline.TimelineError, match="efficiency"):
+            timeline.shortest_rise(10e-6, efficiency, 100e-12, 2e-6, 1.0)
+    else:
+        assert timeline.shortest_rise(10e-6, efficiency, 100e-12, 2e-6, 1.0) > 0
+
+
+@pytest.mark.parametrize("power, cload, target", [(0.0, 100e-12, 1.0), (10e-6, float("inf"), 1.0), (10e-6, 100e-12, -1.0)])
+def test_shortest_rise_refuses_a_garbled_input(power, cload, target):
+    with pytest.raises(timeline.TimelineError):
+        timeline.shortest_rise(power, 0.5, 100e-12 if cload is None else cload, 2e-6, target)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
-from ginkgo_pump import ngspice, timeline  # noqa: E402
+from ginkgo_pump import ngspice, source, timeline  # noqa: E402
 
 TABLE = "timeline.txt"
 SETTLED_MEAN = "  meas tran settledmean avg v(vout) from=$&ta to=$&tk\n"
@@ -64,6 +64,8 @@ def deck(netlist, corner):
         lines += [f"  let i_{part} = i_{part} + {timeline.vin_current(d)}" for d in members]
     lines += [f"  let {name} = {vector}" for name, vector in NODES.items()]
     lines += ["  set wr_vecnames", f"  wrdata {TABLE} {' '.join(timeline.VECTORS)}"]
+    lines += ["  * the photodiode's emission coefficient, for its maximum power", "  let source_n = @xphotodiode:pdiode[n]",
+              "  print source_n"]
     if not text.endswith(TAIL):
         sys.exit("benches/startup.sp does not end as the probe expects; it cannot build its deck")
     return text[:-len(TAIL)] + "\n".join(lines) + "\n" + TAIL
@@ -88,16 +90,28 @@ def main(netlist, corner, folder):
         figures = [run.value(name) for name in ("vb_settled_v", "vout_settled_v", "t90_us")]
     except ngspice.RunError as error:
         sys.exit(str(error))
-    clock = re.search(r"^\.param vdd=\S+ iph=\S+ fclk=(\S+)", run.deck.read_text(), re.MULTILINE)
-    if not clock:
-        sys.exit(f"{run.deck} sets no fclk in its .param line")
+    found = re.search(r"^\.param vdd=(\S+) iph=(\S+) fclk=(\S+) cload=(\S+) iload=(\S+)$", run.deck.read_text(), re.MULTILINE)
+    if not found:
+        sys.exit(f"{run.deck} sets no vdd, iph, fclk, cload and iload in its .param line")
+    vdd, iph, fclk, cload, iload = (float(value) for value in found.groups())
     try:
-        line = timeline.timeline(timeline.read_table(folder / TABLE), figures[0], figures[1], float(clock.group(1)))
-    except timeline.TimelineError as error:
+        table = timeline.read_table(folder / TABLE)
+        line = timeline.timeline(table, figures[0], figures[1], fclk)
+
+        # Shortest start-up this source allows: its maximum power, at the efficiency this start-up reached
+        efficiency = timeline.startup_efficiency(table, cload, iload, stop=figures[2] * 1e-6)
+        mpp = source.SourceLaw.from_open_circuit(iph, vdd, run.value("source_n"), 27.0).maximum_power_point()[2]
+        target = 0.9 * figures[1]
+        bounds = [(share, timeline.shortest_rise(mpp, share, cload, iload, target)) for share in (efficiency, 1.0)]
+    except (timeline.TimelineError, ngspice.RunError) as error:
         sys.exit(f"{run.deck}: {error}")
     print(f"{netlist} at {corner}, 27 C: ngspice took {run.seconds:.0f} s; the bench's t90 {figures[2]:.3f} us")
     for text in timeline.report(line):
         print(text)
+    print(f"start-up efficiency   {100 * efficiency:.1f} % (energy into {cload * 1e12:g} pF and the load over energy from VIN, to t90)")
+    print(f"source's maximum      {mpp * 1e6:.3f} uW")
+    for share, seconds in bounds:
+        print(f"shortest t90 at {100 * share:5.1f} % of it at VOUT: {seconds * 1e6:.3f} us")
 
 
 if __name__ == "__main__":
