@@ -13,7 +13,8 @@ import dataclasses
 
 from ginkgo_pump import layout
 from ginkgo_pump.layout import (CAP_BOTTOM_SURROUND, CAPM_TO_METAL3, CONTACT, ENCLOSURE, MCON, METAL1_PAD, METAL2_SPACE,
-                                METAL5_PAD, VIA1, Array, Fet, Instance, Label, LayoutError, Placement, Plan, Rect, nm, um)
+                                METAL5_PAD, VIA1, Array, DNW_SPACE, GATE_PAD, GATE_VIA, ONE_ROW, Fet, Instance, Label, LayoutError,
+                                Placement, Plan, Rect, RowFet, _ntap, _row_parameters, nm, um)
 
 # Settings of the block, in um
 DEFAULTS = {
@@ -35,16 +36,10 @@ DEFAULTS = {
 }
 
 # Rules of the kit and of its Magic generators, in nm
-DNW_SPACE = 6300          # dnwell.3
 DNW_TO_NWELL = 4500       # nwell.7
 NWELL_OVER_RING = 180     # n-well that the kit's PMOS generator draws beyond its tap ring
-GATE_VIA = 550            # from a transistor's first diffusion contact to the via of its gate, beside it
-# A transistor with poly contacts on one side only, as the kit's generator draws it: its tap ring reaches this far
-# beyond half its finger width, and the generator moves the diffusion this far away from the contacts
-ONE_ROW = {"nmos": (715, 155), "pmos": (740, 180)}
 # Centres of two metal2 wires of one via width that pass each other
 WIRE_PITCH = VIA1 + METAL2_SPACE + 2 * ENCLOSURE
-GATE_PAD = 115            # half the height of the metal1 of the kit's poly contact
 VIA2 = layout.VIA2
 PATCH = 400               # metal of the top cell under the label of a stage's inner net (met4.1: 0.3)
 
@@ -69,20 +64,6 @@ TOPOLOGY_DEFAULTS = {"plate_gate": "vin", "middle_input": "phase", "vb_input": "
                      "vb_nmos_stack": 1, "assist": "none"}
 DOUBLER = {"drive": "own", "gate": "cross", "body": "source"}
 DOUBLER_DEFAULTS = {"drive": "phases", "gate": "cross"}
-
-
-@dataclasses.dataclass(frozen=True)
-class RowFet(Fet):
-    """A transistor of a row, with its poly contacts on the channel's side only."""
-
-    @property
-    def outer(self):
-        return super().outer[0], self.width // 2 + ONE_ROW[self.kind][0]
-
-    @property
-    def shift(self):
-        """How far the generator moves the diffusion from the cell's origin, away from the contacts."""
-        return ONE_ROW[self.kind][1]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -523,7 +504,7 @@ def _rows(floor):
             into += metal
             pinned += found
             placed.append(Placement(device.name, f"pump2_{device.name}", device.model, device.kind,
-                                    _parameters(device, side), centre[0], centre[1], shape))
+                                    _row_parameters(device, side), centre[0], centre[1], shape))
 
 
 def _deep_wells(floor):
@@ -758,20 +739,3 @@ def _pair_name(device):
 def build(block, folder="build", source="designs/pump2.toml", report=print):
     """Draw pump2 with Magic; the stage cell must be drawn into the same folder first, because pump2 places it."""
     return layout.build(block, folder, "pump2", source, report, drawing=plan(block))
-
-
-def _parameters(device, side):
-    return (("w", f"{device.width:g}"), ("l", f"{device.length:g}"), ("nf", device.count), ("guard", 1),
-            ("topc", 1 if side > 0 else 0), ("botc", 1 if side < 0 else 0))
-
-
-def _ntap(x, y):
-    """A tap of an n-well at (x, y), up to metal1."""
-    half = 250
-    return [Rect("nsubdiff", x - half, y - half, x + half, y + half),
-            Rect("nsubdiffcont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2),
-            Rect("locali", x - 165, y - 165, x + 165, y + 165),
-            Rect("mcon", x - MCON // 2, y - MCON // 2, x + MCON // 2, y + MCON // 2),
-            Rect("metal1", x - METAL1_PAD // 2, y - METAL1_PAD // 2, x + METAL1_PAD // 2, y + METAL1_PAD // 2),
-            Rect("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2),
-            Rect("metal2", x - METAL1_PAD // 2, y - METAL1_PAD // 2, x + METAL1_PAD // 2, y + METAL1_PAD // 2)]

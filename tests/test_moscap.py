@@ -164,7 +164,7 @@ def test_stage_2_keeps_the_stage_box_pads_and_labels(block):
     for rect in sides:
         gap = max(middle.x0 - rect.x1, rect.x0 - middle.x1)
         print(f"deep n-well {rect}: {gap} nm from the stage's")
-        assert gap >= pump_layout.DNW_SPACE
+        assert gap >= layout.DNW_SPACE
 
 
 def test_a_design_without_the_table_is_unchanged(block, committed):
