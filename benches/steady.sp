@@ -41,8 +41,10 @@ xwell_pwell1_6 xdut.ckt vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.
 xwell_pwell1_7 xdut.cki vin sky130_fd_pr__model__parasitic__diode_pw2dn area=18.9685 perim=18.76
 xwell_pwell1_8 xdut.db vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
 xwell_pwell1_9 xdut.b0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
+xwell_pwell1_10 xdut.dn2 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=68.1079 perim=33.92
 xwell_deep2 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=387.59 perim=82.58
 xwell_pwell2_1 xdut.b1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=21.0945 perim=19.16
+xwell_pwell2_2 xdut.dn1 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=50.7941 perim=30.6
 xwell_pwell2_3 xdut.a0 vin sky130_fd_pr__model__parasitic__diode_pw2dn area=54.7575 perim=31.36
 xwell_pwell2_4 xdut.da vin sky130_fd_pr__model__parasitic__diode_pw2dn area=37.4437 perim=28.04
 xwell_nwell1 0 xdut.da sky130_fd_pr__model__parasitic__diode_pd2nw area=17.228 perim=17.58
@@ -135,6 +137,10 @@ while source_step < 4
   altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell1_9:diodeint[cjsw] = 0
   altermod @xwell_pwell1_9:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell1_10:diodeint[cj] + @xwell_pwell1_10:diodeint[cjsw] * 33.92 / 68.1079
+  altermod @xwell_pwell1_10:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell1_10:diodeint[cjsw] = 0
+  altermod @xwell_pwell1_10:diodeint[rs] = 0
   let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
   altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
@@ -143,6 +149,10 @@ while source_step < 4
   altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell2_1:diodeint[cjsw] = 0
   altermod @xwell_pwell2_1:diodeint[rs] = 0
+  let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 30.6 / 50.7941
+  altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+  altermod @xwell_pwell2_2:diodeint[cjsw] = 0
+  altermod @xwell_pwell2_2:diodeint[rs] = 0
   let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
   altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
   altermod @xwell_pwell2_3:diodeint[cjsw] = 0
@@ -279,6 +289,10 @@ let junction_cj = @xwell_pwell1_9:diodeint[cj] + @xwell_pwell1_9:diodeint[cjsw] 
 altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell1_9:diodeint[cjsw] = 0
 altermod @xwell_pwell1_9:diodeint[rs] = 0
+let junction_cj = @xwell_pwell1_10:diodeint[cj] + @xwell_pwell1_10:diodeint[cjsw] * 33.92 / 68.1079
+altermod @xwell_pwell1_10:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell1_10:diodeint[cjsw] = 0
+altermod @xwell_pwell1_10:diodeint[rs] = 0
 let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
 altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
@@ -287,6 +301,10 @@ let junction_cj = @xwell_pwell2_1:diodeint[cj] + @xwell_pwell2_1:diodeint[cjsw] 
 altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell2_1:diodeint[cjsw] = 0
 altermod @xwell_pwell2_1:diodeint[rs] = 0
+let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 30.6 / 50.7941
+altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+altermod @xwell_pwell2_2:diodeint[cjsw] = 0
+altermod @xwell_pwell2_2:diodeint[rs] = 0
 let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
 altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
 altermod @xwell_pwell2_3:diodeint[cjsw] = 0
@@ -450,6 +468,10 @@ repeat 4
       altermod @xwell_pwell1_9:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell1_9:diodeint[cjsw] = 0
       altermod @xwell_pwell1_9:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell1_10:diodeint[cj] + @xwell_pwell1_10:diodeint[cjsw] * 33.92 / 68.1079
+      altermod @xwell_pwell1_10:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell1_10:diodeint[cjsw] = 0
+      altermod @xwell_pwell1_10:diodeint[rs] = 0
       let junction_cj = @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] + @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] * 82.58 / 387.59
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cj] = $&junction_cj
       altermod @xwell_deep2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[cjsw] = 0
@@ -458,6 +480,10 @@ repeat 4
       altermod @xwell_pwell2_1:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell2_1:diodeint[cjsw] = 0
       altermod @xwell_pwell2_1:diodeint[rs] = 0
+      let junction_cj = @xwell_pwell2_2:diodeint[cj] + @xwell_pwell2_2:diodeint[cjsw] * 30.6 / 50.7941
+      altermod @xwell_pwell2_2:diodeint[cj] = $&junction_cj
+      altermod @xwell_pwell2_2:diodeint[cjsw] = 0
+      altermod @xwell_pwell2_2:diodeint[rs] = 0
       let junction_cj = @xwell_pwell2_3:diodeint[cj] + @xwell_pwell2_3:diodeint[cjsw] * 31.36 / 54.7575
       altermod @xwell_pwell2_3:diodeint[cj] = $&junction_cj
       altermod @xwell_pwell2_3:diodeint[cjsw] = 0

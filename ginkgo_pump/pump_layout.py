@@ -62,7 +62,7 @@ TOPOLOGY = {"gate_drive": "doubler", "plate_gate": "vb", "middle_input": "plate"
             "buffer_pmos_body": "gate", "vb_input": "node", "boost_chain": 1, "vb_nmos_stack": 1, "assist": "none"}
 TOPOLOGY_DEFAULTS = {"plate_gate": "vin", "middle_input": "phase", "vb_input": "node", "boost_chain": 1,
                      "vb_nmos_stack": 1, "assist": "none"}
-DOUBLER = {"drive": "own", "gate": "cross", "body": "source"}
+DOUBLER = {"drive": "own", "gate": "cross"}
 DOUBLER_DEFAULTS = {"drive": "phases", "gate": "cross"}
 
 

@@ -180,6 +180,10 @@ def test_own_doubler_drive_and_taper_reach_description():
     assert parts["MNX0"].width == design.MIN_NMOS_WIDTH
     assert parts["MPT1"].width == parts["MNT1"].width
 
+    # The doubler's NMOS switches have their bodies on their gates, the other doubler node
+    assert parts["MND1"].pins == (("d", "DN1"), ("g", "DN2"), ("s", "VIN"), ("b", "DN2"))
+    assert parts["MND2"].net("b") == parts["MND2"].net("g") == "DN1"
+
     # The branch inverter T2 has a size of its own; without its table it takes the second size
     assert (parts["MNT2"].width, parts["MPT2"].width) == (4.0, 4.0)
     assert (parts["MNX1"].width, parts["MPX1"].width) == (4.0, 2.0)

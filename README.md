@@ -26,7 +26,7 @@ The first target that needs Python makes the project's own virtual environment i
 | VOUT | power output | pumped rail |
 | VSS | ground | substrate, photodiode cathode and load return |
 
-Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one minimum inverter, a taper of two inverters follows it, and two inverter chains powered from VIN drive the bottom plates. Two more inverters drive the doubler's plates, and the middle inverters of the chains take those plates as their inputs. Each last inverter (plate driver) has its PMOS gate on the VIN-level middle output and its NMOS gate on a pre-driver powered from VB, so its NMOS sees about 0.75 V of gate drive and is a tenth as wide as a VIN-gated one would be. The inverters on VB take doubler nodes as inputs and have their bodies on their sources. The other buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. Ahead of the last inverters the buffer PMOS are half as wide as the NMOS, which keeps the phases even at ss. `doc/startup_study.md` tells how this stage was chosen.
+Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lvt` pair that charges them from the stage input and a cross-coupled `pfet_01v8_lvt` pair that passes them to the stage output. The gate of each NMOS switch is a booster node (GA or GB), which a small MIM unit kicks with a clock of 0 V to VB and a narrow cross-coupled NMOS pair precharges to the stage input, so the switch sees about 0.9 V of gate drive. VB (about 2 x VIN) comes from a small cross-coupled doubler, and two inverters powered from VB turn the doubler's flying nodes into the booster clocks QA and QB. The NMOS switches sit in isolated p-wells over deep n-well tied to the stage output, with their bodies on the stage input. The CLK pin drives one minimum inverter, a taper of two inverters follows it, and two inverter chains powered from VIN drive the bottom plates. Two more inverters drive the doubler's plates, and the middle inverters of the chains take those plates as their inputs. Each last inverter (plate driver) has its PMOS gate on the VIN-level middle output and its NMOS gate on a pre-driver powered from VB, so its NMOS sees about 0.75 V of gate drive and is a tenth as wide as a VIN-gated one would be. The inverters on VB take doubler nodes as inputs and have their bodies on their sources. The doubler's NMOS switches and the other buffer transistors have their bodies tied to their gates, because at 0.45 V a plain-body NMOS of this kit cannot switch the chain within a half period. Ahead of the last inverters the buffer PMOS are half as wide as the NMOS, which keeps the phases even at ss, except in the taper and the branch inverter that feeds both chains, whose PMOS are as wide as their NMOS so that the chain keeps up at ss after extraction. `doc/startup_study.md` tells how this stage was chosen.
 
 `designs/pump2.toml` holds the request and the sizing. Its sizing is the start-up study's chosen variant, the starting sizes in `ginkgo_pump/data/topology.toml`, because `ginkgo-pump size` finds no sizing that meets every row of the request. Change the request or the topology rather than editing it. `ginkgo_pump.design` turns it into one description of devices, terminals, nets and pin order, and both the netlist generator and the layout generator read that description.
 
