@@ -90,9 +90,11 @@ def read_table(path, names=VECTORS):
 
 @dataclasses.dataclass(frozen=True)
 class Crossing:
-    """First rising crossing of a level, in s; at_start when the waveform starts at or above it."""
-    time: float
+    """First rising crossing of a level, in s; at_start when the waveform starts at or above it. A start-up that
+    stalls leaves a level never reached: time is None and highest holds the waveform's highest value."""
+    time: float | None
     at_start: bool
+    highest: float | None = None
 
 
 def first_rise(time, values, level, what):
@@ -261,8 +263,11 @@ class Timeline:
     power: list
 
 
-def timeline(table, vb_settled, vout_settled, fclk):
-    """Every figure of the timeline from a start-up table, VB's and VOUT's settled means in V and the clock in Hz."""
+def timeline(table, vb_settled, vout_settled, fclk, stalled=False):
+    """Every figure of the timeline from a start-up table, VB's and VOUT's settled means in V and the clock in Hz.
+
+    stalled takes a start-up that the bench called not reached: a level that no waveform reaches is then an
+    outcome of its own, never reached, and not an error."""
     for what, value in (("VB's settled mean", vb_settled), ("the settled VOUT", vout_settled), ("the clock", fclk)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise TimelineError(f"{what} {value!r} is not a positive number")
@@ -271,16 +276,27 @@ def timeline(table, vb_settled, vout_settled, fclk):
     if time[0] < 0:
         raise TimelineError(f"the table starts at {time[0]!r} s, before the clock")
     vin_low, vin_low_time = lowest(time, table["vin_v"])
-    vb = {f: first_rise(time, table["vb_v"], f * vb_settled, f"VB ({f:.0%} of its settled mean)") for f in VB_FRACTIONS}
-    an = first_rise(time, table["an_v"], GATE_DRIVE, "AN")
-    bn = first_rise(time, table["bn_v"], GATE_DRIVE, "BN")
-    vout = {f: first_rise(time, table["vout_v"], f * vout_settled, f"VOUT ({f:.0%} of its settled value)") for f in VOUT_FRACTIONS}
+    def rise(values, level, what):
+        try:
+            return first_rise(time, values, level, what)
+        except TimelineError:
+            if not stalled or not math.isfinite(level):
+                raise
+            return Crossing(None, False, float(values.max()))
+
+    vb = {f: rise(table["vb_v"], f * vb_settled, f"VB ({f:.0%} of its settled mean)") for f in VB_FRACTIONS}
+    an = rise(table["an_v"], GATE_DRIVE, "AN")
+    bn = rise(table["bn_v"], GATE_DRIVE, "BN")
+    vout = {f: rise(table["vout_v"], f * vout_settled, f"VOUT ({f:.0%} of its settled value)") for f in VOUT_FRACTIONS}
 
     # The start-up's steps; VIN's lowest point is a state along the way, not a step, so it splits no interval
     events = [("clock start", 0.0)]
     events += [(f"VB {f:.0%}", crossing.time) for f, crossing in vb.items()]
     events += [("AN drive", an.time), ("BN drive", bn.time)]
     events += [(f"VOUT {f:.0%}", crossing.time) for f, crossing in vout.items()]
+    # Close a stalled start-up at the table's end, so that its last interval shows the stall
+    if stalled:
+        events = [event for event in events if event[1] is not None] + [("stalled at the end", float(time[-1]))]
     ordered, longest = longest_interval(events)
 
     window = WINDOW_PERIODS / fclk
@@ -291,6 +307,8 @@ def timeline(table, vb_settled, vout_settled, fclk):
 
 
 def _when(crossing):
+    if crossing.time is None:
+        return f"never reached (highest {crossing.highest:.4f} V)"
     if crossing.at_start:
         return f"at the start ({crossing.time * 1e6:.3f} us), already at or above it"
     return f"at {crossing.time * 1e6:.3f} us"

@@ -229,6 +229,26 @@ def test_each_crossing_never_reached_fails(tmp_path, event, vector, level):
     assert f"{level:.4g} V" in str(raised.value)
 
 
+@pytest.mark.parametrize("stalled", [False, True])
+def test_stalled_start_up_leaves_its_last_levels_never_reached(tmp_path, stalled):
+    # VOUT stops at 0.5 V, under 50 % of 1.2 V (0.6 V), and rises past 25 % (0.3 V) at 10 us x -ln(1 - 0.3 / 0.5)
+    columns = waveforms(TIME)
+    columns["vout_v"] = 0.5 * (1 - numpy.exp(-TIME / 10e-6))
+    if not stalled:
+        with pytest.raises(timeline.TimelineError, match="VOUT .*never reaches"):
+            timeline.timeline(read(tmp_path, columns), VB_SETTLED, VOUT_SETTLED, FCLK)
+        return
+    line = timeline.timeline(read(tmp_path, columns), VB_SETTLED, VOUT_SETTLED, FCLK, stalled=True)
+    text = "\n".join(timeline.report(line))
+    print(text)
+    assert line.vout[0.25].time == pytest.approx(-math.log(1 - 0.3 / 0.5) * 10e-6, rel=1e-4)
+    for f in (0.5, 0.75, 0.9):
+        assert line.vout[f].time is None and line.vout[f].highest == pytest.approx(0.5 * (1 - math.exp(-4)), rel=1e-6)
+    assert text.count("never reached (highest 0.4908 V)") == 3
+    # The stall runs from VOUT's 25 % at 9.16 us to the table's end at 40 us
+    assert line.longest[:2] == ("VOUT 25%", "stalled at the end")
+
+
 def test_timeline_of_plain_shapes(tmp_path):
     line = timeline.timeline(read(tmp_path, waveforms(TIME)), VB_SETTLED, VOUT_SETTLED, FCLK)
     found = events(line)
@@ -471,6 +491,17 @@ def test_probe_deck_saves_the_device_currents_for_the_start_up(tmp_path):
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in lines
     assert any("meas tran vbsettled avg v(xdut.vb)" in line for line in lines)
     assert not any("xdut.xs1." in line for line in lines)
+
+
+@pytest.mark.parametrize("collapsed", [False, True])
+def test_probe_starts_up_after_a_collapse_only_when_asked(tmp_path, collapsed):
+    path = tmp_path / "pump2.spice"
+    path.write_text(NETLIST)
+    text = _probe().deck(str(path), "ss", collapsed)
+    gate = "if $settled = 1 | $collapsed = 1\n  meas tran settledmean"
+    print(f"collapsed={collapsed}: start-up gate {'widened' if gate in text else 'as the bench has it'}")
+    assert (gate in text) == collapsed
+    assert ("if $settled = 1\n  meas tran settledmean" in text) != collapsed
 
 
 def test_probe_refuses_a_schematic_netlist(tmp_path):

@@ -1,10 +1,12 @@
 """Start-up timeline of pump2's extracted block at one corner"""
 
-# .venv/bin/python doc/runs/timeline/run.py NETLIST CORNER FOLDER
+# .venv/bin/python doc/runs/timeline/run.py NETLIST CORNER FOLDER [collapsed]
 # Takes the committed startup bench (source, drive, well junctions, its settling run and its start-up from
 # 0 V that stops a little past 90 %), points it at the extracted NETLIST at CORNER and 27 C, measures VB's
 # settled mean in the settling run, saves the device currents out of VIN, writes the start-up transient with
-# wrdata and prints the timeline through ginkgo_pump.timeline.
+# wrdata and prints the timeline through ginkgo_pump.timeline. With collapsed, a corner whose settling run
+# collapses still starts up from 0 V, toward the level that the settling run fell to, which then stands for the
+# settled VOUT and VB.
 
 import os
 import re
@@ -16,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from ginkgo_pump import ngspice, source, timeline  # noqa: E402
 
 TABLE = "timeline.txt"
+START_UP_GATE = "if $settled = 1\n  meas tran settledmean"
 SETTLED_MEAN = "  meas tran settledmean avg v(vout) from=$&ta to=$&tk\n"
 START_UP = "  tran 2n $&tlimit uic\n"
 TAIL = "end\n.endc\n.end\n"
@@ -30,7 +33,7 @@ def _replace(text, old, new):
     return text.replace(old, new)
 
 
-def deck(netlist, corner):
+def deck(netlist, corner, collapsed=False):
     """The committed startup bench on the extracted NETLIST at CORNER and 27 C, with the timeline's additions."""
     text = (ROOT / "benches" / "startup.sp").read_text()
     if "extracted by" not in Path(netlist).read_text()[:200]:
@@ -47,6 +50,9 @@ def deck(netlist, corner):
     # drop a save list; without it a device's parameter in a let is its value at the end, not a waveform
     saves = " ".join(list(NODES.values()) + [name for device in devices for name in timeline.saved(device)])
     text = _replace(text, START_UP, f"  save {saves}\n" + START_UP)
+    if collapsed:
+        # Start up toward the last window of the settling run, which is the level a collapsed block fell to
+        text = _replace(text, START_UP_GATE, "if $settled = 1 | $collapsed = 1\n  meas tran settledmean")
     text = _replace(text, SETTLED_MEAN, SETTLED_MEAN + "  * VB's settled mean over the same window, for the timeline\n"
                     "  meas tran vbsettled avg v(xdut.vb) from=$&ta to=$&tk\n  let vb_settled_v = vbsettled\n"
                     "  print vb_settled_v\n")
@@ -71,23 +77,30 @@ def deck(netlist, corner):
     return text[:-len(TAIL)] + "\n".join(lines) + "\n" + TAIL
 
 
-def main(netlist, corner, folder):
+def main(netlist, corner, folder, collapsed=False):
     folder = Path(folder)
     (folder / TABLE).unlink(missing_ok=True)
     print(f"running {folder}/timeline.sp", flush=True)
     try:
-        run = ngspice.run(deck(os.path.abspath(netlist), corner), folder, "timeline.sp")
+        run = ngspice.run(deck(os.path.abspath(netlist), corner, collapsed), folder, "timeline.sp")
     except ngspice.RunError as error:
         sys.exit(str(error))
     # The bench prints collapsed, not reached and its own errors as outcomes, and ngspice still exits with 0
+    stalled = False
     for line in run.log.splitlines():
-        if line.startswith(("Collapsed:", "Not reached:")):
+        if collapsed and line.startswith("Collapsed:"):
+            print(f"{line}; the level it fell to stands for the settled VOUT and VB below")
+        elif collapsed and line.startswith("Not reached:"):
+            print(f"{line}; the timeline below runs to where the start-up stopped")
+            stalled = True
+        elif line.startswith(("Collapsed:", "Not reached:")):
             sys.exit(f"{run.deck}: {line} (after {run.seconds:.0f} s, log {run.log_path})")
     if run.errors:
         sys.exit(f"{run.deck}: {run.errors[0]} (after {run.seconds:.0f} s, log {run.log_path})")
 
     try:
-        figures = [run.value(name) for name in ("vb_settled_v", "vout_settled_v", "t90_us")]
+        figures = [run.value(name) for name in ("vb_settled_v", "vout_settled_v")]
+        figures.append(None if stalled else run.value("t90_us"))
     except ngspice.RunError as error:
         sys.exit(str(error))
     found = re.search(r"^\.param vdd=(\S+) iph=(\S+) fclk=(\S+) cload=(\S+) iload=(\S+)$", run.deck.read_text(), re.MULTILINE)
@@ -96,25 +109,33 @@ def main(netlist, corner, folder):
     vdd, iph, fclk, cload, iload = (float(value) for value in found.groups())
     try:
         table = timeline.read_table(folder / TABLE)
-        line = timeline.timeline(table, figures[0], figures[1], fclk)
+        line = timeline.timeline(table, figures[0], figures[1], fclk, stalled)
 
         # Shortest start-up this source allows: its maximum power, at the efficiency this start-up reached
-        efficiency = timeline.startup_efficiency(table, cload, iload, stop=figures[2] * 1e-6)
+        efficiency = timeline.startup_efficiency(table, cload, iload, stop=None if stalled else figures[2] * 1e-6)
         mpp = source.SourceLaw.from_open_circuit(iph, vdd, run.value("source_n"), 27.0).maximum_power_point()[2]
         target = 0.9 * figures[1]
-        bounds = [(share, timeline.shortest_rise(mpp, share, cload, iload, target)) for share in (efficiency, 1.0)]
+        bounds = []
+        for share in (efficiency, 1.0):
+            try:
+                bounds.append((share, f"{timeline.shortest_rise(mpp, share, cload, iload, target) * 1e6:.3f} us"))
+            except timeline.TimelineError as error:
+                # A start-up too lossy to hold the load at the target is an outcome here, not a failed probe
+                bounds.append((share, f"none ({error})"))
     except (timeline.TimelineError, ngspice.RunError) as error:
         sys.exit(f"{run.deck}: {error}")
-    print(f"{netlist} at {corner}, 27 C: ngspice took {run.seconds:.0f} s; the bench's t90 {figures[2]:.3f} us")
+    ending = "the start-up stalled" if stalled else f"the bench's t90 {figures[2]:.3f} us"
+    print(f"{netlist} at {corner}, 27 C: ngspice took {run.seconds:.0f} s; {ending}")
     for text in timeline.report(line):
         print(text)
-    print(f"start-up efficiency   {100 * efficiency:.1f} % (energy into {cload * 1e12:g} pF and the load over energy from VIN, to t90)")
+    print(f"start-up efficiency   {100 * efficiency:.1f} % (energy into {cload * 1e12:g} pF and the load over energy from VIN, "
+          f"to {'the end' if stalled else 't90'})")
     print(f"source's maximum      {mpp * 1e6:.3f} uW")
-    for share, seconds in bounds:
-        print(f"shortest t90 at {100 * share:5.1f} % of it at VOUT: {seconds * 1e6:.3f} us")
+    for share, bound in bounds:
+        print(f"shortest t90 at {100 * share:5.1f} % of it at VOUT: {bound}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: run.py NETLIST CORNER FOLDER")
-    main(*sys.argv[1:])
+    if len(sys.argv) not in (4, 5) or sys.argv[4:] not in ([], ["collapsed"]):
+        sys.exit("usage: run.py NETLIST CORNER FOLDER [collapsed]")
+    main(*sys.argv[1:4], collapsed=len(sys.argv) == 5)
