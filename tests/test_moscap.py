@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -277,3 +278,25 @@ def test_the_netlist_and_the_layout_place_the_same_mos_capacitors(block, tmp_pat
         for finger in found:
             assert finger[:4] == nets, f"{name}: a finger on {finger[:4]}"
             assert finger[4:] == (width, length)
+
+
+def test_lvs_passes_on_the_block_that_carries_the_mos_capacitors(tmp_path):
+    build = tmp_path / "build"
+    for command in ("netlist", "layout"):
+        print(f"ginkgo-pump {command} of {VARIANT.name}")
+        subprocess.run([sys.executable, "-m", "ginkgo_pump", command, str(VARIANT), "--build", str(build)],
+                       cwd=ROOT, check=True, capture_output=True, text=True)
+
+    # Sign off the variant with stage2 as a cell of its own, as the committed configuration does the stage
+    config = (ROOT / "signoff" / "pump2.toml").read_text()
+    config = config.replace('cells = ["stage", "pump2"]', 'cells = ["stage", "stage2", "pump2"]')
+    config = config.replace('[[cell]]\nname = "pump2"', '[[cell]]\nname = "stage2"\nlayout = "$build/gds/stage2.gds"\n'
+                            'ports = "IN OUT CKA CKB BA BB"\nparasitics = "rc"\n\n[[cell]]\nname = "pump2"')
+    config = config.replace('build = "build"', f'build = "{build}"')
+    assert "stage2.gds" in config and str(build) in config
+    (tmp_path / "pump2_moscap.toml").write_text(config)
+    run = subprocess.run(["signoff", "run", str(tmp_path / "pump2_moscap.toml"), "--only", "lvs"], cwd=ROOT,
+                         capture_output=True, text=True)
+    print(run.stdout[-600:])
+    assert re.search(r"^PASS\s+lvs\s+6 of 6", run.stdout, re.MULTILINE)
+    assert "stage2.area_um2" in run.stdout
