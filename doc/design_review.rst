@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in several reviews. Findings R1 to R25 come from the design review of the plan, where the full failing case and the change made to the plan are given for each: R16 to R20 from its reading after the start-up study, and R21 to R25 from its reading after the whole layout. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below. E1 and E2 were found while the clock path was redrawn on the extracted block (``doc/extracted_study.md``).
+The plan of ``pump2``, a two-stage cross-coupled charge pump whose NMOS switches sit in isolated p-wells over deep n-well, was read in several reviews. Findings R1 to R25 come from the design review of the plan, where the full failing case and the change made to the plan are given for each: R16 to R20 from its reading after the start-up study, and R21 to R25 from its reading after the whole layout. The second review of the plan raised five more cases, which are keyed S1 to S5 in the table below. E1 and E2 were found while the clock path was redrawn on the extracted block (``doc/extracted_study.md``), and E3 during the start-up issue's attempts (``doc/extracted_startup.md``).
 
 Severity is high when a binding row or the sign-off would be wrong or would fail, medium when a figure could be misread or a later part could be built wrongly, and low when the case is bookkeeping. A case that is not covered yet is held by the named row of ``signoff/pending``. Where a case waits for a part not built yet, its rule is given in the fix column, and you should build that part to it.
 
@@ -133,12 +133,12 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - The lever "a smaller doubler frees area for flying capacitance" works against the cause of the collapse.
      - medium
      - The lever is dropped. The doubler changes only while VB's lowest value at ss on the extracted block stays above a floor set by a sweep with an ideal VB.
-     - Not covered yet. The start-up issue's attempts table will give VB's lowest value per attempt (``review:doubler-floor``).
+     - ``doc/runs/vb_floor/run.py`` holds VB by an ideal source at 0.55 V to 0.90 V on the extracted block at ss. No level holds VOUT at 0.95 V, so the sweep sets no floor, and VB is not what the block lacks at ss. The attempts table of ``doc/extracted_startup.md`` gives VB's lowest value per attempt. The floor stays open (``review:doubler-floor``).
    * - R25
      - The start-up timeline's first event never happens at ss.
      - medium
      - The timeline prints when VB reaches 90 % of its own settled mean at that corner, with that mean, and when the pre-driver outputs first give the plate drivers a stated gate drive.
-     - Not covered yet. The start-up issue's timeline at ss on the extracted block will show it (``review:startup-timeline``).
+     - ``doc/runs/timeline/run.py`` with ``ginkgo_pump.timeline`` prints VB's 50 % and 90 % times of its settled mean at that corner, with the mean, and when AN and BN reach 0.66 V. At ss, where the block collapses, the probe starts up toward the collapsed level: VB passes 90 % of 0.738 V at 2.05 us, AN reaches 0.66 V at 2.77 us and BN never does (``doc/extracted_startup.md``). ``tests/test_timeline.py`` covers each time just either side of its level, the first of two crossings in both orders, a level never reached, a stalled start-up and a missing or garbled table.
    * - S1
      - The plan named no net for the deep n-well under the switch p-wells, and no simulated netlist carries the well junctions. Their vertical PNP has no model in the kit, and no bench sees it.
      - medium
@@ -172,5 +172,10 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
    * - E2
      - At ss and 5 MHz the clock chain stalls on the extracted block with its well junctions, so the phases stop and VOUT falls: A0 rises only to 0.30 V and DA's driver never switches. Each gate-tied inverter's input carries the junctions of its p-well and n-well, several times its gate's capacitance in the chain's small inverters.
      - high
-     - Not fixed. A chain whose first inverter is three times the minimum swings in a what-if run, but the specification's CLK pin drives one minimum inverter, and wider later stages behind it do not help. The chain's junction load is the next lever, with the start-up at ss.
-     - ``doc/runs/chain/swings.py`` and ``doc/runs/chain/scale.py`` on the chosen block's extraction (``doc/extracted_study.md``). ``signoff run`` prints ``Collapsed:`` at ss (``pump2:spec:vout``, ``review:chain-at-ss``).
+     - The taper's PMOS is now as wide as its NMOS (1.2 um), and the branch inverter T2, which feeds both chains, has a size of its own, 4 um by 4 um. The chain's rising edges had stalled it. A0 now swings from -0.01 V to 0.46 V at ss. The block still collapses at ss, for the reason of E3.
+     - ``doc/runs/chain/swings.py`` on the extracted block at ss (``doc/extracted_study.md`` and ``doc/extracted_startup.md``). ``tests/test_design.py::test_own_doubler_drive_and_taper_reach_description`` checks the taper's and the branch inverter's sizes, and ``test_limits_just_past_and_at`` the branch table's limits.
+   * - E3
+     - With the chain swinging at ss, the extracted block still collapses there and does not start from 0 V. The wiring between the clock path's own nets (about 240 fF besides the doubler plates' capacitance to their own top plates) slows its edges at ss. The booster clocks then rise 15 ns to 23 ns before the phases they follow have fallen, and the two phases overlap by 27 ns (1 ns and 5 ns at tt), so the stage switches conduct back in every period.
+     - high
+     - Not fixed. In what-if runs the block holds its output at ss without that wiring, and nearly does with every inverter but the first twice as wide (0.987 V after 28 us, falling by 1.4 mV/us), and such a clock path does not fit the rows under the doubler band. Stronger stage switches, larger flying or booster capacitors, MOS capacitors under stage 2 and an ideal VB up to 0.90 V do not hold it. A floorplan with room for a stronger clock path, or with far less wiring between its nets, is the fix.
+     - ``doc/runs/ss_whatif/run.py``, ``doc/runs/ss_whatif/edges.py`` and ``doc/runs/vb_floor/run.py`` on the extracted block at ss (``doc/extracted_startup.md``). ``signoff sim`` prints ``Collapsed:`` at ss (``pump2:spec:vout``, ``review:clock-wiring-at-ss``).

@@ -222,27 +222,51 @@ def startup_efficiency(table, cload, iload, stop=None):
     return (stored + loaded) / drawn
 
 
-def shortest_rise(power, efficiency, cload, iload, target):
-    """Shortest time in s for VOUT to rise from 0 V to target when efficiency x power reaches VOUT, into cload
-    and a load of iload.
+def released_energy(table, law, stop=None):
+    """Energy in J that the source gave beyond its DC law up to stop: what its own capacitance released as VIN sagged.
 
-    cload V dV/dt = a - iload V with a = efficiency x power, so t = cload (-V/iload - (a/iload^2) ln(1 - iload V/a)),
-    and cload V^2 / (2 a) without a load."""
+    law is a ginkgo_pump.source.SourceLaw; the DC law's current at each VIN is Iph - Is (exp(V / n VT) - 1)."""
+    missing = [name for name in ("time", "vin_v", "i_vin") if name not in table]
+    if missing:
+        raise TimelineError(f"the start-up table holds no {', '.join(missing)}")
+    time, vin = table["time"], table["vin_v"]
+    stop = time[-1] if stop is None else stop
+    if not time[0] < stop <= time[-1]:
+        raise TimelineError(f"the start-up table runs from {time[0]!r} s to {time[-1]!r} s, not to {stop!r} s")
+    dc = law.photocurrent - law.saturation * numpy.expm1(vin / law.slope)
+    return window_mean(time, vin * (table["i_vin"] - dc), time[0], stop) * (stop - time[0])
+
+
+def shortest_rise(power, efficiency, cload, iload, target, stored=0.0):
+    """Shortest time in s for VOUT to rise from 0 V to target when efficiency x power reaches VOUT, into cload
+    and a load of iload, with stored J more from the source at the start.
+
+    cload V dV/dt = a - iload V with a = efficiency x power, so from V0 the time is F(target) - F(V0) with
+    F(V) = cload (-V/iload - (a/iload^2) ln(1 - iload V/a)), and cload (target^2 - V0^2) / (2 a) without a load.
+    The stored energy, at the same efficiency, counts as if it had charged cload to V0 at once, which no
+    start-up can beat."""
     for what, value in (("power", power), ("cload", cload), ("target", target)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise TimelineError(f"{what} {value!r} is not a positive number")
-    if not (isinstance(iload, (int, float)) and math.isfinite(iload) and iload >= 0):
-        raise TimelineError(f"iload {iload!r} is not a number of at least 0")
+    for what, value in (("iload", iload), ("stored", stored)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise TimelineError(f"{what} {value!r} is not a number of at least 0")
     if not (isinstance(efficiency, (int, float)) and 0 < efficiency <= 1):
         raise TimelineError(f"efficiency {efficiency!r} is not a fraction above 0 and at most 1")
     delivered = efficiency * power
+    start = math.sqrt(2 * efficiency * stored / cload)
+    if start >= target:
+        return 0.0
     if iload == 0:
-        return cload * target ** 2 / (2 * delivered)
-    share = iload * target / delivered
-    if share >= 1:
+        return cload * (target ** 2 - start ** 2) / (2 * delivered)
+    if iload * target / delivered >= 1:
         raise TimelineError(f"{delivered * 1e6:.4g} uW at VOUT cannot hold {iload * 1e6:.4g} uA at {target:.4g} V, "
                             f"so VOUT never reaches it")
-    return cload * (-target / iload - delivered / iload ** 2 * math.log1p(-share))
+
+    def rise(volts):
+        return cload * (-volts / iload - delivered / iload ** 2 * math.log1p(-iload * volts / delivered))
+
+    return rise(target) - rise(start)
 
 
 # Timeline

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from conftest import ROOT
-from ginkgo_pump import ngspice, timeline
+from ginkgo_pump import ngspice, source, timeline
 
 FCLK = 5e6
 WINDOW = timeline.WINDOW_PERIODS / FCLK
@@ -594,3 +594,29 @@ def test_shortest_rise_efficiency_limits(efficiency, fails):
 def test_shortest_rise_refuses_a_garbled_input(power, cload, target):
     with pytest.raises(timeline.TimelineError):
         timeline.shortest_rise(power, 0.5, 100e-12 if cload is None else cload, 2e-6, target)
+
+
+def test_shortest_rise_with_stored_energy_by_hand():
+    # 40 pJ at 50 % charge 100 pF to V0 = sqrt(2 x 0.5 x 40 pJ / 100 pF) = 0.6325 V at once. Without a load the
+    # rest takes 100 pF x (1 - 0.4) V^2 / (2 x 5 uW) = 6 us. With 2 uA, F(V0) = 100 pF x (-316,228 + 1.25e6 x
+    # 0.291667) = 4.836 us, so 13.853 us - 4.836 us = 9.018 us
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 0.0, 1.0, stored=40e-12) == pytest.approx(6e-6, rel=1e-9)
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 2e-6, 1.0, stored=40e-12) == pytest.approx(9.018e-6, rel=2e-4)
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 2e-6, 1.0, stored=100e-12) == 0.0
+    assert timeline.shortest_rise(10e-6, 0.5, 100e-12, 2e-6, 1.0, stored=99e-12) > 0.0
+    with pytest.raises(timeline.TimelineError, match="stored"):
+        timeline.shortest_rise(10e-6, 0.5, 100e-12, 2e-6, 1.0, stored=-1e-12)
+
+
+def test_released_energy_by_hand():
+    # At its open-circuit voltage the source's DC law gives no current, so 10 uA for 10 us at 0.45 V is
+    # 45 pJ that its capacitance released; where VIN sits at the law's own point for 10 uA, nothing is released
+    law = source.SourceLaw.from_open_circuit(50e-6, 0.45, 1.3632, 27.0)
+    table = ramp_table(current=10e-6)
+    print(f"law gives {law.current(0.45):.3g} A at 0.45 V")
+    assert timeline.released_energy(table, law) == pytest.approx(45e-12, rel=1e-6)
+    table["vin_v"] = numpy.full(table["time"].shape, law.voltage(10e-6))
+    assert timeline.released_energy(table, law) == pytest.approx(0.0, abs=1e-18)
+    del table["i_vin"]
+    with pytest.raises(timeline.TimelineError, match="no i_vin"):
+        timeline.released_energy(table, law)

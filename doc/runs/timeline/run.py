@@ -113,15 +113,19 @@ def main(netlist, corner, folder, collapsed=False):
 
         # Shortest start-up this source allows: its maximum power, at the efficiency this start-up reached
         efficiency = timeline.startup_efficiency(table, cload, iload, stop=None if stalled else figures[2] * 1e-6)
-        mpp = source.SourceLaw.from_open_circuit(iph, vdd, run.value("source_n"), 27.0).maximum_power_point()[2]
+        law = source.SourceLaw.from_open_circuit(iph, vdd, run.value("source_n"), 27.0)
+        mpp = law.maximum_power_point()[2]
+        released = timeline.released_energy(table, law, stop=None if stalled else figures[2] * 1e-6)
         target = 0.9 * figures[1]
         bounds = []
         for share in (efficiency, 1.0):
-            try:
-                bounds.append((share, f"{timeline.shortest_rise(mpp, share, cload, iload, target) * 1e6:.3f} us"))
-            except timeline.TimelineError as error:
-                # A start-up too lossy to hold the load at the target is an outcome here, not a failed probe
-                bounds.append((share, f"none ({error})"))
+            for stored in (0.0, max(released, 0.0)):
+                try:
+                    bound = f"{timeline.shortest_rise(mpp, share, cload, iload, target, stored) * 1e6:.3f} us"
+                except timeline.TimelineError as error:
+                    # A start-up too lossy to hold the load at the target is an outcome here, not a failed probe
+                    bound = f"none ({error})"
+                bounds.append((share, stored, bound))
     except (timeline.TimelineError, ngspice.RunError) as error:
         sys.exit(f"{run.deck}: {error}")
     ending = "the start-up stalled" if stalled else f"the bench's t90 {figures[2]:.3f} us"
@@ -130,9 +134,9 @@ def main(netlist, corner, folder, collapsed=False):
         print(text)
     print(f"start-up efficiency   {100 * efficiency:.1f} % (energy into {cload * 1e12:g} pF and the load over energy from VIN, "
           f"to {'the end' if stalled else 't90'})")
-    print(f"source's maximum      {mpp * 1e6:.3f} uW")
-    for share, bound in bounds:
-        print(f"shortest t90 at {100 * share:5.1f} % of it at VOUT: {bound}")
+    print(f"source's maximum      {mpp * 1e6:.3f} uW, and {released * 1e12:.1f} pJ that its capacitance released as VIN sagged")
+    for share, stored, bound in bounds:
+        print(f"shortest t90 at {100 * share:5.1f} % of it at VOUT, with {stored * 1e12:5.1f} pJ stored: {bound}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,56 @@
+"""Edges of the clock path in one period"""
+
+# python3 doc/runs/ss_whatif/edges.py NETLIST CORNER START FOLDER
+# Runs the committed steady bench's deck (doc/runs/collapse/trace.py's head) on the extracted NETLIST for 6 us from
+# START times the ideal node voltages, writes the clock path's nodes, and prints for each node its range and the
+# times in the last period (5.6 us to 5.8 us, CLK rising at 2 ns) at which it crosses the middle of its range.
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[3]
+_spec = importlib.util.spec_from_file_location("collapse_trace", ROOT / "doc" / "runs" / "collapse" / "trace.py")
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
+
+NODES = ("clk", "xdut.a0", "xdut.b0", "xdut.da", "xdut.db", "xdut.dn1", "xdut.dn2", "xdut.a1", "xdut.b1", "xdut.an",
+         "xdut.bn", "xdut.qa", "xdut.qb", "xdut.pha", "xdut.phb", "xdut.xs1_n1", "xdut.xs1_n2", "xdut.xs1_ga",
+         "xdut.xs1_gb", "xdut.xs2_n1", "xdut.xs2_n2", "xdut.xs2_ga", "xdut.xs2_gb", "xdut.vb", "vout")
+PERIOD = (5.6e-6, 5.8e-6)
+
+
+def main(netlist, corner, start, folder):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = trace.bench_head(os.path.abspath(netlist), corner, 27, 5e6, start)
+    deck += "tran 0.5n 6u\nwrdata edges.txt " + " ".join(f"v({node})" for node in NODES) + "\n.endc\n.end\n"
+    (folder / "edges.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    print(f"running {folder}/edges.sp", flush=True)
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    with open(folder / "edges.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "edges.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
+
+    data = numpy.loadtxt(folder / "edges.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(NODES) or data[-1, 0] < PERIOD[1]:
+        sys.exit(f"{folder}/edges.txt does not hold {len(NODES)} nodes up to {PERIOD[1] * 1e6:g} us")
+    time = data[:, 0]
+    inside = (time >= PERIOD[0]) & (time <= PERIOD[1])
+    for k, node in enumerate(NODES):
+        values = data[inside, 2 * k + 1]
+        low, high = values.min(), values.max()
+        side = numpy.sign(values - (low + high) / 2)
+        crossings = [f"{'rise' if side[i + 1] > 0 else 'fall'} {(time[inside][i] - PERIOD[0]) * 1e9:.0f} ns"
+                     for i in numpy.nonzero(numpy.diff(side))[0]]
+        print(f"{node:12s} {low:6.3f} V to {high:6.3f} V  {', '.join(crossings)}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: edges.py NETLIST CORNER START FOLDER")
+    main(*sys.argv[1:])

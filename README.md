@@ -32,7 +32,7 @@ Each stage holds two MIM flying capacitors driven in antiphase, an `nfet_01v8_lv
 
 ## Layout
 
-`ginkgo_pump.layout` draws the stage cell and `ginkgo_pump.pump_layout` draws `pump2` from the same description, through Magic and the kit's own device generators. Stage 2 stands on stage 1, mirrored, so that each phase drives the plates on one side of both; the doubler's capacitors and its reservoir lie in a band below stage 1, and the clock path lies under that band in two rows with a channel of tracks between them. VIN, the booster clocks and the wires between the stages run on metal5. Each generator refuses a size or a wiring it cannot draw, with one error line, before anything is drawn. `doc/layout.md` gives the floorplan, the area, the extracted block's figures and what its wiring costs, and `doc/extracted_study.md` gives the clock path's redraw for its wiring, attempt by attempt, with the figures of `signoff run` on the redrawn block. The channel's tracks are ordered so that no clock net on VIN lies beside a net of the other phase. A `[sizing.moscap]` table in a design file puts an NMOS capacitor under each MIM unit of stage 2's flying capacitors, in a stage cell of its own (`doc/layout.md`).
+`ginkgo_pump.layout` draws the stage cell and `ginkgo_pump.pump_layout` draws `pump2` from the same description, through Magic and the kit's own device generators. Stage 2 stands on stage 1, mirrored, so that each phase drives the plates on one side of both; the doubler's capacitors and its reservoir lie in a band below stage 1, and the clock path lies under that band in two rows with a channel of tracks between them. VIN, the booster clocks and the wires between the stages run on metal5. Each generator refuses a size or a wiring it cannot draw, with one error line, before anything is drawn. `doc/layout.md` gives the floorplan, the area, the extracted block's figures and what its wiring costs, and `doc/extracted_study.md` gives the clock path's redraw for its wiring, attempt by attempt, with the figures of `signoff run` on the redrawn block. The channel's tracks are ordered so that no clock net on VIN lies beside a net of the other phase. A `[sizing.moscap]` table in a design file puts an NMOS capacitor under each MIM unit of stage 2's flying capacitors, in a stage cell of its own (`doc/layout.md`). `doc/extracted_startup.md` gives the start-up of the extracted block: its timeline from `doc/runs/timeline/run.py` (read by `ginkgo_pump.timeline`), the shortest start-up that the photodiode's power allows, the levers tried and why the block still collapses at ss.
 
 ## Commands
 
