@@ -200,6 +200,18 @@ def load_current(vout, iload):
     return iload * numpy.tanh(numpy.maximum(vout, 0.0) / 0.01)
 
 
+def _reach(table, names, stop):
+    """The table's time and the end of the span to integrate, stop or the table's last time."""
+    missing = [name for name in ("time", *names) if name not in table]
+    if missing:
+        raise TimelineError(f"the start-up table holds no {', '.join(missing)}")
+    time = table["time"]
+    stop = time[-1] if stop is None else stop
+    if not time[0] < stop <= time[-1]:
+        raise TimelineError(f"the start-up table runs from {time[0]!r} s to {time[-1]!r} s, not to {stop!r} s")
+    return time, stop
+
+
 def startup_efficiency(table, cload, iload, stop=None):
     """Energy delivered at VOUT up to stop (into cload and the load) over the energy drawn from VIN.
 
@@ -207,13 +219,8 @@ def startup_efficiency(table, cload, iload, stop=None):
     for what, value in (("cload", cload), ("iload", iload)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise TimelineError(f"{what} {value!r} is not a number of at least 0")
-    missing = [name for name in ("time", "vin_v", "i_vin", "vout_v") if name not in table]
-    if missing:
-        raise TimelineError(f"the start-up table holds no {', '.join(missing)}")
-    time, vout = table["time"], table["vout_v"]
-    stop = time[-1] if stop is None else stop
-    if not time[0] < stop <= time[-1]:
-        raise TimelineError(f"the start-up table runs from {time[0]!r} s to {time[-1]!r} s, not to {stop!r} s")
+    time, stop = _reach(table, ("vin_v", "i_vin", "vout_v"), stop)
+    vout = table["vout_v"]
     drawn = window_mean(time, table["vin_v"] * table["i_vin"], time[0], stop) * (stop - time[0])
     if not drawn > 0:
         raise TimelineError(f"VIN gave {drawn!r} J over the start-up, so no efficiency follows")
@@ -226,13 +233,8 @@ def released_energy(table, law, stop=None):
     """Energy in J that the source gave beyond its DC law up to stop: what its own capacitance released as VIN sagged.
 
     law is a ginkgo_pump.source.SourceLaw; the DC law's current at each VIN is Iph - Is (exp(V / n VT) - 1)."""
-    missing = [name for name in ("time", "vin_v", "i_vin") if name not in table]
-    if missing:
-        raise TimelineError(f"the start-up table holds no {', '.join(missing)}")
-    time, vin = table["time"], table["vin_v"]
-    stop = time[-1] if stop is None else stop
-    if not time[0] < stop <= time[-1]:
-        raise TimelineError(f"the start-up table runs from {time[0]!r} s to {time[-1]!r} s, not to {stop!r} s")
+    time, stop = _reach(table, ("vin_v", "i_vin"), stop)
+    vin = table["vin_v"]
     dc = law.photocurrent - law.saturation * numpy.expm1(vin / law.slope)
     return window_mean(time, vin * (table["i_vin"] - dc), time[0], stop) * (stop - time[0])
 

@@ -6,7 +6,6 @@
 
 import importlib.util
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,15 +33,8 @@ end
 
 
 def main(netlist, corner, fclk, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "swings.sp").write_text(deck(os.path.abspath(netlist), corner, fclk))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    print(f"running {folder}/swings.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "swings.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "swings.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
-    found = [line.split() for line in (folder / "swings.log").read_text().splitlines() if line.startswith("node ")]
+    text = trace.run_deck(folder, "swings", deck(os.path.abspath(netlist), corner, fclk))
+    found = [line.split() for line in text.splitlines() if line.startswith("node ")]
     if len(found) != len(NODES):
         sys.exit(f"{folder}/swings.log: {len(found)} of {len(NODES)} nodes measured")
     for _, node, low, high in found:

@@ -50,16 +50,22 @@ end
 """
 
 
-def main(netlist, corner, temp, fclk, microseconds, start, folder):
+def run_deck(folder, name, text):
+    """Write the deck NAME.sp into folder, run it in batch ngspice on one thread, and return its log's text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "trace.sp").write_text(deck(os.path.abspath(netlist), corner, temp, fclk, microseconds, start))
+    (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    print(f"running {folder}/trace.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "trace.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "trace.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
-    for line in (folder / "trace.log").read_text().splitlines():
+    print(f"running {folder}/{name}.sp", flush=True)
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+    with open(folder / f"{name}.log", "w") as log:
+        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
+    return (folder / f"{name}.log").read_text()
+
+
+def main(netlist, corner, temp, fclk, microseconds, start, folder):
+    text = run_deck(folder, "trace", deck(os.path.abspath(netlist), corner, temp, fclk, microseconds, start))
+    for line in text.splitlines():
         if line.startswith("window "):
             print(line)
 

@@ -82,18 +82,16 @@ def main():
 
     # Print the table
     tables = {corner: curves(text) for corner, text in results.items()}
-    print("\n5 um by 5 um nfet_01v8_lvt, gate against drain, source and body tied, 27 C, fF/um2 of drawn area")
-    print("| bias (V) | tt AC | tt cgg | ss AC | ss cgg | hand Cox tt | hand Cox ss |")
-    print("|---|---|---|---|---|---|---|")
-    for bias, row in tables["tt"].items():
-        slow = tables["ss"][bias]
-        print(f"| {bias} | {row[0]:.2f} | {row[1]:.2f} | {slow[0]:.2f} | {slow[1]:.2f} | {oxide['tt']:.2f} | {oxide['ss']:.2f} |")
-    print("\n20 um by 4 um finger, same bench")
-    print("| bias (V) | tt AC | tt cgg | ss AC | ss cgg |")
-    print("|---|---|---|---|---|")
-    for bias, row in tables["tt"].items():
-        slow = tables["ss"][bias]
-        print(f"| {bias} | {row[2]:.2f} | {row[3]:.2f} | {slow[2]:.2f} | {slow[3]:.2f} |")
+    devices = (("5 um by 5 um nfet_01v8_lvt, gate against drain, source and body tied, 27 C, fF/um2 of drawn area", 0,
+                " hand Cox tt | hand Cox ss |", f" {oxide['tt']:.2f} | {oxide['ss']:.2f} |"),
+               ("20 um by 4 um finger, same bench", 2, "", ""))
+    for title, column, extra, hand in devices:
+        print(f"\n{title}")
+        print("| bias (V) | tt AC | tt cgg | ss AC | ss cgg |" + extra)
+        print("|---|---|---|---|---|" + "---|" * extra.count("|"))
+        for bias, row in tables["tt"].items():
+            slow = tables["ss"][bias]
+            print(f"| {bias} | {row[column]:.2f} | {row[column + 1]:.2f} | {slow[column]:.2f} | {slow[column + 1]:.2f} |" + hand)
 
     # Compare the strong-inversion end and the MIM
     for corner in CORNERS:

@@ -7,7 +7,6 @@
 
 import importlib.util
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,12 +28,7 @@ def main(netlist, corner, start, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = trace.bench_head(os.path.abspath(netlist), corner, 27, 5e6, start)
     deck += "tran 0.5n 6u\nwrdata edges.txt " + " ".join(f"v({node})" for node in NODES) + "\n.endc\n.end\n"
-    (folder / "edges.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    print(f"running {folder}/edges.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "edges.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "edges.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
+    trace.run_deck(folder, "edges", deck)
 
     data = numpy.loadtxt(folder / "edges.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(NODES) or data[-1, 0] < PERIOD[1]:

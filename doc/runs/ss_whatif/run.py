@@ -21,9 +21,7 @@
 # boost-pmos, predriver-pmos, plate-nmos, plate-pmos or middle.
 
 import importlib.util
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -135,13 +133,9 @@ def main(netlist, corner, microseconds, start, folder, changes):
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "pump2.spice"
     copy.write_text("".join(changed(open(netlist).readlines(), changes)))
-    (folder / "trace.sp").write_text(trace.deck(str(copy), corner, 27, 5e6, microseconds, start))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    print(f"running {folder}/trace.sp with {' '.join(changes)}", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "trace.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "trace.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
-    rows = [line.split() for line in (folder / "trace.log").read_text().splitlines() if line.startswith("window ")]
+    print(f"changes: {' '.join(changes)}", flush=True)
+    text = trace.run_deck(folder, "trace", trace.deck(str(copy), corner, 27, 5e6, microseconds, start))
+    rows = [line.split() for line in text.splitlines() if line.startswith("window ")]
     if not rows:
         sys.exit(f"{folder}/trace.log: no window measured")
     for row in rows[::4] + rows[-1:]:
