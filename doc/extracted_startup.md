@@ -75,7 +75,7 @@ The start-up at ff beat the figure from the source's steady power alone (10.9 us
 | stage switches twice as wide and flying capacitors twice as large | 0.712 | 0.609, falling |
 | booster capacitors four times as large (`booster-capacitors=4`) | 0.754 | 0.655, falling |
 
-From 0 V (START 0) the block does not start as drawn (VOUT 5 mV at 28 us), nor with booster capacitors four times as large (BBODY_S0). Without any wiring it starts and reaches 0.955 V at 28 us (S0X2).
+From 0 V (START 0) the block does not start as drawn (VOUT 5 mV at 28 us), nor with booster capacitors four times as large or with the booster NMOS bodies on their gates (`booster-body-gate`). With every clock-path transistor but the first twice as wide it rises slowly, to 0.556 V at 28 us, and without any wiring it reaches 0.955 V at 28 us.
 
 The clock path's edges at ss are the problem. `doc/runs/ss_whatif/edges.py` prints each node's crossings in one period after 5.6 us from 85 % of the ideal node voltages. On the chosen block at tt the booster clock QA rises 1 ns before the phase PHB that it follows has fallen, and the two phases overlap by 5 ns. At ss QA rises 23 ns and QB 15 ns ahead of their phases, and the phases overlap by 27 ns, because the pre-drivers on VB (whose PMOS see VB less a doubler node's low level, about 0.35 V) and the plate drivers behind them are slow there. Each stage switch then conducts back for part of each period, and VOUT falls. Without the wiring between the clock path's own nets the block holds its output. With every inverter but the first twice as wide it nearly does, but such a clock path does not fit the floorplan's rows under the doubler band (`pump2: the clock path's row reaches past the phase stubs at T1`), and one and a half times the width is not enough. Stronger stage switches, larger flying or booster capacitors, or a higher VB (below) leave the fall in place.
 
@@ -113,9 +113,9 @@ VB's lowest value is the steady bench's `vb_min_v`. Each attempt was judged on i
 | attempt | change | tt: VOUT (V), efficiency (%), t90 (us), VB lowest (V) | worst mismatch run at tt (%) | ss | ff: VOUT (V), efficiency (%), t90 (us), VB lowest (V) |
 |---|---|---|---|---|---|
 | baseline | the redrawn block of the clock-path issue, `signoff run` on bbd4dc2 (`doc/extracted_study.md`) | 1.213, 38.1, 18.9, 0.648 | 36.2 | collapsed, 0.572 V, VB 0.534 V | 1.203, 33.0, 11.5, 0.665 |
-| 1 | the taper's PMOS as wide as its NMOS (1.2 um) and the branch inverter T2 at 4 um by 4 um (commit 7008ab3) | 1.212, 38.1, 19.5, 0.647 | MC_A | collapsed, 0.654 V, VB 0.591 V | 1.202, 32.7, 11.4, 0.663 |
-| 2 | 1, with MOS capacitors under stage 2's flying capacitors (`tests/cases/designs/pump2_moscap.toml`, commit 56b0336) | 1.210, 31.6, 24.5, 0.631 | MC_B | collapsed, 0.667 V, VB 0.645 V | 1.212, 27.7, 12.8, 0.651 |
-| 3, chosen | 1, with the doubler's NMOS bodies on their gates (commit 1f65278) | 1.220, 36.8, 16.9, 0.707 | 35.7 | collapsed, 0.663 V, VB 0.774 V | 1.202, 31.6, 10.9, 0.689 |
+| 1 | the taper's PMOS as wide as its NMOS (1.2 um) and the branch inverter T2 at 4 um by 4 um (commit 7008ab3) | 1.212, 38.1, 19.5, 0.647 | 36.7 (sample 8) | collapsed, 0.654 V, VB 0.591 V | 1.202, 32.7, 11.4, 0.663 |
+| 2 | 1, with MOS capacitors under stage 2's flying capacitors (`tests/cases/designs/pump2_moscap.toml`, commit 56b0336) | 1.210, 31.6, 24.5, 0.631 | 30.4 (sample 17) | collapsed, 0.667 V, VB 0.645 V | 1.212, 27.7, 12.8, 0.651 |
+| 3, chosen | 1, with the doubler's NMOS bodies on their gates (commit 1f65278) | 1.220, 36.8, 16.9, 0.707 | 35.7 (sample 20) | collapsed, 0.663 V, VB 0.774 V | 1.202, 31.6, 10.9, 0.689 |
 
 Attempt 1 made the chain swing at ss (A0 from -0.01 V to 0.46 V, where it rose only to 0.30 V before, `doc/runs/chain/swings.py`), which the baseline's collapse needed first. It cost nothing at tt. Attempt 2 lost 6.5 points of efficiency at tt and 5.0 us of start-up: the phases switch the MOS capacitors' deep n-wells (about 0.45 pF each) and carry the larger flying capacitance on their edges, while the flying capacitors were not what limited the start-up. Attempt 3 took 3.1 us off the start-up at tt and 0.5 us at ff for 1.3 points of efficiency, and brought t90 at tt and ff under the 18 us aim. Each attempt addressed one interval of the timeline: the chain's edges at ss (1), the charge that VOUT's last step needs (2) and VB's rise and strength (3). None of them lets the block hold its output or start at ss.
 
