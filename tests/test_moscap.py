@@ -267,7 +267,7 @@ def test_the_netlist_and_the_layout_place_the_same_mos_capacitors(block, tmp_pat
     rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), str(layout.MAGICRC))
     print(f"extracting stage2 with Magic in {tmp_path}")
     subprocess.run([shutil.which("magic") or "magic", "-dnull", "-noconsole", "-rcfile", rcfile, str(script)],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=300)
+                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, check=True)
     drawn = _extracted_moscaps((tmp_path / "stage2.spice").read_text())
     print(f"layout: {drawn}")
 

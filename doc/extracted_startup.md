@@ -117,7 +117,7 @@ VB's lowest value is the steady bench's `vb_min_v`. Each attempt was judged on i
 | 2 | 1, with MOS capacitors under stage 2's flying capacitors (`tests/cases/designs/pump2_moscap.toml`, commit 56b0336) | 1.210, 31.6, 24.5, 0.631 | 30.4 (sample 17) | collapsed, 0.667 V, VB 0.645 V | 1.212, 27.7, 12.8, 0.651 |
 | 3, chosen | 1, with the doubler's NMOS bodies on their gates (commit 1f65278) | 1.220, 36.8, 16.9, 0.707 | 35.7 (sample 20) | collapsed, 0.663 V, VB 0.774 V | 1.202, 31.6, 10.9, 0.689 |
 
-Attempt 1 made the chain swing at ss (A0 from -0.01 V to 0.46 V, where it rose only to 0.30 V before, `doc/runs/chain/swings.py`), which the baseline's collapse needed first. It cost nothing at tt. Attempt 2 lost 6.5 points of efficiency at tt and 5.0 us of start-up: the phases switch the MOS capacitors' deep n-wells (about 0.45 pF each) and carry the larger flying capacitance on their edges, while the flying capacitors were not what limited the start-up. Attempt 3 took 3.1 us off the start-up at tt and 0.5 us at ff for 1.3 points of efficiency, and brought t90 at tt and ff under the 18 us aim. Each attempt addressed one interval of the timeline: the chain's edges at ss (1), the charge that VOUT's last step needs (2) and VB's rise and strength (3). None of them lets the block hold its output or start at ss.
+Attempt 1 made the chain swing at ss (A0 from -0.01 V to 0.46 V, where it rose only to 0.30 V before, `doc/runs/chain/swings.py`), which the baseline's collapse needed first. It cost nothing at tt. Attempt 2 lost 6.5 points of efficiency at tt and 5.0 us of start-up: the phases switch the MOS capacitors' deep n-wells (about 0.45 pF each) and carry the larger flying capacitance on their edges, while the flying capacitors were not what limited the start-up. Attempt 3 took 2.6 us off the start-up at tt and 0.5 us at ff for 1.3 points of efficiency, and brought t90 at tt and ff under the 18 us aim. Each attempt addressed one interval of the timeline: the chain's edges at ss (1), the charge that VOUT's last step needs (2) and VB's rise and strength (3). None of them lets the block hold its output or start at ss.
 
 ## What stays open
 
