@@ -1,6 +1,6 @@
 # pump2 after extraction: start-up and the ss corner
 
-This report follows the start-up of `pump2` on the RC extraction of the whole block with its well junctions. It gives the start-up timeline, the shortest start-up that the photodiode allows, the levers tried and why the block still fails at ss. Every figure of an attempt comes from `signoff sim signoff/pump2.toml steady startup --samples 0 --corner X` on that attempt's extraction, and the mismatch runs from `signoff sim signoff/pump2.toml steady --corner tt --samples 20`. Probe decks are under `doc/runs/` and are named where their figures appear.
+This report follows the start-up of `pump2` on the RC extraction of the whole block with its well junctions. It gives the start-up timeline, the shortest start-up that the photodiode allows, the levers tried and why the block still fails at ss. Every figure of an attempt comes from `signoff sim signoff/pump2.toml steady startup --samples 0 --corner X` on that attempt's extraction, and the mismatch runs from `signoff sim signoff/pump2.toml steady --corner tt --samples 20`. Probe decks are under `doc/runs/` and are named where their figures appear. Unless a section names another, the probes ran on the chosen block's extraction at commit 1f65278, made by `make netlist layout && signoff extract -j 2 signoff/pump2.toml pump2` (for example `python3 doc/runs/timeline/run.py build/extracted/pump2.spice tt build/timeline/tt`).
 
 ## The chosen block
 
@@ -50,7 +50,7 @@ t = F(V) - F(V0), with F(v) = C (-v / I - (η P / I^2) ln(1 - I v / (η P))).
 
 V0 is 0 V, or, to count the released energy E at its best, the level to which η E would charge the 100 pF at once, sqrt(2 η E / C). The timeline measures η as the energy put into the 100 pF and the load up to t90 over the energy drawn from VIN (`startup_efficiency` and `shortest_rise`, both tested against hand calculations).
 
-| run | η during start-up (%) | energy released (pJ) | target (V) | shortest t90 at η, 0 V start (us) | at η, with the released energy (us) | at η = 100 % (us) | t90 reached (us) |
+| run | η during start-up (%) | energy released (pJ) | target (V) | shortest t90 at η, 0 V start (us) | at η, with the released energy (us) | at η = 100 %, 0 V start (us) | t90 reached (us) |
 |---|---|---|---|---|---|---|---|
 | chosen block, tt | 33.0 | 99.6 | 1.099 | 15.3 | 7.7 | 4.0 | 16.9 |
 | chosen block, ff | 33.2 | 114.9 | 1.084 | 14.7 | 5.8 | 3.9 | 10.9 |
@@ -77,7 +77,7 @@ The start-up at ff beat the figure from the source's steady power alone (10.9 us
 
 From 0 V (START 0) the block does not start as drawn (VOUT 5 mV at 28 us), nor with booster capacitors four times as large or with the booster NMOS bodies on their gates (`booster-body-gate`). With every clock-path transistor but the first twice as wide it rises slowly, to 0.556 V at 28 us, and without any wiring it reaches 0.955 V at 28 us.
 
-The clock path's edges at ss are the problem. `doc/runs/ss_whatif/edges.py` prints each node's crossings in one period after 5.6 us from 85 % of the ideal node voltages. On the chosen block at tt the booster clock QA rises 1 ns before the phase PHB that it follows has fallen, and the two phases overlap by 5 ns. At ss QA rises 23 ns and QB 15 ns ahead of their phases, and the phases overlap by 27 ns, because the pre-drivers on VB (whose PMOS see VB less a doubler node's low level, about 0.35 V) and the plate drivers behind them are slow there. Each stage switch then conducts back for part of each period, and VOUT falls. Without the wiring between the clock path's own nets the block holds its output. With every inverter but the first twice as wide it nearly does, but such a clock path does not fit the floorplan's rows under the doubler band (`pump2: the clock path's row reaches past the phase stubs at T1`), and one and a half times the width is not enough. Stronger stage switches, larger flying or booster capacitors, or a higher VB (below) leave the fall in place.
+The clock path's edges at ss are the problem. `doc/runs/ss_whatif/edges.py` prints each node's crossings in one period after 5.6 us from 85 % of the ideal node voltages. On the chosen block at tt the booster clock QA rises 1 ns before the phase PHB that it follows has fallen, and the two phases overlap by 5 ns. At ss QA rises 23 ns and QB 15 ns ahead of their phases, and the phases overlap by 27 ns, because the pre-drivers on VB (whose PMOS see VB less a doubler node's low level, about 0.35 V) and the plate drivers behind them are slow there. Each stage switch can then conduct back for part of each period, and VOUT falls. Without the wiring between the clock path's own nets the block holds its output. With every inverter but the first twice as wide it nearly does, but such a clock path does not fit the floorplan's rows under the doubler band (`pump2: the clock path's row reaches past the phase stubs at T1`), and one and a half times the width is not enough. Stronger stage switches, larger flying or booster capacitors, or a higher VB (below) leave the fall in place.
 
 ### VB's floor
 
