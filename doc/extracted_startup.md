@@ -14,7 +14,7 @@ The chosen block is attempt 3 below (commit 1f65278): the clock chain's taper wi
 | ripple (mV) | 1.1 | | 3.6 |
 | VB lowest (V) | 0.707 | | 0.689 |
 
-At tt and 85 °C the block gives 1.179 V, 28.5 %, 17.4 us and 2.9 mV. At tt and -20 °C the steady bench and the startup bench's settling run find no settled window in 50 windows, so those rows have no value.
+The whole `signoff run` in CI on a clean clone of a843b1b gave 36.85 % and t90 of 16.89 us at tt, 31.59 % and 10.89 us at ff, 35.70 % to 37.48 % over the mismatch runs and collapsed at ss, with DRC, LVS and extraction clean and the open_top_plate_via fault caught. At tt and 85 °C the block gives 1.179 V, 28.5 %, 17.4 us and 2.9 mV. At tt and -20 °C the steady bench and the startup bench's settling run find no settled window in 50 windows, so those rows have no value.
 
 ## Start-up timeline
 
