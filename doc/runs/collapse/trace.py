@@ -6,27 +6,38 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from ginkgo_pump import ngspice  # noqa: E402
+
+KIT_LIBRARY = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST_LINE = ".include ../build/netlist/pump2.spice"
+
+
+def committed_bench(bench, netlist, corner, temp, after_netlist=""):
+    """A committed bench's text on NETLIST at a corner and temperature, with after_netlist put after its include.
+
+    Every probe deck that runs a committed bench on another netlist builds it here."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if text.count(f"{KIT_LIBRARY} tt\n") != 1 or text.count(NETLIST_LINE + "\n") != 1:
+        sys.exit(f"benches/{bench}.sp no longer has the one model line and netlist line that the probes swap")
+    text = text.replace(f"{KIT_LIBRARY} tt\n", f"{KIT_LIBRARY} {corner}\n.temp {temp}\n.option seed=1\n")
+    text = text.replace(NETLIST_LINE + "\n", f".include {netlist}\n{after_netlist}")
+
+    # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there), as signoff does for its benches
+    if "extracted by" in Path(netlist).read_text()[:200]:
+        text = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", text)
+    return text
 
 
 def bench_head(netlist, corner, temp, fclk, start):
     """The committed steady bench up to its settling loop, on NETLIST at a corner, temperature, clock and start."""
-    text = (ROOT / "benches" / "steady.sp").read_text()
-    head, _, _ = text.partition("* settle window by window")
-    head = head.replace(".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-                        f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n.temp {temp}")
-    head = head.replace(".include ../build/netlist/pump2.spice", f".include {netlist}")
+    head, _, _ = committed_bench("steady", netlist, corner, temp).partition("* settle window by window")
     head = re.sub(r"fclk=\S+", f"fclk={fclk}", head, count=1)
-    head = re.sub(r"\.param start=\S+", f".param start={start}", head, count=1)
-
-    # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there), as signoff does for its benches
-    if "extracted by" in Path(netlist).read_text()[:200]:
-        head = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", head)
-    return head
+    return re.sub(r"\.param start=\S+", f".param start={start}", head, count=1)
 
 
 def deck(netlist, corner, temp, fclk, microseconds, start):
@@ -51,16 +62,12 @@ end
 
 
 def run_deck(folder, name, text):
-    """Write the deck NAME.sp into folder, run it in batch ngspice on one thread, and return its log's text."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    print(f"running {folder}/{name}.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-    with open(folder / f"{name}.log", "w") as log:
-        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True)
-    return (folder / f"{name}.log").read_text()
+    """Run the deck NAME.sp in folder through the project's ngspice runner and return its log's text."""
+    print(f"running {Path(folder).resolve()}/{name}.sp", flush=True)
+    try:
+        return ngspice.run(text, folder, f"{name}.sp").log
+    except ngspice.RunError as error:
+        sys.exit(str(error))
 
 
 def main(netlist, corner, temp, fclk, microseconds, start, folder):

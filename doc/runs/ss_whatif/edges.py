@@ -13,6 +13,9 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from ginkgo_pump import timeline  # noqa: E402
+
 _spec = importlib.util.spec_from_file_location("collapse_trace", ROOT / "doc" / "runs" / "collapse" / "trace.py")
 trace = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trace)
@@ -27,16 +30,19 @@ def main(netlist, corner, start, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = trace.bench_head(os.path.abspath(netlist), corner, 27, 5e6, start)
-    deck += "tran 0.5n 6u\nwrdata edges.txt " + " ".join(f"v({node})" for node in NODES) + "\n.endc\n.end\n"
+    deck += "tran 0.5n 6u\nset wr_vecnames\nwrdata edges.txt " + " ".join(f"v({node})" for node in NODES) + "\n.endc\n.end\n"
     trace.run_deck(folder, "edges", deck)
 
-    data = numpy.loadtxt(folder / "edges.txt")
-    if data.ndim != 2 or data.shape[1] != 2 * len(NODES) or data[-1, 0] < PERIOD[1]:
-        sys.exit(f"{folder}/edges.txt does not hold {len(NODES)} nodes up to {PERIOD[1] * 1e6:g} us")
-    time = data[:, 0]
+    try:
+        table = timeline.read_table(folder / "edges.txt", [f"v({node})" for node in NODES])
+    except timeline.TimelineError as error:
+        sys.exit(str(error))
+    time = table["time"]
+    if time[-1] < PERIOD[1]:
+        sys.exit(f"{folder}/edges.txt ends at {time[-1] * 1e6:g} us, before {PERIOD[1] * 1e6:g} us")
     inside = (time >= PERIOD[0]) & (time <= PERIOD[1])
-    for k, node in enumerate(NODES):
-        values = data[inside, 2 * k + 1]
+    for node in NODES:
+        values = table[f"v({node})"][inside]
         low, high = values.min(), values.max()
         side = numpy.sign(values - (low + high) / 2)
         crossings = [f"{'rise' if side[i + 1] > 0 else 'fall'} {(time[inside][i] - PERIOD[0]) * 1e9:.0f} ns"

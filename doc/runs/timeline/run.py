@@ -8,6 +8,7 @@
 # collapses still starts up from 0 V, toward the level that the settling run fell to, which then stands for the
 # settled VOUT and VB.
 
+import importlib.util
 import os
 import re
 import sys
@@ -16,6 +17,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from ginkgo_pump import ngspice, source, timeline  # noqa: E402
+
+# Take the bench's corner, netlist and net names from the collapse probe, so that every probe builds them alike
+_spec = importlib.util.spec_from_file_location("collapse_trace", ROOT / "doc" / "runs" / "collapse" / "trace.py")
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
 
 TABLE = "timeline.txt"
 START_UP_GATE = "if $settled = 1\n  meas tran settledmean"
@@ -35,16 +41,10 @@ def _replace(text, old, new):
 
 def deck(netlist, corner, collapsed=False):
     """The committed startup bench on the extracted NETLIST at CORNER and 27 C, with the timeline's additions."""
-    text = (ROOT / "benches" / "startup.sp").read_text()
     if "extracted by" not in Path(netlist).read_text()[:200]:
         sys.exit(f"{netlist} is not an extracted netlist; the probe addresses the extraction's devices")
     devices = timeline.vin_devices(Path(netlist).read_text())
-
-    text = _replace(text, ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n",
-                    f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n.temp 27\n.option seed=1\n")
-    text = _replace(text, ".include ../build/netlist/pump2.spice\n", f".include {netlist}\n")
-    # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there), as signoff does
-    text = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", text)
+    text = trace.committed_bench("startup", netlist, corner, 27)
 
     # Save what the start-up's checks and the timeline read, after the bench's last reset and delete all, which
     # drop a save list; without it a device's parameter in a let is its value at the end, not a waveform

@@ -7,25 +7,29 @@
 
 import argparse
 import concurrent.futures
-import os
+import importlib.util
 import re
-import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from ginkgo_pump import ngspice  # noqa: E402
+
+# Take the bench's corner, netlist and net names from the collapse probe, so that every probe builds them alike
+_spec = importlib.util.spec_from_file_location("collapse_trace", ROOT / "doc" / "runs" / "collapse" / "trace.py")
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
 EXTRACTED = ROOT / "build" / "extracted" / "pump2.spice"
 LEVELS = ["0.55", "0.60", "0.65", "0.70", "0.75", "0.80", "0.90"]
-KIT_LIBRARY = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # The reservoir (CVB, 10 um by 10 um) is the only MIM capacitor on the VB net, and its top plate is the node
 # that the source holds. The bench's v(xdut.vb) is the label node, about 17 ohm of wiring away.
 RESERVOIR_PLATE = re.compile(r"(?im)^X\S+ (vb__\S+) (VSS\S*) sky130_fd_pr__cap_mim_m3_1 ")
 SOURCE = "Vvbfloor"
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # Measure the ideal source's power beside the steady bench's settled figures, because the bench's efficiency
 # counts only the VIN and CLK pins.
@@ -64,19 +68,10 @@ def held_netlist(level, target):
     return node
 
 
-def bench_deck(bench, corner, node, held):
-    """The committed bench at a corner on the netlist beside it, with the extraction's names for a stage's nets."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+def bench_deck(bench, corner, node, held, netlist):
+    """The committed bench at a corner on the held copy of the extraction beside it."""
     parameters = " ".join(f"{name}={value}" for name, value in [("vdd", corner["vdd"]), *corner["params"].items()])
-
-    # Swap the models, netlist and temperature, and put the corner's parameters after the bench's defaults
-    text = text.replace(f"{KIT_LIBRARY} tt", f"{KIT_LIBRARY} {corner['process']}\n.option seed=1\n.temp {corner['temp']}")
-    text = text.replace(".include ../build/netlist/pump2.spice", f".include pump2.spice\n.param {parameters}")
-    if ".include pump2.spice" not in text or f"combined/sky130.lib.spice {corner['process']}" not in text:
-        sys.exit(f"vb_floor: benches/{bench}.sp no longer has the model and netlist lines that this probe swaps")
-
-    # Name a stage's inner nets as the extraction does (xdut.xs1.n1 is xdut.xs1_n1 there)
-    text = re.sub(r"(xdut\.)(xs\d)\.", r"\1\2_", text)
+    text = trace.committed_bench(bench, netlist, corner["process"], corner["temp"], f".param {parameters}\n")
 
     # Add the ideal source's power to the steady bench's settled window
     if bench == "steady" and held:
@@ -89,16 +84,15 @@ def bench_deck(bench, corner, node, held):
 
 def run(folder, bench, corner, node, held):
     """One ngspice run of a bench in its own folder; returns (bench, log text, minutes)."""
-    (folder / f"{bench}.sp").write_text(bench_deck(bench, corner, node, held))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     start = time.monotonic()
-    with open(folder / f"{bench}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    try:
+        ngspice.run(bench_deck(bench, corner, node, held, folder / "pump2.spice"), folder, f"{bench}.sp")
+    except ngspice.RunError as error:
+        # Keep the failed run's log for the table, which prints it as no value
+        with open(folder / f"{bench}.log", "a") as log:
+            log.write(f"\nError: {error}\n")
     minutes = (time.monotonic() - start) / 60
     with open(folder / f"{bench}.log", "a") as log:
-        if done.returncode != 0:
-            log.write(f"\nError: ngspice exited with {done.returncode}\n")
         log.write(f"vb_floor_minutes = {minutes:.2f}\n")
     return read(folder, bench)
 

@@ -7,8 +7,6 @@
 # the last 4 us.
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -30,7 +28,7 @@ def main():
 
     # Take the steady bench up to its settling loop, and run one transient instead
     node = floor.held_netlist(arguments.level, folder / "pump2.spice")
-    head, marker, _ = floor.bench_deck("steady", corner, node, held=False).partition("* settle window by window")
+    head, marker, _ = floor.bench_deck("steady", corner, node, False, folder / "pump2.spice").partition("* settle window by window")
     if not marker:
         sys.exit("swings: benches/steady.sp no longer has its settling loop where this probe cuts it")
     end = arguments.microseconds
@@ -41,17 +39,9 @@ def main():
         lines += [f"meas tran low min v(xdut.{net}) from={end - 4}u to={end}u",
                   f"meas tran high max v(xdut.{net}) from={end - 4}u to={end}u",
                   f"echo swing {net} $&low $&high"]
-    (folder / "swings.sp").write_text(head + "\n".join(lines) + "\n.endc\n.end\n")
-    (folder / ".spiceinit").write_text(floor.SPICEINIT)
-
-    # Run it and print the swings
-    print(f"swings: running {folder.relative_to(floor.ROOT)}/swings.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "swings.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "swings.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    text = (folder / "swings.log").read_text(errors="replace")
-    if done.returncode != 0 or floor.errors(text):
-        sys.exit(f"swings: ngspice failed, see {folder / 'swings.log'}")
+    text = floor.trace.run_deck(folder, "swings", head + "\n".join(lines) + "\n.endc\n.end\n")
+    if floor.errors(text):
+        sys.exit(f"swings: ngspice reported {floor.errors(text)[0]}, see {folder / 'swings.log'}")
     found = floor.values(text)
     print(f"{arguments.level} at {arguments.corner}, {end - 4:g} to {end:g} us: VOUT mean {found['vout_mean'][-1]:.3f} V, VIN mean {found['vin_mean'][-1]:.3f} V")
     print("| net | lowest (V) | highest (V) |")
