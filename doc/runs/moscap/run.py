@@ -4,17 +4,18 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+from ginkgo_pump import ngspice  # noqa: E402
+
 DECK = Path(__file__).with_name("cv.sp")
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 KIT_LIBRARY = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 EPS0 = 8.854e-12
 CORNERS = ["tt", "ss"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def run(corner):
@@ -24,15 +25,14 @@ def run(corner):
     text = DECK.read_text()
     if f"{KIT_LIBRARY} tt" not in text:
         sys.exit("moscap: cv.sp no longer loads the combined library at tt")
-    (folder / "cv.sp").write_text(text.replace(f"{KIT_LIBRARY} tt", f"{KIT_LIBRARY} {corner}"))
-    (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"moscap: running {folder.relative_to(ROOT)}/cv.sp", flush=True)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    with open(folder / "cv.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    text = (folder / "cv.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b", text):
-        sys.exit(f"moscap: ngspice failed at {corner}, see {folder / 'cv.log'}")
+    try:
+        run = ngspice.run(text.replace(f"{KIT_LIBRARY} tt", f"{KIT_LIBRARY} {corner}"), folder, "cv.sp")
+    except ngspice.RunError as error:
+        sys.exit(f"moscap: {error}")
+    if run.errors:
+        sys.exit(f"moscap: ngspice reported {run.errors[0]} at {corner}, see {run.log_path}")
+    text = run.log
     return text
 
 
