@@ -71,10 +71,11 @@ xwell_xs2_pwell1_2 xdut.v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area
 Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 
-* starting state, a fraction of the ideal node voltages (start = 0 for start-up)
+* starting state, a fraction of the ideal node voltages (start = 0 for start-up), as multiples of vdd so that a
+* run at another input starts below its own ideal
 .param start=0.7
-.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*1.35} v(load)={start*1.35}
-+ v(xdut.v1)={start*0.9} v(xdut.xs1.n1)={start*0.45} v(xdut.xs1.n2)={start*0.9} v(xdut.xs2.n1)={start*1.35} v(xdut.xs2.n2)={start*0.9} v(xdut.vb)={start*0.9} 
+.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*3*vdd} v(load)={start*3*vdd}
++ v(xdut.v1)={start*2*vdd} v(xdut.xs1.n1)={start*1*vdd} v(xdut.xs1.n2)={start*2*vdd} v(xdut.xs2.n1)={start*3*vdd} v(xdut.xs2.n2)={start*2*vdd} v(xdut.vb)={start*2*vdd} 
 .csparam window = {20/fclk}
 .csparam wmax = 25
 .csparam tend = {25*20/fclk}
@@ -691,21 +692,27 @@ if $settled = 1
   let vb_min_v = vblow
   print vb_min_v
   set outpower = "$&outpower"
-  * maximum power of the lit source, from operating points of its sizing replica
-  * every 2 mV; a dc sweep of the replica gives currents of amperes here
+  * maximum power of the lit source, from operating points of its sizing replica at fractions of its open
+  * circuit; a dc sweep of the replica gives currents of amperes here
   set sourcemax = 0
   set bestvolts = 0
+  set bestfraction = 0
+  let mpp_open = @vphotodiode_size[dc]
+  set mppopen = "$&mpp_open"
   delete all
-  foreach volts 0.300 0.302 0.304 0.306 0.308 0.310 0.312 0.314 0.316 0.318 0.320 0.322 0.324 0.326 0.328 0.330 0.332 0.334 0.336 0.338 0.340 0.342 0.344 0.346 0.348 0.350 0.352 0.354 0.356 0.358 0.360 0.362 0.364 0.366 0.368 0.370 0.372 0.374 0.376 0.378 0.380 0.382 0.384 0.386 0.388 0.390 0.392 0.394 0.396 0.398 0.400 0.402 0.404 0.406 0.408 0.410 0.412 0.414 0.416 0.418 0.420 0.422 0.424 0.426 0.428 0.430 0.432 0.434 0.436 0.438 0.440
-    alter vphotodiode_size dc = $volts
+  foreach fraction 0.600 0.605 0.610 0.615 0.620 0.625 0.630 0.635 0.640 0.645 0.650 0.655 0.660 0.665 0.670 0.675 0.680 0.685 0.690 0.695 0.700 0.705 0.710 0.715 0.720 0.725 0.730 0.735 0.740 0.745 0.750 0.755 0.760 0.765 0.770 0.775 0.780 0.785 0.790 0.795 0.800 0.805 0.810 0.815 0.820 0.825 0.830 0.835 0.840 0.845 0.850 0.855 0.860 0.865 0.870 0.875 0.880 0.885 0.890 0.895 0.900 0.905 0.910 0.915 0.920 0.925 0.930 0.935 0.940 0.945 0.950 0.955 0.960 0.965 0.970 0.975 0.980
+    let mpp_volts = $fraction * $mppopen
+    set mppvolts = "$&mpp_volts"
+    alter vphotodiode_size dc = $mppvolts
     op
     let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
     if psource > $sourcemax
       set sourcemax = "$&psource"
-      set bestvolts = $volts
+      set bestvolts = $mppvolts
+      set bestfraction = $fraction
     end
   end
-  if $bestvolts < 0.302 | $bestvolts > 0.438
+  if $bestfraction < 0.605 | $bestfraction > 0.975
     echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
   end
   let source_mpp_uw = $sourcemax * 1e6

@@ -272,7 +272,7 @@ def write_report(result, path, command):
     # Source law
     lines += ["## Source law against the bench's source", "",
               "The model's photodiode law (open-circuit voltage by the reference dissertation's equation 4.6, maximum power point by the Lambert W function of its section 4.3.2) "
-              "is compared with the `voc_v` and `source_mpp_uw` that the accuracy deck prints, the latter by the steady bench's own operating-point search every 2 mV. "
+              "is compared with the `voc_v` and `source_mpp_uw` that the accuracy deck prints, the latter by the steady bench's own operating-point search at every 0.5 % of the open-circuit voltage. "
               "The law's saturation current is set so that its open-circuit voltage is VIN, as the bench sizes its diode, so the Voc columns check the bench's sizing, "
               "and the maximum power columns check the law.", "",
               "| corner | Voc, law (V) | Voc, ngspice (V) | maximum power, law (uW) | maximum power, ngspice (uW) |", "|---|---|---|---|---|"]

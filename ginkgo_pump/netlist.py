@@ -19,7 +19,9 @@ STALL_FRACTION = 0.02
 VB_FLOOR = 1.3
 SETTLE_WINDOWS = 25
 SETTLE_BUDGET = 50
-MPP_VOLTS = [f"{millivolts / 1000:.3f}" for millivolts in range(300, 441, 2)]
+# Source voltages searched for the maximum power, as fractions of the open circuit, so that the search
+# covers the maximum power point at any input from 0.3 V to 0.5 V
+MPP_FRACTIONS = [f"{permille / 1000:.3f}" for permille in range(600, 981, 5)]
 
 
 def environment():
@@ -53,11 +55,11 @@ def cell_netlist(block, name, source="designs/pump2.toml"):
                            nets=lambda instance: connections(block, instance))
 
 
-def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, netlist="../build/netlist/pump2.spice",
-               junctions=None):
-    """One of the sign-off benches of pump2; mpp_volts are the source voltages searched for its maximum power,
-    netlist is the pump2 netlist as seen from the folder the deck runs in, and junctions, where given, are
-    (the well junctions, the reason where there are none) in place of the plan's."""
+def bench_deck(block, bench, source="designs/pump2.toml", mpp_fractions=MPP_FRACTIONS,
+               netlist="../build/netlist/pump2.spice", junctions=None):
+    """One of the sign-off benches of pump2; mpp_fractions are the fractions of the open circuit searched for its
+    maximum power, netlist is the pump2 netlist as seen from the folder the deck runs in, and junctions, where
+    given, are (the well junctions, the reason where there are none) in place of the plan's."""
     state = designs.ideal_state(block)
     probes = block.cell("pump2").probes
     junctions, reason = well_junctions(block) if junctions is None else junctions
@@ -66,7 +68,7 @@ def bench_deck(block, bench, source="designs/pump2.toml", mpp_volts=MPP_VOLTS, n
                            photodiode=photodiode, startup_periods=STARTUP_PERIODS, check_periods=CHECK_PERIODS,
                            stall_periods=STALL_PERIODS, stall_fraction=STALL_FRACTION, vb_floor=VB_FLOOR,
                            settle_windows=SETTLE_WINDOWS, settle_budget=SETTLE_BUDGET,
-                           mpp_volts=mpp_volts, netlist=netlist, vb="VB" in probes, mode="SU" in probes,
+                           mpp_fractions=mpp_fractions, netlist=netlist, vb="VB" in probes, mode="SU" in probes,
                            wells=wells.deck_lines(junctions), rearm=wells.rearm_lines(junctions), unwelled=reason)
 
 

@@ -15,21 +15,23 @@ ILOAD = 2e-6
 RESISTANCE = 228e3
 
 
-def run_bench(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, source=ROOT / "designs" / "pump2.toml", **standin):
+def run_bench(tmp_path, bench, fraction=None, mpp_fractions=netlist.MPP_FRACTIONS, source=ROOT / "designs" / "pump2.toml", **standin):
     """Run one bench, written for the design file source, on the stand-in; return its printed values and its error lines."""
-    values, errors, _ = run_outcome(tmp_path, bench, fraction, mpp_volts, source, **standin)
+    values, errors, _ = run_outcome(tmp_path, bench, fraction, mpp_fractions, source, **standin)
     return values, errors
 
 
-def run_outcome(tmp_path, bench, fraction=None, mpp_volts=netlist.MPP_VOLTS, source=ROOT / "designs" / "pump2.toml",
-                standin_file=STANDIN, **standin):
-    """As run_bench, with the outcome lines too (Collapsed, Not reached)."""
+def run_outcome(tmp_path, bench, fraction=None, mpp_fractions=netlist.MPP_FRACTIONS, source=ROOT / "designs" / "pump2.toml",
+                standin_file=STANDIN, vdd=None, **standin):
+    """As run_bench, with the outcome lines too (Collapsed, Not reached); vdd, where given, is the source's open circuit."""
     block = design.load(source)
     if fraction is not None:
         block = dataclasses.replace(block, bench={"start_fraction": fraction})
-    deck = netlist.bench_deck(block, bench, mpp_volts=mpp_volts, junctions=([], "the stand-in has no wells"))
+    deck = netlist.bench_deck(block, bench, mpp_fractions=mpp_fractions, junctions=([], "the stand-in has no wells"))
     deck = deck.replace("../build/netlist/pump2.spice", str(standin_file))
     settings = " ".join(f"standin_{key}={value:g}" for key, value in standin.items())
+    if vdd is not None:
+        settings = f"vdd={vdd:g} {settings}".strip()
     deck = deck.replace(".control", f".param {settings}\n.control", 1) if settings else deck
     print(f"running {bench} with {settings or 'default stand-in'}")
     text = ngspice.run(deck, tmp_path, "bench.sp").log
@@ -49,6 +51,20 @@ def test_settles_from_below_after_a_start_above(tmp_path):
     assert values["vout_v"] <= settled + 0.5e-3
     assert values["drift_mv_per_us"] >= 0
     assert abs(values["drift_mv_per_us"]) < 0.5
+
+
+@pytest.mark.parametrize("vdd, fraction", [(0.30, 0.40), (0.45, 0.40)])
+def test_start_follows_the_input(tmp_path, vdd, fraction):
+    """The start lies at a fraction of the ideal VOUT of the run's own input, 0.36 V at 0.30 V, so it settles in its
+    first start from below; a start at that fraction of 1.35 V (0.54 V) would lie above the 0.444 V it settles to,
+    fall, and end its start. The maximum power search covers the source at either input."""
+    settled = 3 * vdd - ILOAD * RESISTANCE
+    values, errors, _ = run_outcome(tmp_path, "steady", fraction=fraction, vdd=vdd)
+    assert not errors, errors
+    assert fraction * 3 * vdd < settled
+    assert values["starts"] == 1
+    assert values["vout_v"] <= settled + 0.5e-3
+    assert "mpp_efficiency_pct" in values
 
 
 def test_figures_against_hand_calculation(tmp_path):
@@ -92,7 +108,7 @@ def test_drift_limit_either_side(tmp_path, drift, settles):
 
 def test_source_power_at_the_end_of_its_range_fails(tmp_path):
     """A search range that ends below the maximum power point must not give a figure."""
-    values, errors = run_bench(tmp_path, "steady", fraction=0.6, mpp_volts=["0.300", "0.310", "0.320", "0.330"])
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, mpp_fractions=["0.600", "0.620", "0.640", "0.660"])
     assert any("end of the searched range" in line for line in errors)
 
 

@@ -201,7 +201,7 @@ def test_law_nan_volts():
 
 
 def test_law_against_ngspice(tmp_path):
-    volts = [float(text) for text in netlist.MPP_VOLTS]
+    volts = [round(float(text) * VDD, 6) for text in netlist.MPP_FRACTIONS]
     step = volts[1] - volts[0]
     print(f"running lit source at 27 C, {len(volts)} operating points from {volts[0]} V to {volts[-1]} V, in {tmp_path}")
     run = source.run_source("tt", 27, vdd=VDD, volts=volts, folder=tmp_path)

@@ -13,7 +13,7 @@
 
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive() }}
-{{ common.initial(state, bench.start_fraction, settle_windows) }}
+{{ common.initial(state, bench.start_fraction, settle_windows, request.vin) }}
 .csparam wlimit = {{ windows }}
 .csparam tlimit = {{ '{' }}{{ startup_periods }}/fclk{{ '}' }}
 
@@ -129,7 +129,7 @@ if 1
     print final_vout_mean_v settled_us vout_v vout_mean_v ripple_mv efficiency_pct vin_mean_v vin_current_ua
     set target = "$&final"
 
-{{ common.source_mpp(mpp_volts) | indent(4, first=true) }}    print source_mpp_uw
+{{ common.source_mpp(mpp_fractions) | indent(4, first=true) }}    print source_mpp_uw
 
     * start-up: VIN at its open-circuit voltage, every other node at 0 V
     let target = 0.9 * $target

@@ -25,11 +25,12 @@ Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 {% endmacro %}
 
-{% macro initial(state, fraction, windows) %}
-* starting state, a fraction of the ideal node voltages (start = 0 for start-up)
+{% macro initial(state, fraction, windows, vin) %}
+* starting state, a fraction of the ideal node voltages (start = 0 for start-up), as multiples of vdd so that a
+* run at another input starts below its own ideal
 .param start={{ '%.4g' % fraction }}
-.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*{{ '%.4g' % state['VOUT'] }}} v(load)={start*{{ '%.4g' % state['VOUT'] }}}
-+ {% for net, volts in state.items() if net != 'VOUT' %}v(xdut.{{ net | lower }})={start*{{ '%.4g' % volts }}} {% endfor %}
+.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*{{ '%.4g' % (state['VOUT'] / vin) }}*vdd} v(load)={start*{{ '%.4g' % (state['VOUT'] / vin) }}*vdd}
++ {% for net, volts in state.items() if net != 'VOUT' %}v(xdut.{{ net | lower }})={start*{{ '%.4g' % (volts / vin) }}*vdd} {% endfor %}
 
 .csparam window = {20/fclk}
 .csparam wmax = {{ windows }}
@@ -159,22 +160,28 @@ if $settled = 0 & $falling = 1 & $broken = 0
 end
 {% endmacro %}
 
-{% macro source_mpp(mpp_volts) %}
-* maximum power of the lit source, from operating points of its sizing replica
-* every 2 mV; a dc sweep of the replica gives currents of amperes here
+{% macro source_mpp(mpp_fractions) %}
+* maximum power of the lit source, from operating points of its sizing replica at fractions of its open
+* circuit; a dc sweep of the replica gives currents of amperes here
 set sourcemax = 0
 set bestvolts = 0
+set bestfraction = 0
+let mpp_open = @vphotodiode_size[dc]
+set mppopen = "$&mpp_open"
 delete all
-foreach volts {{ mpp_volts | join(' ') }}
-  alter vphotodiode_size dc = $volts
+foreach fraction {{ mpp_fractions | join(' ') }}
+  let mpp_volts = $fraction * $mppopen
+  set mppvolts = "$&mpp_volts"
+  alter vphotodiode_size dc = $mppvolts
   op
   let psource = v(photodiode_size) * (source_lit + i(vphotodiode_size))
   if psource > $sourcemax
     set sourcemax = "$&psource"
-    set bestvolts = $volts
+    set bestvolts = $mppvolts
+    set bestfraction = $fraction
   end
 end
-if $bestvolts < {{ mpp_volts[1] }} | $bestvolts > {{ mpp_volts[-2] }}
+if $bestfraction < {{ mpp_fractions[1] }} | $bestfraction > {{ mpp_fractions[-2] }}
   echo Error: the source's maximum power lies at the end of the searched range, at $bestvolts V
 end
 let source_mpp_uw = $sourcemax * 1e6

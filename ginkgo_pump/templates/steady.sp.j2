@@ -3,7 +3,7 @@
 {{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive(common.junctions(wells, unwelled)) }}
-{{ common.initial(state, bench.start_fraction, settle_windows) }}
+{{ common.initial(state, bench.start_fraction, settle_windows, request.vin) }}
 .control
 set num_threads=1
 {{ photodiode.control_lines(after_reset=rearm) | join('\n') }}
@@ -53,7 +53,7 @@ if $settled = 1
   print mode_max_v
 {% endif %}
   set outpower = "$&outpower"
-{{ common.source_mpp(mpp_volts) | indent(2, first=true) }}  let mpp_efficiency_pct = 100 * $outpower / $sourcemax
+{{ common.source_mpp(mpp_fractions) | indent(2, first=true) }}  let mpp_efficiency_pct = 100 * $outpower / $sourcemax
   print source_emission source_mpp_uw mpp_efficiency_pct
 end
 .endc
