@@ -179,3 +179,8 @@ Severity is high when a binding row or the sign-off would be wrong or would fail
      - high
      - Not fixed. In what-if runs the block holds its output at ss without that wiring, and nearly does with every inverter but the first twice as wide (0.987 V after 28 us, falling by 1.4 mV/us), and such a clock path does not fit the rows under the doubler band. Stronger stage switches, larger flying or booster capacitors, MOS capacitors under stage 2 and an ideal VB up to 0.90 V do not hold it. A floorplan with room for a stronger clock path, or with far less wiring between its nets, is the fix.
      - ``doc/runs/ss_whatif/run.py``, ``doc/runs/ss_whatif/edges.py`` and ``doc/runs/vb_floor/run.py`` on the extracted block at ss (``doc/extracted_startup.md``). ``signoff sim`` prints ``Collapsed:`` at ss (``pump2:spec:vout``, ``review:clock-wiring-at-ss``).
+   * - E4
+     - At tt the extracted block does not pump at 5 MHz with VIN of 0.40 V or 0.30 V.
+     - high
+     - Not fixed. Three sizing attempts failed, and VB sags under its extracted load.
+     - ``signoff/crossings.toml`` (``crossing:tt-vin-0.40``, ``crossing:tt-vin-0.30``).

@@ -33,10 +33,15 @@ def committed_bench(bench, netlist, corner, temp, after_netlist=""):
     return text
 
 
-def bench_head(netlist, corner, temp, fclk, start):
-    """The committed steady bench up to its settling loop, on NETLIST at a corner, temperature, clock and start."""
+def bench_head(netlist, corner, temp, fclk, start, vin=None):
+    """The committed steady bench up to its settling loop, on NETLIST at a corner, temperature, clock and start,
+    with the source's open circuit at vin where given."""
     head, _, _ = committed_bench("steady", netlist, corner, temp).partition("* settle window by window")
     head = re.sub(r"fclk=\S+", f"fclk={fclk}", head, count=1)
+    if vin is not None:
+        head, count = re.subn(r"\.param vdd=\S+", f".param vdd={vin}", head, count=1)
+        if count != 1:
+            sys.exit("benches/steady.sp no longer sets vdd on one .param line")
     return re.sub(r"\.param start=\S+", f".param start={start}", head, count=1)
 
 
