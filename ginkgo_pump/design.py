@@ -540,11 +540,15 @@ def _plate_drivers(sizing):
     return devices
 
 
+def ideal_multiples(design):
+    """Node voltages of an unloaded ideal pump with CLK low, so PHA low and PHB high, as multiples of VIN."""
+    state = {"V1": 2, "VOUT": 3, "XS1.N1": 1, "XS1.N2": 2, "XS2.N1": 3, "XS2.N2": 2}
+    if design.sizing.get("gate_drive", "cross") == "doubler":
+        state["VB"] = 2
+    return state
+
+
 def ideal_state(design):
     """Node voltages of an unloaded ideal pump with CLK low, so PHA low and PHB high."""
     vin = design.request["vin"]
-    state = {"V1": 2 * vin, "VOUT": 3 * vin,
-             "XS1.N1": vin, "XS1.N2": 2 * vin, "XS2.N1": 3 * vin, "XS2.N2": 2 * vin}
-    if design.sizing.get("gate_drive", "cross") == "doubler":
-        state["VB"] = 2 * vin
-    return state
+    return {net: multiple * vin for net, multiple in ideal_multiples(design).items()}

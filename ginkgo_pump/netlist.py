@@ -60,11 +60,11 @@ def bench_deck(block, bench, source="designs/pump2.toml", mpp_fractions=MPP_FRAC
     """One of the sign-off benches of pump2; mpp_fractions are the fractions of the open circuit searched for its
     maximum power, netlist is the pump2 netlist as seen from the folder the deck runs in, and junctions, where
     given, are (the well junctions, the reason where there are none) in place of the plan's."""
-    state = designs.ideal_state(block)
+    multiples = designs.ideal_multiples(block)
     probes = block.cell("pump2").probes
     junctions, reason = well_junctions(block) if junctions is None else junctions
     template = environment().get_template(f"{bench}.sp.j2")
-    return template.render(source=source, request=block.request, bench=block.bench, state=state,
+    return template.render(source=source, request=block.request, bench=block.bench, multiples=multiples,
                            photodiode=photodiode, startup_periods=STARTUP_PERIODS, check_periods=CHECK_PERIODS,
                            stall_periods=STALL_PERIODS, stall_fraction=STALL_FRACTION, vb_floor=VB_FLOOR,
                            settle_windows=SETTLE_WINDOWS, settle_budget=SETTLE_BUDGET,

@@ -70,7 +70,7 @@ def deck(block, corner, source, include, windows=WINDOWS, startup_periods=STARTU
         raise ValueError(f"the window limit {windows} must lie above the steady bench's {SETTLE_WINDOWS} windows")
     template = netlist.environment().get_template("accuracy.sp.j2")
     return template.render(source=source, corner=corner, request=block.request, bench=block.bench,
-                           state=design.ideal_state(block), photodiode=photodiode, mpp_fractions=netlist.MPP_FRACTIONS,
+                           multiples=design.ideal_multiples(block), photodiode=photodiode, mpp_fractions=netlist.MPP_FRACTIONS,
                            netlist=include, settle_windows=SETTLE_WINDOWS, windows=windows,
                            startup_periods=startup_periods, tolerance_mv=tolerance_mv, collapse_windows=COLLAPSE_WINDOWS)
 

@@ -13,7 +13,7 @@
 
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive() }}
-{{ common.initial(state, bench.start_fraction, settle_windows, request.vin) }}
+{{ common.initial(multiples, bench.start_fraction, settle_windows) }}
 .csparam wlimit = {{ windows }}
 .csparam tlimit = {{ '{' }}{{ startup_periods }}/fclk{{ '}' }}
 

@@ -25,12 +25,12 @@ Cload load 0 {cload}
 Bload load 0 I = {iload} * tanh(max(v(load), 0) / 0.01)
 {% endmacro %}
 
-{% macro initial(state, fraction, windows, vin) %}
+{% macro initial(multiples, fraction, windows) %}
 * starting state, a fraction of the ideal node voltages (start = 0 for start-up), as multiples of vdd so that a
 * run at another input starts below its own ideal
 .param start={{ '%.4g' % fraction }}
-.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*{{ '%.4g' % (state['VOUT'] / vin) }}*vdd} v(load)={start*{{ '%.4g' % (state['VOUT'] / vin) }}*vdd}
-+ {% for net, volts in state.items() if net != 'VOUT' %}v(xdut.{{ net | lower }})={start*{{ '%.4g' % (volts / vin) }}*vdd} {% endfor %}
+.ic v(src)={vdd} v(vin)={vdd} v(vout)={start*{{ '%.4g' % multiples['VOUT'] }}*vdd} v(load)={start*{{ '%.4g' % multiples['VOUT'] }}*vdd}
++ {% for net, multiple in multiples.items() if net != 'VOUT' %}v(xdut.{{ net | lower }})={start*{{ '%.4g' % multiple }}*vdd} {% endfor %}
 
 .csparam window = {20/fclk}
 .csparam wmax = {{ windows }}

@@ -3,7 +3,7 @@
 {{ common.defaults(request, netlist) }}
 {{ photodiode.source_lines('src', photocurrent='{iph}', lit_photocurrent='{iph}') | join('\n') }}
 {{ common.drive(common.junctions(wells, unwelled)) }}
-{{ common.initial(state, bench.start_fraction, settle_windows, request.vin) }}
+{{ common.initial(multiples, bench.start_fraction, settle_windows) }}
 .csparam tlimit = {{ '{' }}{{ startup_periods }}/fclk{{ '}' }}
 .csparam tcheck = {{ '{' }}{{ check_periods }}/fclk{{ '}' }}
 .csparam tstall = {{ '{' }}{{ stall_periods }}/fclk{{ '}' }}
