@@ -3,34 +3,21 @@
 # python3 doc/runs/low_vin/attempts.py build NAME
 # python3 doc/runs/low_vin/attempts.py probe NAME MICROSECONDS CORNER:VIN [CORNER:VIN ...]
 # python3 doc/runs/low_vin/attempts.py whatif NAME MICROSECONDS CORNER:VIN vb=LEVEL | without=NET,NET | without=all
-# NAME is committed (the design in designs/pump2.toml) or an attempt below. build writes the attempt's design into
-# build/low_vin/NAME/, draws it and extracts it with signoff extract; probe runs doc/runs/chain/swings.py from 0 V at
-# the input VIN on that extraction; whatif runs it on a copy with VB held by an ideal source at the reservoir's top plate, or with the
-# wiring capacitors of some nets taken out (doc/runs/wiring/without.py).
+# NAME is committed (designs/pump2.toml) or an attempt, a design file beside this script over that one. build
+# writes its netlists into build/low_vin/NAME/, draws it and extracts it with signoff extract; probe runs
+# doc/runs/chain/swings.py from 0 V at the input VIN on that extraction; whatif runs it on a copy with VB held by
+# an ideal source at the reservoir's top plate, or with the wiring capacitors of some nets taken out
+# (doc/runs/wiring/without.py).
 
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT))
-from ginkgo_pump import sizing  # noqa: E402
-
-# Every NMOS of the VIN-level chain wider and every PMOS narrower, because at 0.40 V the chain's falling edges
-# stalled it on the extraction
-CHAIN = {"buffer.first.nmos_width": 2.0, "buffer.taper.nmos_width": 6.0, "buffer.taper.pmos_width": 1.0,
-         "buffer.branch.nmos_width": 10.0, "buffer.branch.pmos_width": 1.5,
-         "buffer.second.nmos_width": 10.0, "buffer.second.pmos_width": 1.5,
-         "buffer.doubler.nmos_width": 10.0, "buffer.doubler.pmos_width": 2.0,
-         "buffer.middle.nmos_width": 10.0, "buffer.middle.pmos_width": 2.0}
-ATTEMPTS = {
-    "committed": {},
-    "chain": CHAIN,
-    "chain_doubler": {**CHAIN, "doubler.nmos_width": 10.0, "doubler.fingers": 5},
-    "chain_vb_load": {**CHAIN, "buffer.boost.pmos_width": 4.0, "buffer.predriver.pmos_width": 3.0},
-}
+HERE = Path(__file__).resolve().parent
+ATTEMPTS = {"committed": ROOT / "designs" / "pump2.toml", "chain": HERE / "chain.toml",
+            "chain_doubler": HERE / "chain_doubler.toml", "chain_vb_load": HERE / "chain_vb_load.toml"}
 RESERVOIR_PLATE = re.compile(r"(?im)^X\S+ (vb__\S+) (VSS\S*) sky130_fd_pr__cap_mim_m3_1 ")
 
 
@@ -46,20 +33,7 @@ def run(command):
 
 
 def build(name):
-    place = folder(name)
-    data = tomllib.loads((ROOT / "designs" / "pump2.toml").read_text())
-    for key, value in ATTEMPTS[name].items():
-        table = data["sizing"]
-        *path, last = key.split(".")
-        for part in path:
-            table = table[part]
-        if last not in table:
-            sys.exit(f"attempts: designs/pump2.toml has no sizing.{key}")
-        table[last] = value
-    place.mkdir(parents=True, exist_ok=True)
-    design = place / "design.toml"
-    design.write_text("# Written by doc/runs/low_vin/attempts.py from designs/pump2.toml\n\n"
-                      + "\n".join(sizing._toml(data)) + "\n")
+    place, design = folder(name), ATTEMPTS[name]
     run([sys.executable, "-m", "ginkgo_pump", "netlist", design, "--build", place, "--benches-at", place / "benches"])
     run([sys.executable, "-m", "ginkgo_pump", "layout", design, "--build", place])
     run(["signoff", "extract", "-j", "1", "signoff/pump2.toml", "pump2", "-D", f"build={place}",
