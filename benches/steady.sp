@@ -20,7 +20,7 @@ vphotodiode_size photodiode_size 0 dc {vdd}
 xphotodiode_size photodiode_size 0 sky130_fd_pr__diode_pd2nw_05v5 area={photodiode_area} perim={4*sqrt(photodiode_area)} rs_int=0
 iphotodiode_open 0 photodiode_open dc {photodiode_iph_lit}
 xphotodiode_open photodiode_open 0 sky130_fd_pr__diode_pd2nw_05v5 area={photodiode_area} perim={4*sqrt(photodiode_area)} rs_int=0
-* clock at the CLK pin, 0 V to Vin, 50 % duty
+* ideal clock at the CLK pin, 0 V to vdd (the source's open circuit, not the VIN node), 5 ns edges, 50 % duty
 Vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
 
 * block, with sense sources at VIN and VOUT

@@ -12,7 +12,7 @@
 {% endmacro %}
 
 {% macro drive(junction_block='') %}
-* clock at the CLK pin, 0 V to Vin, 50 % duty
+* ideal clock at the CLK pin, 0 V to vdd (the source's open circuit, not the VIN node), 5 ns edges, 50 % duty
 Vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
 
 * block, with sense sources at VIN and VOUT

@@ -1,6 +1,6 @@
 # ginkgo-pump
 
-ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node. At tt and 27 °C the extracted `pump2` meets its VOUT, start-up and ripple rows with an input of 0.44 V or more, and settles down to 0.43 V. It fails with an input of 0.40 V or 0.30 V, where it does not pump at 5 MHz (both benches print collapsed, VOUT falling from every start to 0.497 V and 0.343 V). `signoff/pending` lists both inputs (`crossing:tt-vin-0.40`, `crossing:tt-vin-0.30`), from `signoff sim` with the input-range commands in `signoff/crossings.toml`.
+ginkgo-pump sizes fully integrated charge pumps that raise the 0.3 V to 0.5 V of an on-chip photodiode, switched to solar-cell mode, to a usable supply rail. Its first block is `pump2`, a two-stage cross-coupled charge pump on SKY130 with its own clock buffers, powered from the harvester node. At tt and 27 °C the extracted `pump2` meets its VOUT, start-up and ripple rows with an input of 0.44 V or more, and settles down to 0.43 V. It fails at tt with VIN of 0.40 V and of 0.30 V, where it does not pump at 5 MHz (both benches print collapsed, VOUT falling from every start to 0.497 V and 0.343 V). `signoff/pending` lists both inputs (`crossing:tt-vin-0.40`, `crossing:tt-vin-0.30`), from `signoff sim` with the input-range commands in `signoff/crossings.toml`.
 
 You get one description of the block, its schematic netlists, the layout of the whole block, the sign-off benches, the sign-off configuration, the start-up study that chose the stage, a model of the pump that predicts its figures at every corner in seconds, with its accuracy against ngspice, and a least-area optimiser that sizes the pump for a request and checks the result in ngspice. The hand-over views are not built yet, and each stands as a row in `signoff/pending`, as does every row of the specification that the extracted block misses.
 
@@ -78,6 +78,8 @@ The benches in `benches/` are plain ngspice decks. They are written by `ginkgo_p
 | leak | `reverse_na`, the largest current into VOUT held at 3 x VIN with the clock stopped, over CLK low and high and the source lit and dark |
 
 Every bench feeds the block from a 50 uA photocurrent in parallel with the kit's `diode_pd2nw_05v5`, whose area is set in the run so that the source's open-circuit voltage equals VIN. Each bench prints `voc_v` and the lowest VIN it saw, and fails when `voc_v` lies more than 2 mV from VIN. The starting state and the search for the source's maximum power are set as fractions of the open-circuit voltage, so the benches run at any input from 0.3 V to 0.5 V (`signoff sim ... --at vdd=0.30`).
+
+The steady and startup benches and the accuracy deck drive CLK from an ideal clock of 0 V to the source's open-circuit voltage (0.45 V at the specification's corners) with 5 ns edges, not from the VIN node, which sags below it under load. Their figures, ripple included, hold for that clock wherever this README and `doc/` give them.
 
 Every bench also carries the junctions of the block's drawn wells, which Magic's extraction leaves out: each isolated p-well to its deep n-well, each deep n-well with its n-well ring to the substrate, and each n-well of its own to the substrate. `ginkgo_pump.wells` sizes them from the layout generator's plans, with the kit's parasitic diode models, so the extracted block and the schematic are judged with the same junctions. The kit has no model of the vertical PNP under an isolated p-well, so none is added.
 

@@ -11,10 +11,10 @@ The chosen block is attempt 3 below (commit 1f65278): the clock chain's taper wi
 | VOUT (V) | 1.220 | collapsed, VOUT falls from every start to 0.663 V (VB 0.774 V) | 1.202 |
 | efficiency (%) | 36.8, mismatch runs 35.7 (sample 20) to 37.5 | | 31.6 |
 | t90 (us) | 16.9 | no start-up: from 0 V, VOUT stalls at 0.072 V | 10.9 |
-| ripple (mV) | 1.1 | | 3.6 |
+| ripple (mV), benches' ideal 0 V to 0.45 V clock | 1.1 | | 3.6 |
 | VB lowest (V) | 0.707 | | 0.689 |
 
-The whole `signoff run` in CI on a clean clone of a843b1b gave 36.85 % and t90 of 16.89 us at tt, 31.59 % and 10.89 us at ff, 35.70 % to 37.48 % over the mismatch runs and collapsed at ss, with DRC, LVS and extraction clean and the open_top_plate_via fault caught. At tt and 85 °C the block gives 1.179 V, 28.5 %, 17.4 us and 2.9 mV. At tt and -20 °C the steady bench and the startup bench's settling run find no settled window in 50 windows, so those rows have no value.
+The whole `signoff run` in CI on a clean clone of a843b1b gave 36.85 % and t90 of 16.89 us at tt, 31.59 % and 10.89 us at ff, 35.70 % to 37.48 % over the mismatch runs and collapsed at ss, with DRC, LVS and extraction clean and the open_top_plate_via fault caught. At tt and 85 °C the block gives 1.179 V, 28.5 %, 17.4 us and 2.9 mV of ripple with the same clock. At tt and -20 °C the steady bench and the startup bench's settling run find no settled window in 50 windows, so those rows have no value.
 
 ## Start-up timeline
 
