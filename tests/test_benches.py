@@ -106,9 +106,11 @@ def test_drift_limit_either_side(tmp_path, drift, settles):
         assert "vout_v" not in values and "efficiency_pct" not in values
 
 
-def test_source_power_at_the_end_of_its_range_fails(tmp_path):
-    """A search range that ends below the maximum power point must not give a figure."""
-    values, errors = run_bench(tmp_path, "steady", fraction=0.6, mpp_fractions=["0.600", "0.620", "0.640", "0.660"])
+@pytest.mark.parametrize("fractions", [["0.600", "0.620", "0.640", "0.660"], ["0.920", "0.940", "0.960", "0.980"]],
+                         ids=["ends_below", "starts_above"])
+def test_source_power_at_the_end_of_its_range_fails(tmp_path, fractions):
+    """A search range that ends below, or starts above, the maximum power point must not give a figure."""
+    values, errors = run_bench(tmp_path, "steady", fraction=0.6, mpp_fractions=fractions)
     assert any("end of the searched range" in line for line in errors)
 
 
